@@ -1,0 +1,53 @@
+import tomllib
+from pathlib import Path
+
+import klayout.db as db
+
+from .geometry import Drawing
+from .kit import load_kit
+from .primitives import common_centroid_pair, guarded_device, transmission_gate
+
+
+def read_table(path):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    cells = table.get("cell", [])
+    if not cells:
+        raise ValueError(f"{path} lists no cell")
+    names = [entry["name"] for entry in cells]
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path} names a cell twice")
+    return cells
+
+
+def draw_entry(drawing, entry):
+    primitive = entry["primitive"]
+    name = entry["name"]
+    if primitive == "guard_ring":
+        width, height = entry["box"]
+        w, l = entry["device"]
+        return guarded_device(drawing, entry["kind"], db.DBox(0, 0, width, height), entry["width"], w, l,
+                              entry.get("fingers", 1), name=name)
+    if primitive == "transmission_gate":
+        return transmission_gate(drawing, entry["wn"], entry["wp"], entry.get("ln"), entry.get("lp"),
+                                 entry.get("fingers", 1), entry.get("ring", 0.5), name=name)
+    if primitive == "common_centroid_pair":
+        return common_centroid_pair(drawing, entry["kind"], entry["w"], entry["l"], entry.get("fingers", 1),
+                                    entry.get("pattern", "ABBA"), entry.get("dummies", 1), entry.get("ring", 0.5), name=name)
+    raise ValueError(f"cell {name} names no known primitive ({primitive!r})")
+
+
+def build_table(table, out, only=(), kit_name="ihp-sg13g2"):
+    kit = load_kit(kit_name)
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for entry in read_table(table):
+        if only and entry["name"] not in only:
+            continue
+        drawing = Drawing(kit)
+        placed = draw_entry(drawing, entry)
+        path = out / f"{entry['name']}.gds"
+        placed.cell.write(str(path))
+        written.append((entry["name"], path))
+    return written

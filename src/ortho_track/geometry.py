@@ -1,0 +1,146 @@
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .kit import METALS, VIAS, KitError
+
+
+@dataclass
+class Terminal:
+    layer: str
+    box: db.DBox
+
+    @property
+    def center(self):
+        return self.box.center()
+
+
+@dataclass
+class Placed:
+    cell: db.Cell
+    terminals: dict = field(default_factory=dict)
+
+
+class Drawing:
+    def __init__(self, kit, layout=None):
+        self.kit = kit
+        if layout is None:
+            layout = db.Layout()
+            layout.dbu = 0.001
+        layout.technology_name = kit.technology
+        self.layout = layout
+        self._indexes = {}
+
+    def index(self, name, purpose="drawing"):
+        key = (name, purpose)
+        if key not in self._indexes:
+            number, datatype = self.kit.layer(name, purpose)
+            self._indexes[key] = self.layout.layer(number, datatype)
+        return self._indexes[key]
+
+    def rule(self, key):
+        return self.kit.rule(key)
+
+    def snap(self, value):
+        return self.kit.snap(value)
+
+    def snapped(self, box):
+        return db.DBox(self.snap(box.left), self.snap(box.bottom), self.snap(box.right), self.snap(box.top))
+
+    def box(self, cell, name, box, purpose="drawing"):
+        box = self.snapped(box)
+        cell.shapes(self.index(name, purpose)).insert(box)
+        return box
+
+    def pcell(self, name, params):
+        library = db.Library.library_by_name(self.kit.library)
+        if library is None:
+            raise KitError(f"PCell library {self.kit.library} is not loaded; run under klayout with KLAYOUT_PATH at the kit")
+        cell = self.layout.create_cell(name, self.kit.library, params)
+        if cell is None:
+            raise KitError(f"PCell {name} is not in {self.kit.library}")
+        return cell
+
+    def shapes_of(self, cell, name, purpose="drawing"):
+        region = db.Region(cell.begin_shapes_rec(self.index(name, purpose)))
+        return [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
+
+    def array(self, box, size, space, enclosure):
+        # centred square cuts, at least one, inside box less the enclosure
+        inner_w = box.width() - 2 * enclosure
+        inner_h = box.height() - 2 * enclosure
+        if inner_w < size - 1e-9 or inner_h < size - 1e-9:
+            raise KitError(f"box {box} is too small for a {size} um cut")
+        count_x = max(1, int(math.floor((inner_w + space) / (size + space) + 1e-9)))
+        count_y = max(1, int(math.floor((inner_h + space) / (size + space) + 1e-9)))
+        span_x = count_x * size + (count_x - 1) * space
+        span_y = count_y * size + (count_y - 1) * space
+        x0 = self.snap(box.center().x - span_x / 2)
+        y0 = self.snap(box.center().y - span_y / 2)
+        cuts = []
+        for i in range(count_x):
+            for j in range(count_y):
+                x = x0 + i * (size + space)
+                y = y0 + j * (size + space)
+                cuts.append(db.DBox(x, y, x + size, y + size))
+        return cuts
+
+    def contacts(self, cell, box, enclosure=None):
+        size = self.rule("Cnt_a")
+        space = self.rule("Cnt_b1")
+        if enclosure is None:
+            enclosure = self.rule("Cnt_c")
+        for cut in self.array(box, size, space, enclosure):
+            self.box(cell, "Cont", cut)
+
+    def via_rules(self, via):
+        if via == "Via1":
+            return self.rule("V1_a"), self.rule("V1_b1"), self.rule("V1_c1")
+        if via in ("Via2", "Via3", "Via4"):
+            return self.rule("Vn_a"), self.rule("Vn_b1"), self.rule("Vn_c1")
+        if via == "TopVia1":
+            return self.rule("TV1_a"), self.rule("TV1_b"), self.rule("TV1_c")
+        return self.rule("TV2_a"), self.rule("TV2_b"), self.rule("TV2_c")
+
+    def pad_size(self, bottom, top):
+        # smallest square that holds one cut of every via between two metals
+        low, high = sorted((METALS.index(bottom), METALS.index(top)))
+        size = 0.0
+        for via in VIAS[low:high]:
+            cut, _, enclosure = self.via_rules(via)
+            size = max(size, cut + 2 * enclosure)
+        return self.snap(size)
+
+    def via_stack(self, cell, bottom, top, box):
+        for name in (bottom, top):
+            if name not in METALS:
+                raise KitError(f"{name} is not a metal of {self.kit.name}")
+        low, high = sorted((METALS.index(bottom), METALS.index(top)))
+        for level in range(low, high):
+            via = VIAS[level]
+            size, space, enclosure = self.via_rules(via)
+            for cut in self.array(box, size, space, enclosure):
+                self.box(cell, via, cut)
+        for level in range(low, high + 1):
+            self.box(cell, METALS[level], box)
+        return box
+
+    def wire(self, cell, metal, start, end, width):
+        # straight horizontal or vertical wire between two points, centre line
+        if metal not in METALS and metal != "GatPoly":
+            raise KitError(f"{metal} is not a routing layer")
+        if abs(start[0] - end[0]) > 1e-9 and abs(start[1] - end[1]) > 1e-9:
+            raise KitError("a wire runs horizontally or vertically")
+        half = width / 2
+        box = db.DBox(min(start[0], end[0]) - half, min(start[1], end[1]) - half,
+                      max(start[0], end[0]) + half, max(start[1], end[1]) + half)
+        return self.box(cell, metal, box)
+
+    def label(self, cell, net, metal, box):
+        box = self.snapped(box)
+        cell.shapes(self.index(metal, "pin")).insert(box)
+        center = box.center()
+        text = db.DText(net, db.DTrans(db.DVector(self.snap(center.x), self.snap(center.y))))
+        cell.shapes(self.index(metal, "text")).insert(text)
+        return Terminal(metal, box)

@@ -1,0 +1,374 @@
+import klayout.db as db
+
+from .devices import DeviceError, place_mos
+from .geometry import Placed, Terminal
+from .kit import KitError
+
+TRACK = 0.30
+TRACK_SPACE = 0.30
+SEGMENT_GAP = 0.42
+RING_GAP = 0.50
+BULK = {"n": "vss", "p": "vdd"}
+
+
+class PrimitiveError(ValueError):
+    pass
+
+
+def _check_width(drawing, width):
+    least = drawing.rule("Cnt_a") + 2 * drawing.rule("Cnt_c")
+    if width < least - 1e-9:
+        raise PrimitiveError(f"ring width {width} um is below {least:.2f} um, one contact with its enclosure")
+    if not drawing.kit.on_grid(width):
+        raise PrimitiveError(f"ring width {width} um is off the {drawing.kit.grid} um grid")
+
+
+def _sides(inner, width):
+    outer = inner.enlarged(width, width)
+    return outer, [
+        db.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+        db.DBox(outer.left, inner.top, outer.right, outer.top),
+        db.DBox(outer.left, inner.bottom, inner.left, inner.top),
+        db.DBox(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+
+
+
+def draw_ring(drawing, cell, tap, inner, width):
+    """One diffusion ring around inner: tap 'p' is p+ in the substrate, 'n' is n+ for an n-well."""
+    _check_width(drawing, width)
+    outer, sides = _sides(inner, width)
+    dbu = drawing.layout.dbu
+    ring = db.Region(outer.to_itype(dbu)) - db.Region(inner.to_itype(dbu))
+    cell.shapes(drawing.index("Activ")).insert(ring)
+    cell.shapes(drawing.index("Metal1")).insert(ring)
+    if tap == "p":
+        grow = drawing.rule("pSD_c1")
+        implant = db.Region(outer.enlarged(grow, grow).to_itype(dbu)) - db.Region(inner.enlarged(-grow, -grow).to_itype(dbu))
+        cell.shapes(drawing.index("pSD")).insert(implant)
+    space = drawing.rule("Cnt_b1")
+    enclosure = drawing.rule("Cnt_c")
+    for index, side in enumerate(sides):
+        if index >= 2:
+            side = db.DBox(side.left, side.bottom + space / 2, side.right, side.top - space / 2)
+        drawing.contacts(cell, side, enclosure)
+    return outer, sides
+
+
+def _ring_well(drawing, cell, inner, width, filled):
+    grow = drawing.rule("NW_e")
+    outer = inner.enlarged(width + grow, width + grow)
+    if filled:
+        drawing.box(cell, "NWell", outer)
+    else:
+        dbu = drawing.layout.dbu
+        hole = inner.enlarged(-grow, -grow)
+        cell.shapes(drawing.index("NWell")).insert(db.Region(outer.to_itype(dbu)) - db.Region(hole.to_itype(dbu)))
+    return outer
+
+
+def guard_ring(drawing, kind, box, width, name=None):
+    """Guard ring around box: kind 'nmos' (p+ ring), 'pmos' (n-well with an n+ ring) or 'substrate'
+    (p+ ring inside an n-well ring)."""
+    if kind not in ("nmos", "pmos", "substrate"):
+        raise PrimitiveError(f"guard ring kind {kind!r} is not nmos, pmos or substrate")
+    if box.width() <= 0 or box.height() <= 0:
+        raise PrimitiveError(f"enclosed box {box} is empty")
+    cell = drawing.layout.create_cell(name or f"guard_{kind}")
+    box = drawing.snapped(box)
+    terminals = {}
+    if kind == "nmos":
+        outer, sides = draw_ring(drawing, cell, "p", box, width)
+        terminals["vss"] = drawing.label(cell, "vss", "Metal1", sides[0])
+    elif kind == "pmos":
+        outer, sides = draw_ring(drawing, cell, "n", box, width)
+        _ring_well(drawing, cell, box, width, filled=True)
+        terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", sides[0])
+    else:
+        outer, sides = draw_ring(drawing, cell, "p", box, width)
+        terminals["vss"] = drawing.label(cell, "vss", "Metal1", sides[0])
+        # the n-well ring keeps its own spacing to the p+ ring and the well rules
+        well_inner = outer.enlarged(_well_gap(drawing), _well_gap(drawing))
+        well_outer, well_sides = draw_ring(drawing, cell, "n", well_inner, width)
+        _ring_well(drawing, cell, well_inner, width, filled=False)
+        terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", well_sides[0])
+    return Placed(cell, terminals)
+
+
+def _well_gap(drawing):
+    # n-well edge to p+ ring, plus the well's enclosure of its own n+ ring
+    return drawing.snap(max(drawing.rule("NW_c"), drawing.rule("NW_d")) + drawing.rule("NW_e") + 0.3)
+
+
+class Row:
+    """Separate PCell segments in one row, each segment with its own source, drain and gate nets."""
+
+    def __init__(self, drawing, cell, kind, w, l, fingers, segments, x0=0.0):
+        self.drawing = drawing
+        self.cell = cell
+        self.kind = kind
+        self.strips = []
+        self.gates = []
+        self.instances = []
+        self.sizes = []
+        self.implant = db.DBox()
+        x = x0
+        for segment in segments:
+            size, device = place_mos(drawing, kind, w * fingers, l, fingers)
+            active = db.DBox()
+            for shape in drawing.shapes_of(device, "Activ"):
+                active += shape
+            trans = db.DTrans(db.DVector(drawing.snap(x - active.left), 0))
+            cell.insert(db.DCellInstArray(device.cell_index(), trans))
+            strips = sorted(drawing.shapes_of(device, "Metal1"), key=lambda box: box.left)
+            strips = [box for box in strips if box.height() > 0.5 * active.height()]
+            # the pin copies of the strips coincide with them; keep one box for each x
+            unique = []
+            for box in strips:
+                if not unique or abs(unique[-1].left - box.left) > 1e-6:
+                    unique.append(box)
+            if len(unique) != fingers + 1:
+                raise KitError(f"{kind}mos PCell has {len(unique)} strips for {fingers} fingers")
+            for index, box in enumerate(unique):
+                net = segment["source"] if index % 2 == 0 else segment["drain"]
+                self.strips.append((box.transformed(trans), net))
+            polys = sorted(drawing.shapes_of(device, "GatPoly"), key=lambda box: box.left)
+            unique = []
+            for box in polys:
+                if not unique or abs(unique[-1].left - box.left) > 1e-6:
+                    unique.append(box)
+            for box in unique:
+                self.gates.append((box.transformed(trans), segment["gate"]))
+            self.instances.append(device.dbbox().transformed(trans))
+            for shape in drawing.shapes_of(device, "pSD"):
+                self.implant += shape.transformed(trans)
+            self.sizes.append((size, segment))
+            self.active_height = active.height()
+            x = x + active.width() + SEGMENT_GAP
+        self.bbox = db.DBox()
+        for box in self.instances:
+            self.bbox += box
+
+    def nets_above(self):
+        seen = []
+        for _, net in self.strips:
+            if net not in seen:
+                seen.append(net)
+        return seen
+
+    def nets_below(self):
+        seen = []
+        for _, net in self.gates:
+            if net not in seen:
+                seen.append(net)
+        return seen
+
+    def route_strips(self, tracks):
+        drawing, cell = self.drawing, self.cell
+        for box, net in self.strips:
+            y = tracks[net]
+            xc = box.center().x
+            drawing.box(cell, "Metal1", db.DBox(box.left, box.bottom, box.right, y))
+            drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(xc - TRACK / 2, y - TRACK / 2, xc + TRACK / 2, y + TRACK / 2))
+
+    def route_gates(self, tracks):
+        drawing, cell = self.drawing, self.cell
+        cut = drawing.rule("Cnt_a")
+        poly_enclosure = drawing.rule("Cnt_d")
+        metal_enclosure = drawing.rule("M1_c1")
+        for box, net in self.gates:
+            xc = box.center().x
+            y_contact = box.bottom - 0.30
+            half_poly = max(box.width(), cut + 2 * poly_enclosure) / 2
+            drawing.box(cell, "GatPoly", db.DBox(xc - half_poly, y_contact - cut / 2 - poly_enclosure, xc + half_poly, box.bottom + 0.01))
+            drawing.box(cell, "Cont", db.DBox(xc - cut / 2, y_contact - cut / 2, xc + cut / 2, y_contact + cut / 2))
+            half_metal = cut / 2 + metal_enclosure
+            y = tracks[net]
+            drawing.box(cell, "Metal1", db.DBox(xc - half_metal, y, xc + half_metal, y_contact + half_metal))
+            drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(xc - TRACK / 2, y - TRACK / 2, xc + TRACK / 2, y + TRACK / 2))
+
+    def lowest_poly(self):
+        cut = self.drawing.rule("Cnt_a")
+        return min(box.bottom for box, _ in self.gates) - 0.30 - cut / 2 - self.drawing.rule("Cnt_d")
+
+
+def _track_levels(top_nets, bottom_nets, active_top, lowest_poly):
+    pitch = TRACK + TRACK_SPACE
+    above = {net: active_top + 0.45 + TRACK / 2 + index * pitch for index, net in enumerate(top_nets)}
+    below = {net: lowest_poly - 0.35 - TRACK / 2 - index * pitch for index, net in enumerate(bottom_nets)}
+    return above, below
+
+
+def _track_box(y, left, right):
+    return db.DBox(left, y - TRACK / 2, right, y + TRACK / 2)
+
+
+
+def _ordered(nets, bulk):
+    # the bulk track goes outermost, next to the ring
+    return [net for net in nets if net != bulk] + [net for net in nets if net == bulk]
+
+
+def _finish_tracks(drawing, cell, rows_tracks, left, right, ring_outer, bulk_nets):
+    """Draw every track between left and right; a bulk track runs on to its ring and is tied to it."""
+    for net, y, ring in rows_tracks:
+        if net in bulk_nets:
+            outer = ring_outer[ring]
+            width = bulk_nets[net]
+            box = _track_box(y, outer.left, outer.right)
+            drawing.box(cell, "Metal2", box)
+            for x in (outer.left + width / 2, outer.right - width / 2):
+                drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2))
+        else:
+            drawing.box(cell, "Metal2", _track_box(y, left, right))
+
+
+def _row_extent(rows, above, below):
+    bbox = db.DBox()
+    for row in rows:
+        bbox += row.bbox
+    top = max(above.values()) + TRACK / 2 if above else bbox.top
+    bottom = min(below.values()) - TRACK / 2 if below else bbox.bottom
+    return db.DBox(bbox.left, min(bottom, bbox.bottom), bbox.right, max(top, bbox.top))
+
+
+def transmission_gate(drawing, wn, wp, ln=None, lp=None, fingers=1, ring=0.5, name=None):
+    """CMOS transmission gate: sg13_hv_nmos and sg13_hv_pmos in parallel between a and b."""
+    kit = drawing.kit
+    ln = kit.rule("nmosHV_minL") if ln is None else ln
+    lp = kit.rule("pmosHV_minL") if lp is None else lp
+    cell = drawing.layout.create_cell(name or "tgate")
+    segment_n = [{"source": "a", "drain": "b", "gate": "en"}]
+    segment_p = [{"source": "a", "drain": "b", "gate": "enb"}]
+    nrow = Row(drawing, cell, "n", wn / fingers, ln, fingers, segment_n, 0.0)
+    # second row starts clear of the first ring, the gap between the rings and the second ring
+    ring_pitch = nrow.bbox.width() + 2 * (RING_GAP + ring) + _well_gap(drawing) + RING_GAP
+    prow = Row(drawing, cell, "p", wp / fingers, lp, fingers, segment_p, nrow.bbox.left + ring_pitch - (0.0))
+    active_top = max(nrow.active_height, prow.active_height)
+    lowest = min(nrow.lowest_poly(), prow.lowest_poly())
+    above, below = _track_levels(["a", "b"], ["gate"], active_top, lowest)
+    nrow.route_strips(above)
+    prow.route_strips(above)
+    nrow.route_gates({"en": below["gate"]})
+    prow.route_gates({"enb": below["gate"]})
+    extent = _row_extent([nrow, prow], above, below)
+    inner_n = db.DBox(nrow.bbox.left, extent.bottom, nrow.bbox.right, extent.top).enlarged(RING_GAP, RING_GAP)
+    inner_p = db.DBox(prow.bbox.left, extent.bottom, prow.bbox.right, extent.top).enlarged(RING_GAP, RING_GAP)
+    outer_n, sides_n = draw_ring(drawing, cell, "p", inner_n, ring)
+    outer_p, sides_p = draw_ring(drawing, cell, "n", inner_p, ring)
+    _ring_well(drawing, cell, inner_p, ring, filled=True)
+    terminals = {}
+    for net in ("a", "b"):
+        box = _track_box(above[net], inner_n.left, inner_p.right)
+        drawing.box(cell, "Metal2", box)
+        terminals[net] = drawing.label(cell, net, "Metal2", db.DBox(box.left, box.bottom, box.left + TRACK, box.top))
+    gate_n = _track_box(below["gate"], inner_n.left, inner_n.right)
+    gate_p = _track_box(below["gate"], inner_p.left, inner_p.right)
+    drawing.box(cell, "Metal2", gate_n)
+    drawing.box(cell, "Metal2", gate_p)
+    terminals["en"] = drawing.label(cell, "en", "Metal2", db.DBox(gate_n.left, gate_n.bottom, gate_n.left + TRACK, gate_n.top))
+    terminals["enb"] = drawing.label(cell, "enb", "Metal2", db.DBox(gate_p.right - TRACK, gate_p.bottom, gate_p.right, gate_p.top))
+    terminals["vss"] = drawing.label(cell, "vss", "Metal1", sides_n[0])
+    terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", sides_p[0])
+    _thick_oxide(drawing, cell, [nrow, prow])
+    if prow.kind == "p":
+        _implant_gates(drawing, cell, prow)
+    return Placed(cell, terminals)
+
+
+def _thick_oxide(drawing, cell, rows):
+    for row in rows:
+        box = db.DBox(row.bbox.left, row.lowest_poly() - drawing.rule("TGO_c"), row.bbox.right, row.bbox.top)
+        drawing.box(cell, "ThickGateOx", box)
+
+
+def _implant_gates(drawing, cell, row):
+    # the PCell's pSD stops short of the gate contacts; carry it over them and close the notches between segments
+    box = db.DBox(row.implant.left, row.lowest_poly() - drawing.rule("pSD_c"), row.implant.right, row.implant.top)
+    drawing.box(cell, "pSD", box)
+
+
+def _ringed_row(drawing, cell, row, ring_kind, width, box=None):
+    """Route a row to its tracks and put it in a guard ring; box, when given, is the ring's inner size."""
+    bulk = BULK[row.kind]
+    top_nets = _ordered(row.nets_above(), bulk)
+    bottom_nets = _ordered(row.nets_below(), bulk)
+    above, below = _track_levels(top_nets, bottom_nets, row.active_height, row.lowest_poly())
+    row.route_strips(above)
+    row.route_gates(below)
+    extent = _row_extent([row], above, below).enlarged(RING_GAP, RING_GAP)
+    if box is None:
+        inner = extent
+    else:
+        if box.width() < extent.width() - 1e-9 or box.height() < extent.height() - 1e-9:
+            raise PrimitiveError(f"enclosed box {box.width()} x {box.height()} um does not hold its device, "
+                                 f"which needs {extent.width():.2f} x {extent.height():.2f} um")
+        center = extent.center()
+        inner = drawing.snapped(db.DBox(center.x - box.width() / 2, center.y - box.height() / 2,
+                                        center.x + box.width() / 2, center.y + box.height() / 2))
+    terminals = {}
+    tap = "p" if ring_kind in ("nmos", "substrate") else "n"
+    outer, sides = draw_ring(drawing, cell, tap, inner, width)
+    if ring_kind == "pmos":
+        _ring_well(drawing, cell, inner, width, filled=True)
+    tracks = [(net, y, 0) for net, y in above.items()] + [(net, y, 0) for net, y in below.items()]
+    _finish_tracks(drawing, cell, tracks, inner.left, inner.right, {0: outer}, {bulk: width})
+    for net, y in list(above.items()) + list(below.items()):
+        if net == bulk:
+            continue
+        box_track = _track_box(y, inner.left, inner.right)
+        terminals[net] = drawing.label(cell, net, "Metal2", db.DBox(box_track.left, box_track.bottom, box_track.left + TRACK, box_track.top))
+    terminals[bulk] = drawing.label(cell, bulk, "Metal1", sides[0])
+    if ring_kind == "substrate":
+        gap = _well_gap(drawing)
+        well_inner = outer.enlarged(gap, gap)
+        _, well_sides = draw_ring(drawing, cell, "n", well_inner, width)
+        _ring_well(drawing, cell, well_inner, width, filled=False)
+        terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", well_sides[0])
+    _thick_oxide(drawing, cell, [row])
+    if row.kind == "p":
+        _implant_gates(drawing, cell, row)
+    return terminals
+
+
+def common_centroid_pair(drawing, kind, w, l, fingers=1, pattern="ABBA", dummies=1, ring=0.5, name=None):
+    """Two matched devices A and B in one row after pattern, with dummies at both ends, inside their guard ring."""
+    if kind not in ("n", "p"):
+        raise PrimitiveError(f"pair kind {kind!r} is not n or p")
+    pattern = pattern.upper()
+    if not pattern or set(pattern) - {"A", "B"}:
+        raise PrimitiveError(f"pattern {pattern!r} is not made of A and B")
+    if pattern.count("A") != pattern.count("B"):
+        raise PrimitiveError(f"pattern {pattern!r} gives A and B different sizes")
+    if not _centroid_matched(pattern):
+        raise PrimitiveError(f"pattern {pattern!r} does not share one centroid")
+    if not isinstance(dummies, int) or dummies < 1:
+        raise PrimitiveError("a row needs at least one dummy at each end")
+    _check_width(drawing, ring)
+    bulk = BULK[kind]
+    nets = {"A": {"source": "s", "drain": "da", "gate": "ga"},
+            "B": {"source": "s", "drain": "db", "gate": "gb"}}
+    dummy = {"source": bulk, "drain": bulk, "gate": bulk}
+    segments = [dummy] * dummies + [nets[letter] for letter in pattern] + [dummy] * dummies
+    cell = drawing.layout.create_cell(name or f"pair_{kind}")
+    row = Row(drawing, cell, kind, w, l, fingers, segments, 0.0)
+    terminals = _ringed_row(drawing, cell, row, "nmos" if kind == "n" else "pmos", ring)
+    return Placed(cell, terminals)
+
+
+def guarded_device(drawing, kind, box, width, w, l, fingers=1, name=None):
+    """A guard ring of the given kind around box, with one device in the middle whose body it ties."""
+    if kind not in ("nmos", "pmos", "substrate"):
+        raise PrimitiveError(f"guard ring kind {kind!r} is not nmos, pmos or substrate")
+    _check_width(drawing, width)
+    device = "p" if kind == "pmos" else "n"
+    cell = drawing.layout.create_cell(name or f"guard_{kind}")
+    row = Row(drawing, cell, device, w / fingers, l, fingers, [{"source": "s", "drain": "d", "gate": "g"}], 0.0)
+    terminals = _ringed_row(drawing, cell, row, kind, width, box=box)
+    return Placed(cell, terminals)
+
+
+def _centroid_matched(pattern):
+    positions = {letter: [i for i, c in enumerate(pattern) if c == letter] for letter in "AB"}
+    centres = [sum(p) / len(p) for p in positions.values()]
+    return abs(centres[0] - centres[1]) < 1e-9
