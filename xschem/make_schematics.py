@@ -81,6 +81,23 @@ def schematic(entry):
     return sheet.text()
 
 
+def symbol(entry):
+    ports, _ = ports_and_devices(entry)
+    height = 20 * len(ports) + 20
+    lines = ["v {xschem version=3.4.7 file_version=1.2}\n",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n',
+             "G {}\nV {}\nS {}\nE {}\n",
+             f"B 4 -40 -20 40 {height - 20} {{}}\n",
+             "T {@symname} -35 -40 0 0 0.2 0.2 {}\n",
+             "T {@name} -35 -55 0 0 0.2 0.2 {}\n"]
+    for index, net in enumerate(ports):
+        y = index * 20
+        lines.append(f"L 4 -60 {y} -40 {y} {{}}\n")
+        lines.append(f"B 5 -62.5 {y - 2.5} -57.5 {y + 2.5} {{name={net} dir=inout}}\n")
+        lines.append(f"T {{{net}}} -35 {y - 6} 0 0 0.15 0.15 {{}}\n")
+    return "".join(lines)
+
+
 def main(table, out):
     with open(table, "rb") as handle:
         cells = tomllib.load(handle)["cell"]
@@ -88,6 +105,7 @@ def main(table, out):
     out.mkdir(parents=True, exist_ok=True)
     for entry in cells:
         (out / f"{entry['name']}.sch").write_text(schematic(entry))
+        (out / f"{entry['name']}.sym").write_text(symbol(entry))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,31 @@
+import importlib
 import math
+import sys
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from .kit import METALS, VIAS, KitError
+
+PCELL_MODULES = {"ihp-sg13g2": "sg13g2_pycell_lib"}
+
+
+def load_pcells(kit):
+    # klayout's autorun registers the library; plain Python imports the kit's module itself
+    library = db.Library.library_by_name(kit.library)
+    if library is None:
+        python = kit.klayout_path / "python"
+        for path in (python, python / "pycell4klayout-api" / "source" / "python"):
+            if str(path) not in sys.path:
+                sys.path.append(str(path))
+        try:
+            importlib.import_module(PCELL_MODULES[kit.name])
+        except ImportError as error:
+            raise KitError(f"PCell library {kit.library} cannot be loaded from {python}: {error}") from error
+        library = db.Library.library_by_name(kit.library)
+    if library is None:
+        raise KitError(f"PCell library {kit.library} is not registered by {PCELL_MODULES[kit.name]}")
+    return library
 
 
 @dataclass
@@ -54,9 +76,7 @@ class Drawing:
         return box
 
     def pcell(self, name, params):
-        library = db.Library.library_by_name(self.kit.library)
-        if library is None:
-            raise KitError(f"PCell library {self.kit.library} is not loaded; run under klayout with KLAYOUT_PATH at the kit")
+        library = load_pcells(self.kit)
         cell = self.layout.create_cell(name, self.kit.library, params)
         if cell is None:
             raise KitError(f"PCell {name} is not in {self.kit.library}")
