@@ -67,6 +67,25 @@ def _ring_well(drawing, cell, inner, width, filled):
     return outer
 
 
+def _draw_guard(drawing, cell, kind, inner, width):
+    """The rings of one guard of the given kind around inner, labelled; returns the terminals and the ring sides."""
+    terminals = {}
+    tap = "n" if kind == "pmos" else "p"
+    outer, sides = draw_ring(drawing, cell, tap, inner, width)
+    bulk = "vdd" if kind == "pmos" else "vss"
+    terminals[bulk] = drawing.label(cell, bulk, "Metal1", sides[0])
+    if kind == "pmos":
+        _ring_well(drawing, cell, inner, width, filled=True)
+    if kind == "substrate":
+        # the n-well ring keeps its own spacing to the p+ ring and the well rules
+        gap = _well_gap(drawing)
+        well_inner = outer.enlarged(gap, gap)
+        _, well_sides = draw_ring(drawing, cell, "n", well_inner, width)
+        _ring_well(drawing, cell, well_inner, width, filled=False)
+        terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", well_sides[0])
+    return terminals, outer
+
+
 def guard_ring(drawing, kind, box, width, name=None):
     """Guard ring around box: kind 'nmos' (p+ ring), 'pmos' (n-well with an n+ ring) or 'substrate'
     (p+ ring inside an n-well ring)."""
@@ -74,24 +93,9 @@ def guard_ring(drawing, kind, box, width, name=None):
         raise PrimitiveError(f"guard ring kind {kind!r} is not nmos, pmos or substrate")
     if box.width() <= 0 or box.height() <= 0:
         raise PrimitiveError(f"enclosed box {box} is empty")
+    _check_width(drawing, width)
     cell = drawing.layout.create_cell(name or f"guard_{kind}")
-    box = drawing.snapped(box)
-    terminals = {}
-    if kind == "nmos":
-        outer, sides = draw_ring(drawing, cell, "p", box, width)
-        terminals["vss"] = drawing.label(cell, "vss", "Metal1", sides[0])
-    elif kind == "pmos":
-        outer, sides = draw_ring(drawing, cell, "n", box, width)
-        _ring_well(drawing, cell, box, width, filled=True)
-        terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", sides[0])
-    else:
-        outer, sides = draw_ring(drawing, cell, "p", box, width)
-        terminals["vss"] = drawing.label(cell, "vss", "Metal1", sides[0])
-        # the n-well ring keeps its own spacing to the p+ ring and the well rules
-        well_inner = outer.enlarged(_well_gap(drawing), _well_gap(drawing))
-        well_outer, well_sides = draw_ring(drawing, cell, "n", well_inner, width)
-        _ring_well(drawing, cell, well_inner, width, filled=False)
-        terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", well_sides[0])
+    terminals, _ = _draw_guard(drawing, cell, kind, drawing.snapped(box), width)
     return Placed(cell, terminals)
 
 
@@ -209,18 +213,15 @@ def _ordered(nets, bulk):
     return [net for net in nets if net != bulk] + [net for net in nets if net == bulk]
 
 
-def _finish_tracks(drawing, cell, rows_tracks, left, right, ring_outer, bulk_nets):
-    """Draw every track between left and right; a bulk track runs on to its ring and is tied to it."""
-    for net, y, ring in rows_tracks:
-        if net in bulk_nets:
-            outer = ring_outer[ring]
-            width = bulk_nets[net]
-            box = _track_box(y, outer.left, outer.right)
-            drawing.box(cell, "Metal2", box)
-            for x in (outer.left + width / 2, outer.right - width / 2):
-                drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2))
-        else:
-            drawing.box(cell, "Metal2", _track_box(y, left, right))
+def _finish_tracks(drawing, cell, tracks, inner, outer, bulk, width):
+    """Draw every track across inner; the bulk track runs on over the ring and is tied to both of its sides."""
+    for net, y in tracks.items():
+        if net != bulk:
+            drawing.box(cell, "Metal2", _track_box(y, inner.left, inner.right))
+            continue
+        drawing.box(cell, "Metal2", _track_box(y, outer.left, outer.right))
+        for x in (outer.left + width / 2, outer.right - width / 2):
+            drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2))
 
 
 def _row_extent(rows, above, below):
@@ -306,25 +307,14 @@ def _ringed_row(drawing, cell, row, ring_kind, width, box=None):
         center = extent.center()
         inner = drawing.snapped(db.DBox(center.x - box.width() / 2, center.y - box.height() / 2,
                                         center.x + box.width() / 2, center.y + box.height() / 2))
-    terminals = {}
-    tap = "p" if ring_kind in ("nmos", "substrate") else "n"
-    outer, sides = draw_ring(drawing, cell, tap, inner, width)
-    if ring_kind == "pmos":
-        _ring_well(drawing, cell, inner, width, filled=True)
-    tracks = [(net, y, 0) for net, y in above.items()] + [(net, y, 0) for net, y in below.items()]
-    _finish_tracks(drawing, cell, tracks, inner.left, inner.right, {0: outer}, {bulk: width})
+    terminals, outer = _draw_guard(drawing, cell, ring_kind, inner, width)
+    for tracks in (above, below):
+        _finish_tracks(drawing, cell, tracks, inner, outer, bulk, width)
     for net, y in list(above.items()) + list(below.items()):
         if net == bulk:
             continue
         box_track = _track_box(y, inner.left, inner.right)
         terminals[net] = drawing.label(cell, net, "Metal2", db.DBox(box_track.left, box_track.bottom, box_track.left + TRACK, box_track.top))
-    terminals[bulk] = drawing.label(cell, bulk, "Metal1", sides[0])
-    if ring_kind == "substrate":
-        gap = _well_gap(drawing)
-        well_inner = outer.enlarged(gap, gap)
-        _, well_sides = draw_ring(drawing, cell, "n", well_inner, width)
-        _ring_well(drawing, cell, well_inner, width, filled=False)
-        terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", well_sides[0])
     _thick_oxide(drawing, cell, [row])
     if row.kind == "p":
         _implant_gates(drawing, cell, row)
