@@ -1,3 +1,4 @@
+import contextlib
 import importlib
 import math
 import sys
@@ -63,6 +64,18 @@ class Drawing:
 
     def rule(self, key):
         return self.kit.rule(key)
+
+    @contextlib.contextmanager
+    def new_cell(self, name):
+        """A new cell that is removed again, with the PCell variants it placed, when drawing it fails."""
+        before = {each.cell_index() for each in self.layout.each_cell()}
+        cell = self.layout.create_cell(name)
+        try:
+            yield cell
+        except Exception:
+            added = [each.cell_index() for each in self.layout.each_cell() if each.cell_index() not in before]
+            self.layout.delete_cells(added)
+            raise
 
     def snap(self, value):
         return self.kit.snap(value)

@@ -43,14 +43,18 @@ class Kit:
         self.klayout_path = self.root / paths["klayout"]
         self.layers = self._read_layers(self.root / paths["layers"])
         self.rules = self._read_rules(self.root / paths["rules"])
-        self.grid = float(self.rules["grid"])
+        self.grid = self.rule("grid")
 
     @staticmethod
     def _read_layers(path):
         if not path.is_file():
             raise KitError(f"layer table {path} is missing")
+        try:
+            root = ElementTree.parse(path).getroot()
+        except ElementTree.ParseError as error:
+            raise KitError(f"layer table {path} cannot be read: {error}") from error
         layers = {}
-        for entry in ElementTree.parse(path).getroot().iter("properties"):
+        for entry in root.iter("properties"):
             name = entry.findtext("name")
             source = entry.findtext("source")
             if not name or not source:
@@ -68,7 +72,7 @@ class Kit:
             raise KitError(f"rule table {path} is missing")
         try:
             rules = json.loads(path.read_text())["techParams"]
-        except (ValueError, KeyError) as error:
+        except (ValueError, KeyError, TypeError) as error:
             raise KitError(f"rule table {path} cannot be read: {error}") from error
         return rules
 

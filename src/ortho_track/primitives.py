@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .devices import DeviceError, place_mos
+from .devices import DeviceError, check_mos, place_mos
 from .geometry import Placed, Terminal
 from .kit import KitError
 
@@ -21,6 +21,11 @@ def _check_width(drawing, width):
         raise PrimitiveError(f"ring width {width} um is below {least:.2f} um, one contact with its enclosure")
     if not drawing.kit.on_grid(width):
         raise PrimitiveError(f"ring width {width} um is off the {drawing.kit.grid} um grid")
+
+
+def _check_fingers(fingers):
+    if not isinstance(fingers, int) or fingers < 1:
+        raise DeviceError(f"finger count {fingers!r} is not a whole number of at least 1")
 
 
 def _sides(inner, width):
@@ -94,8 +99,8 @@ def guard_ring(drawing, kind, box, width, name=None):
     if box.width() <= 0 or box.height() <= 0:
         raise PrimitiveError(f"enclosed box {box} is empty")
     _check_width(drawing, width)
-    cell = drawing.layout.create_cell(name or f"guard_{kind}")
-    terminals, _ = _draw_guard(drawing, cell, kind, drawing.snapped(box), width)
+    with drawing.new_cell(name or f"guard_{kind}") as cell:
+        terminals, _ = _draw_guard(drawing, cell, kind, drawing.snapped(box), width)
     return Placed(cell, terminals)
 
 
@@ -238,13 +243,22 @@ def transmission_gate(drawing, wn, wp, ln=None, lp=None, fingers=1, ring=0.5, na
     kit = drawing.kit
     ln = kit.rule("nmosHV_minL") if ln is None else ln
     lp = kit.rule("pmosHV_minL") if lp is None else lp
-    cell = drawing.layout.create_cell(name or "tgate")
+    _check_fingers(fingers)
+    check_mos(kit, "n", wn, ln, fingers)
+    check_mos(kit, "p", wp, lp, fingers)
+    _check_width(drawing, ring)
+    with drawing.new_cell(name or "tgate") as cell:
+        terminals = _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring)
+    return Placed(cell, terminals)
+
+
+def _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring):
     segment_n = [{"source": "a", "drain": "b", "gate": "en"}]
     segment_p = [{"source": "a", "drain": "b", "gate": "enb"}]
     nrow = Row(drawing, cell, "n", wn / fingers, ln, fingers, segment_n, 0.0)
     # second row starts clear of the first ring, the gap between the rings and the second ring
     ring_pitch = nrow.bbox.width() + 2 * (RING_GAP + ring) + _well_gap(drawing) + RING_GAP
-    prow = Row(drawing, cell, "p", wp / fingers, lp, fingers, segment_p, nrow.bbox.left + ring_pitch - (0.0))
+    prow = Row(drawing, cell, "p", wp / fingers, lp, fingers, segment_p, nrow.bbox.left + ring_pitch)
     active_top = max(nrow.active_height, prow.active_height)
     lowest = min(nrow.lowest_poly(), prow.lowest_poly())
     above, below = _track_levels(["a", "b"], ["gate"], active_top, lowest)
@@ -272,9 +286,8 @@ def transmission_gate(drawing, wn, wp, ln=None, lp=None, fingers=1, ring=0.5, na
     terminals["vss"] = drawing.label(cell, "vss", "Metal1", sides_n[0])
     terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", sides_p[0])
     _thick_oxide(drawing, cell, [nrow, prow])
-    if prow.kind == "p":
-        _implant_gates(drawing, cell, prow)
-    return Placed(cell, terminals)
+    _implant_gates(drawing, cell, prow)
+    return terminals
 
 
 def _thick_oxide(drawing, cell, rows):
@@ -335,14 +348,16 @@ def common_centroid_pair(drawing, kind, w, l, fingers=1, pattern="ABBA", dummies
     if not isinstance(dummies, int) or dummies < 1:
         raise PrimitiveError("a row needs at least one dummy at each end")
     _check_width(drawing, ring)
+    _check_fingers(fingers)
+    check_mos(drawing.kit, kind, w * fingers, l, fingers)
     bulk = BULK[kind]
     nets = {"A": {"source": "s", "drain": "da", "gate": "ga"},
             "B": {"source": "s", "drain": "db", "gate": "gb"}}
     dummy = {"source": bulk, "drain": bulk, "gate": bulk}
     segments = [dummy] * dummies + [nets[letter] for letter in pattern] + [dummy] * dummies
-    cell = drawing.layout.create_cell(name or f"pair_{kind}")
-    row = Row(drawing, cell, kind, w, l, fingers, segments, 0.0)
-    terminals = _ringed_row(drawing, cell, row, "nmos" if kind == "n" else "pmos", ring)
+    with drawing.new_cell(name or f"pair_{kind}") as cell:
+        row = Row(drawing, cell, kind, w, l, fingers, segments, 0.0)
+        terminals = _ringed_row(drawing, cell, row, "nmos" if kind == "n" else "pmos", ring)
     return Placed(cell, terminals)
 
 
@@ -351,10 +366,12 @@ def guarded_device(drawing, kind, box, width, w, l, fingers=1, name=None):
     if kind not in ("nmos", "pmos", "substrate"):
         raise PrimitiveError(f"guard ring kind {kind!r} is not nmos, pmos or substrate")
     _check_width(drawing, width)
+    _check_fingers(fingers)
     device = "p" if kind == "pmos" else "n"
-    cell = drawing.layout.create_cell(name or f"guard_{kind}")
-    row = Row(drawing, cell, device, w / fingers, l, fingers, [{"source": "s", "drain": "d", "gate": "g"}], 0.0)
-    terminals = _ringed_row(drawing, cell, row, kind, width, box=box)
+    check_mos(drawing.kit, device, w, l, fingers)
+    with drawing.new_cell(name or f"guard_{kind}") as cell:
+        row = Row(drawing, cell, device, w / fingers, l, fingers, [{"source": "s", "drain": "d", "gate": "g"}], 0.0)
+        terminals = _ringed_row(drawing, cell, row, kind, width, box=box)
     return Placed(cell, terminals)
 
 

@@ -1,0 +1,76 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHONPATH := $(CURDIR)/src:$(CURDIR)/.deps
+
+PYTHON ?= python3
+KLAYOUT ?= klayout
+# xschem needs a HOME with a .xschem folder, and memory undo when many netlists start together
+XSCHEM_HOME := $(CURDIR)/build/home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+
+TABLE := layout/primitives.toml
+CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
+BENCHES := tb_switch tb_pair
+CONFIGS := primitives track_hold autozero_comparator
+LIBRARY := $(wildcard src/ortho_track/*.py)
+
+GDS := $(CELLS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DECKS := $(BENCHES:%=build/benches/%.spice)
+
+.PHONY: all layouts netlists benches signoff test unit pending clean
+
+all: signoff
+
+layouts: $(GDS)
+netlists: $(NETLISTS)
+benches: $(DECKS) build/benches/.spiceinit
+
+$(GDS) &: layout/primitives.py $(TABLE) $(LIBRARY)
+	$(KLAYOUT) -zz -r layout/primitives.py
+
+xschem/primitives/%.sch xschem/primitives/%.sym: $(TABLE) xschem/make_schematics.py
+	$(PYTHON) xschem/make_schematics.py $(TABLE) xschem/primitives
+
+build/xschem/%.spice: xschem/primitives/%.sch xschem/primitives/%.sym | $(XSCHEM_HOME)/.xschem
+	@mkdir -p build/xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $< > /dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+build/benches/%.spice: xschem/%.sch $(NETLISTS) | $(XSCHEM_HOME)/.xschem
+	@mkdir -p build/benches
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/benches -N $*.spice $< > /dev/null
+	@grep -q '^\.control' $@ || { echo "xschem wrote no control block for $*"; rm -f $@; exit 1; }
+
+# plain ngspice runs of the decks read the kit's models through this file
+build/benches/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+	@mkdir -p build/benches
+	cp $< $@
+
+$(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+signoff: layouts netlists benches
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; code=$$?; \
+	  cat build/signoff-$$config.txt; \
+	  last=$$(tail -n 1 build/signoff-$$config.txt); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; \
+	signoff lock || status=1; \
+	echo "open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit signoff
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

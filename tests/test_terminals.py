@@ -1,0 +1,101 @@
+import klayout.db as db
+import pytest
+
+from ortho_track.geometry import Drawing
+from ortho_track.primitives import common_centroid_pair, guard_ring, guarded_device, transmission_gate
+
+BOX = db.DBox(0, 0, 10, 6)
+
+PRIMITIVES = {
+    "tgate": (lambda drawing: transmission_gate(drawing, 2.0, 4.0), {"a", "b", "en", "enb", "vdd", "vss"}),
+    "tgate-fingers": (lambda drawing: transmission_gate(drawing, 4.0, 8.0, fingers=2),
+                      {"a", "b", "en", "enb", "vdd", "vss"}),
+    "pair-n": (lambda drawing: common_centroid_pair(drawing, "n", 2.0, 1.0, 2),
+               {"s", "da", "db", "ga", "gb", "vss"}),
+    "pair-p": (lambda drawing: common_centroid_pair(drawing, "p", 2.0, 1.0, 2, dummies=2),
+               {"s", "da", "db", "ga", "gb", "vdd"}),
+    "guarded-nmos": (lambda drawing: guarded_device(drawing, "nmos", BOX, 0.5, 2.0, 1.0), {"d", "g", "s", "vss"}),
+    "guarded-pmos": (lambda drawing: guarded_device(drawing, "pmos", BOX, 0.5, 2.0, 1.0), {"d", "g", "s", "vdd"}),
+    "guarded-substrate": (lambda drawing: guarded_device(drawing, "substrate", BOX, 0.5, 2.0, 1.0),
+                          {"d", "g", "s", "vss", "vdd"}),
+    "ring-nmos": (lambda drawing: guard_ring(drawing, "nmos", BOX, 0.5), {"vss"}),
+    "ring-pmos": (lambda drawing: guard_ring(drawing, "pmos", BOX, 0.5), {"vdd"}),
+    "ring-substrate": (lambda drawing: guard_ring(drawing, "substrate", BOX, 0.5), {"vss", "vdd"}),
+}
+
+TERMINALS = [pytest.param(primitive, net, id=f"{primitive}-{net}")
+             for primitive, (_, nets) in PRIMITIVES.items() for net in sorted(nets)]
+
+
+@pytest.fixture(scope="module")
+def built(kit):
+    cache = {}
+
+    def build(primitive):
+        if primitive not in cache:
+            drawing = Drawing(kit)
+            cache[primitive] = drawing, PRIMITIVES[primitive][0](drawing)
+        return cache[primitive]
+
+    return build
+
+
+def region(drawing, cell, metal, purpose):
+    return db.Region(cell.begin_shapes_rec(drawing.index(metal, purpose)))
+
+
+def metal_nets(drawing, cell):
+    # connectivity of Metal1, Via1 and Metal2 only
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(drawing.layout, cell, []))
+    layers = {name: netlist.make_layer(drawing.index(name), name) for name in ("Metal1", "Via1", "Metal2")}
+    for layer in layers.values():
+        netlist.connect(layer)
+    netlist.connect(layers["Metal1"], layers["Via1"])
+    netlist.connect(layers["Via1"], layers["Metal2"])
+    netlist.extract_netlist()
+    return netlist, layers
+
+
+@pytest.mark.parametrize("primitive", PRIMITIVES)
+def test_terminal_names(built, primitive):
+    _, placed = built(primitive)
+    assert set(placed.terminals) == PRIMITIVES[primitive][1]
+
+
+@pytest.mark.parametrize("primitive, net", TERMINALS)
+def test_terminal_on_metal(built, primitive, net):
+    drawing, placed = built(primitive)
+    terminal = placed.terminals[net]
+    box = db.Region(terminal.box.to_itype(drawing.layout.dbu))
+    assert terminal.layer in ("Metal1", "Metal2")
+    assert (box - region(drawing, placed.cell, terminal.layer, "drawing")).is_empty()
+
+
+@pytest.mark.parametrize("primitive, net", TERMINALS)
+def test_terminal_pinned(built, primitive, net):
+    drawing, placed = built(primitive)
+    terminal = placed.terminals[net]
+    box = db.Region(terminal.box.to_itype(drawing.layout.dbu))
+    assert (box - region(drawing, placed.cell, terminal.layer, "pin")).is_empty()
+
+
+@pytest.mark.parametrize("primitive, net", TERMINALS)
+def test_terminal_labelled(built, primitive, net):
+    drawing, placed = built(primitive)
+    terminal = placed.terminals[net]
+    box = terminal.box.to_itype(drawing.layout.dbu)
+    texts = db.Texts(placed.cell.begin_shapes_rec(drawing.index(terminal.layer, "text")))
+    assert any(text.string == net and box.contains(text.position()) for text in texts.each())
+
+
+@pytest.mark.parametrize("primitive", PRIMITIVES)
+def test_terminals_on_separate_nets(built, primitive):
+    drawing, placed = built(primitive)
+    netlist, layers = metal_nets(drawing, placed.cell)
+    found = {}
+    for net, terminal in placed.terminals.items():
+        probed = netlist.probe_net(layers[terminal.layer], terminal.center)
+        assert probed is not None, net
+        found[net] = (probed.circuit().name, probed.expanded_name())
+    assert len(set(found.values())) == len(found), found
+

@@ -1,0 +1,48 @@
+# ortho-track
+
+ortho-track is a Python library of layout primitives on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd) and the analog blocks built from it. Each primitive is a function that draws into a klayout.db layout, places the kit's SG13_dev PCells and returns its cell together with the positions of its terminals. Matched devices are drawn once, in the library, and every block reuses them.
+
+The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). Neither is built yet. The primitives built so far are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate and the common-centroid pair. Their reference manual is `doc/primitives.rst`.
+
+## Set-up and use
+
+Two commands do all the set-up and work on a fresh machine, from the root of a clone.
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout, schematic netlist and testbench deck from source and runs `signoff run` on each configuration in `signoff/` |
+| `make test` | runs the unit tests, then the same sign-off, and prints `signoff/pending` |
+
+CI runs `.ci/run`, which installs the Python packages it needs into `.deps/` of the clone and calls `make test`. `make test` fails when any `signoff run` ends in FAIL or ERROR, or when `signoff lock` fails.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and every specification row on the extracted netlists. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. |
+| KLayout 0.30 (`klayout -zz -r`) with the klayout Python module | layout scripts |
+| xschem 3.4 | schematics, symbols and testbenches, netlisted to SPICE |
+| ngspice 45 | simulation, with the kit's `.spiceinit` and the cornerMOShv, cornerRES and cornerCAP libraries |
+| Magic and Netgen | used by `signoff` for extraction and LVS |
+| pytest | unit tests |
+
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Layer numbers come from the kit's `sg13g2.lyp` and rule values from its `sg13g2_tech.json`.
+
+CACE is not used yet, because no block datasheet exists. The benches are plain ngspice decks that `signoff` runs at each corner. A deck also runs alone from `build/benches` with `PDK=ihp-sg13g2 ngspice -b DECK`, where `make` has copied the kit's `.spiceinit`.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `src/ortho_track` | the library: kit layers and rules, PCell placement, routing, primitives |
+| `layout` | the layout scripts and the table of every signed-off primitive size (`primitives.toml`) |
+| `xschem` | testbenches; `xschem/primitives` holds the schematic and symbol of every listed size, written by `xschem/make_schematics.py` from the same table |
+| `signoff` | the configurations, the copies of the locked limits and the pending list |
+| `tests` | pytest |
+| `doc` | reference manuals and the design review table |
+
+GDS, waveforms and extraction output are build products under `build/` and are never committed.
+
+## Open items
+
+`signoff/pending` lists every row, cell and fault that is not built or not met yet, each with its reason. No release is cut while it holds a row.
