@@ -128,35 +128,74 @@ class Drawing:
             self.box(cell, "Cont", cut)
 
     def via_rules(self, via):
+        """Cut size, cut space and the enclosures by the metal below and the metal above."""
         if via == "Via1":
-            return self.rule("V1_a"), self.rule("V1_b1"), self.rule("V1_c1")
+            return self.rule("V1_a"), self.rule("V1_b1"), self.rule("V1_c1"), self.rule("Mn_c1")
         if via in ("Via2", "Via3", "Via4"):
-            return self.rule("Vn_a"), self.rule("Vn_b1"), self.rule("Vn_c1")
+            return self.rule("Vn_a"), self.rule("Vn_b1"), self.rule("Vn_c1"), self.rule("Mn_c1")
         if via == "TopVia1":
-            return self.rule("TV1_a"), self.rule("TV1_b"), self.rule("TV1_c")
-        return self.rule("TV2_a"), self.rule("TV2_b"), self.rule("TV2_c")
+            return self.rule("TV1_a"), self.rule("TV1_b"), self.rule("TV1_c"), self.rule("TV1_d")
+        if via == "TopVia2":
+            return self.rule("TV2_a"), self.rule("TV2_b"), self.rule("TV2_c"), self.rule("TV2_d")
+        raise KitError(f"{via} is not a via of {self.kit.name}")
 
-    def pad_size(self, bottom, top):
-        # smallest square that holds one cut of every via between two metals
-        low, high = sorted((METALS.index(bottom), METALS.index(top)))
-        size = 0.0
-        for via in VIAS[low:high]:
-            cut, _, enclosure = self.via_rules(via)
-            size = max(size, cut + 2 * enclosure)
-        return self.snap(size)
+    def metal_rules(self, metal):
+        """Least width and least area of a metal."""
+        if metal == "Metal1":
+            return self.rule("M1_a"), self.rule("M1_d")
+        if metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+            return self.rule("Mn_a"), self.rule("Mn_d")
+        if metal == "TopMetal1":
+            return self.rule("TM1_a"), 0.0
+        return self.rule("TM2_a"), 0.0
 
-    def via_stack(self, cell, bottom, top, box):
+    def _levels(self, bottom, top):
         for name in (bottom, top):
             if name not in METALS:
                 raise KitError(f"{name} is not a metal of {self.kit.name}")
         low, high = sorted((METALS.index(bottom), METALS.index(top)))
+        if low == high:
+            raise KitError(f"a via stack joins two different metals, not {bottom} to itself")
+        return low, high
+
+    def pad_size(self, bottom, top):
+        """Smallest square that holds one cut of every via between two metals and meets each metal's rules."""
+        low, high = self._levels(bottom, top)
+        size = 0.0
+        for via in VIAS[low:high]:
+            cut, _, below, above = self.via_rules(via)
+            size = max(size, cut + 2 * max(below, above))
+        for metal in METALS[low:high + 1]:
+            width, area = self.metal_rules(metal)
+            size = max(size, width, math.sqrt(area))
+        return math.ceil(size / self.kit.grid - 1e-6) * self.kit.grid
+
+    def via_stack(self, cell, bottom, top, box, along=None):
+        """Cuts of every via between two metals inside box, and each metal over box, grown to its least area
+        along x or y (by default along the longer side, x for a square)."""
+        if along is None:
+            along = "x" if box.width() >= box.height() - 1e-6 else "y"
+        if along not in ("x", "y"):
+            raise KitError(f"a pad grows along x or y, not {along!r}")
+        low, high = self._levels(bottom, top)
         for level in range(low, high):
-            via = VIAS[level]
-            size, space, enclosure = self.via_rules(via)
-            for cut in self.array(box, size, space, enclosure):
-                self.box(cell, via, cut)
-        for level in range(low, high + 1):
-            self.box(cell, METALS[level], box)
+            size, space, below, above = self.via_rules(VIAS[level])
+            for cut in self.array(box, size, space, max(below, above)):
+                self.box(cell, VIAS[level], cut)
+        for metal in METALS[low:high + 1]:
+            width, area = self.metal_rules(metal)
+            if min(box.width(), box.height()) < width - 1e-9:
+                raise KitError(f"a via stack of {box.width():.3f} x {box.height():.3f} um is narrower than {metal}'s {width} um")
+            grown = box
+            if box.width() * box.height() < area - 1e-9:
+                # grow along the track, so that the pad keeps its width across it
+                if along == "x":
+                    extra = (area / box.height() - box.width()) / 2
+                    grown = box.enlarged(self.snap(extra + self.kit.grid), 0)
+                else:
+                    extra = (area / box.width() - box.height()) / 2
+                    grown = box.enlarged(0, self.snap(extra + self.kit.grid))
+            self.box(cell, metal, grown)
         return box
 
     def wire(self, cell, metal, start, end, width):
@@ -165,6 +204,9 @@ class Drawing:
             raise KitError(f"{metal} is not a routing layer")
         if abs(start[0] - end[0]) > 1e-9 and abs(start[1] - end[1]) > 1e-9:
             raise KitError("a wire runs horizontally or vertically")
+        least = self.rule("Gat_a") if metal == "GatPoly" else self.metal_rules(metal)[0]
+        if width < least - 1e-9:
+            raise KitError(f"a {metal} wire of {width} um is narrower than the kit's {least} um")
         half = width / 2
         box = db.DBox(min(start[0], end[0]) - half, min(start[1], end[1]) - half,
                       max(start[0], end[0]) + half, max(start[1], end[1]) + half)

@@ -178,7 +178,7 @@ class Row:
             y = tracks[net]
             xc = box.center().x
             drawing.box(cell, "Metal1", db.DBox(box.left, box.bottom, box.right, y))
-            drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(xc - TRACK / 2, y - TRACK / 2, xc + TRACK / 2, y + TRACK / 2))
+            drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(xc - TRACK / 2, y - TRACK / 2, xc + TRACK / 2, y + TRACK / 2), along="x")
 
     def route_gates(self, tracks):
         drawing, cell = self.drawing, self.cell
@@ -194,7 +194,7 @@ class Row:
             half_metal = cut / 2 + metal_enclosure
             y = tracks[net]
             drawing.box(cell, "Metal1", db.DBox(xc - half_metal, y, xc + half_metal, y_contact + half_metal))
-            drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(xc - TRACK / 2, y - TRACK / 2, xc + TRACK / 2, y + TRACK / 2))
+            drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(xc - TRACK / 2, y - TRACK / 2, xc + TRACK / 2, y + TRACK / 2), along="x")
 
     def lowest_poly(self):
         cut = self.drawing.rule("Cnt_a")
@@ -226,7 +226,7 @@ def _finish_tracks(drawing, cell, tracks, inner, outer, bulk, width):
             continue
         drawing.box(cell, "Metal2", _track_box(y, outer.left, outer.right))
         for x in (outer.left + width / 2, outer.right - width / 2):
-            drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2))
+            drawing.via_stack(cell, "Metal1", "Metal2", db.DBox(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, y + TRACK / 2), along="x")
 
 
 def _row_extent(rows, above, below):
