@@ -2,7 +2,6 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export PYTHONPATH := $(CURDIR)/src:$(CURDIR)/.deps
 
 PYTHON ?= python3
 KLAYOUT ?= klayout
@@ -64,8 +63,13 @@ signoff: layouts netlists benches
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-unit:
-	$(PYTHON) -m pytest -q tests
+# python packages go into the clone, not into the machine
+.deps/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --upgrade --target .deps pytest "klayout>=0.30"
+	touch $@
+
+unit: .deps/.installed
+	PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m pytest -q tests
 
 test: unit signoff
 

@@ -148,4 +148,6 @@ The figures below come from ``signoff run signoff/primitives.toml`` (signoff 1.6
      -
      - reported
 
+The crossings that the specification's ranges also allow were run once on the extracted netlist of tgate_n4_p8 with ``signoff sim signoff/primitives.toml switch``, giving 713 ohm at ss, 3.0 V and -40 C (``--corner slow --at temp=-40``) and 879 ohm at ff, 3.0 V and 125 C (``--corner fast --at temp=125 --at vdd=3.0``). The slow corner remains the worst case.
+
 The switch bench holds ``a`` at vdd/2 + 5 mV and ``b`` at vdd/2 - 5 mV with the gate closed, and divides the 10 mV by the current. The tt figure is half of the 1.30 kohm that "Kit and tool notes", section Figures measured with the kit's models, gives for a gate of half the width, as expected for two such gates in parallel. The pair bench feeds 10 uA into each drain of a diode-connected pair and prints the difference of the two gate voltages. Without mismatch it reads below 1 nV at every corner, so the spread is the devices' own mismatch.
