@@ -49,12 +49,12 @@ Guard rings
      - the p+ ring, and outside it an n+ ring in its own n-well ring
      - ``vss``, ``vdd``
 
-The ring width must hold one contact with its enclosure, at least 0.30 um. The n-well ring of the substrate guard lies 0.85 um outside the p+ ring. Note that the n+ rings carry no nBuLay, unlike the kit's ntap1, so the 1 um width of NBL.a does not apply to them.
+The ring width must hold one contact with its enclosure, at least 0.30 um. An n+ ring must be at least 1 um wide. The rings carry no nBuLay, so NBL.a does not bind them, but they keep the width that it sets for the kit's ntap1, so that an ntap1 can stand in for any side of a ring. The n-well ring of the substrate guard lies 0.85 um outside the p+ ring and has the same width.
 
 Transmission gate
 -----------------
 
-``transmission_gate(drawing, wn, wp, ln, lp, fingers, ring)`` places an sg13_hv_nmos in a p+ ring and an sg13_hv_pmos in an n-well ring side by side. Their sources join on the Metal2 track ``a`` and their drains on ``b``, and both tracks run across the two rings. Each gate has its own Metal2 track.
+``transmission_gate(drawing, wn, wp, ln, lp, fingers, ring, well_ring)`` places an sg13_hv_nmos in a p+ ring of width ``ring`` (0.5 um) and an sg13_hv_pmos in an n-well with an n+ ring of width ``well_ring`` (1 um) side by side. ``wn`` and ``wp`` are total widths, split over ``fingers`` gate fingers. Their sources join on the Metal2 track ``a`` and their drains on ``b``, and both tracks run across the two rings. Each gate has its own Metal2 track.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ Transmission gate
 Common-centroid pair
 --------------------
 
-``common_centroid_pair(drawing, kind, w, l, fingers, pattern, dummies, ring)`` places one PCell segment for each letter of ``pattern``, each with ``fingers`` gate fingers of width ``w``, and ``dummies`` segments at both ends. A device therefore has a total width of ``w`` times ``fingers`` times its count in the pattern. The pattern must hold as many A as B and give both one centroid (ABBA, ABBAABBA). Sources join on track ``s``, drains on ``da`` and ``db``, gates on ``ga`` and ``gb``. The dummies have gate, source and drain on the bulk track, which is tied to the guard ring at both of its ends. An NMOS pair sits in a p+ ring (bulk ``vss``) and a PMOS pair in an n-well with an n+ ring (bulk ``vdd``).
+``common_centroid_pair(drawing, kind, w, l, fingers, pattern, dummies, ring)`` places one PCell segment for each letter of ``pattern`` and ``dummies`` segments of the same size at both ends. Each device has ``fingers`` gate fingers of width ``w``, shared equally among its segments, so its total width is ``w`` times ``fingers``. The pattern must hold as many A as B and give both one centroid (ABBA, ABBAABBA), and ``fingers`` must be a multiple of the count of A. The ring is 0.5 um wide around an NMOS pair and 1 um around a PMOS pair unless ``ring`` is given. Sources join on track ``s``, drains on ``da`` and ``db``, gates on ``ga`` and ``gb``. The dummies have gate, source and drain on the bulk track, which is tied to the guard ring at both of its ends. An NMOS pair sits in a p+ ring (bulk ``vss``) and a PMOS pair in an n-well with an n+ ring (bulk ``vdd``).
 
 Signed-off sizes
 ----------------
@@ -93,32 +93,32 @@ Every size is a cell of its own in ``layout/primitives.toml``, drawn by ``layout
      - 20 x 12 um box, 1 um ring, NMOS 4/2 um in two fingers
      - 310.2
    * - guard_pmos_10x6
-     - 10 x 6 um box, 0.5 um ring, PMOS 2/1 um
-     - 85.9
+     - 10 x 6 um box, 1 um ring, PMOS 2/1 um
+     - 105.8
    * - guard_pmos_20x12
-     - 20 x 12 um box, 1 um ring, PMOS 4/2 um in two fingers
-     - 325.5
+     - 20 x 12 um box, 1.5 um ring, PMOS 4/2 um in two fingers
+     - 363.5
    * - guard_sub_10x6
-     - 10 x 6 um box, 0.5 um rings, NMOS 2/1 um
-     - 144.4
+     - 10 x 6 um box, 1 um rings, NMOS 2/1 um
+     - 197.1
    * - guard_sub_20x12
-     - 20 x 12 um box, 1 um rings, NMOS 4/2 um in two fingers
-     - 476.0
+     - 20 x 12 um box, 1.5 um rings, NMOS 4/2 um in two fingers
+     - 568.7
    * - tgate_n4_p8
      - NMOS 4/0.45 um and PMOS 8/0.4 um, two fingers each (the track-and-hold switch)
-     - 96.6
+     - 117.3
    * - tgate_n2_p4
      - NMOS 2/0.45 um and PMOS 4/0.4 um, one finger each
-     - 81.9
-   * - pair_n_w2_l1_f2_abba
-     - NMOS, 2 um fingers, L 1 um, two fingers a segment, ABBA, one dummy each end (8/1 um a device)
+     - 101.0
+   * - pair_n_w2_l1_f4_abba
+     - NMOS, L 1 um, four 2 um fingers a device, ABBA, one dummy each end (8/1 um a device)
      - 209.6
-   * - pair_n_w1_l2_f1_abbaabba
-     - NMOS, 1 um fingers, L 2 um, one finger a segment, ABBAABBA, one dummy each end (4/2 um a device)
+   * - pair_n_w1_l2_f4_abbaabba
+     - NMOS, L 2 um, four 1 um fingers a device, ABBAABBA, one dummy each end (4/2 um a device)
      - 268.4
-   * - pair_p_w2_l1_f2_abba
-     - PMOS, 2 um fingers, L 1 um, two fingers a segment, ABBA, two dummies each end (8/1 um a device)
-     - 296.1
+   * - pair_p_w2_l1_f4_abba
+     - PMOS, L 1 um, four 2 um fingers a device, ABBA, two dummies each end (8/1 um a device)
+     - 337.8
 
 Figures
 -------
@@ -142,7 +142,7 @@ The figures below come from ``signoff run signoff/primitives.toml`` (signoff 1.6
      - 375
      - at most 2000
    * - gate-voltage offset at 10 uA, mean and 3 sigma of 40 samples (mV)
-     - pair_n_w2_l1_f2_abba
+     - pair_n_w2_l1_f4_abba
      - -1.13 +- 10.62
      -
      -

@@ -14,6 +14,8 @@ PAIR_ERRORS = [
     pytest.param({"dummies": 0}, "at least one dummy", id="no-dummy"),
     pytest.param({"ring": 0.29}, "below 0.30 um", id="thin-ring"),
     pytest.param({"kind": "x"}, "kind 'x'", id="unknown-kind"),
+    pytest.param({"fingers": 3}, "do not share out", id="odd-fingers"),
+    pytest.param({"kind": "p", "ring": 0.995}, "width of an ntap1", id="thin-well-ring"),
 ]
 
 GUARD_ERRORS = [
@@ -50,7 +52,8 @@ def test_pair_rejected(drawing, change, message):
 
 @pytest.mark.parametrize("pattern", ["ABBA", "BAAB", "ABBAABBA", "abba"])
 def test_pair_pattern_accepted(drawing, pattern):
-    assert common_centroid_pair(drawing, "n", 1.0, 1.0, pattern=pattern).cell.name == "pair_n"
+    fingers = pattern.upper().count("A")
+    assert common_centroid_pair(drawing, "n", 1.0, 1.0, fingers=fingers, pattern=pattern).cell.name == "pair_n"
 
 
 def test_pair_ring_at_minimum(drawing):
@@ -67,6 +70,21 @@ def test_guard_rejected(drawing, draw, message):
 
 def test_guard_ring_at_minimum(drawing):
     assert set(guard_ring(drawing, "nmos", BOX, 0.30).terminals) == {"vss"}
+    assert set(guard_ring(drawing, "pmos", BOX, 1.0).terminals) == {"vdd"}
+    assert common_centroid_pair(drawing, "p", 1.0, 1.0, ring=1.0).cell.name == "pair_p"
+
+
+@pytest.mark.parametrize("draw", [
+    pytest.param(lambda drawing: guard_ring(drawing, "pmos", BOX, 0.995), id="pmos-ring"),
+    pytest.param(lambda drawing: guard_ring(drawing, "substrate", BOX, 0.995), id="substrate-ring"),
+    pytest.param(lambda drawing: guarded_device(drawing, "pmos", BOX, 0.995, 2.0, 1.0), id="guarded-pmos"),
+    pytest.param(lambda drawing: transmission_gate(drawing, 2.0, 4.0, well_ring=0.995), id="tgate-well"),
+])
+def test_well_ring_below_ntap_width(drawing, draw):
+    before = len(list(drawing.layout.each_cell()))
+    with pytest.raises(PrimitiveError, match="width of an ntap1"):
+        draw(drawing)
+    assert len(list(drawing.layout.each_cell())) == before
 
 
 @pytest.mark.parametrize("draw, error, message", LATE_ERRORS)

@@ -56,7 +56,7 @@ def test_transmission_gate(schematics):
 
 def test_pair(schematics):
     entry = {"name": "pair", "primitive": "common_centroid_pair", "kind": "n", "w": 2.0, "l": 1.0,
-             "fingers": 2, "pattern": "ABBA", "dummies": 1}
+             "fingers": 4, "pattern": "ABBA", "dummies": 1}
     ports, devices = schematics.ports_and_devices(entry)
     assert ports == ["da", "db", "ga", "gb", "s", "vss"]
     assert len(devices) == 6

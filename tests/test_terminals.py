@@ -15,12 +15,12 @@ PRIMITIVES = {
     "pair-p": (lambda drawing: common_centroid_pair(drawing, "p", 2.0, 1.0, 2, dummies=2),
                {"s", "da", "db", "ga", "gb", "vdd"}),
     "guarded-nmos": (lambda drawing: guarded_device(drawing, "nmos", BOX, 0.5, 2.0, 1.0), {"d", "g", "s", "vss"}),
-    "guarded-pmos": (lambda drawing: guarded_device(drawing, "pmos", BOX, 0.5, 2.0, 1.0), {"d", "g", "s", "vdd"}),
-    "guarded-substrate": (lambda drawing: guarded_device(drawing, "substrate", BOX, 0.5, 2.0, 1.0),
+    "guarded-pmos": (lambda drawing: guarded_device(drawing, "pmos", BOX, 1.0, 2.0, 1.0), {"d", "g", "s", "vdd"}),
+    "guarded-substrate": (lambda drawing: guarded_device(drawing, "substrate", BOX, 1.0, 2.0, 1.0),
                           {"d", "g", "s", "vss", "vdd"}),
     "ring-nmos": (lambda drawing: guard_ring(drawing, "nmos", BOX, 0.5), {"vss"}),
-    "ring-pmos": (lambda drawing: guard_ring(drawing, "pmos", BOX, 0.5), {"vdd"}),
-    "ring-substrate": (lambda drawing: guard_ring(drawing, "substrate", BOX, 0.5), {"vss", "vdd"}),
+    "ring-pmos": (lambda drawing: guard_ring(drawing, "pmos", BOX, 1.0), {"vdd"}),
+    "ring-substrate": (lambda drawing: guard_ring(drawing, "substrate", BOX, 1.0), {"vss", "vdd"}),
 }
 
 TERMINALS = [pytest.param(primitive, net, id=f"{primitive}-{net}")

@@ -58,9 +58,9 @@ def ports_and_devices(entry):
     if primitive == "common_centroid_pair":
         kind = entry["kind"]
         bulk = "vss" if kind == "n" else "vdd"
-        fingers = entry.get("fingers", 1)
-        w = entry["w"] * fingers
         pattern = entry.get("pattern", "ABBA").upper()
+        fingers = entry.get("fingers", 2) // pattern.count("A")
+        w = entry["w"] * fingers
         dummies = entry.get("dummies", 1)
         nets = {"A": {"d": "da", "g": "ga", "s": "s", "b": bulk}, "B": {"d": "db", "g": "gb", "s": "s", "b": bulk}}
         dummy = {"d": bulk, "g": bulk, "s": bulk, "b": bulk}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {gate-voltage difference of the common-centroid pair, both halves diode-connected at the reference current} -260 -300 0 0 0.3 0.3 {}
-C {primitives/pair_n_w2_l1_f2_abba.sym} 200 -100 0 0 {name=x1}
+C {primitives/pair_n_w2_l1_f4_abba.sym} 200 -100 0 0 {name=x1}
 C {lab_pin.sym} 140 -100 0 0 {name=l1 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 140 -80 0 0 {name=l2 sig_type=std_logic lab=gb}
 C {lab_pin.sym} 140 -60 0 0 {name=l3 sig_type=std_logic lab=ga}

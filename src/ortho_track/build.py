@@ -30,10 +30,10 @@ def draw_entry(drawing, entry):
                               entry.get("fingers", 1), name=name)
     if primitive == "transmission_gate":
         return transmission_gate(drawing, entry["wn"], entry["wp"], entry.get("ln"), entry.get("lp"),
-                                 entry.get("fingers", 1), entry.get("ring", 0.5), name=name)
+                                 entry.get("fingers", 1), entry.get("ring", 0.5), entry.get("well_ring", 1.0), name=name)
     if primitive == "common_centroid_pair":
-        return common_centroid_pair(drawing, entry["kind"], entry["w"], entry["l"], entry.get("fingers", 1),
-                                    entry.get("pattern", "ABBA"), entry.get("dummies", 1), entry.get("ring", 0.5), name=name)
+        return common_centroid_pair(drawing, entry["kind"], entry["w"], entry["l"], entry.get("fingers", 2),
+                                    entry.get("pattern", "ABBA"), entry.get("dummies", 1), entry.get("ring"), name=name)
     raise ValueError(f"cell {name} names no known primitive ({primitive!r})")
 
 

@@ -9,16 +9,20 @@ TRACK_SPACE = 0.30
 SEGMENT_GAP = 0.42
 RING_GAP = 0.50
 BULK = {"n": "vss", "p": "vdd"}
+# the n+ rings keep the width that NBL.a sets for the kit's ntap1, so that an ntap1 can stand in for a ring side
+NTAP_WIDTH = 1.0
 
 
 class PrimitiveError(ValueError):
     pass
 
 
-def _check_width(drawing, width):
+def _check_width(drawing, width, tap="p"):
     least = drawing.rule("Cnt_a") + 2 * drawing.rule("Cnt_c")
     if width < least - 1e-9:
         raise PrimitiveError(f"ring width {width} um is below {least:.2f} um, one contact with its enclosure")
+    if tap == "n" and width < NTAP_WIDTH - 1e-9:
+        raise PrimitiveError(f"n+ ring width {width} um is below {NTAP_WIDTH} um, the width of an ntap1")
     if not drawing.kit.on_grid(width):
         raise PrimitiveError(f"ring width {width} um is off the {drawing.kit.grid} um grid")
 
@@ -41,7 +45,7 @@ def _sides(inner, width):
 
 def draw_ring(drawing, cell, tap, inner, width):
     """One diffusion ring around inner: tap 'p' is p+ in the substrate, 'n' is n+ for an n-well."""
-    _check_width(drawing, width)
+    _check_width(drawing, width, tap)
     outer, sides = _sides(inner, width)
     dbu = drawing.layout.dbu
     ring = db.Region(outer.to_itype(dbu)) - db.Region(inner.to_itype(dbu))
@@ -98,7 +102,7 @@ def guard_ring(drawing, kind, box, width, name=None):
         raise PrimitiveError(f"guard ring kind {kind!r} is not nmos, pmos or substrate")
     if box.width() <= 0 or box.height() <= 0:
         raise PrimitiveError(f"enclosed box {box} is empty")
-    _check_width(drawing, width)
+    _check_width(drawing, width, "p" if kind == "nmos" else "n")
     with drawing.new_cell(name or f"guard_{kind}") as cell:
         terminals, _ = _draw_guard(drawing, cell, kind, drawing.snapped(box), width)
     return Placed(cell, terminals)
@@ -238,7 +242,7 @@ def _row_extent(rows, above, below):
     return db.DBox(bbox.left, min(bottom, bbox.bottom), bbox.right, max(top, bbox.top))
 
 
-def transmission_gate(drawing, wn, wp, ln=None, lp=None, fingers=1, ring=0.5, name=None):
+def transmission_gate(drawing, wn, wp, ln=None, lp=None, fingers=1, ring=0.5, well_ring=NTAP_WIDTH, name=None):
     """CMOS transmission gate: sg13_hv_nmos and sg13_hv_pmos in parallel between a and b."""
     kit = drawing.kit
     ln = kit.rule("nmosHV_minL") if ln is None else ln
@@ -247,17 +251,18 @@ def transmission_gate(drawing, wn, wp, ln=None, lp=None, fingers=1, ring=0.5, na
     check_mos(kit, "n", wn, ln, fingers)
     check_mos(kit, "p", wp, lp, fingers)
     _check_width(drawing, ring)
+    _check_width(drawing, well_ring, "n")
     with drawing.new_cell(name or "tgate") as cell:
-        terminals = _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring)
+        terminals = _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring, well_ring)
     return Placed(cell, terminals)
 
 
-def _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring):
+def _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring, well_ring):
     segment_n = [{"source": "a", "drain": "b", "gate": "en"}]
     segment_p = [{"source": "a", "drain": "b", "gate": "enb"}]
     nrow = Row(drawing, cell, "n", wn / fingers, ln, fingers, segment_n, 0.0)
     # second row starts clear of the first ring, the gap between the rings and the second ring
-    ring_pitch = nrow.bbox.width() + 2 * (RING_GAP + ring) + _well_gap(drawing) + RING_GAP
+    ring_pitch = nrow.bbox.width() + 2 * RING_GAP + ring + well_ring + _well_gap(drawing) + RING_GAP
     prow = Row(drawing, cell, "p", wp / fingers, lp, fingers, segment_p, nrow.bbox.left + ring_pitch)
     active_top = max(nrow.active_height, prow.active_height)
     lowest = min(nrow.lowest_poly(), prow.lowest_poly())
@@ -270,8 +275,8 @@ def _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring):
     inner_n = db.DBox(nrow.bbox.left, extent.bottom, nrow.bbox.right, extent.top).enlarged(RING_GAP, RING_GAP)
     inner_p = db.DBox(prow.bbox.left, extent.bottom, prow.bbox.right, extent.top).enlarged(RING_GAP, RING_GAP)
     outer_n, sides_n = draw_ring(drawing, cell, "p", inner_n, ring)
-    outer_p, sides_p = draw_ring(drawing, cell, "n", inner_p, ring)
-    _ring_well(drawing, cell, inner_p, ring, filled=True)
+    outer_p, sides_p = draw_ring(drawing, cell, "n", inner_p, well_ring)
+    _ring_well(drawing, cell, inner_p, well_ring, filled=True)
     terminals = {}
     for net in ("a", "b"):
         box = _track_box(above[net], inner_n.left, inner_p.right)
@@ -334,8 +339,9 @@ def _ringed_row(drawing, cell, row, ring_kind, width, box=None):
     return terminals
 
 
-def common_centroid_pair(drawing, kind, w, l, fingers=1, pattern="ABBA", dummies=1, ring=0.5, name=None):
-    """Two matched devices A and B in one row after pattern, with dummies at both ends, inside their guard ring."""
+def common_centroid_pair(drawing, kind, w, l, fingers=2, pattern="ABBA", dummies=1, ring=None, name=None):
+    """Two matched devices A and B in one row after pattern, with dummies at both ends, inside their guard ring.
+    Each device has fingers gate fingers of width w, shared equally among its segments of the pattern."""
     if kind not in ("n", "p"):
         raise PrimitiveError(f"pair kind {kind!r} is not n or p")
     pattern = pattern.upper()
@@ -347,16 +353,23 @@ def common_centroid_pair(drawing, kind, w, l, fingers=1, pattern="ABBA", dummies
         raise PrimitiveError(f"pattern {pattern!r} does not share one centroid")
     if not isinstance(dummies, int) or dummies < 1:
         raise PrimitiveError("a row needs at least one dummy at each end")
-    _check_width(drawing, ring)
+    tap = "p" if kind == "n" else "n"
+    if ring is None:
+        ring = 0.5 if tap == "p" else NTAP_WIDTH
+    _check_width(drawing, ring, tap)
     _check_fingers(fingers)
-    check_mos(drawing.kit, kind, w * fingers, l, fingers)
+    segments_a = pattern.count("A")
+    if fingers % segments_a:
+        raise PrimitiveError(f"{fingers} fingers a device do not share out over the {segments_a} segments of {pattern}")
+    per_segment = fingers // segments_a
+    check_mos(drawing.kit, kind, w * per_segment, l, per_segment)
     bulk = BULK[kind]
     nets = {"A": {"source": "s", "drain": "da", "gate": "ga"},
             "B": {"source": "s", "drain": "db", "gate": "gb"}}
     dummy = {"source": bulk, "drain": bulk, "gate": bulk}
     segments = [dummy] * dummies + [nets[letter] for letter in pattern] + [dummy] * dummies
     with drawing.new_cell(name or f"pair_{kind}") as cell:
-        row = Row(drawing, cell, kind, w, l, fingers, segments, 0.0)
+        row = Row(drawing, cell, kind, w, l, per_segment, segments, 0.0)
         terminals = _ringed_row(drawing, cell, row, "nmos" if kind == "n" else "pmos", ring)
     return Placed(cell, terminals)
 
@@ -365,7 +378,7 @@ def guarded_device(drawing, kind, box, width, w, l, fingers=1, name=None):
     """A guard ring of the given kind around box, with one device in the middle whose body it ties."""
     if kind not in ("nmos", "pmos", "substrate"):
         raise PrimitiveError(f"guard ring kind {kind!r} is not nmos, pmos or substrate")
-    _check_width(drawing, width)
+    _check_width(drawing, width, "p" if kind == "nmos" else "n")
     _check_fingers(fingers)
     device = "p" if kind == "pmos" else "n"
     check_mos(drawing.kit, device, w, l, fingers)
