@@ -1,4 +1,6 @@
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

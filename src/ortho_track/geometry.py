@@ -89,7 +89,7 @@ class Drawing:
         return box
 
     def pcell(self, name, params):
-        library = load_pcells(self.kit)
+        load_pcells(self.kit)
         cell = self.layout.create_cell(name, self.kit.library, params)
         if cell is None:
             raise KitError(f"PCell {name} is not in {self.kit.library}")

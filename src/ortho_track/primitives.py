@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from .devices import DeviceError, check_mos, place_mos
-from .geometry import Placed, Terminal
+from .geometry import Placed
 from .kit import KitError
 
 TRACK = 0.30
@@ -113,6 +113,15 @@ def _well_gap(drawing):
     return drawing.snap(max(drawing.rule("NW_c"), drawing.rule("NW_d")) + drawing.rule("NW_e") + 0.3)
 
 
+def _columns(boxes):
+    # one box for each x, left to right
+    unique = []
+    for box in sorted(boxes, key=lambda box: box.left):
+        if not unique or abs(unique[-1].left - box.left) > 1e-6:
+            unique.append(box)
+    return unique
+
+
 class Row:
     """Separate PCell segments in one row, each segment with its own source, drain and gate nets."""
 
@@ -123,39 +132,27 @@ class Row:
         self.strips = []
         self.gates = []
         self.instances = []
-        self.sizes = []
         self.implant = db.DBox()
         x = x0
         for segment in segments:
-            size, device = place_mos(drawing, kind, w * fingers, l, fingers)
+            _, device = place_mos(drawing, kind, w * fingers, l, fingers)
             active = db.DBox()
             for shape in drawing.shapes_of(device, "Activ"):
                 active += shape
             trans = db.DTrans(db.DVector(drawing.snap(x - active.left), 0))
             cell.insert(db.DCellInstArray(device.cell_index(), trans))
-            strips = sorted(drawing.shapes_of(device, "Metal1"), key=lambda box: box.left)
-            strips = [box for box in strips if box.height() > 0.5 * active.height()]
-            # the pin copies of the strips coincide with them; keep one box for each x
-            unique = []
-            for box in strips:
-                if not unique or abs(unique[-1].left - box.left) > 1e-6:
-                    unique.append(box)
+            strips = [box for box in drawing.shapes_of(device, "Metal1") if box.height() > 0.5 * active.height()]
+            unique = _columns(strips)
             if len(unique) != fingers + 1:
                 raise KitError(f"{kind}mos PCell has {len(unique)} strips for {fingers} fingers")
             for index, box in enumerate(unique):
                 net = segment["source"] if index % 2 == 0 else segment["drain"]
                 self.strips.append((box.transformed(trans), net))
-            polys = sorted(drawing.shapes_of(device, "GatPoly"), key=lambda box: box.left)
-            unique = []
-            for box in polys:
-                if not unique or abs(unique[-1].left - box.left) > 1e-6:
-                    unique.append(box)
-            for box in unique:
+            for box in _columns(drawing.shapes_of(device, "GatPoly")):
                 self.gates.append((box.transformed(trans), segment["gate"]))
             self.instances.append(device.dbbox().transformed(trans))
             for shape in drawing.shapes_of(device, "pSD"):
                 self.implant += shape.transformed(trans)
-            self.sizes.append((size, segment))
             self.active_height = active.height()
             x = x + active.width() + SEGMENT_GAP
         self.bbox = db.DBox()
@@ -163,18 +160,10 @@ class Row:
             self.bbox += box
 
     def nets_above(self):
-        seen = []
-        for _, net in self.strips:
-            if net not in seen:
-                seen.append(net)
-        return seen
+        return list(dict.fromkeys(net for _, net in self.strips))
 
     def nets_below(self):
-        seen = []
-        for _, net in self.gates:
-            if net not in seen:
-                seen.append(net)
-        return seen
+        return list(dict.fromkeys(net for _, net in self.gates))
 
     def route_strips(self, tracks):
         drawing, cell = self.drawing, self.cell
