@@ -72,7 +72,7 @@ Transmission gate
 Common-centroid pair
 --------------------
 
-``common_centroid_pair(drawing, kind, w, l, fingers, pattern, dummies, ring)`` places one PCell segment for each letter of ``pattern`` and ``dummies`` segments of the same size at both ends. Each device has ``fingers`` gate fingers of width ``w``, shared equally among its segments, so its total width is ``w`` times ``fingers``. The pattern must hold as many A as B and give both one centroid (ABBA, ABBAABBA), and ``fingers`` must be a multiple of the count of A. The ring is 0.5 um wide around an NMOS pair and 1 um around a PMOS pair unless ``ring`` is given. Sources join on track ``s``, drains on ``da`` and ``db``, gates on ``ga`` and ``gb``. The dummies have gate, source and drain on the bulk track, which is tied to the guard ring at both of its ends. An NMOS pair sits in a p+ ring (bulk ``vss``) and a PMOS pair in an n-well with an n+ ring (bulk ``vdd``).
+``common_centroid_pair(drawing, kind, w, l, fingers, pattern, dummies, ring)`` places one PCell segment for each letter of ``pattern`` and ``dummies`` segments of the same size at both ends. Each device has ``fingers`` gate fingers of width ``w``, shared equally among its segments, so its total width is ``w`` times ``fingers``. The pattern must hold as many A as B and give both one centroid (ABBA, ABBAABBA), and ``fingers`` must be a multiple of the count of A. The ring is 0.5 um wide around an NMOS pair and 1 um around a PMOS pair unless ``ring`` is given. Sources join on track ``s``, drains on ``da`` and ``db``, gates on ``ga`` and ``gb``. The tracks above the row run bulk, ``da``, ``s``, ``db``, bulk and those below run bulk, ``ga``, ``gb``, bulk, so that both drains and both gates have the same neighbours. The dummies have gate, source and drain on the bulk tracks next to the row, and every bulk track is tied to the guard ring at both of its ends. In the extraction of pair_n_w2_l1_f4_abba by ``signoff run signoff/primitives.toml``, da and db carry 7.97 and 8.11 fF of wiring capacitance, ga and gb 9.85 and 9.95 fF, and the capacitance between da and db is 0.04 fF. An NMOS pair sits in a p+ ring (bulk ``vss``) and a PMOS pair in an n-well with an n+ ring (bulk ``vdd``).
 
 Signed-off sizes
 ----------------
@@ -112,13 +112,13 @@ Every size is a cell of its own in ``layout/primitives.toml``, drawn by ``layout
      - 101.0
    * - pair_n_w2_l1_f4_abba
      - NMOS, L 1 um, four 2 um fingers a device, ABBA, one dummy each end (8/1 um a device)
-     - 209.6
+     - 237.3
    * - pair_n_w1_l2_f4_abbaabba
      - NMOS, L 2 um, four 1 um fingers a device, ABBAABBA, one dummy each end (4/2 um a device)
-     - 268.4
+     - 308.2
    * - pair_p_w2_l1_f4_abba
      - PMOS, L 1 um, four 2 um fingers a device, ABBA, two dummies each end (8/1 um a device)
-     - 337.8
+     - 376.4
 
 Figures
 -------

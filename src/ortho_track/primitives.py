@@ -195,10 +195,19 @@ class Row:
 
 
 def _track_levels(top_nets, bottom_nets, active_top, lowest_poly):
+    """Tracks as (net, y) from the row outwards; a net may have more than one."""
     pitch = TRACK + TRACK_SPACE
-    above = {net: active_top + 0.45 + TRACK / 2 + index * pitch for index, net in enumerate(top_nets)}
-    below = {net: lowest_poly - 0.35 - TRACK / 2 - index * pitch for index, net in enumerate(bottom_nets)}
+    above = [(net, active_top + 0.45 + TRACK / 2 + index * pitch) for index, net in enumerate(top_nets)]
+    below = [(net, lowest_poly - 0.35 - TRACK / 2 - index * pitch) for index, net in enumerate(bottom_nets)]
     return above, below
+
+
+def _nearest(tracks):
+    # the track of each net next to the row, which its devices reach
+    nearest = {}
+    for net, y in tracks:
+        nearest.setdefault(net, y)
+    return nearest
 
 
 def _track_box(y, left, right):
@@ -213,7 +222,7 @@ def _ordered(nets, bulk):
 
 def _finish_tracks(drawing, cell, tracks, inner, outer, bulk, width):
     """Draw every track across inner; the bulk track runs on over the ring and is tied to both of its sides."""
-    for net, y in tracks.items():
+    for net, y in tracks:
         if net != bulk:
             drawing.box(cell, "Metal2", _track_box(y, inner.left, inner.right))
             continue
@@ -226,8 +235,8 @@ def _row_extent(rows, above, below):
     bbox = db.DBox()
     for row in rows:
         bbox += row.bbox
-    top = max(above.values()) + TRACK / 2 if above else bbox.top
-    bottom = min(below.values()) - TRACK / 2 if below else bbox.bottom
+    top = max(y for _, y in above) + TRACK / 2 if above else bbox.top
+    bottom = min(y for _, y in below) - TRACK / 2 if below else bbox.bottom
     return db.DBox(bbox.left, min(bottom, bbox.bottom), bbox.right, max(top, bbox.top))
 
 
@@ -256,11 +265,12 @@ def _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring, well_ring):
     active_top = max(nrow.active_height, prow.active_height)
     lowest = min(nrow.lowest_poly(), prow.lowest_poly())
     above, below = _track_levels(["a", "b"], ["gate"], active_top, lowest)
+    extent = _row_extent([nrow, prow], above, below)
+    above, below = _nearest(above), _nearest(below)
     nrow.route_strips(above)
     prow.route_strips(above)
     nrow.route_gates({"en": below["gate"]})
     prow.route_gates({"enb": below["gate"]})
-    extent = _row_extent([nrow, prow], above, below)
     inner_n = db.DBox(nrow.bbox.left, extent.bottom, nrow.bbox.right, extent.top).enlarged(RING_GAP, RING_GAP)
     inner_p = db.DBox(prow.bbox.left, extent.bottom, prow.bbox.right, extent.top).enlarged(RING_GAP, RING_GAP)
     outer_n, sides_n = draw_ring(drawing, cell, "p", inner_n, ring)
@@ -296,14 +306,15 @@ def _implant_gates(drawing, cell, row):
     drawing.box(cell, "pSD", box)
 
 
-def _ringed_row(drawing, cell, row, ring_kind, width, box=None):
-    """Route a row to its tracks and put it in a guard ring; box, when given, is the ring's inner size."""
+def _ringed_row(drawing, cell, row, ring_kind, width, box=None, top_nets=None, bottom_nets=None):
+    """Route a row to its tracks and put it in a guard ring; box, when given, is the ring's inner size.
+    The track orders default to the order of the row with the bulk outermost."""
     bulk = BULK[row.kind]
-    top_nets = _ordered(row.nets_above(), bulk)
-    bottom_nets = _ordered(row.nets_below(), bulk)
+    top_nets = top_nets or _ordered(row.nets_above(), bulk)
+    bottom_nets = bottom_nets or _ordered(row.nets_below(), bulk)
     above, below = _track_levels(top_nets, bottom_nets, row.active_height, row.lowest_poly())
-    row.route_strips(above)
-    row.route_gates(below)
+    row.route_strips(_nearest(above))
+    row.route_gates(_nearest(below))
     extent = _row_extent([row], above, below).enlarged(RING_GAP, RING_GAP)
     if box is None:
         inner = extent
@@ -317,7 +328,7 @@ def _ringed_row(drawing, cell, row, ring_kind, width, box=None):
     terminals, outer = _draw_guard(drawing, cell, ring_kind, inner, width)
     for tracks in (above, below):
         _finish_tracks(drawing, cell, tracks, inner, outer, bulk, width)
-    for net, y in list(above.items()) + list(below.items()):
+    for net, y in above + below:
         if net == bulk:
             continue
         box_track = _track_box(y, inner.left, inner.right)
@@ -359,7 +370,9 @@ def common_centroid_pair(drawing, kind, w, l, fingers=2, pattern="ABBA", dummies
     segments = [dummy] * dummies + [nets[letter] for letter in pattern] + [dummy] * dummies
     with drawing.new_cell(name or f"pair_{kind}") as cell:
         row = Row(drawing, cell, kind, w, l, per_segment, segments, 0.0)
-        terminals = _ringed_row(drawing, cell, row, "nmos" if kind == "n" else "pmos", ring)
+        # bulk tracks on both sides of each signal group give da and db, ga and gb the same neighbours
+        terminals = _ringed_row(drawing, cell, row, "nmos" if kind == "n" else "pmos", ring,
+                                top_nets=[bulk, "da", "s", "db", bulk], bottom_nets=[bulk, "ga", "gb", bulk])
     return Placed(cell, terminals)
 
 
