@@ -127,7 +127,7 @@ Second review
 A second review of the plan and the specification gave three cases, all
 against the track-and-hold. They were found by reading and were not
 simulated, because the block does not exist yet. The design adopts the rule
-given for each.
+given for each, and the page on the track-and-hold carries the rules until its benches exist.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ given for each.
      - The offset bench measures the residual at the end of a track phase and
        in the middle of a hold phase, and reports the one of larger magnitude
        as residual_mv. The wake bench takes its samples in mid-hold.
-     - not built yet
+     - not built yet, open as plan:track_hold:schematic:held_offset
    * - S2
      - The divider cuts the differential auxiliary loop gain by 19.75 but
        not the common-mode gain, because the R1 pair has no path to ground.
@@ -165,7 +165,7 @@ given for each.
      - Equal small capacitors connect voc_p and voc_n to the R1 midpoint. A
        bench measures the phase margin of both common-mode loops (main and
        auxiliary CMFB) at every corner.
-     - not built yet
+     - not built yet, open as plan:track_hold:schematic:cm_loops
    * - S3
      - The wake figure is the time to the last sample more than 0.5 mV from
        the sample at 20 us, and nothing checks that this last sample is
@@ -179,4 +179,4 @@ given for each.
      - The wake bench fails unless the sample at 20 us lies within 2 mV of
        the 50 mV differential input and the output common mode lies near
        vcm.
-     - not built yet
+     - not built yet, open as plan:track_hold:schematic:wake_start
