@@ -9,7 +9,10 @@ PYTHON ?= python3
 KLAYOUT ?= klayout
 # xschem needs a HOME with a .xschem folder, and memory undo when many netlists start together
 XSCHEM_HOME := $(CURDIR)/build/home
-XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM_RUN := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc
+# a cell netlists as a subcircuit; a bench as a top-level deck
+XSCHEM := $(XSCHEM_RUN) --tcl 'set top_is_subckt 1; set undo_type memory'
+XSCHEM_BENCH := $(XSCHEM_RUN) --tcl 'set undo_type memory'
 
 TABLE := layout/primitives.toml
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
@@ -42,7 +45,7 @@ build/xschem/%.spice: xschem/primitives/%.sch xschem/primitives/%.sym | $(XSCHEM
 
 build/benches/%.spice: xschem/%.sch $(NETLISTS) | $(XSCHEM_HOME)/.xschem
 	@mkdir -p build/benches
-	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/benches -N $*.spice $< > /dev/null
+	$(XSCHEM_BENCH) -o build/benches -N $*.spice $< > /dev/null
 	@grep -q '^\.control' $@ || { echo "xschem wrote no control block for $*"; rm -f $@; exit 1; }
 
 # plain ngspice runs of the decks read the kit's models through this file

@@ -42,7 +42,6 @@ def _sides(inner, width):
     ]
 
 
-
 def draw_ring(drawing, cell, tap, inner, width):
     """One diffusion ring around inner: tap 'p' is p+ in the substrate, 'n' is n+ for an n-well."""
     _check_width(drawing, width, tap)
@@ -212,7 +211,6 @@ def _nearest(tracks):
 
 def _track_box(y, left, right):
     return db.DBox(left, y - TRACK / 2, right, y + TRACK / 2)
-
 
 
 def _ordered(nets, bulk):
