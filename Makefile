@@ -18,7 +18,7 @@ TABLE := layout/primitives.toml
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
 BENCHES := tb_switch tb_pair
 CONFIGS := primitives track_hold autozero_comparator
-LIBRARY := $(wildcard src/ortho_track/*.py)
+LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)

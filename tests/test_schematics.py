@@ -37,7 +37,7 @@ def test_devices_match_layout(entry, schematics, drawing):
         device = drawing.layout.cell(instance.cell_index)
         params = device.pcell_parameters_by_name()
         drawn[(device.basic_name(), params["w"], params["l"], params["ng"])] += 1
-    pcell = {"n": "nmosHV", "p": "pmosHV"}
+    pcell = {"nmos": "nmosHV", "pmos": "pmosHV"}
     _, devices = schematics.ports_and_devices(entry)
     drawn_in_schematic = Counter((pcell[kind], schematics.fmt(w), schematics.fmt(l), str(ng))
                                  for kind, w, l, ng, _ in devices)
@@ -49,18 +49,18 @@ def test_transmission_gate(schematics):
     ports, devices = schematics.ports_and_devices(entry)
     assert ports == ["a", "b", "en", "enb", "vdd", "vss"]
     assert devices == [
-        ("n", 2.0, 0.45, 1, {"d": "b", "g": "en", "s": "a", "b": "vss"}),
-        ("p", 4.0, 0.4, 1, {"d": "b", "g": "enb", "s": "a", "b": "vdd"}),
+        ("nmos", 2.0, 0.45, 1, {"d": "b", "g": "en", "s": "a", "b": "vss"}),
+        ("pmos", 4.0, 0.4, 1, {"d": "b", "g": "enb", "s": "a", "b": "vdd"}),
     ]
 
 
 def test_pair(schematics):
-    entry = {"name": "pair", "primitive": "common_centroid_pair", "kind": "n", "w": 2.0, "l": 1.0,
+    entry = {"name": "pair", "primitive": "common_centroid_pair", "kind": "nmos", "w": 2.0, "l": 1.0,
              "fingers": 4, "pattern": "ABBA", "dummies": 1}
     ports, devices = schematics.ports_and_devices(entry)
     assert ports == ["da", "db", "ga", "gb", "s", "vss"]
     assert len(devices) == 6
-    assert all(device[:4] == ("n", 4.0, 1.0, 2) for device in devices)
+    assert all(device[:4] == ("nmos", 4.0, 1.0, 2) for device in devices)
     drains = [nets["d"] for *_, nets in devices]
     assert drains == ["vss", "da", "db", "db", "da", "vss"]
     assert devices[0][4] == devices[-1][4] == {"d": "vss", "g": "vss", "s": "vss", "b": "vss"}

@@ -3,8 +3,8 @@ from dataclasses import dataclass
 from .kit import KitError
 
 MOS = {
-    "n": {"pcell": "nmosHV", "model": "sg13_hv_nmos", "rules": "nmosHV"},
-    "p": {"pcell": "pmosHV", "model": "sg13_hv_pmos", "rules": "pmosHV"},
+    "nmos": {"pcell": "nmosHV", "model": "sg13_hv_nmos", "rules": "nmosHV"},
+    "pmos": {"pcell": "pmosHV", "model": "sg13_hv_pmos", "rules": "pmosHV"},
 }
 
 # IHP's PCells draw fingers of this width or more correctly at any grid step
@@ -45,7 +45,7 @@ class MosSize:
 
 def check_mos(kit, kind, w, l, ng=1):
     if kind not in MOS:
-        raise DeviceError(f"device kind {kind!r} is not n or p")
+        raise DeviceError(f"device kind {kind!r} is not nmos or pmos")
     if not isinstance(ng, int) or ng < 1:
         raise DeviceError(f"finger count {ng!r} is not a whole number of at least 1")
     prefix = MOS[kind]["rules"]

@@ -1,0 +1,35 @@
+from ..devices import DeviceError
+
+TRACK = 0.30
+TRACK_SPACE = 0.30
+SEGMENT_GAP = 0.42
+RING_GAP = 0.50
+KINDS = ("nmos", "pmos")
+RING_KINDS = ("nmos", "pmos", "substrate")
+BULK = {"nmos": "vss", "pmos": "vdd"}
+# the n+ rings keep the width that NBL.a sets for the kit's ntap1, so that an ntap1 can stand in for a ring side
+NTAP_WIDTH = 1.0
+
+
+class PrimitiveError(ValueError):
+    pass
+
+
+def check_kind(kind, kinds=KINDS, what="kind"):
+    if kind not in kinds:
+        raise PrimitiveError(f"{what} {kind!r} is not {', '.join(kinds[:-1])} or {kinds[-1]}")
+
+
+def check_width(drawing, width, tap="p"):
+    least = drawing.rule("Cnt_a") + 2 * drawing.rule("Cnt_c")
+    if width < least - 1e-9:
+        raise PrimitiveError(f"ring width {width} um is below {least:.2f} um, one contact with its enclosure")
+    if tap == "n" and width < NTAP_WIDTH - 1e-9:
+        raise PrimitiveError(f"n+ ring width {width} um is below {NTAP_WIDTH} um, the width of an ntap1")
+    if not drawing.kit.on_grid(width):
+        raise PrimitiveError(f"ring width {width} um is off the {drawing.kit.grid} um grid")
+
+
+def check_fingers(fingers):
+    if not isinstance(fingers, int) or fingers < 1:
+        raise DeviceError(f"finger count {fingers!r} is not a whole number of at least 1")
