@@ -16,7 +16,7 @@ XSCHEM_BENCH := $(XSCHEM_RUN) --tcl 'set undo_type memory'
 
 TABLE := layout/primitives.toml
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
-BENCHES := tb_switch tb_pair
+BENCHES := tb_switch tb_pair tb_mirror
 CONFIGS := primitives track_hold autozero_comparator
 LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)
 
@@ -35,7 +35,7 @@ benches: $(DECKS) build/benches/.spiceinit
 $(GDS) &: layout/primitives.py $(TABLE) $(LIBRARY)
 	$(KLAYOUT) -zz -r layout/primitives.py
 
-xschem/primitives/%.sch xschem/primitives/%.sym: $(TABLE) xschem/make_schematics.py
+xschem/primitives/%.sch xschem/primitives/%.sym: $(TABLE) xschem/make_schematics.py $(LIBRARY)
 	$(PYTHON) xschem/make_schematics.py $(TABLE) xschem/primitives
 
 build/xschem/%.spice: xschem/primitives/%.sch xschem/primitives/%.sym | $(XSCHEM_HOME)/.xschem

@@ -2,7 +2,9 @@ import klayout.db as db
 import pytest
 
 from ortho_track.devices import DeviceError
-from ortho_track.primitives import PrimitiveError, common_centroid_pair, guard_ring, guarded_device, transmission_gate
+from ortho_track.primitives import (PrimitiveError, cascoded_mirror, common_centroid_pair, guard_ring, guarded_device,
+                                    transmission_gate)
+from ortho_track.primitives.mirrors import mirror_pattern
 
 BOX = db.DBox(0, 0, 10, 6)
 
@@ -114,3 +116,60 @@ def test_failed_cell_keeps_earlier_cells(drawing):
 def test_no_fingers_rejected(drawing, draw):
     with pytest.raises(DeviceError, match="finger count 0"):
         draw(drawing)
+
+
+MIRROR = {"kind": "nmos", "w": 2.0, "l": 2.0, "wc": 2.0, "lc": 1.0, "ratios": [4]}
+
+MIRROR_ERRORS = [
+    pytest.param({"w": 0}, PrimitiveError, "W 0 is not a positive size", id="zero-w"),
+    pytest.param({"l": -1.0}, PrimitiveError, "L -1.0 is not a positive size", id="negative-l"),
+    pytest.param({"wc": 0.0}, PrimitiveError, "cascode W 0.0 is not a positive size", id="zero-cascode-w"),
+    pytest.param({"lc": "1u"}, PrimitiveError, "cascode L '1u' is not a positive size", id="text-cascode-l"),
+    pytest.param({"ratios": [2.5]}, PrimitiveError, "ratio 2.5 is not a whole number", id="half-ratio"),
+    pytest.param({"ratios": [0]}, PrimitiveError, "ratio 0 is not a whole number of at least 1", id="zero-ratio"),
+    pytest.param({"ratios": [-4]}, PrimitiveError, "ratio -4 is not a whole number", id="negative-ratio"),
+    pytest.param({"ratios": ["4"]}, PrimitiveError, "ratio '4' is not a whole number", id="text-ratio"),
+    pytest.param({"ratios": []}, PrimitiveError, "at least one output", id="no-output"),
+    pytest.param({"pattern": "BBXBB"}, PrimitiveError, "unknown letter X", id="unknown-letter"),
+    pytest.param({"pattern": "BABB"}, PrimitiveError, "has 3 units of B, which needs 4", id="short-pattern"),
+    pytest.param({"pattern": ""}, PrimitiveError, "not a string of unit letters", id="empty-pattern"),
+    pytest.param({"dummies": 0}, PrimitiveError, "at least one dummy", id="no-dummy"),
+    pytest.param({"kind": "n"}, PrimitiveError, "kind 'n' is not nmos or pmos", id="short-kind-name"),
+    pytest.param({"ring": 0.29}, PrimitiveError, "below 0.30 um", id="thin-ring"),
+    pytest.param({"kind": "pmos", "ring": 0.995}, PrimitiveError, "width of an ntap1", id="thin-well-ring"),
+    pytest.param({"w": 2.002}, DeviceError, "off the 0.005 um grid", id="off-grid-w"),
+    pytest.param({"lc": 0.4}, DeviceError, "L 0.4 um is below the kit's minimum of 0.45", id="short-cascode"),
+    pytest.param({"fingers": 0}, DeviceError, "finger count 0", id="no-finger"),
+]
+
+
+@pytest.mark.parametrize("change, error, message", MIRROR_ERRORS)
+def test_mirror_rejected(drawing, change, error, message):
+    before = len(list(drawing.layout.each_cell()))
+    with pytest.raises(error, match=message):
+        cascoded_mirror(drawing, **{**MIRROR, **change})
+    assert len(list(drawing.layout.each_cell())) == before
+
+
+@pytest.mark.parametrize("ratios, pattern", [
+    pytest.param([4], "BBABB", id="ratio-4"),
+    pytest.param([2, 2], "BCACB", id="two-outputs"),
+    pytest.param([1], "AB", id="ratio-1"),
+    pytest.param([1, 1], "ABC", id="three-odd-counts"),
+    pytest.param([4.0], "BBABB", id="whole-float"),
+])
+def test_mirror_pattern(ratios, pattern):
+    assert mirror_pattern(ratios) == pattern
+
+
+@pytest.mark.parametrize("ratios", [[4], [2, 2], [2, 4], [6]])
+def test_mirror_pattern_common_centroid(ratios):
+    pattern = mirror_pattern(ratios)
+    centres = {letter: sum(i for i, c in enumerate(pattern) if c == letter) / pattern.count(letter)
+               for letter in set(pattern)}
+    assert set(centres.values()) == {(len(pattern) - 1) / 2}
+
+
+def test_mirror_given_pattern(drawing):
+    placed = cascoded_mirror(drawing, **{**MIRROR, "pattern": "bbabb"})
+    assert set(placed.terminals) == {"in", "out1", "vcasc", "vss"}

@@ -2,7 +2,7 @@ from collections import Counter
 
 import pytest
 
-from ortho_track.build import draw_entry
+from ortho_track.build import build_table, draw_entry
 
 
 @pytest.fixture(scope="module")
@@ -69,3 +69,36 @@ def test_pair(schematics):
 def test_unknown_primitive(schematics):
     with pytest.raises(ValueError, match="no known primitive"):
         schematics.ports_and_devices({"name": "r1", "primitive": "resistor"})
+
+
+BAD_ENTRIES = [
+    pytest.param('ratios = [2.5]', "ratio 2.5 is not a whole number", id="mirror-half-ratio"),
+    pytest.param('ratios = [4]\npattern = "BBXBB"', "unknown letter X", id="mirror-unknown-letter"),
+    pytest.param('ratios = [4]\nw = 0.0', "W 0.0 is not a positive size", id="mirror-zero-w"),
+]
+
+
+@pytest.mark.parametrize("change, message", BAD_ENTRIES)
+def test_bad_entry_refused_by_both_views(schematics, tmp_path, change, message):
+    sizes = {"w": "2.0", "l": "2.0", "wc": "2.0", "lc": "1.0"}
+    lines = [line for line in change.splitlines()]
+    for key, value in sizes.items():
+        if not any(line.startswith(f"{key} =") for line in lines):
+            lines.append(f"{key} = {value}")
+    table = tmp_path / "bad.toml"
+    table.write_text('[[cell]]\nname = "bad"\nprimitive = "cascoded_mirror"\nkind = "nmos"\n' + "\n".join(lines) + "\n")
+    with pytest.raises(ValueError) as layout_error:
+        build_table(table, tmp_path / "gds")
+    with pytest.raises(SystemExit) as schematic_error:
+        schematics.main(table, tmp_path / "out")
+    assert message in str(layout_error.value)
+    assert str(schematic_error.value) == f"cell bad: {layout_error.value}"
+    assert not (tmp_path / "out").exists()
+    assert not list((tmp_path / "gds").glob("*.gds"))
+
+
+def test_missing_size_refused(schematics, tmp_path):
+    table = tmp_path / "short.toml"
+    table.write_text('[[cell]]\nname = "short"\nprimitive = "cascoded_mirror"\nkind = "nmos"\nw = 2.0\nl = 2.0\nratios = [4]\n')
+    with pytest.raises(SystemExit, match="cell short: 'wc'"):
+        schematics.main(table, tmp_path / "out")

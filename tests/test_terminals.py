@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from ortho_track.geometry import Drawing
-from ortho_track.primitives import common_centroid_pair, guard_ring, guarded_device, transmission_gate
+from ortho_track.primitives import cascoded_mirror, common_centroid_pair, guard_ring, guarded_device, transmission_gate
 
 BOX = db.DBox(0, 0, 10, 6)
 
@@ -21,6 +21,10 @@ PRIMITIVES = {
     "ring-nmos": (lambda drawing: guard_ring(drawing, "nmos", BOX, 0.5), {"vss"}),
     "ring-pmos": (lambda drawing: guard_ring(drawing, "pmos", BOX, 1.0), {"vdd"}),
     "ring-substrate": (lambda drawing: guard_ring(drawing, "substrate", BOX, 1.0), {"vss", "vdd"}),
+    "mirror-nmos": (lambda drawing: cascoded_mirror(drawing, "nmos", 2.0, 2.0, 2.0, 1.0, [4]),
+                    {"in", "out1", "vcasc", "vss"}),
+    "mirror-pmos": (lambda drawing: cascoded_mirror(drawing, "pmos", 4.0, 2.0, 4.0, 1.0, [2, 2]),
+                    {"in", "out1", "out2", "vcasc", "vdd"}),
 }
 
 TERMINALS = [pytest.param(primitive, net, id=f"{primitive}-{net}")
@@ -45,13 +49,14 @@ def region(drawing, cell, metal, purpose):
 
 
 def metal_nets(drawing, cell):
-    # connectivity of Metal1, Via1 and Metal2 only
+    # connectivity of Metal1 to Metal3 only
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(drawing.layout, cell, []))
-    layers = {name: netlist.make_layer(drawing.index(name), name) for name in ("Metal1", "Via1", "Metal2")}
+    names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    layers = {name: netlist.make_layer(drawing.index(name), name) for name in names}
     for layer in layers.values():
         netlist.connect(layer)
-    netlist.connect(layers["Metal1"], layers["Via1"])
-    netlist.connect(layers["Via1"], layers["Metal2"])
+    for lower, upper in zip(names, names[1:]):
+        netlist.connect(layers[lower], layers[upper])
     netlist.extract_netlist()
     return netlist, layers
 
@@ -99,3 +104,14 @@ def test_terminals_on_separate_nets(built, primitive):
         found[net] = (probed.circuit().name, probed.expanded_name())
     assert len(set(found.values())) == len(found), found
 
+
+
+@pytest.mark.parametrize("primitive", ["mirror-nmos", "mirror-pmos"])
+def test_mirror_input_is_diode(built, primitive):
+    # the cascode drain track of the input and the gate track of the mirror row are one net
+    drawing, placed = built(primitive)
+    netlist, layers = metal_nets(drawing, placed.cell)
+    net_in = netlist.probe_net(layers["Metal2"], placed.terminals["in"].center).expanded_name()
+    tracks = [box for box in drawing.shapes_of(placed.cell, "Metal2") if box.width() > 10]
+    on_input = [box for box in tracks if netlist.probe_net(layers["Metal2"], box.center()).expanded_name() == net_in]
+    assert len(on_input) == 2

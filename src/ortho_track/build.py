@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .geometry import Drawing
 from .kit import load_kit
-from .primitives import common_centroid_pair, guarded_device, transmission_gate
+from .primitives import cascoded_mirror, common_centroid_pair, guarded_device, transmission_gate
 
 
 def read_table(path):
@@ -34,6 +34,10 @@ def draw_entry(drawing, entry):
     if primitive == "common_centroid_pair":
         return common_centroid_pair(drawing, entry["kind"], entry["w"], entry["l"], entry.get("fingers", 2),
                                     entry.get("pattern", "ABBA"), entry.get("dummies", 1), entry.get("ring"), name=name)
+    if primitive == "cascoded_mirror":
+        return cascoded_mirror(drawing, entry["kind"], entry["w"], entry["l"], entry["wc"], entry["lc"], entry["ratios"],
+                               entry.get("fingers", 1), entry.get("pattern"), entry.get("dummies", 1), entry.get("ring"),
+                               name=name)
     raise ValueError(f"cell {name} names no known primitive ({primitive!r})")
 
 

@@ -1,6 +1,8 @@
 from .base import KINDS, PrimitiveError
+from .mirrors import cascoded_mirror
 from .pairs import common_centroid_pair
 from .rings import guard_ring, guarded_device
 from .switches import transmission_gate
 
-__all__ = ["KINDS", "PrimitiveError", "common_centroid_pair", "guard_ring", "guarded_device", "transmission_gate"]
+__all__ = ["KINDS", "PrimitiveError", "cascoded_mirror", "common_centroid_pair", "guard_ring", "guarded_device",
+           "transmission_gate"]

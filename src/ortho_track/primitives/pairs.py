@@ -35,7 +35,7 @@ def common_centroid_pair(drawing, kind, w, l, fingers=2, pattern="ABBA", dummies
     with drawing.new_cell(name or f"pair_{kind}") as cell:
         row = Row(drawing, cell, kind, w, l, per_segment, segments, 0.0)
         # bulk tracks on both sides of each signal group give da and db, ga and gb the same neighbours
-        terminals = ringed_row(drawing, cell, row, kind, ring,
+        terminals, *_ = ringed_row(drawing, cell, row, kind, ring,
                                 top_nets=[bulk, "da", "s", "db", bulk], bottom_nets=[bulk, "ga", "gb", bulk])
     return Placed(cell, terminals)
 

@@ -28,5 +28,5 @@ def guarded_device(drawing, kind, box, width, w, l, fingers=1, name=None):
     check_mos(drawing.kit, device, w, l, fingers)
     with drawing.new_cell(name or f"guard_{kind}") as cell:
         row = Row(drawing, cell, device, w / fingers, l, fingers, [{"source": "s", "drain": "d", "gate": "g"}], 0.0)
-        terminals = ringed_row(drawing, cell, row, kind, width, box=box)
+        terminals, *_ = ringed_row(drawing, cell, row, kind, width, box=box)
     return Placed(cell, terminals)

@@ -132,9 +132,16 @@ def row_extent(rows, above, below):
     return db.DBox(bbox.left, min(bottom, bbox.bottom), bbox.right, max(top, bbox.top))
 
 
-def thick_oxide(drawing, cell, rows):
-    for row in rows:
-        box = db.DBox(row.bbox.left, row.lowest_poly() - drawing.rule("TGO_c"), row.bbox.right, row.bbox.top)
+def thick_oxide(drawing, cell, rows, joined=False):
+    """One box over each row, or with joined one box over rows that lie closer than TGO.e."""
+    boxes = [db.DBox(row.bbox.left, row.lowest_poly() - drawing.rule("TGO_c"), row.bbox.right, row.bbox.top)
+             for row in rows]
+    if joined:
+        whole = db.DBox()
+        for box in boxes:
+            whole += box
+        boxes = [whole]
+    for box in boxes:
         drawing.box(cell, "ThickGateOx", box)
 
 
@@ -144,16 +151,24 @@ def implant_gates(drawing, cell, row):
     drawing.box(cell, "pSD", box)
 
 
-def ringed_row(drawing, cell, row, ring_kind, width, box=None, top_nets=None, bottom_nets=None):
-    """Route a row to its tracks and put it in a guard ring; box, when given, is the ring's inner size.
-    The track orders default to the order of the row with the bulk outermost."""
-    bulk = BULK[row.kind]
-    top_nets = top_nets or ordered(row.nets_above(), bulk)
-    bottom_nets = bottom_nets or ordered(row.nets_below(), bulk)
-    above, below = track_levels(top_nets, bottom_nets, row.active_height, row.lowest_poly())
-    row.route_strips(nearest(above))
-    row.route_gates(nearest(below))
-    extent = row_extent([row], above, below).enlarged(RING_GAP, RING_GAP)
+def ringed_row(drawing, cell, rows, ring_kind, width, box=None, top_nets=None, bottom_nets=None, inner_nets=()):
+    """Route rows of one kind to shared tracks and put them in a guard ring; box, when given, is the ring's
+    inner size. The track orders default to the order of the rows with the bulk outermost. Nets in inner_nets
+    get no label."""
+    if isinstance(rows, Row):
+        rows = [rows]
+    bulk = BULK[rows[0].kind]
+    nets_above = [net for row in rows for net in row.nets_above()]
+    nets_below = [net for row in rows for net in row.nets_below()]
+    top_nets = top_nets or ordered(list(dict.fromkeys(nets_above)), bulk)
+    bottom_nets = bottom_nets or ordered(list(dict.fromkeys(nets_below)), bulk)
+    active_top = max(row.active_height for row in rows)
+    lowest = min(row.lowest_poly() for row in rows)
+    above, below = track_levels(top_nets, bottom_nets, active_top, lowest)
+    for row in rows:
+        row.route_strips(nearest(above))
+        row.route_gates(nearest(below))
+    extent = row_extent(rows, above, below).enlarged(RING_GAP, RING_GAP)
     if box is None:
         inner = extent
     else:
@@ -167,11 +182,12 @@ def ringed_row(drawing, cell, row, ring_kind, width, box=None, top_nets=None, bo
     for tracks in (above, below):
         finish_tracks(drawing, cell, tracks, inner, outer, bulk, width)
     for net, y in above + below:
-        if net == bulk:
+        if net == bulk or net in inner_nets or net in terminals:
             continue
         box_track = track_box(y, inner.left, inner.right)
         terminals[net] = drawing.label(cell, net, "Metal2", db.DBox(box_track.left, box_track.bottom, box_track.left + TRACK, box_track.top))
-    thick_oxide(drawing, cell, [row])
-    if row.kind == "pmos":
-        implant_gates(drawing, cell, row)
-    return terminals
+    thick_oxide(drawing, cell, rows, joined=True)
+    for row in rows:
+        if row.kind == "pmos":
+            implant_gates(drawing, cell, row)
+    return terminals, inner, above, below
