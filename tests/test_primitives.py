@@ -3,8 +3,9 @@ import pytest
 
 from ortho_track.devices import DeviceError
 from ortho_track.primitives import (PrimitiveError, cascoded_mirror, common_centroid_pair, guard_ring, guarded_device,
-                                    transmission_gate)
+                                    segmented_resistor, transmission_gate)
 from ortho_track.primitives.mirrors import mirror_pattern
+from ortho_track.primitives.resistors import drawn_resistance
 
 BOX = db.DBox(0, 0, 10, 6)
 
@@ -137,7 +138,7 @@ MIRROR_ERRORS = [
     pytest.param({"kind": "n"}, PrimitiveError, "kind 'n' is not nmos or pmos", id="short-kind-name"),
     pytest.param({"ring": 0.29}, PrimitiveError, "below 0.30 um", id="thin-ring"),
     pytest.param({"kind": "pmos", "ring": 0.995}, PrimitiveError, "width of an ntap1", id="thin-well-ring"),
-    pytest.param({"w": 2.002}, DeviceError, "off the 0.005 um grid", id="off-grid-w"),
+    pytest.param({"w": 2.002}, PrimitiveError, "W 2.002 um is off the 0.005 um grid", id="off-grid-w"),
     pytest.param({"lc": 0.4}, DeviceError, "L 0.4 um is below the kit's minimum of 0.45", id="short-cascode"),
     pytest.param({"fingers": 0}, DeviceError, "finger count 0", id="no-finger"),
 ]
@@ -173,3 +174,45 @@ def test_mirror_pattern_common_centroid(ratios):
 def test_mirror_given_pattern(drawing):
     placed = cascoded_mirror(drawing, **{**MIRROR, "pattern": "bbabb"})
     assert set(placed.terminals) == {"in", "out1", "vcasc", "vss"}
+
+
+RESISTOR = {"w": 1.0, "length": 10.0, "count": 3}
+
+RESISTOR_ERRORS = [
+    pytest.param({"w": 0}, "W 0 is not a positive size", id="zero-w"),
+    pytest.param({"w": -1.0}, "W -1.0 is not a positive size", id="negative-w"),
+    pytest.param({"length": 0.0}, "segment length 0.0 is not a positive size", id="zero-length"),
+    pytest.param({"count": 0}, "segment count 0 is not a whole number", id="no-segment"),
+    pytest.param({"count": 2.5}, "segment count 2.5 is not a whole number", id="half-segment"),
+    pytest.param({"count": -3}, "segment count -3 is not a whole number", id="negative-count"),
+    pytest.param({"dummies": 0}, "at least one dummy", id="no-dummy"),
+    pytest.param({"w": 1.002}, "off the 0.005 um grid", id="off-grid-w"),
+    pytest.param({"length": 10.001}, "off the 0.005 um grid", id="off-grid-length"),
+    pytest.param({"w": 0.495}, "W 0.495 um is below the kit's minimum of 0.5 um", id="narrow"),
+    pytest.param({"length": 0.495}, "segment length 0.495 um is below the kit's minimum of 0.5 um", id="short"),
+    pytest.param({"ring": 0.29}, "below 0.30 um", id="thin-ring"),
+]
+
+
+@pytest.mark.parametrize("change, message", RESISTOR_ERRORS)
+def test_resistor_rejected(drawing, change, message):
+    before = len(list(drawing.layout.each_cell()))
+    with pytest.raises(PrimitiveError, match=message):
+        segmented_resistor(drawing, **{**RESISTOR, **change})
+    assert len(list(drawing.layout.each_cell())) == before
+
+
+@pytest.mark.parametrize("w, length, count, hand", [
+    # 260 ohm/sq over w + 12 nm, and 35 ohm um at each end of each segment
+    pytest.param(1.0, 9.5, 2, 2 * (260 * 9.5 / 1.012 + 2 * 35), id="battery"),
+    pytest.param(1.0, 10.1, 3, 3 * (260 * 10.1 / 1.012 + 2 * 35), id="r1"),
+    pytest.param(1.0, 28.9, 20, 20 * (260 * 28.9 / 1.012 + 2 * 35), id="r2"),
+    pytest.param(2.0, 10.0, 1, 260 * 10 / 2.012 + 2 * 17.5, id="wide"),
+])
+def test_drawn_resistance(kit, w, length, count, hand):
+    assert drawn_resistance(kit, w, length, count) == pytest.approx(hand, rel=1e-3)
+
+
+def test_drawn_resistance_near_kit_figure(kit):
+    # "Kit and tool notes" gives 2628 ohm for w 1 um, l 10 um, extracted with its contacts
+    assert drawn_resistance(kit, 1.0, 10.0, 1) == pytest.approx(2628, rel=0.01)

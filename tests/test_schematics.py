@@ -36,8 +36,8 @@ def test_devices_match_layout(entry, schematics, drawing):
     for instance in placed.cell.each_inst():
         device = drawing.layout.cell(instance.cell_index)
         params = device.pcell_parameters_by_name()
-        drawn[(device.basic_name(), params["w"], params["l"], params["ng"])] += 1
-    pcell = {"nmos": "nmosHV", "pmos": "pmosHV"}
+        drawn[(device.basic_name(), params["w"], params["l"], params.get("ng", "1"))] += 1
+    pcell = {"nmos": "nmosHV", "pmos": "pmosHV", "rppd": "rppd", "cap_cmim": "cmim"}
     _, devices = schematics.ports_and_devices(entry)
     drawn_in_schematic = Counter((pcell[kind], schematics.fmt(w), schematics.fmt(l), str(ng))
                                  for kind, w, l, ng, _ in devices)

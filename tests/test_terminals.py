@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from ortho_track.geometry import Drawing
-from ortho_track.primitives import cascoded_mirror, common_centroid_pair, guard_ring, guarded_device, transmission_gate
+from ortho_track.primitives import (cascoded_mirror, common_centroid_pair, guard_ring, guarded_device, segmented_resistor,
+                                    transmission_gate)
 
 BOX = db.DBox(0, 0, 10, 6)
 
@@ -25,6 +26,8 @@ PRIMITIVES = {
                     {"in", "out1", "vcasc", "vss"}),
     "mirror-pmos": (lambda drawing: cascoded_mirror(drawing, "pmos", 4.0, 2.0, 4.0, 1.0, [2, 2]),
                     {"in", "out1", "out2", "vcasc", "vdd"}),
+    "resistor-odd": (lambda drawing: segmented_resistor(drawing, 1.0, 10.0, 3), {"a", "b", "vss"}),
+    "resistor-even": (lambda drawing: segmented_resistor(drawing, 1.0, 5.0, 4, dummies=2), {"a", "b", "vss"}),
 }
 
 TERMINALS = [pytest.param(primitive, net, id=f"{primitive}-{net}")

@@ -42,6 +42,18 @@ class Sheet:
         for pin, (dx, dy) in MOS_PINS[kind].items():
             self.label(x + dx, y + dy, nets[pin])
 
+    def passive(self, index, kind, x, y, w, l, nets):
+        if kind == "rppd":
+            self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name=R{index} w={fmt(w)} l={fmt(l)} model=rppd "
+                              f"body={nets['body']} spiceprefix=X b=0 m=1}}\n")
+            pins = {"p": (0, -30), "m": (0, 30)}
+        else:
+            self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name=C{index} model=cap_cmim w={fmt(w)} l={fmt(l)} "
+                              f"m=1 spiceprefix=X}}\n")
+            pins = {"top": (0, -30), "bottom": (0, 30)}
+        for pin, (dx, dy) in pins.items():
+            self.label(x + dx, y + dy, nets[pin])
+
     def text(self):
         return HEADER + NOTE + "".join(self.lines)
 
@@ -92,6 +104,13 @@ def ports_and_devices(entry):
             devices += [(kind, w, l, fingers, dummy)] * dummies
         outputs = [nets[letter][1] for letter in nets if letter != "A"]
         return ["in"] + outputs + ["vcasc", bulk], devices
+    if primitive == "segmented_resistor":
+        count = entry["count"]
+        nodes = ["a"] + [f"n{index}" for index in range(1, count)] + ["b"]
+        segment = ("rppd", entry["w"], entry["length"], 1)
+        dummies = [(*segment, {"p": "vss", "m": "vss", "body": "vss"})] * entry.get("dummies", 1)
+        series = [(*segment, {"p": nodes[index], "m": nodes[index + 1], "body": "vss"}) for index in range(count)]
+        return ["a", "b", "vss"], dummies + series + dummies
     raise ValueError(f"cell {entry['name']} names no known primitive ({primitive!r})")
 
 
@@ -101,7 +120,10 @@ def schematic(entry):
     for index, net in enumerate(ports):
         sheet.pin(-300, index * 40, net)
     for index, (kind, w, l, ng, nets) in enumerate(devices):
-        sheet.mos(index + 1, kind, index * 160, 0, w, l, ng, nets)
+        if kind in SYMBOL:
+            sheet.mos(index + 1, kind, index * 160, 0, w, l, ng, nets)
+        else:
+            sheet.passive(index + 1, kind, index * 160, 0, w, l, nets)
     return sheet.text()
 
 

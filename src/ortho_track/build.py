@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .geometry import Drawing
 from .kit import load_kit
-from .primitives import cascoded_mirror, common_centroid_pair, guarded_device, transmission_gate
+from .primitives import cascoded_mirror, common_centroid_pair, guarded_device, segmented_resistor, transmission_gate
 
 
 def read_table(path):
@@ -38,6 +38,9 @@ def draw_entry(drawing, entry):
         return cascoded_mirror(drawing, entry["kind"], entry["w"], entry["l"], entry["wc"], entry["lc"], entry["ratios"],
                                entry.get("fingers", 1), entry.get("pattern"), entry.get("dummies", 1), entry.get("ring"),
                                name=name)
+    if primitive == "segmented_resistor":
+        return segmented_resistor(drawing, entry["w"], entry["length"], entry["count"], entry.get("dummies", 1),
+                                  entry.get("ring", 0.5), name=name)
     raise ValueError(f"cell {name} names no known primitive ({primitive!r})")
 
 

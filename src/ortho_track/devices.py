@@ -16,7 +16,7 @@ class DeviceError(ValueError):
     pass
 
 
-def _fmt(value):
+def fmt(value):
     text = f"{value:.4f}".rstrip("0").rstrip(".")
     return f"{text}u"
 
@@ -37,10 +37,10 @@ class MosSize:
         return MOS[self.kind]["model"]
 
     def params(self):
-        return {"w": _fmt(self.w), "l": _fmt(self.l), "ng": str(self.ng)}
+        return {"w": fmt(self.w), "l": fmt(self.l), "ng": str(self.ng)}
 
     def spice(self):
-        return f"w={_fmt(self.w)} l={_fmt(self.l)} ng={self.ng}"
+        return f"w={fmt(self.w)} l={fmt(self.l)} ng={self.ng}"
 
 
 def check_mos(kit, kind, w, l, ng=1):

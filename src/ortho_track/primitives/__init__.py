@@ -1,8 +1,9 @@
 from .base import KINDS, PrimitiveError
 from .mirrors import cascoded_mirror
 from .pairs import common_centroid_pair
+from .resistors import segmented_resistor
 from .rings import guard_ring, guarded_device
 from .switches import transmission_gate
 
 __all__ = ["KINDS", "PrimitiveError", "cascoded_mirror", "common_centroid_pair", "guard_ring", "guarded_device",
-           "transmission_gate"]
+           "segmented_resistor", "transmission_gate"]

@@ -33,3 +33,10 @@ def check_width(drawing, width, tap="p"):
 def check_fingers(fingers):
     if not isinstance(fingers, int) or fingers < 1:
         raise DeviceError(f"finger count {fingers!r} is not a whole number of at least 1")
+
+
+def check_positive(kit, value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise PrimitiveError(f"{what} {value!r} is not a positive size in um")
+    if not kit.on_grid(value):
+        raise PrimitiveError(f"{what} {value} um is off the {kit.grid} um grid")

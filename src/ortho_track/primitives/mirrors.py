@@ -4,7 +4,8 @@ import klayout.db as db
 
 from ..devices import check_mos
 from ..geometry import Placed
-from .base import BULK, NTAP_WIDTH, SEGMENT_GAP, TRACK, PrimitiveError, check_fingers, check_kind, check_width
+from .base import (BULK, NTAP_WIDTH, SEGMENT_GAP, TRACK, PrimitiveError, check_fingers, check_kind, check_positive,
+                   check_width)
 from .rows import Row, ringed_row
 
 # the input is unit A; the outputs are B, C and so on
@@ -93,8 +94,7 @@ def cascoded_mirror(drawing, kind, w, l, wc, lc, ratios=(1,), fingers=1, pattern
     check_width(drawing, ring, tap)
     check_fingers(fingers)
     for value, what in ((w, "W"), (l, "L"), (wc, "cascode W"), (lc, "cascode L")):
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-            raise PrimitiveError(f"{what} {value!r} is not a positive size in um")
+        check_positive(drawing.kit, value, what)
     check_mos(drawing.kit, kind, w, l, fingers)
     check_mos(drawing.kit, kind, wc, lc, fingers)
     bulk = BULK[kind]
