@@ -102,3 +102,17 @@ def test_unreadable_rule_value(kit, monkeypatch):
     monkeypatch.setitem(kit.rules, "nmosHV_minL", "short")
     with pytest.raises(KitError, match="cannot read"):
         kit.rule("nmosHV_minL")
+
+
+def test_model_figures(kit):
+    assert kit.value("cmim_caspec") == pytest.approx(1.5e-3)
+    assert kit.value("cmim_cpspec") == pytest.approx(40e-12)
+    assert kit.value("rppdG2_rspec") == pytest.approx(260.0)
+    with pytest.raises(KitError, match="no figure"):
+        kit.value("nothing_here")
+
+
+def test_unreadable_model_figure(kit, monkeypatch):
+    monkeypatch.setitem(kit.rules, "cmim_caspec", "1.5 fF")
+    with pytest.raises(KitError, match="cannot read"):
+        kit.value("cmim_caspec")

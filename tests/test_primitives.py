@@ -2,8 +2,9 @@ import klayout.db as db
 import pytest
 
 from ortho_track.devices import DeviceError
-from ortho_track.primitives import (PrimitiveError, cascoded_mirror, common_centroid_pair, guard_ring, guarded_device,
+from ortho_track.primitives import (PrimitiveError, capacitor_array, cascoded_mirror, common_centroid_pair, guard_ring, guarded_device,
                                     segmented_resistor, transmission_gate)
+from ortho_track.primitives.capacitors import drawn_capacitance
 from ortho_track.primitives.mirrors import mirror_pattern
 from ortho_track.primitives.resistors import drawn_resistance
 
@@ -216,3 +217,48 @@ def test_drawn_resistance(kit, w, length, count, hand):
 def test_drawn_resistance_near_kit_figure(kit):
     # "Kit and tool notes" gives 2628 ohm for w 1 um, l 10 um, extracted with its contacts
     assert drawn_resistance(kit, 1.0, 10.0, 1) == pytest.approx(2628, rel=0.01)
+
+
+ARRAY = {"unit": 10.0, "assignment": ["ABBA", "BAAB"], "capacitors": "AB"}
+
+ARRAY_ERRORS = [
+    pytest.param({"unit": 0}, "unit 0 is not a positive size", id="zero-unit"),
+    pytest.param({"unit": -10.0}, "unit -10.0 is not a positive size", id="negative-unit"),
+    pytest.param({"unit": 10.002}, "off the 0.005 um grid", id="off-grid-unit"),
+    pytest.param({"unit": 3.0}, "below 3.65 um", id="small-unit"),
+    pytest.param({"unit": 75.5}, "above 75 um", id="large-unit"),
+    pytest.param({"assignment": ["ABXA", "BAAB"]}, "unknown letter X", id="unknown-letter"),
+    pytest.param({"assignment": ["abba", "baab"]}, "unknown letter a", id="lower-case"),
+    pytest.param({"assignment": ["ABBA", "BAA"]}, "rows of different lengths", id="ragged"),
+    pytest.param({"assignment": []}, "not a list of rows", id="empty"),
+    pytest.param({"assignment": [""]}, "rows of different lengths", id="empty-row"),
+    pytest.param({"assignment": 5}, "not a list of rows", id="garbled"),
+    pytest.param({"assignment": ["AAAA"]}, "no unit of capacitor B", id="unused-capacitor"),
+    pytest.param({"capacitors": "AA"}, "each capacitor once", id="twin-letters"),
+    pytest.param({"capacitors": ""}, "not a string of capacitor letters", id="no-capacitor"),
+    pytest.param({"dummy_ring": 0}, "dummy ring 0 is not a whole number of at least 1", id="no-dummy-ring"),
+]
+
+
+@pytest.mark.parametrize("change, message", ARRAY_ERRORS)
+def test_array_rejected(drawing, change, message):
+    before = len(list(drawing.layout.each_cell()))
+    with pytest.raises(PrimitiveError, match=message):
+        capacitor_array(drawing, **{**ARRAY, **change})
+    assert len(list(drawing.layout.each_cell())) == before
+
+
+def test_array_rows_as_text(drawing):
+    placed = capacitor_array(drawing, 10.0, "AB/BA")
+    assert set(placed.terminals) == {"a_top", "a_bottom", "b_top", "b_bottom", "vss"}
+
+
+@pytest.mark.parametrize("unit, assignment, letter, hand", [
+    # 1.5 fF/um2 over the area and 0.04 fF/um along the edge of each unit
+    pytest.param(10.5, ["ABBA", "BAAB"], "A", 4 * (1.5 * 10.5 ** 2 + 0.04 * 4 * 10.5), id="cc-a"),
+    pytest.param(10.5, ["ABBA", "BAAB"], "B", 4 * (1.5 * 10.5 ** 2 + 0.04 * 4 * 10.5), id="cc-b"),
+    pytest.param(12.9, ["AB", "BA"], "A", 2 * (1.5 * 12.9 ** 2 + 0.04 * 4 * 12.9), id="ccoc-a"),
+    pytest.param(10.0, ["AAB"], "A", 2 * 151.6, id="kit-unit"),
+])
+def test_drawn_capacitance(kit, unit, assignment, letter, hand):
+    assert drawn_capacitance(kit, unit, assignment)[letter] * 1e15 == pytest.approx(hand, rel=1e-3)

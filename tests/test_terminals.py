@@ -2,7 +2,7 @@ import klayout.db as db
 import pytest
 
 from ortho_track.geometry import Drawing
-from ortho_track.primitives import (cascoded_mirror, common_centroid_pair, guard_ring, guarded_device, segmented_resistor,
+from ortho_track.primitives import (capacitor_array, cascoded_mirror, common_centroid_pair, guard_ring, guarded_device, segmented_resistor,
                                     transmission_gate)
 
 BOX = db.DBox(0, 0, 10, 6)
@@ -28,6 +28,10 @@ PRIMITIVES = {
                     {"in", "out1", "out2", "vcasc", "vdd"}),
     "resistor-odd": (lambda drawing: segmented_resistor(drawing, 1.0, 10.0, 3), {"a", "b", "vss"}),
     "resistor-even": (lambda drawing: segmented_resistor(drawing, 1.0, 5.0, 4, dummies=2), {"a", "b", "vss"}),
+    "array-two": (lambda drawing: capacitor_array(drawing, 8.0, ["ABBA", "BAAB"]),
+                  {"a_top", "a_bottom", "b_top", "b_bottom", "vss"}),
+    "array-three": (lambda drawing: capacitor_array(drawing, 6.0, ["ABC", "CBA"], "ABC", dummy_ring=2),
+                    {"a_top", "a_bottom", "b_top", "b_bottom", "c_top", "c_bottom", "vss"}),
 }
 
 TERMINALS = [pytest.param(primitive, net, id=f"{primitive}-{net}")
@@ -75,7 +79,7 @@ def test_terminal_on_metal(built, primitive, net):
     drawing, placed = built(primitive)
     terminal = placed.terminals[net]
     box = db.Region(terminal.box.to_itype(drawing.layout.dbu))
-    assert terminal.layer in ("Metal1", "Metal2")
+    assert terminal.layer in ("Metal1", "Metal2", "Metal3")
     assert (box - region(drawing, placed.cell, terminal.layer, "drawing")).is_empty()
 
 
@@ -118,3 +122,38 @@ def test_mirror_input_is_diode(built, primitive):
     tracks = [box for box in drawing.shapes_of(placed.cell, "Metal2") if box.width() > 10]
     on_input = [box for box in tracks if netlist.probe_net(layers["Metal2"], box.center()).expanded_name() == net_in]
     assert len(on_input) == 2
+
+
+def upper_nets(drawing, cell):
+    # connectivity of Metal3 to TopMetal1, where the capacitor array is wired
+    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(drawing.layout, cell, []))
+    names = ("Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
+    layers = {name: netlist.make_layer(drawing.index(name), name) for name in names}
+    for layer in layers.values():
+        netlist.connect(layer)
+    for lower, upper in zip(names, names[1:]):
+        netlist.connect(layers[lower], layers[upper])
+    netlist.extract_netlist()
+    return netlist, layers
+
+
+@pytest.mark.parametrize("primitive, grid", [
+    pytest.param("array-two", ["", " ABBA ", " BAAB ", ""], id="two"),
+    pytest.param("array-three", ["", "", "  ABC  ", "  CBA  ", "", ""], id="three"),
+])
+def test_array_plates_reach_their_terminals(built, primitive, grid):
+    drawing, placed = built(primitive)
+    netlist, layers = upper_nets(drawing, placed.cell)
+    terminals = {netlist.probe_net(layers["Metal3"], terminal.center).expanded_name(): net
+                 for net, terminal in placed.terminals.items()}
+    assert len(terminals) == len(placed.terminals)
+    units = sorted((box for box in drawing.shapes_of(placed.cell, "MIM")), key=lambda box: (-box.top, box.left))
+    width = max(len(row) for row in grid)
+    assert len(units) == width * len(grid)
+    for index, unit in enumerate(units):
+        row = grid[index // width].ljust(width)
+        letter = row[index % width]
+        expected = (f"{letter.lower()}_top", f"{letter.lower()}_bottom") if letter != " " else ("vss", "vss")
+        top = netlist.probe_net(layers["TopMetal1"], unit.center())
+        bottom = netlist.probe_net(layers["Metal5"], unit.center())
+        assert (terminals[top.expanded_name()], terminals[bottom.expanded_name()]) == expected, (index, letter)

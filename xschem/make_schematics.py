@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
 from ortho_track.build import draw_entry, read_table  # noqa: E402
 from ortho_track.geometry import Drawing  # noqa: E402
 from ortho_track.kit import load_kit  # noqa: E402
+from ortho_track.primitives.capacitors import DUMMY, array_nets, check_assignment  # noqa: E402
 from ortho_track.primitives.mirrors import mirror_nets, mirror_pattern  # noqa: E402
 
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -111,6 +112,19 @@ def ports_and_devices(entry):
         dummies = [(*segment, {"p": "vss", "m": "vss", "body": "vss"})] * entry.get("dummies", 1)
         series = [(*segment, {"p": nodes[index], "m": nodes[index + 1], "body": "vss"}) for index in range(count)]
         return ["a", "b", "vss"], dummies + series + dummies
+    if primitive == "capacitor_array":
+        capacitors = entry.get("capacitors", "AB")
+        rows = check_assignment(entry["assignment"], capacitors)
+        ring = entry.get("dummy_ring", 1)
+        width = len(rows[0]) + 2 * ring
+        grid = [""] * ring + [" " * ring + row + " " * ring for row in rows] + [""] * ring
+        devices = []
+        for row in grid:
+            for letter in row.ljust(width):
+                nets = {"top": f"{letter.lower()}_top", "bottom": f"{letter.lower()}_bottom"} if letter != " " else \
+                    {"top": DUMMY, "bottom": DUMMY}
+                devices.append(("cap_cmim", entry["unit"], entry["unit"], 1, nets))
+        return array_nets(capacitors), devices
     raise ValueError(f"cell {entry['name']} names no known primitive ({primitive!r})")
 
 

@@ -5,7 +5,8 @@ import klayout.db as db
 
 from .geometry import Drawing
 from .kit import load_kit
-from .primitives import cascoded_mirror, common_centroid_pair, guarded_device, segmented_resistor, transmission_gate
+from .primitives import (capacitor_array, cascoded_mirror, common_centroid_pair, guarded_device, segmented_resistor,
+                         transmission_gate)
 
 
 def read_table(path):
@@ -41,6 +42,9 @@ def draw_entry(drawing, entry):
     if primitive == "segmented_resistor":
         return segmented_resistor(drawing, entry["w"], entry["length"], entry["count"], entry.get("dummies", 1),
                                   entry.get("ring", 0.5), name=name)
+    if primitive == "capacitor_array":
+        return capacitor_array(drawing, entry["unit"], entry["assignment"], entry.get("capacitors", "AB"),
+                               entry.get("dummy_ring", 1), name=name)
     raise ValueError(f"cell {name} names no known primitive ({primitive!r})")
 
 

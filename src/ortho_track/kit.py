@@ -33,6 +33,18 @@ def _micron(value):
     return float(match.group(1)) * scale
 
 
+def _si(value):
+    # a plain SI value such as "1.5m" or "40p"
+    if isinstance(value, (int, float)):
+        return float(value)
+    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([afpnumkMG]?)\s*", str(value))
+    if not match:
+        raise KitError(f"cannot read the value {value!r}")
+    scale = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6,
+             "G": 1e9}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
 class Kit:
     def __init__(self, name, root):
         self.name = name
@@ -86,6 +98,12 @@ class Kit:
         if key not in self.rules:
             raise KitError(f"kit {self.name} has no rule {key}")
         return _micron(self.rules[key])
+
+    def value(self, key):
+        """A model figure of the rule table in SI units, such as cmim_caspec in F/m2."""
+        if key not in self.rules:
+            raise KitError(f"kit {self.name} has no figure {key}")
+        return _si(self.rules[key])
 
     def snap(self, value):
         return round(round(value / self.grid) * self.grid, 6)
