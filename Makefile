@@ -16,7 +16,7 @@ XSCHEM_BENCH := $(XSCHEM_RUN) --tcl 'set undo_type memory'
 
 TABLE := layout/primitives.toml
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
-BENCHES := tb_switch tb_pair tb_mirror
+BENCHES := tb_switch tb_pair tb_mirror tb_resistor tb_capacitor
 CONFIGS := primitives track_hold autozero_comparator
 LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)
 

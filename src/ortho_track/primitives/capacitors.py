@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..devices import fmt
 from ..geometry import Placed
-from .base import TRACK, TRACK_SPACE, PrimitiveError, check_positive
+from .base import TRACK, PrimitiveError, check_positive
 
 DUMMY = "vss"
 # Metal5 space between the bottom plates of neighbouring units
@@ -12,6 +12,8 @@ PLATE_GAP = 1.0
 # first channel track below the plate above it, and the Metal3 column of the first net left of the array
 TRACK_OFFSET = 1.0
 COLUMN_OFFSET = 1.0
+# channel tracks are spaced wider than the other tracks of the library, because they run the whole array
+CHANNEL_PITCH = 1.0
 
 
 def check_assignment(assignment, capacitors):
@@ -72,6 +74,14 @@ def array_nets(capacitors):
     return nets + [DUMMY]
 
 
+def channel_tracks(capacitors):
+    # a vss track on both sides of every plate track, so that each plate sees the same neighbours
+    order = [DUMMY]
+    for net in array_nets(capacitors)[:-1]:
+        order += [net, DUMMY]
+    return order
+
+
 def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, name=None):
     """Array of square cap_cmim units of side unit, assigned to capacitors row by row, inside dummy_ring rings
     of dummy units whose plates are tied to vss. Each unit row has a channel below it, where every net has a
@@ -92,8 +102,9 @@ def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, na
     via_top, via_top_enclosure = kit.rule("TV1_a"), kit.rule("TV1_c")
     via, via_enclosure = kit.rule("Vn_a"), kit.rule("Vn_c1")
     nets = array_nets(capacitors)
-    pitch = TRACK + TRACK_SPACE
-    channel = TRACK_OFFSET + (len(nets) - 1) * pitch + pad / 2 + kit.rule("TM1_b") + 0.1
+    order = channel_tracks(capacitors)
+    pitch = CHANNEL_PITCH
+    channel = TRACK_OFFSET + (len(order) - 1) * pitch + pad / 2 + kit.rule("TM1_b") + 0.1
     pitch_x = drawing.snap(unit + 2 * enclosure + PLATE_GAP)
     pitch_y = drawing.snap(unit + 2 * enclosure + channel)
 
@@ -103,8 +114,10 @@ def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, na
         for row_index, row in enumerate(grid):
             y = -row_index * pitch_y
             plate_bottom = y - enclosure
-            levels = {net: drawing.snap(plate_bottom - TRACK_OFFSET - index * pitch) for index, net in enumerate(nets)}
-            for net, level in levels.items():
+            levels = {}
+            for index, net in enumerate(order):
+                level = drawing.snap(plate_bottom - TRACK_OFFSET - index * pitch)
+                levels.setdefault(net, level)
                 tracks[net].append(level)
             for column, letter in enumerate(row):
                 x = column * pitch_x
