@@ -22,11 +22,12 @@ LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all layouts netlists benches signoff test unit pending clean
+.PHONY: all layouts netlists benches signoff kit-lvs test unit pending clean
 
-all: signoff
+all: signoff kit-lvs
 
 layouts: $(GDS)
 netlists: $(NETLISTS)
@@ -41,6 +42,12 @@ xschem/primitives/%.sch xschem/primitives/%.sym: $(TABLE) xschem/make_schematics
 build/xschem/%.spice: xschem/primitives/%.sch xschem/primitives/%.sym | $(XSCHEM_HOME)/.xschem
 	@mkdir -p build/xschem
 	$(XSCHEM) -o build/xschem -N $*.spice $< > /dev/null
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# the kit's KLayout LVS reads devices as M, R and C lines, which xschem writes only for LVS
+build/lvs/%.spice: xschem/primitives/%.sch xschem/primitives/%.sym | $(XSCHEM_HOME)/.xschem
+	@mkdir -p build/lvs
+	$(XSCHEM_RUN) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/lvs -N $*.spice $< > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
 build/benches/%.spice: xschem/%.sch $(NETLISTS) | $(XSCHEM_HOME)/.xschem
@@ -76,7 +83,11 @@ signoff: layouts netlists benches
 unit: .deps/.installed
 	PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m pytest -q tests
 
-test: unit signoff
+# a second view of every listed cell; a mismatch, a missing file or a crash fails
+kit-lvs: layouts $(LVS_NETLISTS) .deps/.installed
+	PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m ortho_track.kitlvs --jobs 2 $(CELLS)
+
+test: unit kit-lvs signoff
 
 pending:
 	@cat signoff/pending
