@@ -99,16 +99,16 @@ def ports_and_devices(entry):
         bulk = "vss" if kind == "nmos" else "vdd"
         ratios = entry["ratios"]
         order = mirror_pattern(ratios, entry.get("pattern"))
-        nets = mirror_nets(kind, ratios)
+        nets = mirror_nets(ratios)
         fingers = entry.get("fingers", 1)
         dummies = entry.get("dummies", 1)
         dummy = {"d": bulk, "g": bulk, "s": bulk, "b": bulk}
+        mirror = [{"d": nets[letter][0], "g": "in", "s": bulk, "b": bulk} for letter in order]
+        cascode = [{"d": nets[letter][1], "g": "vcasc", "s": nets[letter][0], "b": bulk} for letter in order]
         devices = []
-        for w, l, unit in ((entry["w"], entry["l"], lambda letter: {"d": nets[letter][0], "g": "in", "s": bulk, "b": bulk}),
-                           (entry["wc"], entry["lc"], lambda letter: {"d": nets[letter][1], "g": "vcasc", "s": nets[letter][0], "b": bulk})):
-            devices += [(kind, w, l, fingers, dummy)] * dummies
-            devices += [(kind, w, l, fingers, unit(letter)) for letter in order]
-            devices += [(kind, w, l, fingers, dummy)] * dummies
+        for w, l, units in ((entry["w"], entry["l"], mirror), (entry["wc"], entry["lc"], cascode)):
+            row = [dummy] * dummies + units + [dummy] * dummies
+            devices += [(kind, w, l, fingers, nets_of_unit) for nets_of_unit in row]
         outputs = [nets[letter][1] for letter in nets if letter != "A"]
         return ["in"] + outputs + ["vcasc", bulk], devices
     if primitive == "segmented_resistor":
@@ -127,8 +127,10 @@ def ports_and_devices(entry):
         devices = []
         for row in grid:
             for letter in row.ljust(width):
-                nets = {"top": f"{letter.lower()}_top", "bottom": f"{letter.lower()}_bottom"} if letter != " " else \
-                    {"top": DUMMY, "bottom": DUMMY}
+                if letter == " ":
+                    nets = {"top": DUMMY, "bottom": DUMMY}
+                else:
+                    nets = {"top": f"{letter.lower()}_top", "bottom": f"{letter.lower()}_bottom"}
                 devices.append(("cap_cmim", entry["unit"], entry["unit"], 1, nets))
         return array_nets(capacitors), devices
     raise ValueError(f"cell {entry['name']} names no known primitive ({primitive!r})")

@@ -68,7 +68,7 @@ def _spread(counts):
     return text
 
 
-def mirror_nets(kind, ratios):
+def mirror_nets(ratios):
     """Nets of the input (A) and of each output letter: the mirror drain, the cascode drain."""
     ratios = check_ratios(ratios)
     nets = {"A": ("xa", "in")}
@@ -98,7 +98,7 @@ def cascoded_mirror(drawing, kind, w, l, wc, lc, ratios=(1,), fingers=1, pattern
     check_mos(drawing.kit, kind, w, l, fingers)
     check_mos(drawing.kit, kind, wc, lc, fingers)
     bulk = BULK[kind]
-    nets = mirror_nets(kind, ratios)
+    nets = mirror_nets(ratios)
     dummy = {"source": bulk, "drain": bulk, "gate": bulk}
     mirror = [dummy] * dummies + [{"source": bulk, "drain": nets[letter][0], "gate": "in"} for letter in order]
     mirror += [dummy] * dummies
