@@ -11,16 +11,16 @@ CASES = HERE / "cases" / "kit_lvs"
 
 
 def test_match_log():
-    assert outcome((FIXTURES / "match.log").read_text()) is True
+    assert outcome((FIXTURES / "match.txt").read_text()) is True
 
 
 def test_mismatch_log():
-    assert outcome((FIXTURES / "mismatch.log").read_text()) is False
+    assert outcome((FIXTURES / "mismatch.txt").read_text()) is False
 
 
 @pytest.mark.parametrize("text", [
     pytest.param("", id="empty"),
-    pytest.param((CASES / "cut.log").read_text(), id="cut-short"),
+    pytest.param((CASES / "cut.txt").read_text(), id="cut-short"),
     pytest.param("Comparison mode: PASS (netlists match).\nComparison mode: FAIL (netlists do not match).", id="both"),
 ])
 def test_garbled_log_is_an_error(text):
