@@ -55,10 +55,9 @@ def region(drawing, cell, metal, purpose):
     return db.Region(cell.begin_shapes_rec(drawing.index(metal, purpose)))
 
 
-def metal_nets(drawing, cell):
-    # connectivity of Metal1 to Metal3 only
+def metal_nets(drawing, cell, names=("Metal1", "Via1", "Metal2", "Via2", "Metal3")):
+    # connectivity of the given layers only, each joined to the next
     netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(drawing.layout, cell, []))
-    names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
     layers = {name: netlist.make_layer(drawing.index(name), name) for name in names}
     for layer in layers.values():
         netlist.connect(layer)
@@ -124,26 +123,14 @@ def test_mirror_input_is_diode(built, primitive):
     assert len(on_input) == 2
 
 
-def upper_nets(drawing, cell):
-    # connectivity of Metal3 to TopMetal1, where the capacitor array is wired
-    netlist = db.LayoutToNetlist(db.RecursiveShapeIterator(drawing.layout, cell, []))
-    names = ("Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
-    layers = {name: netlist.make_layer(drawing.index(name), name) for name in names}
-    for layer in layers.values():
-        netlist.connect(layer)
-    for lower, upper in zip(names, names[1:]):
-        netlist.connect(layers[lower], layers[upper])
-    netlist.extract_netlist()
-    return netlist, layers
-
-
 @pytest.mark.parametrize("primitive, grid", [
     pytest.param("array-two", ["", " ABBA ", " BAAB ", ""], id="two"),
     pytest.param("array-three", ["", "", "  ABC  ", "  CBA  ", "", ""], id="three"),
 ])
 def test_array_plates_reach_their_terminals(built, primitive, grid):
     drawing, placed = built(primitive)
-    netlist, layers = upper_nets(drawing, placed.cell)
+    upper = ("Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
+    netlist, layers = metal_nets(drawing, placed.cell, upper)
     terminals = {netlist.probe_net(layers["Metal3"], terminal.center).expanded_name(): net
                  for net, terminal in placed.terminals.items()}
     assert len(terminals) == len(placed.terminals)

@@ -22,27 +22,26 @@ class KitError(ValueError):
     pass
 
 
-def _micron(value):
+MICRON = {"": 1.0, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+SI = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "G": 1e9}
+
+
+def _number(value, scales):
     # the rule file mixes plain numbers and strings such as "0.45u"
     if isinstance(value, (int, float)):
         return float(value)
-    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([munp]?)\s*", str(value))
-    if not match:
+    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([a-zA-Z]?)\s*", str(value))
+    if not match or match.group(2) not in scales:
         raise KitError(f"cannot read the value {value!r}")
-    scale = {"": 1.0, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}[match.group(2)]
-    return float(match.group(1)) * scale
+    return float(match.group(1)) * scales[match.group(2)]
+
+
+def _micron(value):
+    return _number(value, MICRON)
 
 
 def _si(value):
-    # a plain SI value such as "1.5m" or "40p"
-    if isinstance(value, (int, float)):
-        return float(value)
-    match = re.fullmatch(r"\s*([-+0-9.eE]+)\s*([afpnumkMG]?)\s*", str(value))
-    if not match:
-        raise KitError(f"cannot read the value {value!r}")
-    scale = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6,
-             "G": 1e9}[match.group(2)]
-    return float(match.group(1)) * scale
+    return _number(value, SI)
 
 
 class Kit:

@@ -2,7 +2,7 @@
 
 ortho-track is a Python library of layout primitives on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd) and the analog blocks built from it. Each primitive is a function that draws into a klayout.db layout, places the kit's SG13_dev PCells and returns its cell together with the positions of its terminals. Matched devices are drawn once, in the library, and every block reuses them.
 
-The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). Neither is built yet. The primitives built so far are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate and the common-centroid pair. Their reference manual is `doc/primitives.rst`.
+The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). Neither is built yet. The primitives are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate, the common-centroid pair, the cascoded current mirror, the unit cap_cmim array and the segmented rppd resistor, each in its own module of `ortho_track.primitives`. Their reference manual is `doc/primitives.rst`.
 
 ## Set-up and use
 
@@ -10,10 +10,11 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout, schematic netlist and testbench deck from source and runs `signoff run` on each configuration in `signoff/` |
-| `make test` | runs the unit tests, then the same sign-off, and prints `signoff/pending` |
+| `make` | builds every layout, schematic netlist and testbench deck from source, runs `signoff run` on each configuration in `signoff/` and runs the kit's KLayout LVS deck on every listed primitive |
+| `make test` | runs the unit tests, the kit's LVS deck and the same sign-off, and prints `signoff/pending` |
+| `make kit-lvs` | runs the kit's KLayout LVS deck alone, on every cell of `layout/primitives.toml` |
 
-CI runs `.ci/run`, which installs the Python packages it needs into `.deps/` of the clone and calls `make test`. `make test` fails when any `signoff run` ends in FAIL or ERROR, or when `signoff lock` fails.
+CI runs `.ci/run`, which installs the Python packages it needs into `.deps/` of the clone and calls `make test`. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when any `signoff run` ends in FAIL or ERROR, or when `signoff lock` fails.
 
 ## Tools
 
@@ -24,6 +25,7 @@ CI runs `.ci/run`, which installs the Python packages it needs into `.deps/` of 
 | xschem 3.4 | schematics, symbols and testbenches, netlisted to SPICE |
 | ngspice 45 | simulation, with the kit's `.spiceinit` and the cornerMOShv, cornerRES and cornerCAP libraries |
 | Magic and Netgen | used by `signoff` for extraction and LVS |
+| the kit's KLayout LVS deck (`run_lvs.py`, deep mode) | a second LVS view of every primitive, from the netlist that xschem writes for LVS |
 | pytest | unit tests |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Layer numbers come from the kit's `sg13g2.lyp` and rule values from its `sg13g2_tech.json`.
