@@ -280,7 +280,7 @@ The crossings that the specification's ranges also allow were run once on the ex
 
 The switch bench holds ``a`` at vdd/2 + 5 mV and ``b`` at vdd/2 - 5 mV with the gate closed, and divides the 10 mV by the current. The tt figure is half of the 1.30 kohm that "Kit and tool notes", section Figures measured with the kit's models, gives for a gate of half the width, as expected for two such gates in parallel. The pair bench feeds 10 uA into each drain of a diode-connected pair and prints the difference of the two gate voltages. Without mismatch it reads below 1 nV at every corner, so the spread is the devices' own mismatch.
 
-The mirror bench feeds the corner's reference current into the input of each mirror through a 0 V source, biases ``vcasc`` from the same current in a diode of a quarter of the mirror's W/L (NMOS 0.5/2 um, PMOS 1/2 um), holds every output at vdd/2 and prints the output current against the ratio times the measured input current. The NMOS error is the larger, because its input cascode drain sits at the gate voltage of the mirror, 1.06 V at tt in a run of the deck on the schematic netlists, and its output cascode at 1.65 V.
+The mirror bench feeds the corner's reference current into the input of each mirror through a 0 V source, biases ``vcasc`` from the same current in a diode of a quarter of the mirror's W/L (NMOS 0.5/2 um, PMOS 1/2 um), holds every output at vdd/2 and prints the output current against the ratio times the measured input current. The NMOS error is the larger, because its input cascode drain sits at the gate voltage of the mirror, 1.06 V at tt in a run of the deck on the schematic netlists, and its output cascode at 1.65 V. The two crossings were run once on the extracted netlists with ``signoff sim signoff/primitives.toml mirror``, giving at most 0.167 % at ss, 3.0 V and -40 C (``--corner slow --at temp=-40``) and 0.122 % at ff, 3.0 V and 125 C (``--corner fast --at temp=125 --at vdd=3.0``), both from mirror_n_r4. No mismatch run has been made on the mirrors.
 
 The resistor bench puts 0.1 V across each resistor with ``b`` and the substrate grounded. signoff extracts capacitance only, and Magic extracts each segment with its drawn W and L, so at tt the extracted resistance equals the drawn value, and at slow and fast the error is the kit's corner spread of the sheet resistance (286 and 234 ohm/sq) with the temperature coefficient. The capacitor bench drives one top plate at a time with 1 V at 1 MHz and grounds every other terminal, so each reading holds the capacitor, its wiring and the coupling of its top plate to the grounded rest. At tt the wiring adds about 10 %, most of it the coupling of the top-plate tracks to the ``vss`` tracks beside them, and B, whose tap crosses more of the channel, reads about 0.5 % above A. The slow and fast corners add the kit's 1.1 and 0.9 of the MIM capacitance.
 
