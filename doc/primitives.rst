@@ -247,21 +247,21 @@ The figures below come from ``signoff run signoff/primitives.toml`` (signoff 1.6
      - within +-1
    * - resistance (ohm), and error against the drawn value (%)
      - res_w1_l9p5_s2
-     - 5021.4, 0.0001
-     - 5606.6, 11.65
-     - 4500.0, -10.38
+     - 5024.2, 0.055
+     - 5611.0, 11.74
+     - 4501.6, -10.35
      - reported
    * - resistance (ohm), and error against the drawn value (%)
      - res_w1_l10p1_s3
-     - 7994.6, 0.0001
-     - 8929.1, 11.69
-     - 7162.3, -10.41
+     - 7999.1, 0.056
+     - 8936.0, 11.78
+     - 7165.0, -10.38
      - reported
    * - resistance (ohm), and error against the drawn value (%)
      - res_w1_l28p9_s20
-     - 149898, 0.0000
-     - 167966, 12.05
-     - 133855, -10.70
+     - 149932, 0.023
+     - 168017, 12.09
+     - 133878, -10.69
      - reported
    * - capacitance of A and B (fF), and error against the drawn value (%)
      - cap_u10p5_abba_baab
@@ -282,7 +282,7 @@ The switch bench holds ``a`` at vdd/2 + 5 mV and ``b`` at vdd/2 - 5 mV with the 
 
 The mirror bench feeds the corner's reference current into the input of each mirror through a 0 V source, biases ``vcasc`` from the same current in a diode of a quarter of the mirror's W/L (NMOS 0.5/2 um, PMOS 1/2 um), holds every output at vdd/2 and prints the output current against the ratio times the measured input current. The NMOS error is the larger, because its input cascode drain sits at the gate voltage of the mirror, 1.06 V at tt in a run of the deck on the schematic netlists, and its output cascode at 1.65 V. The two crossings were run once on the extracted netlists with ``signoff sim signoff/primitives.toml mirror``, giving at most 0.167 % at ss, 3.0 V and -40 C (``--corner slow --at temp=-40``) and 0.122 % at ff, 3.0 V and 125 C (``--corner fast --at temp=125 --at vdd=3.0``), both from mirror_n_r4. No mismatch run has been made on the mirrors.
 
-The resistor bench puts 0.1 V across each resistor with ``b`` and the substrate grounded. signoff extracts capacitance only, and Magic extracts each segment with its drawn W and L, so at tt the extracted resistance equals the drawn value, and at slow and fast the error is the kit's corner spread of the sheet resistance (286 and 234 ohm/sq) with the temperature coefficient. The capacitor bench drives one top plate at a time with 1 V at 1 MHz and grounds every other terminal, so each reading holds the capacitor, its wiring and the coupling of its top plate to the grounded rest. At tt the wiring adds about 10 %, most of it the coupling of the top-plate tracks to the ``vss`` tracks beside them, and B, whose tap crosses more of the channel, reads about 0.5 % above A. The slow and fast corners add the kit's 1.1 and 0.9 of the MIM capacitance.
+The resistor bench puts 0.1 V across each resistor with ``b`` and the substrate grounded. The resistor cells are extracted with wire resistance (``parasitics = "rc"`` in ``signoff/primitives.toml``). Magic extracts each segment with its drawn W and L, so at tt the error is the resistance of the Metal1 joints and heads, and at slow and fast it is mostly the kit's corner spread of the sheet resistance (286 and 234 ohm/sq) with the temperature coefficient. The capacitor bench drives one top plate at a time with 1 V at 1 MHz and grounds every other terminal, so each reading holds the capacitor, its wiring and the coupling of its top plate to the grounded rest. At tt the wiring adds about 10 %, most of it the coupling of the top-plate tracks to the ``vss`` tracks beside them, and B, whose tap crosses more of the channel, reads about 0.5 % above A. The slow and fast corners add the kit's 1.1 and 0.9 of the MIM capacitance.
 
 Kit LVS
 -------
