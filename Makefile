@@ -25,9 +25,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
-.PHONY: all layouts netlists benches signoff kit-lvs test unit pending clean
+.PHONY: all layouts netlists benches signoff kit-lvs geometry-check rules test unit pending clean
 
-all: signoff kit-lvs
+all: signoff kit-lvs geometry-check rules
 
 layouts: $(GDS)
 netlists: $(NETLISTS)
@@ -87,7 +87,16 @@ unit: .deps/.installed
 kit-lvs: layouts $(LVS_NETLISTS) .deps/.installed
 	PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m ortho_track.kitlvs --jobs 2 $(CELLS)
 
-test: unit kit-lvs signoff
+# a fault's build damages a GDS, so its command runs these with -o layouts, which keeps the damaged copy
+geometry-check: layouts .deps/.installed
+	@PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m ortho_track.geometry_check --table $(TABLE) $(GDS) \
+	  > build/geometry-check.txt; status=$$?; cat build/geometry-check.txt; exit $$status
+
+rules: layouts .deps/.installed
+	@PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m ortho_track.rules $(GDS) > build/rules.txt; \
+	  status=$$?; cat build/rules.txt; exit $$status
+
+test: unit kit-lvs geometry-check rules signoff
 
 pending:
 	@cat signoff/pending
