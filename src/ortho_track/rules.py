@@ -132,7 +132,9 @@ class Rules:
         if wide.is_empty():
             return Result(name, rule.name, True, None, f"no {rule.metal} wider than {rule.width:g} um")
         reach = round((rule.space + REACH) / dbu)
-        pairs = metal.separation_check(wide, reach, False, db.Metrics.Euclidian, None, round(rule.run / dbu) + 1, None)
+        # without shielding, because a wide line shields itself from a wide neighbour and the pair would be lost
+        pairs = metal.separation_check(wide, reach, False, db.Metrics.Euclidian, None, round(rule.run / dbu) + 1, None,
+                                       False)
         if pairs.is_empty():
             return Result(name, rule.name, True, None, f"no space under {rule.space + REACH:g} um beside {what}")
         space = min(pair.distance() for pair in pairs.each()) * dbu

@@ -234,3 +234,40 @@ rule = "TM2.bR"
 passes = true
 margin = 0.5
 boxes = [["TopMetal2", 0, 0, 8, 60], ["TopMetal2", -7.5, 0, -5.5, 60], ["TopMetal2", 14, 0, 16, 60]]
+
+# two wide neighbours
+[[case]]
+name = "m1e_two_wide_space_past_limit"
+rule = "M1.e"
+passes = false
+margin = -0.005
+boxes = [["Metal1", 0, 0, 0.5, 2], ["Metal1", 0.715, 0, 1.215, 2]]
+
+[[case]]
+name = "m1e_two_wide_space_at_limit"
+rule = "M1.e"
+passes = true
+margin = 0.0
+boxes = [["Metal1", 0, 0, 0.5, 2], ["Metal1", 0.72, 0, 1.22, 2]]
+
+[[case]]
+name = "m2f_two_wide_space_past_limit"
+rule = "M2.f"
+passes = false
+margin = -0.005
+boxes = [["Metal2", 0, 0, 12, 20], ["Metal2", 12.595, 0, 24.595, 20]]
+
+[[case]]
+name = "tm2_two_wide_space_past_limit"
+rule = "TM2.bR"
+passes = false
+margin = -0.005
+boxes = [["TopMetal2", 0, 0, 8, 60], ["TopMetal2", 12.995, 0, 20.995, 60]]
+
+# a notch of one wide shape counts as a space
+[[case]]
+name = "m3e_notch_past_limit"
+rule = "M3.e"
+passes = false
+margin = -0.005
+boxes = [["Metal3", 0, 0, 0.5, 2], ["Metal3", 0.735, 0, 1.235, 2], ["Metal3", 0, 2, 1.235, 2.5]]
