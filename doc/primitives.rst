@@ -284,6 +284,100 @@ The mirror bench feeds the corner's reference current into the input of each mir
 
 The resistor bench puts 0.1 V across each resistor with ``b`` and the substrate grounded. The resistor cells are extracted with wire resistance (``parasitics = "rc"`` in ``signoff/primitives.toml``). Magic extracts each segment with its drawn W and L, so at tt the error is the resistance of the Metal1 joints and heads, and at slow and fast it is mostly the kit's corner spread of the sheet resistance (286 and 234 ohm/sq) with the temperature coefficient. The capacitor bench drives one top plate at a time with 1 V at 1 MHz and grounds every other terminal, so each reading holds the capacitor, its wiring and the coupling of its top plate to the grounded rest. At tt the wiring adds about 10 %, most of it the coupling of the top-plate tracks to the ``vss`` tracks beside them, and B, whose tap crosses more of the channel, reads about 0.5 % above A. The slow and fast corners add the kit's 1.1 and 0.9 of the MIM capacitance.
 
+Geometry check
+--------------
+
+``python -m ortho_track.geometry_check [--table layout/primitives.toml] GDS ...`` checks every cell of a GDS whose name is a cell of the table against the entry that drew it, and ignores other cells, so a block's GDS is checked through the primitive cells it holds. It prints one line for each cell and exits 1 on any failure. ``make geometry-check`` runs it on every built cell, and ``make test`` runs it before the sign-off.
+
+The check flattens each cell and reads Activ, pSD, NWell, GatPoly, Cont, PolyRes and MIM by the kit's layer numbers. A p+ ring is Activ under pSD outside an n-well, and an n+ ring is Activ without pSD inside an n-well. A ring is closed when its merged Activ has a hole, and it counts only when it carries contacts. The devices are the MOS gates (GatPoly over source and drain diffusion), the rppd bodies (PolyRes) and the MIM plates. A row is a band of segments (the diffusion of one PCell, one resistor body or one MIM unit) sorted along x, and the two rows of a mirror, which lie side by side, are told apart by their gate lengths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - primitive
+     - rings that must close around every device
+     - rows
+   * - guard ring
+     - p+ (``nmos``), n+ (``pmos``), or p+ and n+ (``substrate``)
+     - one segment of ``fingers`` gates
+   * - transmission gate
+     - p+ around the NMOS, n+ around the PMOS
+     - one segment of each kind
+   * - common-centroid pair
+     - p+ (NMOS) or n+ (PMOS)
+     - ``pattern`` plus ``dummies`` segments at each end
+   * - cascoded mirror
+     - p+ (NMOS) or n+ (PMOS)
+     - mirror row and cascode row, each with ``dummies`` units at each end
+   * - segmented resistor
+     - p+
+     - ``count`` plus ``dummies`` bodies at each end
+   * - capacitor array
+     - none
+     - every row of the assignment and of the dummy ring, with its full count of units
+
+A cell fails when a device lies in no closed ring of a kind it needs, when a kind has no device at all, when a row holds fewer or more segments than the table draws, or when a MOS segment has the wrong finger count. For a short row the check names the end with the wider clearance to the ring or to the neighbouring row as the end that lacks a dummy, or reports a gap inside the row. A missing, empty or unreadable GDS, a GDS with no cell of the table and a table entry that the check cannot read all fail.
+
+The check knows a ring by its diffusion and contacts only. A ring whose Metal1 is cut, or a dummy whose gate is not tied, is not found, and a segment that the table does not draw is found only by the count of its row.
+
+Two faults of ``signoff/primitives.toml`` damage a copy of the built cells. ``tests/faults/delete_ring.py`` deletes the guard ring of mirror_n_r4 (its Activ, pSD and Metal1 ring and the contacts on it), and ``tests/faults/delete_dummy.py`` deletes the outer dummy at the left end of pair_p_w2_l1_f4_abba, which keeps one dummy there. The command of both is ``make -o layouts geometry-check``, so the damaged GDS is checked as it is and not rebuilt. In the run below both were caught, with the lines ``mirror_n_r4: 14 of 14 nmos devices lie in no closed p+ ring`` and ``pair_p_w2_l1_f4_abba: pmos row 1 holds 7 of 8 segments with 2 dummies at each end; the gap is at the left end``. The unit tests check 17 more edits from ``tests/cases/geometry_check.toml``, a dummy at either end and inside a row, each ring kind deleted, a ring cut open and a ring without contacts, on cells built at test time.
+
+Rule measurements
+-----------------
+
+``python -m ortho_track.rules GDS ...`` measures two rules of the kit on the top cell of each GDS and prints one line for each rule and layout, then the worst figure of each rule over all layouts. It exits 1 when a rule is broken or a file cannot be measured. ``make rules`` runs it on every built cell and keeps the output in ``build/rules.txt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 56 30
+
+   * - rule
+     - requirement
+     - figure
+   * - LU.b
+     - every part of an N+ area outside a well lies within 20 um of a substrate tie
+     - largest distance
+   * - M1.e, M1.f
+     - 0.22 um beside Metal1 wider than 0.3 um, and 0.6 um beside Metal1 wider than 10 um, over a parallel run above 1 um and 10 um
+     - least margin
+   * - M2.e to M5.e, M2.f to M5.f
+     - 0.24 um beside Metal2 to Metal5 wider than 0.39 um, and 0.6 um beside them wider than 10 um, over a run above 1 um and 10 um
+     - least margin
+   * - TM2.bR
+     - 5 um beside TopMetal2 wider than 5 um over a run above 50 um
+     - least margin
+
+The values are read from the rule table of the kit's KLayout DRC deck (keys ``LU_b``, ``M1_e``, ``M1_e_w``, ``M1_e_cr``, and so on to ``TM2_bR_cr``). An N+ area is Activ without pSD or nSD.block, outside NWell and PWell.block, and a tie is Activ under pSD outside the same wells, as the deck derives them. The distance is found by growing the ties by a 256-sided polygon inside a circle until they cover every N+ area, so it reads at most 0.008 % long (1.5 nm at 20 um) and never short. A wide shape is what remains of a metal after shrinking and growing it by half the width, so a line exactly as wide as the limit is not wide. Spaces are measured from every shape of the metal to the wide shapes, without shielding, where the facing edges project on each other by more than the run. A layout with no N+ area or no wide shape reports so, and a space is looked for up to 1 um beyond the rule's value.
+
+The unit tests build every case of ``tests/cases/rules`` at test time, with a width, a run and a space just inside and just past each limit, a tie 19.995 and 20.005 um away along an axis and 19.990 and 20.011 um away on a diagonal, and the worst of two values in both orders. A kit without a needed layer, a rule missing from the deck's table, an empty, unreadable or missing file and a file with two top cells fail.
+
+Own checks on the built cells
+-----------------------------
+
+The figures below come from ``.ci/run`` on a fresh clone of commit a372235 with an empty HOME (``build/geometry-check.txt`` and ``build/rules.txt``). All 18 cells passed the geometry check and both rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - figure
+     - value
+     - cell
+   * - largest N+ to tie distance (LU.b)
+     - 6.000 um
+     - guard_nmos_20x12 and guard_sub_20x12; 4.915 um in mirror_n_r4, 4.615 um in pair_n_w2_l1_f4_abba
+   * - least margin of M1.e
+     - +0.460 um (0.68 um space)
+     - the three resistors; +0.620 um in the NMOS pairs, mirror_n_r4 and both gates
+   * - least margin of M5.e and M5.f
+     - +0.760 and +0.400 um (1.0 um between MIM bottom plates)
+     - both capacitor arrays
+
+No listed cell has a Metal2 to Metal4 shape wider than 0.39 um, a Metal1 shape wider than 10 um or any TopMetal2. The PMOS cells, the resistors and the capacitor arrays have no N+ area outside a well.
+
+The kit's DRC deck, run by ``signoff run signoff/primitives.toml``, found no violation of LU.b, M1.e to M5.f or TM2.bR in any listed cell, which agrees with the own script. On the generated cases the two disagree, because the deck is weaker in two ways. LU.b in the deck grows the ties by 20 um and flags only N+ areas that do not touch the grown ties, so an area whose far end lies past 20 um passes (cases tie_outside and diagonal_outside). Its wide-metal checks are shielded, and in a run of the deck with the tables latchup, metal1, metaln and topmetal2 on every case they did not flag two wide lines closer than the rule or a notch of one wide shape (cases m1e_two_wide_space_past_limit, m2f_two_wide_space_past_limit, tm2_two_wide_space_past_limit and m3e_notch_past_limit). The other 44 of the 50 cases gave the same verdict in both. The deck remains the sign-off.
+
 Kit LVS
 -------
 

@@ -181,3 +181,12 @@ def test_unknown_primitive_fails():
 def test_garbled_entry_fails():
     with pytest.raises(CheckError, match="cannot be read"):
         plan({"name": "pair", "primitive": "common_centroid_pair", "kind": "nmos"})
+
+
+def test_kit_without_a_layer_fails(built, entries, kit, monkeypatch):
+    layers = dict(kit.layers)
+    del layers["PolyRes.drawing"]
+    monkeypatch.setattr(kit, "layers", layers)
+    (_, passed, message), = check_file(built["pair_n_w2_l1_f4_abba"], entries, kit)
+    assert not passed
+    assert "PolyRes.drawing" in message

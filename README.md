@@ -13,8 +13,10 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | `make` | builds every layout, schematic netlist and testbench deck from source, runs `signoff run` on each configuration in `signoff/` and runs the kit's KLayout LVS deck on every listed primitive |
 | `make test` | runs the unit tests, the kit's LVS deck and the same sign-off, and prints `signoff/pending` |
 | `make kit-lvs` | runs the kit's KLayout LVS deck alone, on every cell of `layout/primitives.toml` |
+| `make geometry-check` | checks the guard rings and end dummies of every built cell against `layout/primitives.toml` |
+| `make rules` | measures the kit's LU.b and wide-metal spacing rules on every built cell, into `build/rules.txt` |
 
-CI runs `.ci/run`, which installs the Python packages it needs into `.deps/` of the clone and calls `make test`. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when any `signoff run` ends in FAIL or ERROR, or when `signoff lock` fails.
+CI runs `.ci/run`, which installs the Python packages it needs into `.deps/` of the clone and calls `make test`. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, or when `signoff lock` fails.
 
 ## Tools
 
@@ -30,6 +32,23 @@ CI runs `.ci/run`, which installs the Python packages it needs into `.deps/` of 
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`. Layer numbers come from the kit's `sg13g2.lyp` and rule values from its `sg13g2_tech.json`.
 
+## Own checks
+
+The geometry check (`ortho_track.geometry_check`) and the rule measurements (`ortho_track.rules`) are the project's own. They are described in the primitives' reference manual, sections Geometry check and Rule measurements. The kit's KLayout DRC deck, run by `signoff`, remains the sign-off for both rules. The rule measurements take every value from the rule table of that deck (`libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json`), so that they judge by the same numbers as the sign-off.
+
+| rule | space | width | parallel run | keys |
+|---|---|---|---|---|
+| LU.b | 20 um from a substrate tie | | | `LU_b` |
+| M1.e | 0.22 um | above 0.3 um | above 1 um | `M1_e`, `M1_e_w`, `M1_e_cr` |
+| M1.f | 0.6 um | above 10 um | above 10 um | `M1_f`, `M1_f_w`, `M1_f_cr` |
+| M2.e to M5.e | 0.24 um | above 0.39 um | above 1 um | `Mn_e`, `Mn_e_w`, `Mn_e_cr` |
+| M2.f to M5.f | 0.6 um | above 10 um | above 10 um | `Mn_f`, `Mn_f_w`, `Mn_f_cr` |
+| TM2.bR | 5 um | above 5 um | above 50 um | `TM2_bR`, `TM2_bR_w`, `TM2_bR_cr` |
+
+The PCell library's `sg13g2_tech.json` holds the same values for every key but the three of TM2.bR, which only the deck's table holds. Layer numbers come from `sg13g2.lyp`, as for the layouts.
+
+On the built cells the own measurements and the deck agree: neither finds a violation. On generated cases they disagree in two ways, and the deck is the weaker. The deck's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so an area whose far end is farther passes (cases `tie_outside` and `diagonal_outside` of `tests/cases/rules/latchup.toml`). The deck's wide-metal checks did not flag two wide lines closer than the rule, nor a notch of one wide shape (cases `m1e_two_wide_space_past_limit`, `m2f_two_wide_space_past_limit`, `tm2_two_wide_space_past_limit` and `m3e_notch_past_limit` of `tests/cases/rules/wide_metal.toml`). The own script fails all six. The comparison was run once, outside CI, with the deck's tables latchup, metal1, metaln and topmetal2.
+
 CACE is not used yet, because no block datasheet exists. The benches are plain ngspice decks that `signoff` runs at each corner. A deck also runs alone from `build/benches` with `PDK=ihp-sg13g2 ngspice -b DECK`, where `make` has copied the kit's `.spiceinit`.
 
 ## Layout of the repository
@@ -40,7 +59,7 @@ CACE is not used yet, because no block datasheet exists. The benches are plain n
 | `layout` | the layout scripts and the table of every signed-off primitive size (`primitives.toml`) |
 | `xschem` | testbenches; `xschem/primitives` holds the schematic and symbol of every listed size, written by `xschem/make_schematics.py` from the same table |
 | `signoff` | the configurations, the copies of the locked limits and the pending list |
-| `tests` | pytest |
+| `tests` | pytest, with the project's own test inputs in `cases`, files from elsewhere in `fixtures` and the deliberate-bug scripts of the faults in `faults` |
 | `doc` | reference manuals and the design review table |
 
 GDS, waveforms and extraction output are build products under `build/` and are never committed.
