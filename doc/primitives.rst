@@ -321,7 +321,7 @@ A cell fails when a device lies in no closed ring of a kind it needs, when a kin
 
 The check knows a ring by its diffusion and contacts only. A ring whose Metal1 is cut, or a dummy whose gate is not tied, is not found, and a segment that the table does not draw is found only by the count of its row.
 
-Two faults of ``signoff/primitives.toml`` damage a copy of the built cells. ``tests/faults/delete_ring.py`` deletes the guard ring of mirror_n_r4 (its Activ, pSD and Metal1 ring and the contacts on it), and ``tests/faults/delete_dummy.py`` deletes the outer dummy at the left end of pair_p_w2_l1_f4_abba, which keeps one dummy there. The command of both is ``make -o layouts geometry-check``, so the damaged GDS is checked as it is and not rebuilt. In the run below both were caught, with the lines ``mirror_n_r4: 14 of 14 nmos devices lie in no closed p+ ring`` and ``pair_p_w2_l1_f4_abba: pmos row 1 holds 7 of 8 segments with 2 dummies at each end; the gap is at the left end``. The unit tests check 17 more edits from ``tests/cases/geometry_check.toml``, a dummy at either end and inside a row, each ring kind deleted, a ring cut open and a ring without contacts, on cells built at test time.
+Two faults of ``signoff/primitives.toml`` damage a copy of the built cells. ``tests/faults/delete_ring.py`` deletes the guard ring of mirror_n_r4 (its Activ, pSD and Metal1 ring and the contacts on it), and ``tests/faults/delete_dummy.py`` deletes the outer dummy at the left end of pair_p_w2_l1_f4_abba, which keeps one dummy there. The command of both is ``make -o layouts geometry-check``, so the damaged GDS is checked as it is and not rebuilt. In the CI run of commit a372235 named below, both were caught, with the lines ``mirror_n_r4: 14 of 14 nmos devices lie in no closed p+ ring`` and ``pair_p_w2_l1_f4_abba: pmos row 1 holds 7 of 8 segments with 2 dummies at each end; the gap is at the left end``. The unit tests check 17 more edits from ``tests/cases/geometry_check.toml``, a dummy at either end and inside a row, each ring kind deleted, a ring cut open and a ring without contacts, on cells built at test time.
 
 Rule measurements
 -----------------
