@@ -101,5 +101,10 @@ test: unit kit-lvs geometry-check rules signoff
 pending:
 	@cat signoff/pending
 
+# transconductor study of the track-and-hold input stages, three ngspice runs at a time
+.PHONY: study
+study:
+	$(PYTHON) sizing/transconductor.py --out build/study --jobs 3 --rst build/study/transconductor.rst
+
 clean:
 	rm -rf build
