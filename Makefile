@@ -16,12 +16,14 @@ XSCHEM_BENCH := $(XSCHEM_RUN) --tcl 'set undo_type memory'
 
 TABLE := layout/primitives.toml
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
-BENCHES := tb_switch tb_pair tb_mirror tb_resistor tb_capacitor
+BENCHES := tb_switch tb_pair tb_mirror tb_resistor tb_capacitor tb_th_loop tb_th_offset
+BLOCK_VIEWS := $(wildcard xschem/track_hold/*.sch xschem/track_hold/*.sym)
 CONFIGS := primitives track_hold autozero_comparator
 LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+BLOCKS := build/xschem/track_hold.spice
 LVS_NETLISTS := $(CELLS:%=build/lvs/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 
@@ -30,7 +32,7 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 all: signoff kit-lvs geometry-check rules
 
 layouts: $(GDS)
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(BLOCKS)
 benches: $(DECKS) build/benches/.spiceinit
 
 $(GDS) &: layout/primitives.py $(TABLE) $(LIBRARY)
@@ -44,16 +46,22 @@ build/xschem/%.spice: xschem/primitives/%.sch xschem/primitives/%.sym | $(XSCHEM
 	$(XSCHEM) -o build/xschem -N $*.spice $< > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
+build/xschem/track_hold.spice: $(BLOCK_VIEWS) $(NETLISTS) | $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N track_hold.spice xschem/track_hold/track_hold.sch > /dev/null
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for a track_hold instance"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt track_hold ' $@ || { echo "xschem wrote no subcircuit for track_hold"; rm -f $@; exit 1; }
+
 # the kit's KLayout LVS reads devices as M, R and C lines, which xschem writes only for LVS
 build/lvs/%.spice: xschem/primitives/%.sch xschem/primitives/%.sym | $(XSCHEM_HOME)/.xschem
 	@mkdir -p build/lvs
 	$(XSCHEM_RUN) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/lvs -N $*.spice $< > /dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
 
-build/benches/%.spice: xschem/%.sch $(NETLISTS) | $(XSCHEM_HOME)/.xschem
+build/benches/%.spice: xschem/%.sch $(NETLISTS) $(BLOCKS) | $(XSCHEM_HOME)/.xschem
 	@mkdir -p build/benches
 	$(XSCHEM_BENCH) -o build/benches -N $*.spice $< > /dev/null
 	@grep -q '^\.control' $@ || { echo "xschem wrote no control block for $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for an instance of $*"; rm -f $@; exit 1; }
 
 # plain ngspice runs of the decks read the kit's models through this file
 build/benches/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit

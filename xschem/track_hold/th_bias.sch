@@ -1,0 +1,74 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=ibias}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=ncas}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=pcas}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=pb}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=en}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=en_b}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mref l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l9 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 30 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=Moffn l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 0 {name=l13 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 220 0 0 0 {name=l14 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 260 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=Mnpb l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l17 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 460 0 0 0 {name=l18 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 500 30 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 0 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=Mpb l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 30 0 0 {name=l21 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 700 0 0 0 {name=l22 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 740 -30 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 740 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=Moffp l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 30 0 0 {name=l25 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 940 0 0 0 {name=l26 sig_type=std_logic lab=en}
+C {lab_pin.sym} 980 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=Mpc l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l29 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 1180 0 0 0 {name=l30 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1220 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 500 0 0 {name=Mnc1 l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l33 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} -20 500 0 0 {name=l34 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 20 530 0 0 {name=l35 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 20 500 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 500 0 0 {name=Mnc2 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 470 0 0 {name=l37 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 220 500 0 0 {name=l38 sig_type=std_logic lab=nc1}
+C {lab_pin.sym} 260 530 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 500 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 500 0 0 {name=Moffc l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 470 0 0 {name=l41 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 460 500 0 0 {name=l42 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 500 530 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 500 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 500 0 0 {name=Mnp l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 470 0 0 {name=l45 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 700 500 0 0 {name=l46 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 740 530 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 500 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 500 0 0 {name=Mpp l=1.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 530 0 0 {name=l49 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 940 500 0 0 {name=l50 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 980 470 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 500 0 0 {name=l52 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=Moffq l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 530 0 0 {name=l53 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 1180 500 0 0 {name=l54 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1220 470 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 500 0 0 {name=l56 sig_type=std_logic lab=vdd}

@@ -1,0 +1,21 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=g}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=out}
+C {iopin.sym} -300 80 0 0 {name=p3 lab=nb}
+C {iopin.sym} -300 120 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -300 160 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=Mp l=0.4u w=14u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l6 sig_type=std_logic lab=out}
+C {lab_pin.sym} -20 0 0 0 {name=l7 sig_type=std_logic lab=g}
+C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=Mn l=2u w=12.8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 0 {name=l10 sig_type=std_logic lab=out}
+C {lab_pin.sym} 220 0 0 0 {name=l11 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 260 30 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 0 0 0 {name=l13 sig_type=std_logic lab=vss}
