@@ -114,5 +114,11 @@ pending:
 study:
 	$(PYTHON) sizing/transconductor.py --out build/study --jobs 3 --rst build/study/transconductor.rst
 
+# sizing targets of the track-and-hold from hold-state operating points and the loop bench, three ngspice runs at a time
+.PHONY: sizing
+sizing: build/xschem/track_hold.spice build/benches/tb_th_loop.spice build/benches/.spiceinit
+	@mkdir -p build/sizing
+	$(PYTHON) sizing/track_hold.py --out build/sizing --jobs 3 --rst build/sizing/track_hold.rst
+
 clean:
 	rm -rf build

@@ -1,0 +1,452 @@
+import argparse
+import concurrent.futures
+import datetime
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+OP_DECK = HERE / "th_op.spice"
+NETLIST = ROOT / "build" / "xschem" / "track_hold.spice"
+LOOP_DECK = ROOT / "build" / "benches" / "tb_th_loop.spice"
+TABLE = ROOT / "layout" / "primitives.toml"
+
+R1_CELL = "res_w1_l10p1_s3"
+R2_CELL = "res_w1_l28p9_s20"
+DEGENERATION_CELL = "res_w1_l10p1_s3"
+RC_CELL = "res_w1_l11p9_s3"
+RZOC_CELL = "res_w1_l12p5_s8"
+CC_CELL = "cap_u10p5_abba_baab"
+CCOC_CELL = "cap_u12p9_ab_ba"
+
+BATTERY = 13.5e-3
+C2 = 4.5e-12
+OUTPUT_UNITS = 5
+TARGET_MHZ = 21.5
+CC_TOLERANCE = 0.10
+FAULT_LIMIT_MHZ = 20.0
+MAIN_PAIRS = ("XM1p", "XM1n", "XM2p", "XM2n")
+
+NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
+END_MARK = "op_done"
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
+    ibias: float
+
+
+CORNERS = [
+    Corner("tt", "mos_tt", "res_typ", "cap_typ", 3.3, 27, 10e-6),
+    Corner("slow", "mos_ss", "res_wcs", "cap_wcs", 3.0, 125, 9e-6),
+    Corner("fast", "mos_ff", "res_bcs", "cap_bcs", 3.6, -40, 11e-6),
+]
+
+
+# parsing
+
+def parse_points(text, source="points"):
+    """Every 'name = number' line of an ngspice log, as a dict."""
+    points = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = NAME_VALUE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if " " in value or not value:
+            raise SizingError(f"{source}:{number}: '{line.strip()}' holds no single number")
+        try:
+            points[name] = float(value)
+        except ValueError:
+            raise SizingError(f"{source}:{number}: '{value}' is not a number") from None
+        if not math.isfinite(points[name]):
+            raise SizingError(f"{source}:{number}: {name} is {value}")
+    return points
+
+
+def read_points(path, end_mark=END_MARK):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no operating-point file")
+    points = parse_points(path.read_text(errors="replace"), str(path))
+    if end_mark and points.get(end_mark) != 1:
+        raise SizingError(f"{path}: no '{end_mark} = 1' line, the run did not finish")
+    return points
+
+
+def need(points, *names, source="points"):
+    missing = [name for name in names if name not in points]
+    if missing:
+        raise SizingError(f"{source}: no value for {', '.join(missing)}")
+    return [points[name] for name in names]
+
+
+# formulas
+
+def positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{what} is {value!r}, it must be a positive number")
+    return float(value)
+
+
+def closed_loop_gain(r1, r2):
+    return 1 + positive(r2, "R2") / positive(r1, "R1")
+
+
+def degenerated_gm(gm_p, gm_n, resistance):
+    """Differential Gm of a pair with a resistor between the sources of its two tails."""
+    return 2 / (1 / positive(gm_p, "gm") + 1 / positive(gm_n, "gm") + positive(resistance, "degeneration resistor"))
+
+
+def pair_gm(gm_p, gm_n):
+    return 2 / (1 / positive(gm_p, "gm") + 1 / positive(gm_n, "gm"))
+
+
+def nulling_resistor(load, cc, gm6):
+    return (1 + positive(load, "C2") / positive(cc, "Cc")) / positive(gm6, "gm6")
+
+
+def stored_offset(g_oc, gm1, gm2, gm3, v1=BATTERY, v2=BATTERY, v3=BATTERY):
+    positive(g_oc, "G_oc")
+    return -g_oc * (v3 + (positive(gm1, "gm1") * v1 + positive(gm2, "gm2") * v2) / positive(gm3, "gm3"))
+
+
+def injected_offset(gm1, gm2, gm3, v1=BATTERY, v2=BATTERY, v3=BATTERY):
+    return (positive(gm1, "gm1") * v1 + gm2 * v2 + positive(gm3, "gm3") * v3) / positive(gm2, "gm2")
+
+
+def attenuation(a_aux, g_oc):
+    return 1 / (1 + positive(a_aux, "A_aux") / positive(g_oc, "G_oc"))
+
+
+def capacitance_for(cc, probed_hz, target_hz):
+    """Cc that moves the probed crossover to the target, with crossover taken as 1/Cc."""
+    return positive(cc, "Cc") * positive(probed_hz, "probed crossover") / positive(target_hz, "target crossover")
+
+
+def within(value, reference, fraction):
+    return abs(value / positive(reference, "reference") - 1) <= fraction
+
+
+def fault_caught(halved_mhz, limit_mhz=FAULT_LIMIT_MHZ):
+    return positive(halved_mhz, "crossover with W halved") < limit_mhz
+
+
+# drawn values
+
+def drawn_values(table=TABLE):
+    sys.path.insert(0, str(ROOT / "src"))
+    from ortho_track.build import read_table
+    from ortho_track.kit import load_kit
+    from ortho_track.primitives.capacitors import drawn_capacitance
+    from ortho_track.primitives.resistors import drawn_resistance
+
+    kit = load_kit("ihp-sg13g2")
+    cells = {entry["name"]: entry for entry in read_table(table)}
+
+    def resistor(name):
+        if name not in cells:
+            raise SizingError(f"{table}: no cell {name}")
+        entry = cells[name]
+        return drawn_resistance(kit, entry["w"], entry["length"], entry["count"])
+
+    def capacitor(name):
+        if name not in cells:
+            raise SizingError(f"{table}: no cell {name}")
+        entry = cells[name]
+        values = drawn_capacitance(kit, entry["unit"], entry["assignment"], entry["capacitors"])
+        if not math.isclose(values["A"], values["B"], rel_tol=1e-9):
+            raise SizingError(f"{name}: its two capacitors differ")
+        return values["A"]
+
+    return {"r1": resistor(R1_CELL), "r2": resistor(R2_CELL), "rdeg": resistor(DEGENERATION_CELL),
+            "rc": resistor(RC_CELL), "rzoc": resistor(RZOC_CELL), "cc": capacitor(CC_CELL), "ccoc": capacitor(CCOC_CELL)}
+
+
+# sizing of one corner
+
+OP_NAMES = ["hold_gm_xm1p", "hold_gm_xm1n", "hold_gm_xm2p", "hold_gm_xm2n", "hold_gm_xm3p", "hold_gm_xm3n",
+            "hold_ids_xm1p", "hold_ids_xm1n", "hold_ids_xm2p", "hold_ids_xm2n", "hold_ids_xm3p", "hold_ids_xm3n",
+            "hold_ids_xmca", "hold_gm_xoap_xmp", "hold_gm_xoan_xmp", "hold_ids_xoap_xmp", "hold_ids_xoan_xmp",
+            "track_gm_xo1p_xmp", "track_gm_xo1n_xmp", "track_ids_xo1p_xmp", "track_ids_xo1n_xmp",
+            "hold_voc_diff", "hold_supply", "track_supply", "rdeg_model", "aux_gain", "first_gain"]
+
+
+def size_corner(points, drawn, source="points"):
+    need(points, *OP_NAMES, source=source)
+    p = points
+    g_oc = closed_loop_gain(drawn["r1"], drawn["r2"])
+    gm1 = degenerated_gm(p["hold_gm_xm1p"], p["hold_gm_xm1n"], drawn["rdeg"])
+    gm2 = degenerated_gm(p["hold_gm_xm2p"], p["hold_gm_xm2n"], drawn["rdeg"])
+    gm3 = pair_gm(p["hold_gm_xm3p"], p["hold_gm_xm3n"])
+    gm6 = OUTPUT_UNITS * pair_gm(p["track_gm_xo1p_xmp"], p["track_gm_xo1n_xmp"])
+    gm6_aux = pair_gm(p["hold_gm_xoap_xmp"], p["hold_gm_xoan_xmp"])
+    a_aux = positive(p["aux_gain"], "aux_gain")
+    figures = {
+        "g_oc": g_oc, "gm1": gm1, "gm2": gm2, "gm3": gm3,
+        "gm1_model": degenerated_gm(p["hold_gm_xm1p"], p["hold_gm_xm1n"], p["rdeg_model"]),
+        "rdeg_model": p["rdeg_model"],
+        "gm6": gm6, "gm6_aux": gm6_aux,
+        "rc": nulling_resistor(C2, drawn["cc"], gm6),
+        "rzoc": nulling_resistor(C2 / OUTPUT_UNITS, drawn["ccoc"], gm6_aux),
+        "i_m1": (abs(p["hold_ids_xm1p"]) + abs(p["hold_ids_xm1n"])) / 2,
+        "i_m2": (abs(p["hold_ids_xm2p"]) + abs(p["hold_ids_xm2n"])) / 2,
+        "i_m3": abs(p["hold_ids_xm3p"]) + abs(p["hold_ids_xm3n"]),
+        "i_cascode": abs(p["hold_ids_xmca"]),
+        "i_main": OUTPUT_UNITS * (abs(p["track_ids_xo1p_xmp"]) + abs(p["track_ids_xo1n_xmp"])) / 2,
+        "i_aux": (abs(p["hold_ids_xoap_xmp"]) + abs(p["hold_ids_xoan_xmp"])) / 2,
+        "supply_hold": p["hold_supply"], "supply_track": p["track_supply"],
+        "a_aux": a_aux, "first_gain": p["first_gain"], "t_aux": a_aux / g_oc,
+        "attenuation": attenuation(a_aux, g_oc),
+        "voc_predicted": stored_offset(g_oc, gm1, gm2, gm3),
+        "voc_simulated": p["hold_voc_diff"],
+        "injected": injected_offset(gm1, gm2, gm3),
+    }
+    return figures
+
+
+# decks
+
+def corner_deck(text, corner):
+    """The loop bench at a corner: the three .lib lines and the .param line swapped, .temp added."""
+    swaps = [
+        (r"^\.lib cornerMOShv\.lib \S+$", f".lib cornerMOShv.lib {corner.mos}"),
+        (r"^\.lib cornerRES\.lib \S+$", f".lib cornerRES.lib {corner.res}"),
+        (r"^\.lib cornerCAP\.lib \S+$", f".lib cornerCAP.lib {corner.cap}"),
+        (r"^\.param vdd=\S+ ibias=\S+$", f".param vdd={corner.vdd:g} ibias={corner.ibias:g}\n.temp {corner.temp:g}"),
+    ]
+    for pattern, line in swaps:
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+        if count != 1:
+            raise SizingError(f"the loop deck has {count} lines like '{pattern}', one expected")
+    return text
+
+
+def halve_main_pairs(text):
+    def half(match):
+        return f"{match.group(1)}w={float(match.group(2)) / 2:g}u"
+
+    for name in MAIN_PAIRS:
+        text, count = re.subn(rf"^({name} \S+ \S+ \S+ \S+ sg13_hv_nmos )w=([0-9.]+)u", half, text, flags=re.MULTILINE)
+        if count != 1:
+            raise SizingError(f"the loop deck has {count} devices {name}, one expected")
+    return text
+
+
+def op_include(corner, netlist=NETLIST):
+    return (f".lib cornerMOShv.lib {corner.mos}\n.lib cornerRES.lib {corner.res}\n.lib cornerCAP.lib {corner.cap}\n"
+            f".temp {corner.temp:g}\n.param vdd={corner.vdd:g} ibias={corner.ibias:g}\n.include {netlist}\n")
+
+
+def run_ngspice(work, deck_name):
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    with open(work / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, env=environment,
+                                stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SizingError(f"{work}: ngspice ended with {result.returncode}")
+    return work / "ngspice.log"
+
+
+def fresh(folder):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
+def simulate_op(out, corner):
+    work = fresh(out / f"op_{corner.name}")
+    shutil.copy(OP_DECK, work / OP_DECK.name)
+    (work / "run.inc").write_text(op_include(corner))
+    return run_ngspice(work, OP_DECK.name)
+
+
+def simulate_loop(out, corner, halved=False):
+    work = fresh(out / f"loop_{corner.name}{'_half' if halved else ''}")
+    text = corner_deck(LOOP_DECK.read_text(), corner)
+    if halved:
+        text = halve_main_pairs(text)
+    (work / "tb_th_loop.spice").write_text(text)
+    return run_ngspice(work, "tb_th_loop.spice")
+
+
+def read_loop(path):
+    points = read_points(path, end_mark=None)
+    need(points, "unity_gain_mhz", "phase_margin_deg", "dc_gain_db", source=str(path))
+    return points
+
+
+# report
+
+def mega(value):
+    return f"{value / 1e6:.2f}"
+
+
+def table_rows(sizes, loops, drawn):
+    def row(item, key, scale, digits, note=""):
+        return [item] + [f"{sizes[c.name][key] * scale:.{digits}f}" for c in CORNERS] + [note]
+
+    loop_cells = [[], [], []]
+    for corner in CORNERS:
+        loop = loops.get(corner.name)
+        loop_cells[0].append(f"{loop['unity_gain_mhz']:.2f}" if loop else "not run")
+        loop_cells[1].append(f"{loop['phase_margin_deg']:.1f}" if loop else "not run")
+        loop_cells[2].append(f"{loop['dc_gain_db']:.1f}" if loop else "not run")
+
+    return [
+        row("G_oc = 1 + R2/R1", "g_oc", 1, 3, f"drawn R1 {drawn['r1']:.0f} ohm, R2 {drawn['r2'] / 1e3:.2f} kohm"),
+        row("Gm of M1, degenerated (uS)", "gm1", 1e6, 1, f"drawn resistor {drawn['rdeg']:.0f} ohm"),
+        row("Gm of M2, degenerated (uS)", "gm2", 1e6, 1, "hold state"),
+        row("Gm of M1 with the model resistor (uS)", "gm1_model", 1e6, 1, "resistor cell at the corner"),
+        row("degeneration resistor, model (ohm)", "rdeg_model", 1, 0, ""),
+        row("gm of M3 (uS)", "gm3", 1e6, 1, "plain pair, hold state"),
+        row("gm6, main output stage (mS)", "gm6", 1e3, 3, f"{OUTPUT_UNITS} units a side, track state"),
+        row("gm6, auxiliary output stage (uS)", "gm6_aux", 1e6, 1, "one unit a side, hold state"),
+        row("Rc = (1 + C2/Cc)/gm6 (kohm)", "rc", 1e-3, 2,
+            f"C2 {C2 * 1e12:.1f} pF, drawn Cc {drawn['cc'] * 1e15:.1f} fF, drawn Rc {drawn['rc'] / 1e3:.2f} kohm"),
+        row("R_zoc = (1 + C2/5/C_coc)/gm6 aux (kohm)", "rzoc", 1e-3, 2,
+            f"drawn C_coc {drawn['ccoc'] * 1e15:.1f} fF, drawn R_zoc {drawn['rzoc'] / 1e3:.2f} kohm"),
+        row("M1 and M2, per device (uA)", "i_m1", 1e6, 1, "M1; M2 reads the same within 0.1 uA"),
+        row("M3 tail (uA)", "i_m3", 1e6, 1, ""),
+        row("first-stage cascode, per side (uA)", "i_cascode", 1e6, 1, ""),
+        row("main output stage, per side (uA)", "i_main", 1e6, 1, "track state"),
+        row("auxiliary output stage, per side (uA)", "i_aux", 1e6, 1, "hold state"),
+        row("supply in hold (uA)", "supply_hold", 1e6, 1, "with the 10 uA reference"),
+        row("supply in track (uA)", "supply_track", 1e6, 1, "with the 10 uA reference"),
+        row("first-stage gain to A, B", "first_gain", 1, 0, "ac at 1 Hz, hold state"),
+        row("A_aux", "a_aux", 1, 0, "ac at 1 Hz, hold state"),
+        row("T_aux = A_aux/G_oc", "t_aux", 1, 0, ""),
+        row("attenuation 1/(1 + T_aux) (ppm)", "attenuation", 1e6, 0, ""),
+        row("injected offset at the input (mV)", "injected", 1e3, 2, "13.5 mV a battery"),
+        row("stored voc_p - voc_n, predicted (V)", "voc_predicted", 1, 3, ""),
+        row("stored voc_p - voc_n, hold op (V)", "voc_simulated", 1, 3, ""),
+        ["probed crossover (MHz)"] + loop_cells[0] + ["loop bench"],
+        ["phase margin (deg)"] + loop_cells[1] + ["loop bench"],
+        ["loop dc gain (dB)"] + loop_cells[2] + ["loop bench"],
+    ]
+
+
+HEADER = ["item", "tt", "slow", "fast", "note"]
+
+
+def text_table(rows):
+    widths = [max(len(str(row[k])) for row in [HEADER] + rows) for k in range(len(HEADER))]
+    return "\n".join("  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+                     for row in [HEADER] + rows)
+
+
+def rst_table(rows, note, checks):
+    lines = [f".. written by sizing/track_hold.py on {note}", "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [HEADER] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    lines.append("")
+    lines.extend(checks)
+    return "\n".join(lines) + "\n"
+
+
+def check_lines(drawn, slow, halved):
+    needed = capacitance_for(drawn["cc"], slow * 1e6, TARGET_MHZ * 1e6)
+    inside = within(drawn["cc"], needed, CC_TOLERANCE)
+    caught = fault_caught(halved)
+    return [
+        f"The loop bench reads {slow:.2f} MHz at slow. With the crossover taken as 1/Cc, "
+        f"{TARGET_MHZ:g} MHz needs Cc = {needed * 1e15:.1f} fF, and the drawn {drawn['cc'] * 1e15:.1f} fF is "
+        f"{(drawn['cc'] / needed - 1) * 100:+.1f} % from it, {'within' if inside else 'outside'} "
+        f"{CC_TOLERANCE * 100:.0f} %.",
+        "",
+        f"With W of M1 and M2 halved the loop bench reads {halved:.2f} MHz at slow, "
+        f"{'below' if caught else 'not below'} {FAULT_LIMIT_MHZ:g} MHz, "
+        f"so the input-pair fault is {'caught' if caught else 'missed'} on the schematic.",
+    ], caught
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="sizing targets of the track-and-hold from the kit's operating points")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "sizing")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run")
+    parser.add_argument("--rst", type=Path, help="write the table as RST")
+    arguments = parser.parse_args(argv)
+    command = " ".join(shlex.quote(part) for part in ["python3", "sizing/track_hold.py"] + list(argv or sys.argv[1:]))
+
+    out = arguments.out
+    out.mkdir(parents=True, exist_ok=True)
+    if not arguments.reuse:
+        if "PDK_ROOT" not in os.environ:
+            raise SystemExit("PDK_ROOT is not set")
+        for path in (NETLIST, LOOP_DECK):
+            if not path.is_file():
+                raise SystemExit(f"{path} is missing, run make netlists benches")
+
+    runs = [("op", corner, False) for corner in CORNERS]
+    runs += [("loop", corner, False) for corner in CORNERS]
+    runs.append(("loop", CORNERS[1], True))
+
+    def log_of(kind, corner, halved):
+        return out / f"{kind}_{corner.name}{'_half' if halved else ''}" / "ngspice.log"
+
+    errors = []
+    if not arguments.reuse:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(arguments.jobs, 3))) as pool:
+            futures = {pool.submit(simulate_op if kind == "op" else simulate_loop, out, corner,
+                                   *([halved] if kind == "loop" else [])): (kind, corner.name, halved)
+                       for kind, corner, halved in runs}
+            for future, key in futures.items():
+                try:
+                    future.result()
+                except SizingError as error:
+                    errors.append(str(error))
+
+    drawn = drawn_values()
+    sizes, loops, halved_mhz = {}, {}, None
+    for kind, corner, halved in runs:
+        path = log_of(kind, corner, halved)
+        try:
+            if kind == "op":
+                sizes[corner.name] = size_corner(read_points(path), drawn, str(path))
+            elif halved:
+                halved_mhz = read_loop(path)["unity_gain_mhz"]
+            else:
+                loops[corner.name] = read_loop(path)
+        except SizingError as error:
+            errors.append(str(error))
+
+    if errors or len(sizes) != len(CORNERS) or "slow" not in loops or halved_mhz is None:
+        for error in errors:
+            print(f"error: {error}", file=sys.stderr)
+        print("error: a run gave no figures, so no table is written", file=sys.stderr)
+        return 1
+
+    rows = table_rows(sizes, loops, drawn)
+    checks, caught = check_lines(drawn, loops["slow"]["unity_gain_mhz"], halved_mhz)
+    print(text_table(rows))
+    print()
+    print("\n".join(line for line in checks if line))
+    if arguments.rst:
+        note = f"{datetime.date.today().isoformat()} by '{command}', {len(runs)} ngspice runs"
+        arguments.rst.write_text(rst_table(rows, note, checks))
+    return 0 if caught else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
