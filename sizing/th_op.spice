@@ -36,6 +36,7 @@ let hold_voc_cm = (v(x1.voc_p) + v(x1.voc_n)) / 2
 let hold_a_cm = (v(x1.a) + v(x1.b)) / 2
 let hold_gate_p = v(aux_gate_p)
 let hold_gate_n = v(aux_gate_n)
+let hold_m3_vin = v(x1.g3p) - v(offset3_b)
 let hold_supply = -i(vdd)
 let rdeg_model = -0.1 / i(vprobe)
 let hold_gm_xm1p = @n.x1.xs1.xm1p.nsg13_hv_nmos[gm]
@@ -134,7 +135,7 @@ let hold_ids_xo1p_xmp = @n.x1.xo1p.xmp.nsg13_hv_pmos[ids]
 print hold_ids_xo1p_xmp
 let hold_gds_xo1p_xmp = @n.x1.xo1p.xmp.nsg13_hv_pmos[gds]
 print hold_gds_xo1p_xmp
-print hold_voc_diff hold_voc_cm hold_a_cm hold_gate_p hold_gate_n hold_supply rdeg_model
+print hold_voc_diff hold_voc_cm hold_a_cm hold_gate_p hold_gate_n hold_supply rdeg_model hold_m3_vin
 
 * auxiliary loop closed, battery 3 drives the auxiliary pair input; gains read across the pair's own gates
 ac lin 1 1 1

@@ -119,6 +119,13 @@ def pair_gm(gm_p, gm_n):
     return 2 / (1 / positive(gm_p, "gm") + 1 / positive(gm_n, "gm"))
 
 
+def chord_gm(current, voltage):
+    """Differential current over differential input of a pair at its operating point."""
+    if not isinstance(voltage, (int, float)) or not math.isfinite(voltage) or voltage == 0:
+        raise SizingError(f"pair input of {voltage!r} V gives no chord gm")
+    return positive(current / voltage, "chord gm")
+
+
 def nulling_resistor(load, cc, gm6):
     return (1 + positive(load, "C2") / positive(cc, "Cc")) / positive(gm6, "gm6")
 
@@ -186,7 +193,7 @@ OP_NAMES = ["hold_gm_xm1p", "hold_gm_xm1n", "hold_gm_xm2p", "hold_gm_xm2n", "hol
             "hold_ids_xm1p", "hold_ids_xm1n", "hold_ids_xm2p", "hold_ids_xm2n", "hold_ids_xm3p", "hold_ids_xm3n",
             "hold_ids_xmca", "hold_gm_xoap_xmp", "hold_gm_xoan_xmp", "hold_ids_xoap_xmp", "hold_ids_xoan_xmp",
             "track_gm_xo1p_xmp", "track_gm_xo1n_xmp", "track_ids_xo1p_xmp", "track_ids_xo1n_xmp",
-            "hold_voc_diff", "hold_supply", "track_supply", "rdeg_model", "aux_gain", "first_gain"]
+            "hold_voc_diff", "hold_m3_vin", "hold_supply", "track_supply", "rdeg_model", "aux_gain", "first_gain"]
 
 
 def size_corner(points, drawn, source="points"):
@@ -196,11 +203,13 @@ def size_corner(points, drawn, source="points"):
     gm1 = degenerated_gm(p["hold_gm_xm1p"], p["hold_gm_xm1n"], drawn["rdeg"])
     gm2 = degenerated_gm(p["hold_gm_xm2p"], p["hold_gm_xm2n"], drawn["rdeg"])
     gm3 = pair_gm(p["hold_gm_xm3p"], p["hold_gm_xm3n"])
+    # the stored offset is a large signal for M3, so its chord Gm is given beside the tangent gm
+    gm3_chord = chord_gm(p["hold_ids_xm3p"] - p["hold_ids_xm3n"], p["hold_m3_vin"])
     gm6 = OUTPUT_UNITS * pair_gm(p["track_gm_xo1p_xmp"], p["track_gm_xo1n_xmp"])
     gm6_aux = pair_gm(p["hold_gm_xoap_xmp"], p["hold_gm_xoan_xmp"])
     a_aux = positive(p["aux_gain"], "aux_gain")
     figures = {
-        "g_oc": g_oc, "gm1": gm1, "gm2": gm2, "gm3": gm3,
+        "g_oc": g_oc, "gm1": gm1, "gm2": gm2, "gm3": gm3, "gm3_chord": gm3_chord,
         "gm1_model": degenerated_gm(p["hold_gm_xm1p"], p["hold_gm_xm1n"], p["rdeg_model"]),
         "rdeg_model": p["rdeg_model"],
         "gm6": gm6, "gm6_aux": gm6_aux,
@@ -216,7 +225,9 @@ def size_corner(points, drawn, source="points"):
         "a_aux": a_aux, "first_gain": p["first_gain"], "t_aux": a_aux / g_oc,
         "attenuation": attenuation(a_aux, g_oc),
         "voc_predicted": stored_offset(g_oc, gm1, gm2, gm3),
+        "voc_chord": stored_offset(g_oc, gm1, gm2, gm3_chord),
         "voc_simulated": p["hold_voc_diff"],
+        "voc_ratio": abs(stored_offset(g_oc, gm1, gm2, gm3)) / positive(abs(p["hold_voc_diff"]), "hold_voc_diff"),
         "injected": injected_offset(gm1, gm2, gm3),
     }
     return figures
@@ -314,18 +325,20 @@ def table_rows(sizes, loops, drawn):
 
     return [
         row("G_oc = 1 + R2/R1", "g_oc", 1, 3, f"drawn R1 {drawn['r1']:.0f} ohm, R2 {drawn['r2'] / 1e3:.2f} kohm"),
-        row("Gm of M1, degenerated (uS)", "gm1", 1e6, 1, f"drawn resistor {drawn['rdeg']:.0f} ohm"),
-        row("Gm of M2, degenerated (uS)", "gm2", 1e6, 1, "hold state"),
+        row("Gm of M1, degenerated (uS)", "gm1", 1e6, 1, f"hold state, drawn resistor {drawn['rdeg']:.0f} ohm"),
+        row("Gm of M2, degenerated (uS)", "gm2", 1e6, 1, "hold state, drawn resistor"),
         row("Gm of M1 with the model resistor (uS)", "gm1_model", 1e6, 1, "resistor cell at the corner"),
         row("degeneration resistor, model (ohm)", "rdeg_model", 1, 0, ""),
         row("gm of M3 (uS)", "gm3", 1e6, 1, "plain pair, hold state"),
+        row("chord Gm of M3 (uS)", "gm3_chord", 1e6, 1, "current over input of the pair in hold"),
         row("gm6, main output stage (mS)", "gm6", 1e3, 3, f"{OUTPUT_UNITS} units a side, track state"),
         row("gm6, auxiliary output stage (uS)", "gm6_aux", 1e6, 1, "one unit a side, hold state"),
         row("Rc = (1 + C2/Cc)/gm6 (kohm)", "rc", 1e-3, 2,
             f"C2 {C2 * 1e12:.1f} pF, drawn Cc {drawn['cc'] * 1e15:.1f} fF, drawn Rc {drawn['rc'] / 1e3:.2f} kohm"),
         row("R_zoc = (1 + C2/5/C_coc)/gm6 aux (kohm)", "rzoc", 1e-3, 2,
             f"drawn C_coc {drawn['ccoc'] * 1e15:.1f} fF, drawn R_zoc {drawn['rzoc'] / 1e3:.2f} kohm"),
-        row("M1 and M2, per device (uA)", "i_m1", 1e6, 1, "M1; M2 reads the same within 0.1 uA"),
+        row("M1, per device (uA)", "i_m1", 1e6, 1, "mean of the two sides"),
+        row("M2, per device (uA)", "i_m2", 1e6, 1, "mean of the two sides"),
         row("M3 tail (uA)", "i_m3", 1e6, 1, ""),
         row("first-stage cascode, per side (uA)", "i_cascode", 1e6, 1, ""),
         row("main output stage, per side (uA)", "i_main", 1e6, 1, "track state"),
@@ -338,7 +351,9 @@ def table_rows(sizes, loops, drawn):
         row("attenuation 1/(1 + T_aux) (ppm)", "attenuation", 1e6, 0, ""),
         row("injected offset at the input (mV)", "injected", 1e3, 2, "13.5 mV a battery"),
         row("stored voc_p - voc_n, predicted (V)", "voc_predicted", 1, 3, ""),
+        row("same, with the chord Gm of M3 (V)", "voc_chord", 1, 3, ""),
         row("stored voc_p - voc_n, hold op (V)", "voc_simulated", 1, 3, ""),
+        row("magnitude, predicted over hold op", "voc_ratio", 1, 3, "tangent gm of M3"),
         ["probed crossover (MHz)"] + loop_cells[0] + ["loop bench"],
         ["phase margin (deg)"] + loop_cells[1] + ["loop bench"],
         ["loop dc gain (dB)"] + loop_cells[2] + ["loop bench"],
