@@ -140,6 +140,7 @@ def test_corner_from_the_tt_file():
     gm3 = 2 / (1 / 1.9003248068e-04 + 1 / 1.5393528317e-04)
     assert figures["gm1"] == pytest.approx(gm1, rel=1e-9)
     assert figures["gm3"] == pytest.approx(gm3, rel=1e-9)
+    assert figures["gm3_chord"] == pytest.approx((1.2640736000e-05 - 9.2198042334e-06) / 1.9906430127e-02, rel=1e-9)
     assert figures["voc_predicted"] == pytest.approx(-19.75 * V * (1 + (gm1 + gm2) / gm3), rel=1e-9)
     assert figures["attenuation"] == pytest.approx(1 / (1 + 1.0673416856e+04 / 19.75), rel=1e-9)
     assert figures["voc_simulated"] == pytest.approx(0.65982248887)
@@ -198,3 +199,11 @@ def test_deck_edits_refuse_a_missing_line():
         sizing.corner_deck(DECK.replace(".lib cornerCAP.lib cap_typ\n", ""), sizing.CORNERS[0])
     with pytest.raises(SizingError, match="XM2n"):
         sizing.halve_main_pairs(DECK.replace("XM2n", "XM9n"))
+
+
+def test_chord_gm():
+    assert sizing.chord_gm(3.42e-6, 20e-3) == pytest.approx(171e-6, rel=1e-12)
+    assert sizing.chord_gm(-3.42e-6, -20e-3) == pytest.approx(171e-6, rel=1e-12)
+    for current, voltage in [(3.42e-6, 0), (3.42e-6, -20e-3), (0, 20e-3), (3.42e-6, math.nan)]:
+        with pytest.raises(SizingError):
+            sizing.chord_gm(current, voltage)
