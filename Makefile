@@ -116,3 +116,15 @@ study:
 
 clean:
 	rm -rf build
+
+# second simulation of the loop bench, kept out of signoff
+.PHONY: loopcheck
+build/benches/tb_th_openloop.spice: xschem/tb_th_openloop.sch $(NETLISTS) $(BLOCKS) | $(XSCHEM_HOME)/.xschem
+	@mkdir -p build/benches
+	$(XSCHEM_BENCH) -o build/benches -N tb_th_openloop.spice $< > /dev/null
+	@grep -q '^\.control' $@ || { echo "xschem wrote no control block for tb_th_openloop"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for an instance of tb_th_openloop"; rm -f $@; exit 1; }
+
+loopcheck: build/benches/tb_th_loop.spice build/benches/tb_th_openloop.spice
+	$(PYTHON) benches/loopcheck.py --probe build/benches/tb_th_loop.spice \
+	  --openloop build/benches/tb_th_openloop.spice --out build/loopcheck
