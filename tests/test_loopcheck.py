@@ -11,7 +11,7 @@ spec.loader.exec_module(loopcheck)
 
 
 def probe():
-    return loopcheck.parse_figures((CASES / "probe.log").read_text())
+    return loopcheck.parse_figures((CASES / "probe.txt").read_text())
 
 
 def shifted(crossover_ratio=1.0, phase_shift=0.0):
@@ -54,7 +54,7 @@ def test_phase_outside(shift):
     assert any("phase" in problem for problem in problems)
 
 
-@pytest.mark.parametrize("case", ["missing.log", "failed.log"])
+@pytest.mark.parametrize("case", ["missing.txt", "failed.txt"])
 @pytest.mark.parametrize("probe_first", [True, False])
 def test_missing_figure_fails(case, probe_first):
     other = loopcheck.parse_figures((CASES / case).read_text())
@@ -66,9 +66,9 @@ def test_missing_figure_fails(case, probe_first):
 
 def test_garbled_line_fails():
     with pytest.raises(ValueError, match="garbled"):
-        loopcheck.parse_figures((CASES / "garbled.log").read_text())
+        loopcheck.parse_figures((CASES / "garbled.txt").read_text())
 
 
 def test_repeated_figure_fails():
     with pytest.raises(ValueError, match="twice"):
-        loopcheck.parse_figures((CASES / "probe.log").read_text() * 2)
+        loopcheck.parse_figures((CASES / "probe.txt").read_text() * 2)
