@@ -70,6 +70,8 @@ C {code_shown.sym} -800 300 0 0 {name=control only_toplevel=true value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+* at the default reltol the fast corner stops at a clock edge with a timestep too small
+.option reltol=1e-5
 .control
 set num_threads=1
 tran 1n 2.2u uic
