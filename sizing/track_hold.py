@@ -131,8 +131,9 @@ def nulling_resistor(load, cc, gm6):
 
 
 def stored_offset(g_oc, gm1, gm2, gm3, v1=BATTERY, v2=BATTERY, v3=BATTERY):
+    # the batteries sit at the gates that drain into A, which voc_p follows, so the stored voc_p - voc_n is positive
     positive(g_oc, "G_oc")
-    return -g_oc * (v3 + (positive(gm1, "gm1") * v1 + positive(gm2, "gm2") * v2) / positive(gm3, "gm3"))
+    return g_oc * (v3 + (positive(gm1, "gm1") * v1 + positive(gm2, "gm2") * v2) / positive(gm3, "gm3"))
 
 
 def injected_offset(gm1, gm2, gm3, v1=BATTERY, v2=BATTERY, v3=BATTERY):
@@ -227,7 +228,7 @@ def size_corner(points, drawn, source="points"):
         "voc_predicted": stored_offset(g_oc, gm1, gm2, gm3),
         "voc_chord": stored_offset(g_oc, gm1, gm2, gm3_chord),
         "voc_simulated": p["hold_voc_diff"],
-        "voc_ratio": abs(stored_offset(g_oc, gm1, gm2, gm3)) / positive(abs(p["hold_voc_diff"]), "hold_voc_diff"),
+        "voc_ratio": stored_offset(g_oc, gm1, gm2, gm3) / positive(p["hold_voc_diff"], "hold_voc_diff"),
         "injected": injected_offset(gm1, gm2, gm3),
     }
     return figures
@@ -353,7 +354,7 @@ def table_rows(sizes, loops, drawn):
         row("stored voc_p - voc_n, predicted (V)", "voc_predicted", 1, 3, ""),
         row("same, with the chord Gm of M3 (V)", "voc_chord", 1, 3, ""),
         row("stored voc_p - voc_n, hold op (V)", "voc_simulated", 1, 3, ""),
-        row("magnitude, predicted over hold op", "voc_ratio", 1, 3, "tangent gm of M3"),
+        row("predicted over hold op", "voc_ratio", 1, 3, "tangent gm of M3"),
         ["probed crossover (MHz)"] + loop_cells[0] + ["loop bench"],
         ["phase margin (deg)"] + loop_cells[1] + ["loop bench"],
         ["loop dc gain (dB)"] + loop_cells[2] + ["loop bench"],

@@ -104,14 +104,14 @@ def test_degenerated_and_plain_pairs():
 
 
 def test_stored_offset_with_equal_gm():
-    assert sizing.stored_offset(19.75, 128e-6, 128e-6, 128e-6) == pytest.approx(-0.799875, rel=1e-9)
+    assert sizing.stored_offset(19.75, 128e-6, 128e-6, 128e-6) == pytest.approx(0.799875, rel=1e-9)
 
 
 @pytest.mark.parametrize("gm1, gm2, gm3, voc, injected", [
-    (180e-6, 100e-6, 120e-6, -19.75 * V * (1 + 280 / 120), V * 400 / 100),
-    (100e-6, 180e-6, 120e-6, -19.75 * V * (1 + 280 / 120), V * 400 / 180),
-    (120e-6, 100e-6, 180e-6, -19.75 * V * (1 + 220 / 180), V * 400 / 100),
-    (180e-6, 180e-6, 100e-6, -1.226475, 34.5e-3),
+    (180e-6, 100e-6, 120e-6, 19.75 * V * (1 + 280 / 120), V * 400 / 100),
+    (100e-6, 180e-6, 120e-6, 19.75 * V * (1 + 280 / 120), V * 400 / 180),
+    (120e-6, 100e-6, 180e-6, 19.75 * V * (1 + 220 / 180), V * 400 / 100),
+    (180e-6, 180e-6, 100e-6, 1.226475, 34.5e-3),
 ])
 def test_stored_and_injected_offset_with_unequal_gm(gm1, gm2, gm3, voc, injected):
     assert sizing.stored_offset(19.75, gm1, gm2, gm3) == pytest.approx(voc, rel=1e-9)
@@ -120,7 +120,7 @@ def test_stored_and_injected_offset_with_unequal_gm(gm1, gm2, gm3, voc, injected
 
 def test_stored_offset_with_unequal_batteries():
     assert sizing.stored_offset(19.75, 180e-6, 100e-6, 120e-6, 10e-3, 20e-3, 5e-3) == pytest.approx(
-        -19.75 * (5e-3 + 3.8e-6 / 120e-6), rel=1e-9)
+        19.75 * (5e-3 + 3.8e-6 / 120e-6), rel=1e-9)
     with pytest.raises(SizingError):
         sizing.stored_offset(19.75, 180e-6, 100e-6, 0)
 
@@ -141,7 +141,7 @@ def test_corner_from_the_tt_file():
     assert figures["gm1"] == pytest.approx(gm1, rel=1e-9)
     assert figures["gm3"] == pytest.approx(gm3, rel=1e-9)
     assert figures["gm3_chord"] == pytest.approx((1.2640736000e-05 - 9.2198042334e-06) / 1.9906430127e-02, rel=1e-9)
-    assert figures["voc_predicted"] == pytest.approx(-19.75 * V * (1 + (gm1 + gm2) / gm3), rel=1e-9)
+    assert figures["voc_predicted"] == pytest.approx(19.75 * V * (1 + (gm1 + gm2) / gm3), rel=1e-9)
     assert figures["attenuation"] == pytest.approx(1 / (1 + 1.0673416856e+04 / 19.75), rel=1e-9)
     assert figures["voc_simulated"] == pytest.approx(0.65982248887)
 
