@@ -25,12 +25,14 @@ Primitives and Faults.
        cannot fail.
      - serious
      - The auxiliary gates are test pins (aux_gate_p, aux_gate_n). The loop
-       and noise benches hold them through 1 Gohm at the values of a
-       hold-state operating point, print the auxiliary common mode and
-       differential voltage, and fail outside the hold range. The auxiliary
-       stage is exactly one fifth of the main one, and no deck uses rshunt.
-     - Loop and noise benches with their range check, and the comparison of
-       the loop bench with a second simulation (not built yet).
+       bench holds them at the values of a hold-state operating point,
+       through 10 kohm because the open hold switch leaks about 1 nA/V, prints
+       the auxiliary common mode and differential voltage, and prints no loop
+       figure outside the hold range. The auxiliary stage is exactly one fifth
+       of the main one, and no deck uses rshunt.
+     - The loop bench with its range check, and its comparison with the
+       open-loop bench (``make loopcheck``). The noise bench is not written
+       yet.
    * - R2
      - At slow, gm at a fixed current falls to 0.72 to 0.76 of tt and Cc grows
        by 10 %, so the planned 28.6 MHz at tt becomes 18.7 to 19.6 MHz, below
@@ -97,8 +99,11 @@ Primitives and Faults.
        not 40.5 mV.
      - moderate
      - The sizing script takes the gm of each stage from a hold-state
-       operating point, and the three stages have equal gm as in the paper.
-     - Prediction test against the prediction bench (not built yet).
+       operating point and weights the prediction by them. The gm of M3 is
+       1.19 times the Gm of M1 at tt, not equal to it.
+     - ``make sizing`` predicts 0.715 V against 0.660 V from the hold-state
+       operating point at tt. The prediction bench and its test are not
+       written yet.
    * - R8
      - The offset bench started from a hold-state operating point, where the
        main output gates float, so both outputs started near vdd and had to
@@ -109,17 +114,89 @@ Primitives and Faults.
        measured track phase (2.5 us in all). It prints the change of the
        residual between the last two track phases, which must be below
        20 uV.
-     - Settle figure of the offset bench (not built yet).
+     - Superseded by R12. The settle figure of the offset bench.
    * - R9
      - Every mirrored current grows by 10 % at fast with the 11 uA reference,
        so a budget of 500 uA at tt fails the supply row at fast.
      - moderate
      - The budget at tt is 454 uA, and the plan comes to 432 uA (475 uA at
        fast).
-     - supply row at fast (not built yet).
+     - supply/schematic at fast: 469.2 uA in ``signoff run
+       signoff/track_hold.toml``.
 
 One of the three reports of the review ended after its fourth finding, which
 is R4, R1, R2 and R6 in this table.
+
+Review of the changed plan
+--------------------------
+
+A DC sweep of candidate input stages (R10) changed the main input stages from linearized doublets to source-degenerated pairs, and with them the sizing targets, the supply budget and the window of the input-pair fault. The changed plan was reviewed once more. The rows below give the finding, the fix and what covers it in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 32 17
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - test or run that covers it
+   * - R10
+     - The asymmetric doublet does not linearize hv NMOS pairs in strong
+       inversion. Its static penalty with M1 and M2 27 mV apart at 200 mVpp
+       was 29 to 55 dB, and a plain pair needs about 140 uA a pair for 60 dB.
+     - serious
+     - M1 and M2 are source-degenerated pairs of W 16 um, 40 uA a device and
+       8 kohm between the sources.
+     - The transconductor study (``make study``) gives 63.3 to 64.2 dB of
+       static penalty at tt, slow and fast with the extracted resistor. The
+       sfdr row is not written yet.
+   * - R11
+     - The second pole lies near the crossover, so the probed crossover is 8
+       to 11 % below Gm/(2 pi Cc), and with Cc of 0.7 pF slow fails the
+       unity_gain row.
+     - serious
+     - Cc (0.67 pF) and Rc (9.4 kohm) are set from the probed crossover at
+       slow.
+     - unity_gain/schematic at slow (21.9 MHz) and phase_margin/schematic at
+       fast (74.2 deg) in ``signoff run signoff/track_hold.toml``; the Cc
+       check of ``make sizing``. C1 from extraction waits for the layout.
+   * - R12
+     - With two hold phases before the measured track phase, the auxiliary
+       loop leaves a change of 74 uV at tt and 0.5 mV at slow between the
+       last two track phases, so the 20 uV settle gate never passes.
+     - serious
+     - The offset bench runs three hold phases before the measured track
+       phase.
+     - The settle figure of the offset bench: 0.06, 4.35 and 0.002 uV at tt,
+       slow and fast, at most 0.11 uV over the 40 mismatch samples.
+   * - R13
+     - With W halved the probed crossover falls to 0.886 to 0.891 of its
+       value, not 0.875, so the input-pair fault is missed at a slow crossover
+       of 22.8 MHz.
+     - moderate
+     - The sizing script runs the loop bench with W of M1 and M2 halved at
+       slow and fails unless it reads below 20 MHz.
+     - ``make sizing``: 19.23 MHz with W halved against 21.89 MHz, a ratio of
+       0.878. The fault itself comes with the layout.
+   * - R14
+     - The distortion sweep used the rppd model's corner, but the extracted
+       resistor was expected to move +23 % at slow and -17.5 % at fast, which
+       would lower the static penalty at fast to about 61.6 dB.
+     - moderate
+     - The resistor length is chosen with the extracted value of the drawn
+       cell at each corner.
+     - The transconductor study, with the extracted res_w1_l10p1_s3 at
+       +11.8 % and -10.4 %. The larger spread did not appear, and fast keeps
+       63.3 dB.
+   * - R15
+     - A run that ends at 2.5 us has no data in the mid-hold window, so the
+       held-offset measurement fails.
+     - moderate
+     - The offset bench runs to 3.8 us and measures at 3.4 to 3.5 us and
+       3.7 to 3.8 us.
+     - The offset bench at every corner in ``signoff run
+       signoff/track_hold.toml``.
 
 Second review
 -------------
@@ -150,7 +227,8 @@ given for each, and the page on the track-and-hold carries the rules until its b
      - The offset bench measures the residual at the end of a track phase and
        in the middle of a hold phase, and reports the one of larger magnitude
        as residual_mv. The wake bench takes its samples in mid-hold.
-     - not built yet, open as plan:track_hold:schematic:held_offset
+     - The offset bench, which reports the mid-hold residual in every run
+       at tt, slow and fast and in every mismatch sample.
    * - S2
      - The divider cuts the differential auxiliary loop gain by 19.75 but
        not the common-mode gain, because the R1 pair has no path to ground.
@@ -165,7 +243,8 @@ given for each, and the page on the track-and-hold carries the rules until its b
      - Equal small capacitors connect voc_p and voc_n to the R1 midpoint. A
        bench measures the phase margin of both common-mode loops (main and
        auxiliary CMFB) at every corner.
-     - not built yet, open as plan:track_hold:schematic:cm_loops
+     - The capacitors are drawn (14 fF each). The bench is not written yet,
+       open as plan:track_hold:schematic:cm_loops.
    * - S3
      - The wake figure is the time to the last sample more than 0.5 mV from
        the sample at 20 us, and nothing checks that this last sample is

@@ -153,6 +153,182 @@ The currents below are those of the schematic at tt. Each mirrored current follo
 
 The transistor sizes of the first stage are the starting values of the architecture, confirmed by the transconductor study below. Cc and Rc were set from the probed crossover at slow, which must stay above 20 MHz after extraction and yet fall below 20 MHz when W of M1 and M2 is halved (design review case R13). Rc moves the crossover more than Gm does, because its zero lies near the crossover. With Rc of 7.9 kohm (30 um of rppd) the loop bench read 20.9 MHz at slow, too little margin for extraction, and 18.6 MHz with W halved. With 12.5 kohm (48 um) it read 28.1 MHz, far above the window in which the input-pair fault can be caught. With 9.4 kohm (36 um) it read 22.7 MHz, and 19.95 MHz with W halved. These runs used a working netlist with single rppd devices in place of the resistor cells. The drawn schematic reads 21.9 MHz at slow (figures below).
 
+The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the targets from operating points of the kit's models, at tt, slow and fast. It takes G_oc from the drawn R1 and R2, the degenerated Gm of M1 and M2 as 2/(1/gm_p + 1/gm_n + R) with the drawn degeneration resistor, gm of M3 and of the output stages, and A_aux from an AC run at 1 Hz in hold. The main-stage gm6 is taken in track, because its gates float in hold. The table below was written by ``make sizing`` on commit d63be44, with 7 ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - tt
+     - slow
+     - fast
+     - note
+   * - G_oc = 1 + R2/R1
+     - 19.750
+     - 19.750
+     - 19.750
+     - drawn R1 7995 ohm, R2 149.90 kohm
+   * - Gm of M1, degenerated (uS)
+     - 143.2
+     - 125.8
+     - 155.5
+     - hold state, drawn resistor 7995 ohm
+   * - Gm of M2, degenerated (uS)
+     - 143.2
+     - 125.8
+     - 155.5
+     - hold state, drawn resistor
+   * - Gm of M1 with the model resistor (uS)
+     - 143.8
+     - 118.3
+     - 164.7
+     - resistor cell at the corner
+   * - degeneration resistor, model (ohm)
+     - 7937
+     - 8995
+     - 7272
+     - 
+   * - gm of M3 (uS)
+     - 170.1
+     - 127.3
+     - 210.0
+     - plain pair, hold state
+   * - chord Gm of M3 (uS)
+     - 171.9
+     - 128.5
+     - 212.2
+     - current over input of the pair in hold
+   * - gm6, main output stage (mS)
+     - 0.824
+     - 0.647
+     - 0.989
+     - 5 units a side, track state
+   * - gm6, auxiliary output stage (uS)
+     - 163.0
+     - 127.8
+     - 195.8
+     - one unit a side, hold state
+   * - Rc = (1 + C2/Cc)/gm6 (kohm)
+     - 9.39
+     - 11.95
+     - 7.82
+     - C2 4.5 pF, drawn Cc 668.2 fF, drawn Rc 9.38 kohm
+   * - R_zoc = (1 + C2/5/C_coc)/gm6 aux (kohm)
+     - 17.11
+     - 21.82
+     - 14.24
+     - drawn C_coc 503.4 fF, drawn R_zoc 26.25 kohm
+   * - M1, per device (uA)
+     - 39.6
+     - 35.5
+     - 44.0
+     - mean of the two sides
+   * - M2, per device (uA)
+     - 39.6
+     - 35.5
+     - 44.0
+     - mean of the two sides
+   * - M3 tail (uA)
+     - 21.9
+     - 19.7
+     - 24.2
+     - 
+   * - first-stage cascode, per side (uA)
+     - 90.2
+     - 80.8
+     - 100.1
+     - 
+   * - main output stage, per side (uA)
+     - 81.7
+     - 73.7
+     - 89.8
+     - track state
+   * - auxiliary output stage, per side (uA)
+     - 16.3
+     - 14.7
+     - 18.0
+     - hold state
+   * - supply in hold (uA)
+     - 467.8
+     - 338.0
+     - 375.6
+     - with the 10 uA reference
+   * - supply in track (uA)
+     - 421.5
+     - 378.3
+     - 471.6
+     - with the 10 uA reference
+   * - first-stage gain to A, B
+     - 524
+     - 278
+     - 610
+     - ac at 1 Hz, hold state
+   * - A_aux
+     - 10673
+     - 5065
+     - 13183
+     - ac at 1 Hz, hold state
+   * - T_aux = A_aux/G_oc
+     - 540
+     - 256
+     - 667
+     - 
+   * - attenuation 1/(1 + T_aux) (ppm)
+     - 1847
+     - 3884
+     - 1496
+     - 
+   * - injected offset at the input (mV)
+     - 43.04
+     - 40.66
+     - 45.23
+     - 13.5 mV a battery
+   * - stored voc_p - voc_n, predicted (V)
+     - 0.715
+     - 0.794
+     - 0.662
+     - 
+   * - same, with the chord Gm of M3 (V)
+     - 0.711
+     - 0.789
+     - 0.657
+     - 
+   * - stored voc_p - voc_n, hold op (V)
+     - 0.660
+     - 0.702
+     - 0.637
+     - 
+   * - predicted over hold op
+     - 1.084
+     - 1.131
+     - 1.039
+     - tangent gm of M3
+   * - probed crossover (MHz)
+     - 29.97
+     - 21.89
+     - 37.96
+     - loop bench
+   * - phase margin (deg)
+     - 77.2
+     - 77.7
+     - 74.2
+     - loop bench
+   * - loop dc gain (dB)
+     - 93.7
+     - 88.5
+     - 94.1
+     - loop bench
+
+The loop bench reads 21.89 MHz at slow. With the crossover taken as 1/Cc, 21.5 MHz needs Cc = 680.3 fF, and the drawn 668.2 fF is -1.8 % from it, within 10 %.
+
+With W of M1 and M2 halved the loop bench reads 19.23 MHz at slow, below 20 MHz, so the input-pair fault is caught on the schematic.
+
+The drawn Cc of 668 fF lies 1.8 % below the 680 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.23 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
+
+Three figures differ from the targets of the architecture. The gm of M3 is 1.19 times the Gm of M1 at tt instead of equal to it, and the prediction of the stored offset takes the measured weights. T_aux at slow is 256, not 500 or more, which doubles the loop-gain residual there to about 0.15 mV. The drawn R_zoc of 26 kohm lies above the 17 kohm that the formula gives when the auxiliary output is taken to carry one fifth of C2. The auxiliary output carries far less than that, so the formula is not a good guide there, and the offset bench shows the auxiliary loop settled within 4.4 uV at slow.
+
+The stored voc_p - voc_n is positive with the batteries placed as here, and the prediction G_oc (V3 + (gm1 V1 + gm2 V2)/gm3) lies 4 to 13 % above the hold-state operating point. The cause of the difference has not been found. The plan's prediction test against a prediction bench waits for that bench.
+
 Transconductor study
 --------------------
 

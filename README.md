@@ -2,7 +2,7 @@
 
 ortho-track is a Python library of layout primitives on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd) and the analog blocks built from it. Each primitive is a function that draws into a klayout.db layout, places the kit's SG13_dev PCells and returns its cell together with the positions of its terminals. Matched devices are drawn once, in the library, and every block reuses them.
 
-The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). Neither is built yet. The primitives are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate, the common-centroid pair, the cascoded current mirror, the unit cap_cmim array and the segmented rppd resistor, each in its own module of `ortho_track.primitives`. Their reference manual is `doc/primitives.rst`.
+The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). The track-and-hold exists as a transistor-level schematic in `xschem/track_hold`, judged at every corner by its loop, offset and clock benches; its layout is not drawn yet. Its reference manual is `doc/track_hold.rst`. The comparator is not built yet. The primitives are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate, the common-centroid pair, the cascoded current mirror, the unit cap_cmim array and the segmented rppd resistor, each in its own module of `ortho_track.primitives`. Their reference manual is `doc/primitives.rst`.
 
 ## Set-up and use
 
@@ -15,6 +15,9 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | `make kit-lvs` | runs the kit's KLayout LVS deck alone, on every cell of `layout/primitives.toml` |
 | `make geometry-check` | checks the guard rings and end dummies of every built cell against `layout/primitives.toml` |
 | `make rules` | measures the kit's LU.b and wide-metal spacing rules on every built cell, into `build/rules.txt` |
+| `make study` | the transconductor study of the track-and-hold input stages, into `build/study` |
+| `make sizing` | the sizing script of the track-and-hold, which writes its sizing table to `build/sizing/track_hold.rst` and fails when the input-pair fault would not be caught at slow |
+| `make loopcheck` | compares the loop bench of the track-and-hold with an open-loop simulation at tt (about 8 minutes) |
 
 CI runs `.ci/run`, which installs the Python packages it needs into `.deps/` of the clone and calls `make test`. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, or when `signoff lock` fails.
 
@@ -49,7 +52,7 @@ The PCell library's `sg13g2_tech.json` holds the same values for every key but t
 
 On the built cells the own measurements and the deck agree: neither finds a violation. On generated cases they disagree in two ways, and the deck is the weaker. The deck's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so an area whose far end is farther passes (cases `tie_outside` and `diagonal_outside` of `tests/cases/rules/latchup.toml`). The deck's wide-metal checks did not flag two wide lines closer than the rule, nor a notch of one wide shape (cases `m1e_two_wide_space_past_limit`, `m2f_two_wide_space_past_limit`, `tm2_two_wide_space_past_limit` and `m3e_notch_past_limit` of `tests/cases/rules/wide_metal.toml`). The own script fails all six. The comparison was run once, outside CI, with the deck's tables latchup, metal1, metaln and topmetal2.
 
-CACE is not used yet, because no block datasheet exists. The benches are plain ngspice decks that `signoff` runs at each corner. A deck also runs alone from `build/benches` with `PDK=ihp-sg13g2 ngspice -b DECK`, where `make` has copied the kit's `.spiceinit`.
+CACE is not used yet, because no block datasheet exists. The benches are xschem testbenches that netlist to plain ngspice decks, which `signoff` runs at each corner. `make study`, `make sizing` and `make loopcheck` run their decks in plain ngspice 45 with the kit's `.spiceinit` and the cornerMOShv, cornerRES and cornerCAP libraries, and are not part of `make test`. A deck also runs alone from `build/benches` with `PDK=ihp-sg13g2 ngspice -b DECK`, where `make` has copied the kit's `.spiceinit`.
 
 ## Layout of the repository
 
@@ -57,7 +60,9 @@ CACE is not used yet, because no block datasheet exists. The benches are plain n
 |---|---|
 | `src/ortho_track` | the library: kit layers and rules, PCell placement, routing, primitives |
 | `layout` | the layout scripts and the table of every signed-off primitive size (`primitives.toml`) |
-| `xschem` | testbenches; `xschem/primitives` holds the schematic and symbol of every listed size, written by `xschem/make_schematics.py` from the same table |
+| `xschem` | testbenches; `xschem/primitives` holds the schematic and symbol of every listed size, written by `xschem/make_schematics.py` from the same table; `xschem/track_hold` holds the cells of the track-and-hold |
+| `sizing` | the transconductor study and the sizing script of the track-and-hold, with their ngspice decks |
+| `benches` | scripts that run or read benches outside `signoff` (the loop comparison) |
 | `signoff` | the configurations, the copies of the locked limits and the pending list |
 | `tests` | pytest, with the project's own test inputs in `cases`, files from elsewhere in `fixtures` and the deliberate-bug scripts of the faults in `faults` |
 | `doc` | reference manuals and the design review table |
