@@ -371,6 +371,26 @@ The loop bench first finds an operating point with the clock low. The main outpu
 
 The offset bench runs a transient of 3.8 us with reltol = 1e-5 and inp = inn = vcm. A track-state operating point leaves the auxiliary gates floating, so the run starts from rest (``uic``) with the clock high. Three hold phases then precede the measured track phase (3.0 to 3.5 us). The residual is averaged over 3.4 to 3.5 us and over 3.7 to 3.8 us in mid-hold, and the one of larger magnitude is printed as residual_mv (case S1). The bench also prints settle_uv, the change of the end-of-track residual from the track phase before, and prints no residual when it exceeds 20 uV. The supply current is averaged over 2.75 to 3.75 us.
 
+The loop bench is compared once with a second simulation, an open-loop AC of the same cell at tt (``xschem/tb_th_openloop.sch``, run with the probe bench by ``make loopcheck``). There fbp and fbn connect to outp and outn through 10 mH, and the AC drive reaches them through 1 nF with 6.3 kohm of damping. The operating point of every state of this cell comes from ngspice's transient fallback, which must settle the break elements, so the break is sized to settle within the 60 us of that transient and to open the loop from about 1 MHz upwards. The crossover search starts at 1 MHz, and the open-loop deck gives no DC gain. The comparison passes when the crossovers agree within 5 % and the phase margins within 3 deg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - at tt
+     - probe
+     - open loop
+     - difference
+   * - crossover (MHz)
+     - 29.97
+     - 30.34
+     - +1.23 %
+   * - phase margin (deg)
+     - 77.23
+     - 76.63
+     - -0.60 deg
+
+These figures are from ``make loopcheck`` on commit 39e82bb (LOOPCHECK PASS). The open-loop run takes about 7 minutes, so it is not part of ``make test``.
+
 Figures
 -------
 
