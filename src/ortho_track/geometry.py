@@ -3,6 +3,7 @@ import importlib
 import math
 import sys
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
@@ -219,3 +220,19 @@ class Drawing:
         text = db.DText(net, db.DTrans(db.DVector(self.snap(center.x), self.snap(center.y))))
         cell.shapes(self.index(metal, "text")).insert(text)
         return Terminal(metal, box)
+
+
+def read_gds(path, error=ValueError):
+    """A built GDS read into a new layout; a missing, empty or unreadable file raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path} is missing")
+    if path.stat().st_size == 0:
+        raise error(f"{path} is empty")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise error(f"{path} cannot be read: {str(failure).splitlines()[0]}") from failure
+    return layout
+

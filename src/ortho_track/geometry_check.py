@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .build import read_table
+from .geometry import read_gds
 from .kit import KitError, load_kit
 from .primitives.mirrors import check_ratios
 
@@ -279,16 +280,7 @@ def check_cell(kit, layout, cell, entry):
 
 
 def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    if path.stat().st_size == 0:
-        raise CheckError(f"{path} is empty")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path} cannot be read: {str(error).splitlines()[0]}") from error
+    layout = read_gds(path, CheckError)
     if layout.cells() == 0:
         raise CheckError(f"{path} holds no cell")
     return layout

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .geometry import read_gds
 from .kit import KitError, load_kit
 
 # the rule values of the kit's KLayout DRC deck, which is the sign-off
@@ -185,16 +186,7 @@ def largest_distance(area, ties):
 
 
 def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RuleError(f"{path} is missing")
-    if path.stat().st_size == 0:
-        raise RuleError(f"{path} is empty")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RuleError(f"{path} cannot be read: {str(error).splitlines()[0]}") from error
+    layout = read_gds(path, RuleError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise RuleError(f"{path} holds {len(tops)} top cells, not one")
