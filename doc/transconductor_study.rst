@@ -54,7 +54,7 @@ A sweep file that is missing, empty, short of the +-127 mV the solution needs, c
 Results
 -------
 
-The table below was written by ``make study`` (``sizing/transconductor.py``) of commit fe2ea31 on 2026-12-25 with ngspice-45 and the IHP SG13G2 models under /opt/pdk. Gm is the differential output current over the differential input. "extracted, ideal" is the ideal resistor of the extracted value, "rppd model" is the model at its corner. The last column is the Gm at slow with W halved divided by the Gm at slow.
+The table below was written by ``make study`` (``sizing/transconductor.py``) of commit fe2ea31 on 2026-12-25 with ngspice-45 and the IHP SG13G2 models under $PDK_ROOT. Gm is the differential output current over the differential input. "extracted, ideal" is the ideal resistor of the extracted value, "rppd model" is the model at its corner. The last column is the Gm at slow with W halved divided by the Gm at slow.
 
 .. table written by sizing/transconductor.py, make study of commit fe2ea31 on 2026-12-25, 38 ngspice runs
 
@@ -167,7 +167,7 @@ The same run gave the resistances and currents below. The model value is that of
 
 Over the corners the extracted cell moves by +11.7 % at slow and -10.4 % at fast against its own value at tt, and the model strip by +12.1 % and -10.7 %. The extracted resistor therefore does not move further than the model corner. It lies 2.5 to 3.2 % above the model strip at every corner, which is the difference between the cell's drawn 7995 ohm (three segments of 10.1 um) and the strip's 7777.5 ohm at tt. The +23 % and -17.5 % of the distortion budget and of case R14 of the design review table are not what the resistor bench measured. With the measured values the extracted treatment gives 0.3 to 0.6 dB more static SFDR than the model corner, and Gm 1.2 to 2.3 % lower, not the 61.6 dB and 157 uS at fast that R14 expects. Both treatments are tabled above so that the sign-off value can be taken once the block's own resistor is extracted.
 
-The drain sources were moved once by hand to 1.3, 1.8 and 2.1 V on copies of three runs of that study (W 16 um with l 30 um and the model at fast and slow, and the plain 160 uA pair at fast). Against the 1.5 V runs, Gm moved by at most 1.3 % and the static SFDR by at most 0.2 dB, so the ideal 1.5 V drains do not set the figures. This check is not part of ``make study``.
+In a separate run outside ``make study``, the drain sources were moved to 1.3, 1.8 and 2.1 V on copies of three runs of that study (W 16 um with l 30 um and the model at fast and slow, and the plain 160 uA pair at fast). Against the 1.5 V runs, Gm moved by at most 1.3 % and the static SFDR by at most 0.2 dB, so the ideal 1.5 V drains do not set the figures. This check is not part of ``make study``.
 
 Choice of M1 and M2
 -------------------
