@@ -1,0 +1,143 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+PERIOD = 1e-6
+MID_HOLD = 0.75e-6
+TIME_TOLERANCE = 1e-12
+
+SFDR_START = 5e-6
+SFDR_SAMPLES = 128
+SFDR_CYCLES = 13
+
+WAKE_EN = 1e-6
+WAKE_END = 20e-6
+WAKE_BAND = 0.5e-3
+WAKE_FINAL = 2e-3
+WAKE_COMMON = 50e-3
+
+
+class WaveformError(ValueError):
+    pass
+
+
+class WakeError(ValueError):
+    pass
+
+
+# waveform files of ngspice's wrdata, one scale column and named vectors
+
+def read_waveform(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no waveform file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path}: empty")
+
+    header = [name.lower() for name in lines[0]]
+    if header[0] != "time":
+        raise WaveformError(f"{path}: first column is {header[0]!r}, not time")
+    missing = [name for name in names if name.lower() not in header]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)}")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise WaveformError(f"{path}: {len(rows)} rows")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time not strictly rising")
+    wave = {"time": data[:, 0]}
+    wave.update({name: data[:, header.index(name.lower())] for name in names})
+    return wave
+
+
+def sample(wave, names, times):
+    """Values at the given instants, each of which must be a row of the file."""
+    time = wave["time"]
+    index = np.searchsorted(time, np.asarray(times) - TIME_TOLERANCE)
+    for at, row in zip(times, index):
+        if row >= len(time):
+            raise WaveformError(f"waveform ends at {time[-1] * 1e6:.3f} us, before {at * 1e6:.3f} us")
+        if abs(time[row] - at) > TIME_TOLERANCE:
+            raise WaveformError(f"no row at {at * 1e6:.3f} us")
+    return {name: wave[name][index] for name in names}
+
+
+def mid_hold_times(start, count):
+    """Mid-hold instants of the count clock periods after start."""
+    first = math.ceil((start - MID_HOLD) / PERIOD - 1e-9)
+    return np.array([(first + k) * PERIOD + MID_HOLD for k in range(count)])
+
+
+# distortion
+
+def amplitudes(samples):
+    count = len(samples)
+    spectrum = 2 * np.abs(np.fft.rfft(samples)) / count
+    spectrum[0] /= 2
+    if count % 2 == 0:
+        spectrum[-1] /= 2
+    return spectrum
+
+
+def sfdr(samples, carrier=SFDR_CYCLES):
+    """Carrier against the largest other bin, DC left out, in dB, with that bin. No window: the tone is coherent."""
+    samples = np.asarray(samples, dtype=float)
+    if math.gcd(len(samples), carrier) != 1:
+        raise ValueError(f"{carrier} cycles in {len(samples)} samples is not coherent")
+    spectrum = amplitudes(samples)
+    spurs = spectrum.copy()
+    spurs[0] = 0
+    spurs[carrier] = 0
+    worst = int(np.argmax(spurs))
+    if spurs[worst] == 0:
+        return math.inf, worst
+    return float(20 * np.log10(spectrum[carrier] / spurs[worst])), worst
+
+
+def held_differential(path, start=SFDR_START, count=SFDR_SAMPLES):
+    names = ["v(outp)", "v(outn)"]
+    values = sample(read_waveform(path, names), names, mid_hold_times(start, count))
+    return values["v(outp)"] - values["v(outn)"]
+
+
+# wake-up
+
+def wake(path, en=WAKE_EN, end=WAKE_END):
+    """Wake time in s and power-down supply current in A; raises WakeError where the held output is wrong."""
+    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vcm)", "v(en)", "i(vdd)"]
+    wave = read_waveform(path, names)
+    if wave["time"][0] != 0:
+        raise WaveformError(f"{path}: starts at {wave['time'][0]:g} s, not at the operating point")
+    vdd_half = 0.5 * max(np.max(wave["v(en)"]), 1e-3)
+    if wave["v(en)"][0] > 0.1 * vdd_half:
+        raise WakeError(f"en is {wave['v(en)'][0]:.3f} V at the operating point, not low")
+    powerdown = -float(wave["i(vdd)"][0])
+
+    times = mid_hold_times(0.0, int(round(end / PERIOD)))
+    values = sample(wave, names, times)
+    differential = values["v(outp)"] - values["v(outn)"]
+    final = differential[-1]
+    wanted = values["v(inp)"][-1] - values["v(inn)"][-1]
+    common = 0.5 * (values["v(outp)"][-1] + values["v(outn)"][-1]) - values["v(vcm)"][-1]
+    if abs(final - wanted) > WAKE_FINAL:
+        raise WakeError(f"final held sample {final * 1e3:.2f} mV, input {wanted * 1e3:.2f} mV")
+    if abs(common) > WAKE_COMMON:
+        raise WakeError(f"output common mode {common * 1e3:+.1f} mV from vcm")
+
+    late = (times > en) & (np.abs(differential - final) > WAKE_BAND)
+    settled = float(times[late].max() - en) if np.any(late) else 0.0
+    return settled, powerdown, final, common
