@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ortho_track.sampled import (WakeError, WaveformError, held_differential, mid_hold_times, sfdr, wake)
+from ortho_track.sampled import (WakeError, WaveformError, held_differential, mid_hold_times, second_harmonic, sfdr,
+                                 wake)
 
 CASES = Path(__file__).resolve().parent / "cases" / "sampled"
 
@@ -39,6 +40,17 @@ def test_larger_of_two_spurs(name, bin_):
     value, spur = measured(name)
     assert spur == bin_
     assert value == pytest.approx(62.0, abs=0.01)
+
+
+@pytest.mark.parametrize("start, sign", [(0.0, 1), (0.3, 1), (2.0, 1), (0.0, -1), (1.1, -1)])
+def test_signed_second_harmonic_at_any_start_phase(start, sign):
+    phase = 2 * np.pi * 13 * np.arange(128) / 128 + start
+    wave = 0.1 * np.sin(phase) + sign * 6.9e-4 * 0.1 * np.cos(2 * phase) + 2e-5 * np.sin(3 * phase)
+    assert second_harmonic(wave) == pytest.approx(sign * 6.9e-4, rel=1e-6)
+
+
+def test_second_harmonic_of_a_case_file():
+    assert abs(second_harmonic(held_differential(CASES / "tone_h2_65.txt"))) == pytest.approx(10 ** (-65 / 20), rel=1e-6)
 
 
 def test_offset_is_no_spur():

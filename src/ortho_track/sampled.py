@@ -108,6 +108,15 @@ def sfdr(samples, carrier=SFDR_CYCLES):
     return float(20 * np.log10(spectrum[carrier] / spurs[worst])), worst
 
 
+def second_harmonic(samples, carrier=SFDR_CYCLES):
+    """Second harmonic over the carrier, signed: positive for V sin(x) + h V cos(2x) with h > 0."""
+    spectrum = np.fft.rfft(np.asarray(samples, dtype=float))
+    first, second = spectrum[carrier], spectrum[2 * carrier]
+    if abs(first) == 0:
+        raise ValueError("no carrier")
+    return float(-np.real(second * np.conj(first) ** 2) / abs(first) ** 3)
+
+
 def held_differential(path, start=SFDR_START, count=SFDR_SAMPLES):
     names = ["v(outp)", "v(outn)"]
     values = sample(read_waveform(path, names), names, mid_hold_times(start, count))
