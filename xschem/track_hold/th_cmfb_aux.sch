@@ -25,12 +25,12 @@ C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 460 0 0 0 {name=l16 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 30 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=Ml1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=Ml1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 30 0 0 {name=l19 sig_type=std_logic lab=out}
 C {lab_pin.sym} 700 0 0 0 {name=l20 sig_type=std_logic lab=out}
 C {lab_pin.sym} 740 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=Ml2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=Ml2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 30 0 0 {name=l23 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 940 0 0 0 {name=l24 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 980 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}

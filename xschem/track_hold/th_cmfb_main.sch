@@ -41,12 +41,12 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l28 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1180 0 0 0 {name=l29 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1220 30 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l31 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=Ml1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=Ml1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l32 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 500 0 0 {name=l33 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 470 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 500 0 0 {name=l35 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 500 0 0 {name=Ml2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 500 0 0 {name=Ml2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 530 0 0 {name=l36 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 220 500 0 0 {name=l37 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 260 470 0 0 {name=l38 sig_type=std_logic lab=vdd}

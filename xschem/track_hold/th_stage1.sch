@@ -102,12 +102,12 @@ C {lab_pin.sym} 980 1030 0 0 {name=l78 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 940 1000 0 0 {name=l79 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 980 970 0 0 {name=l80 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 1000 0 0 {name=l81 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=Mlca l=1u w=40.8u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1000 0 0 {name=Mlca l=0.5u w=20.4u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1030 0 0 {name=l82 sig_type=std_logic lab=la}
 C {lab_pin.sym} 1180 1000 0 0 {name=l83 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1220 970 0 0 {name=l84 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 1000 0 0 {name=l85 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=Mlcb l=1u w=40.8u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=Mlcb l=0.5u w=20.4u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l86 sig_type=std_logic lab=lb}
 C {lab_pin.sym} -20 1500 0 0 {name=l87 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 20 1470 0 0 {name=l88 sig_type=std_logic lab=vdd}

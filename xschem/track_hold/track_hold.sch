@@ -143,10 +143,10 @@ C {primitives/res_w1_l28p9_s20.sym} 1260 1000 0 0 {name=xr2n}
 C {lab_pin.sym} 1200 1000 0 0 {name=l119 sig_type=std_logic lab=offset3_a}
 C {lab_pin.sym} 1200 1020 0 0 {name=l120 sig_type=std_logic lab=voc_n}
 C {lab_pin.sym} 1200 1040 0 0 {name=l121 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=Ccmp model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=Ccmp model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l122 sig_type=std_logic lab=voc_p}
 C {lab_pin.sym} 0 1530 0 0 {name=l123 sig_type=std_logic lab=mid}
-C {sg13g2_pr/cap_cmim.sym} 240 1500 0 0 {name=Ccmn model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 1500 0 0 {name=Ccmn model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 240 1470 0 0 {name=l124 sig_type=std_logic lab=voc_n}
 C {lab_pin.sym} 240 1530 0 0 {name=l125 sig_type=std_logic lab=mid}
 C {primitives/tgate_n2_p4.sym} 540 1500 0 0 {name=xsap}
