@@ -58,3 +58,19 @@ def test_body_without_control_fails():
 def test_body_with_an_open_subcircuit_fails():
     with pytest.raises(ProbeError, match="unbalanced"):
         bench_body("* title\n.subckt top a\n.control\n.endc\n", "")
+
+
+def test_cmloop_bench_probes_the_nets_that_its_command_splits():
+    import importlib.util
+    import re
+
+    root = Path(__file__).resolve().parent.parent
+    spec = importlib.util.spec_from_file_location("cmloop", root / "benches" / "cmloop.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    deck = (root / "xschem" / "tb_th_cmloop.sch").read_text()
+    for cell, instance, net, new in module.BREAKS:
+        assert re.search(rf"(?m)^V\w+ x1\.{new} x1\.{net} dc 0 ac 0$", deck)
+        assert re.search(rf"(?m)^I\w+ 0 x1\.{new} dc 0 ac 0$", deck)
+        text = (root / "xschem" / "track_hold" / f"{cell}.sch").read_text()
+        assert re.search(rf"name={instance}}}", text, re.I)
