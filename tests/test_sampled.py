@@ -98,7 +98,8 @@ def test_common_mode_49_mv_off_passes():
     assert wake(CASES / "wake_common_49.txt")[0] == pytest.approx(2.75e-6, abs=1e-12)
 
 
-@pytest.mark.parametrize("name", ["missing.txt", "empty.txt", "wake_short.txt", "wake_ragged.txt", "tone_h2_65.txt"])
+@pytest.mark.parametrize("name", ["missing.txt", "empty.txt", "wake_short.txt", "wake_ragged.txt", "tone_h2_65.txt",
+                                  "wake_no_powerdown.txt"])
 def test_bad_wake_file_fails(name):
     with pytest.raises(WaveformError):
         wake(CASES / name)

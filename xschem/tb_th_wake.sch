@@ -75,7 +75,9 @@ C {code_shown.sym} -800 300 0 0 {name=control only_toplevel=true value="
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* en and the reference are off at the operating point, which is the first row
+* a plain operating point with en low fails at fast (source stepping and the default transient op), so it comes from a 6 us transient as in the loop bench
+* the power-down current is read in the transient, 0.2 to 0.45 us, before the first clock edge
+optran 1 1 1 1n 6u 0
 tran 1n 20u 0 5n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 wrdata wake.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)

@@ -16,6 +16,8 @@ WAKE_END = 20e-6
 WAKE_BAND = 0.5e-3
 WAKE_FINAL = 2e-3
 WAKE_COMMON = 50e-3
+POWERDOWN_FROM = 0.2e-6
+POWERDOWN_TO = 0.45e-6
 
 
 class WaveformError(ValueError):
@@ -129,12 +131,17 @@ def wake(path, en=WAKE_EN, end=WAKE_END):
     """Wake time in s and power-down supply current in A; raises WakeError where the held output is wrong."""
     names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vcm)", "v(en)", "i(vdd)"]
     wave = read_waveform(path, names)
-    if wave["time"][0] != 0:
-        raise WaveformError(f"{path}: starts at {wave['time'][0]:g} s, not at the operating point")
-    vdd_half = 0.5 * max(np.max(wave["v(en)"]), 1e-3)
-    if wave["v(en)"][0] > 0.1 * vdd_half:
-        raise WakeError(f"en is {wave['v(en)'][0]:.3f} V at the operating point, not low")
-    powerdown = -float(wave["i(vdd)"][0])
+
+    # supply current with en low, before the first clock edge
+    time = wave["time"]
+    window = (time >= POWERDOWN_FROM - TIME_TOLERANCE) & (time <= POWERDOWN_TO + TIME_TOLERANCE)
+    if np.count_nonzero(window) < 2 or time[window][0] > POWERDOWN_FROM + TIME_TOLERANCE \
+            or time[window][-1] < POWERDOWN_TO - TIME_TOLERANCE:
+        raise WaveformError(f"{path}: no rows from {POWERDOWN_FROM * 1e6:g} to {POWERDOWN_TO * 1e6:g} us")
+    high = 0.1 * np.max(wave["v(en)"])
+    if np.any(wave["v(en)"][window] > max(high, 1e-3)):
+        raise WakeError(f"en is not low from {POWERDOWN_FROM * 1e6:g} to {POWERDOWN_TO * 1e6:g} us")
+    powerdown = -float(np.mean(wave["i(vdd)"][window]))
 
     times = mid_hold_times(0.0, int(round(end / PERIOD)))
     values = sample(wave, names, times)

@@ -46,7 +46,11 @@ WAKE_HEADER = ["time", "v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vcm)", "v(en
 
 def wake(errors, final=50e-3, common=-0.01, en_low=0.0, count=20):
     """errors: {mid-hold index: deviation from the final sample in V}."""
-    rows = [(0.0, 3.29, 3.29, VCM + 0.025, VCM - 0.025, VCM, en_low, -12e-9)]
+    rows = [(0.0, 3.29, 3.29, VCM + 0.025, VCM - 0.025, VCM, 0.0, -5e-6)]
+    for k in range(26):
+        t = 0.2e-6 + k * 10e-9
+        current = -12e-9 + (2e-9 if k % 2 else -2e-9)
+        rows.append((t, 3.29, 3.29, VCM + 0.025, VCM - 0.025, VCM, en_low, current))
     for k in range(count):
         t = k * PERIOD + MID_HOLD
         d = final + errors.get(k, 0.0)
@@ -65,6 +69,7 @@ write("wake_common_49.txt", WAKE_HEADER, wake(settling, common=49e-3))
 write("wake_dead.txt", WAKE_HEADER, wake({0: -50e-3}, final=0.0, common=-1.6))
 write("wake_en_high.txt", WAKE_HEADER, wake(settling, en_low=3.3))
 write("wake_short.txt", WAKE_HEADER, wake(settling, count=19))
+write("wake_no_powerdown.txt", WAKE_HEADER, [row for row in wake(settling) if not 0.3e-6 < row[0] < 0.7e-6])
 rows = wake(settling)
 text = [" ".join(WAKE_HEADER)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
 text[7] = " ".join(text[7].split()[:-1])
