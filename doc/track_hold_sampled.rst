@@ -60,7 +60,7 @@ The bench runs with reltol 1e-4 and a largest step of 5 ns. Against reltol 1e-5 
      - 110.5
      - third harmonic
 
-The figures come from ``signoff sim signoff/track_hold.toml sfdr loop offset wake --schematic --samples 0 -j 3`` at commit a8c8412 (the wake figures of that run are replaced by those below).
+The figures come from ``signoff sim signoff/track_hold.toml sfdr loop offset wake --schematic --samples 0 -j 3`` at commit a8c8412.
 
 Comparison with the hand calculation
 ------------------------------------
