@@ -174,7 +174,7 @@ Loop and offset after the change
      - 0.12
      - 469.5
 
-The figures come from the same run as the sfdr table. Before the change the schematic gave 29.97, 21.9 and 37.96 MHz, 77.2, 77.7 and 74.2 deg, 0.08, 0.14 and 0.09 mV and 424, 381 and 469 uA.
+The figures come from the same run as the sfdr table. ``signoff run signoff/track_hold.toml -j 3`` at commit 80071b9 gave the same figures for every row on the schematic at every corner, and a residual offset of 0.30 mV (mean plus 3 sigma of 40 mismatch samples at tt). Before the change the schematic gave 29.97, 21.9 and 37.96 MHz, 77.2, 77.7 and 74.2 deg, 0.08, 0.14 and 0.09 mV and 424, 381 and 469 uA.
 
 Design review cases
 -------------------
