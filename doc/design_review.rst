@@ -67,8 +67,10 @@ Primitives and Faults.
        highest risk of the plan. If it is out of reach after analysis and
        three recorded attempts, it stays printed as unmet with the best
        figure.
-     - sfdr row, sfdr_balanced_db, and a calculated second harmonic compared
-       with one simulation (not built yet).
+     - sfdr/schematic: 63.73, 64.31 and 63.27 dB at tt, slow and fast, and
+       sfdr_balanced_db above 105 dB. The second harmonic of the held record
+       at tt (+6.51e-4) lies 0.5 dB from the hand figure 3 a o V (+6.9e-4),
+       with the same sign.
    * - R5
      - Every row of the primitives table was a stretch row. The spec check of
        signoff then fails with "no binding row is measured by a bench", so
@@ -101,7 +103,7 @@ Primitives and Faults.
      - The sizing script takes the gm of each stage from a hold-state
        operating point and weights the prediction by them. The gm of M3 is
        1.19 times the Gm of M1 at tt, not equal to it.
-     - ``make sizing`` predicts 0.715 V against 0.660 V from the hold-state
+     - ``make sizing`` predicts 0.715 V against 0.659 V from the hold-state
        operating point at tt. The prediction bench and its test are not
        written yet.
    * - R8
@@ -121,7 +123,7 @@ Primitives and Faults.
      - moderate
      - The budget at tt is 454 uA, and the plan comes to 432 uA (475 uA at
        fast).
-     - supply/schematic at fast: 469.2 uA in ``signoff run
+     - supply/schematic at fast: 469.5 uA in ``signoff run
        signoff/track_hold.toml``.
 
 One of the three reports of the review ended after its fourth finding, which
@@ -149,8 +151,8 @@ A DC sweep of candidate input stages (R10) changed the main input stages from li
      - M1 and M2 are source-degenerated pairs of W 16 um, 40 uA a device and
        8 kohm between the sources.
      - The transconductor study (``make study``) gives 63.3 to 64.2 dB of
-       static penalty at tt, slow and fast with the extracted resistor. The
-       sfdr row is not written yet.
+       static penalty at tt, slow and fast with the extracted resistor, and
+       sfdr/schematic gives 63.27 to 64.31 dB.
    * - R11
      - The second pole lies near the crossover, so the probed crossover is 8
        to 11 % below Gm/(2 pi Cc), and with Cc of 0.7 pF slow fails the
@@ -158,8 +160,8 @@ A DC sweep of candidate input stages (R10) changed the main input stages from li
      - serious
      - Cc (0.67 pF) and Rc (9.4 kohm) are set from the probed crossover at
        slow.
-     - unity_gain/schematic at slow (21.9 MHz) and phase_margin/schematic at
-       fast (74.2 deg) in ``signoff run signoff/track_hold.toml``; the Cc
+     - unity_gain/schematic at slow (21.85 MHz) and phase_margin/schematic
+       at fast (74.3 deg) in ``signoff run signoff/track_hold.toml``; the Cc
        check of ``make sizing``. C1 from extraction waits for the layout.
    * - R12
      - With two hold phases before the measured track phase, the auxiliary
@@ -168,8 +170,8 @@ A DC sweep of candidate input stages (R10) changed the main input stages from li
      - serious
      - The offset bench runs three hold phases before the measured track
        phase.
-     - The settle figure of the offset bench: 0.06, 4.35 and 0.002 uV at tt,
-       slow and fast, at most 0.11 uV over the 40 mismatch samples.
+     - The settle figure of the offset bench: 0.05, 3.62 and 0.01 uV at tt,
+       slow and fast, at most 0.10 uV over the 40 mismatch samples.
    * - R13
      - With W halved the probed crossover falls to 0.886 to 0.891 of its
        value, not 0.875, so the input-pair fault is missed at a slow crossover
@@ -177,7 +179,7 @@ A DC sweep of candidate input stages (R10) changed the main input stages from li
      - moderate
      - The sizing script runs the loop bench with W of M1 and M2 halved at
        slow and fails unless it reads below 20 MHz.
-     - ``make sizing``: 19.23 MHz with W halved against 21.89 MHz, a ratio of
+     - ``make sizing``: 19.19 MHz with W halved against 21.85 MHz, a ratio of
        0.878. The fault itself comes with the layout.
    * - R14
      - The distortion sweep used the rppd model's corner, but the extracted
@@ -202,9 +204,9 @@ Second review
 -------------
 
 A second review of the plan and the specification gave three cases, all
-against the track-and-hold. They were found by reading and were not
-simulated, because the block does not exist yet. The design adopts the rule
-given for each, and the page on the track-and-hold carries the rules until its benches exist.
+against the track-and-hold. They were found by reading, before the block
+existed. The design adopts the rule given for each, and the coverage column
+names the bench that now holds it.
 
 .. list-table::
    :header-rows: 1
@@ -243,8 +245,12 @@ given for each, and the page on the track-and-hold carries the rules until its b
      - Equal small capacitors connect voc_p and voc_n to the R1 midpoint. A
        bench measures the phase margin of both common-mode loops (main and
        auxiliary CMFB) at every corner.
-     - The capacitors are drawn (14 fF each). The bench is not written yet,
-       open as plan:track_hold:schematic:cm_loops.
+     - The cmloop bench and the own rows main_cm_phase_margin and
+       aux_cm_phase_margin (at least 55 deg) in ``signoff run
+       signoff/track_hold.toml``. Its first run found 16 to 23.5 deg in the
+       auxiliary loop and 48 to 51 deg in the main one with 14 fF
+       capacitors. With capacitors of about 100 fF and a quarter of the gate
+       area at cmc, the margins are 86.9 to 91.3 and 65.8 to 78.4 deg.
    * - S3
      - The wake figure is the time to the last sample more than 0.5 mV from
        the sample at 20 us, and nothing checks that this last sample is
@@ -258,4 +264,9 @@ given for each, and the page on the track-and-hold carries the rules until its b
      - The wake bench fails unless the sample at 20 us lies within 2 mV of
        the 50 mV differential input and the output common mode lies near
        vcm.
-     - not built yet, open as plan:track_hold:schematic:wake_start
+     - The wake bench and its measurement, whose tests include a cell that
+       never starts, a final sample 2.1 mV off and a common mode 51 mV off.
+       On the schematic the last held sample lies within 0.21 mV of the input
+       and the common mode within 7 mV of vcm at every corner. The fixed part
+       of the first-stage load is kept below the current of M1 and M3, which
+       is what prevents this state.

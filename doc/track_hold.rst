@@ -1,7 +1,7 @@
 Track-and-hold
 ==============
 
-The track-and-hold is a fully differential amplifier that stores an amplified copy of its own offset, after "An Amplified Offset Compensation Scheme and its Application in a Track and Hold Circuit", sections II and III. It tracks with unity gain while the clock is high and holds its output on the Miller capacitors while the clock is low. During each hold phase an auxiliary output stage, closed around the first stage through a divider of gain G_oc = 1 + R2/R1, stores -G_oc times the total offset on C_coc. During the next track phase the divided copy of that voltage drives the auxiliary input pair and cancels the offset in the main loop.
+The track-and-hold is a fully differential amplifier that stores an amplified copy of its own offset, after "An Amplified Offset Compensation Scheme and its Application in a Track and Hold Circuit", sections II and III. It tracks with unity gain while the clock is high and holds its output on the Miller capacitors while the clock is low. During each hold phase an auxiliary output stage, closed around the first stage through a divider of gain G_oc = 1 + R2/R1, stores the total offset, amplified by G_oc, on C_coc. During the next track phase the divided copy of that voltage drives the auxiliary input pair and cancels the offset in the main loop.
 
 The schematic is drawn and judged on its own at every corner. The layout is not drawn yet.
 
@@ -18,9 +18,9 @@ A and B are the high-impedance nodes of the first stage. While tracking they dri
 
 The main output stage is five repeated units per side (cell th_outunit, a PMOS of W 14 um at L 0.4 um over an NMOS load of 16 uA). The auxiliary stage is one unit per side, so it is exactly one fifth of the main stage and needs the same gate voltage. Cc (0.67 pF, cell cap_u10p5_abba_baab) in series with Rc (9.4 kohm, cell res_w1_l11p9_s3) compensates each main output. C_coc (0.50 pF, cell cap_u12p9_ab_ba) in series with R_zoc (26 kohm, cell res_w1_l12p5_s8) does the same for each auxiliary output voc_p, voc_n.
 
-R2 (cell res_w1_l28p9_s20, drawn 149.9 kohm) runs from each auxiliary output to the M3 gate on its side, and two R1 (cell res_w1_l10p1_s3, drawn 7995 ohm) in series join the two M3 gates. The divided differential voltage is voc / G_oc with G_oc = 19.75. The R1 midpoint (net mid) is the common mode of voc_p and voc_n. Two 14 fF MIM capacitors connect voc_p and voc_n to mid (case S2).
+R2 (cell res_w1_l28p9_s20, drawn 149.9 kohm) runs from each auxiliary output to the M3 gate on its side, and two R1 (cell res_w1_l10p1_s3, drawn 7995 ohm) in series join the two M3 gates. The divided differential voltage is voc / G_oc with G_oc = 19.75. The R1 midpoint (net mid) is the common mode of voc_p and voc_n. Two MIM capacitors of 8.2 um squares (about 100 fF each) connect voc_p and voc_n to mid, so that the auxiliary common-mode loop does not sense through R2 alone (case S2).
 
-Two common-mode feedback amplifiers compare a sensed common mode with vcm. The main one (th_cmfb_main) is a differential-difference pair that senses outp and outn at their gates only. The auxiliary one (th_cmfb_aux) senses mid. Each has a diode-connected PMOS load of 5 uA, so its gain is low and its output stays near its operating point while its loop is open. The diode of each amplifier forms a current mirror with the controlled part of the first-stage loads. A transmission gate connects the main amplifier to cmc while tracking and the auxiliary one while holding.
+Two common-mode feedback amplifiers compare a sensed common mode with vcm. The main one (th_cmfb_main) is a differential-difference pair that senses outp and outn at their gates only. The auxiliary one (th_cmfb_aux) senses mid. Each has a diode-connected PMOS load of 5 uA (W 2 um, L 0.5 um), so its gain is low and its output stays near its operating point while its loop is open. The diode of each amplifier forms a current mirror with the controlled part of the first-stage loads (W 20.4 um, L 0.5 um a side). The short L keeps the gate capacitance at cmc small, which the phase margin of both common-mode loops needs (see Common-mode loops below). A transmission gate connects the main amplifier to cmc while tracking and the auxiliary one while holding.
 
 Every switch is a library transmission gate: tgate_n4_p8 at the inputs of M1 and M2, tgate_n2_p4 at A, B and cmc. A 5 kohm battery resistor (cell res_w1_l9p5_s2) lies in series with the gate of each stage that drains into A: the inp gate of M1, the fbn gate of M2 and the M3 gate on the voc_n side. A positive voltage at the gate side of each battery raises outp - outn, so the three injected offsets add.
 
@@ -153,7 +153,7 @@ The currents below are those of the schematic at tt. Each mirrored current follo
 
 The transistor sizes of the first stage are the starting values of the architecture, confirmed by the transconductor study below. Cc and Rc were set from the probed crossover at slow, which must stay above 20 MHz after extraction and yet fall below 20 MHz when W of M1 and M2 is halved (design review case R13). Rc moves the crossover more than Gm does, because its zero lies near the crossover. With Rc of 7.9 kohm (30 um of rppd) the loop bench read 20.9 MHz at slow, too little margin for extraction, and 18.6 MHz with W halved. With 12.5 kohm (48 um) it read 28.1 MHz, far above the window in which the input-pair fault can be caught. With 9.4 kohm (36 um) it read 22.7 MHz, and 19.95 MHz with W halved. These runs used a working netlist with single rppd devices in place of the resistor cells. The drawn schematic reads 21.9 MHz at slow (figures below).
 
-The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the targets from operating points of the kit's models, at tt, slow and fast. It takes G_oc from the drawn R1 and R2, the degenerated Gm of M1 and M2 as 2/(1/gm_p + 1/gm_n + R) with the drawn degeneration resistor, gm of M3 and of the output stages, and A_aux from an AC run at 1 Hz in hold. The main-stage gm6 is taken in track, because its gates float in hold. The table below was written by ``make sizing`` on commit d63be44, with 7 ngspice runs.
+The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the targets from operating points of the kit's models, at tt, slow and fast. It takes G_oc from the drawn R1 and R2, the degenerated Gm of M1 and M2 as 2/(1/gm_p + 1/gm_n + R) with the drawn degeneration resistor, gm of M3 and of the output stages, and A_aux from an AC run at 1 Hz in hold. The main-stage gm6 is taken in track, because its gates float in hold. The table below was written by ``make sizing`` on commit a608320, with 7 ngspice runs.
 
 .. list-table::
    :header-rows: 1
@@ -180,23 +180,23 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - hold state, drawn resistor
    * - Gm of M1 with the model resistor (uS)
      - 143.8
-     - 118.3
+     - 119.3
      - 164.7
      - resistor cell at the corner
    * - degeneration resistor, model (ohm)
-     - 7937
-     - 8995
-     - 7272
+     - 7934
+     - 8864
+     - 7271
      - 
    * - gm of M3 (uS)
-     - 170.1
-     - 127.3
-     - 210.0
+     - 170.3
+     - 127.5
+     - 210.1
      - plain pair, hold state
    * - chord Gm of M3 (uS)
-     - 171.9
-     - 128.5
-     - 212.2
+     - 172.0
+     - 128.6
+     - 212.3
      - current over input of the pair in hold
    * - gm6, main output stage (mS)
      - 0.824
@@ -204,19 +204,19 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - 0.989
      - 5 units a side, track state
    * - gm6, auxiliary output stage (uS)
-     - 163.0
+     - 163.1
      - 127.8
-     - 195.8
+     - 195.9
      - one unit a side, hold state
    * - Rc = (1 + C2/Cc)/gm6 (kohm)
-     - 9.39
+     - 9.38
      - 11.95
      - 7.82
      - C2 4.5 pF, drawn Cc 668.2 fF, drawn Rc 9.38 kohm
    * - R_zoc = (1 + C2/5/C_coc)/gm6 aux (kohm)
-     - 17.11
-     - 21.82
-     - 14.24
+     - 17.10
+     - 21.81
+     - 14.23
      - drawn C_coc 503.4 fF, drawn R_zoc 26.25 kohm
    * - M1, per device (uA)
      - 39.6
@@ -239,93 +239,89 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - 100.1
      - 
    * - main output stage, per side (uA)
-     - 81.7
+     - 81.8
      - 73.7
-     - 89.8
+     - 89.9
      - track state
    * - auxiliary output stage, per side (uA)
-     - 16.3
+     - 16.4
      - 14.7
      - 18.0
      - hold state
    * - supply in hold (uA)
-     - 467.8
-     - 338.0
-     - 375.6
+     - 467.4
+     - 417.7
+     - 375.2
      - with the 10 uA reference
    * - supply in track (uA)
-     - 421.5
-     - 378.3
-     - 471.6
+     - 421.8
+     - 378.6
+     - 473.8
      - with the 10 uA reference
    * - first-stage gain to A, B
-     - 524
-     - 278
-     - 610
+     - 380
+     - 182
+     - 454
      - ac at 1 Hz, hold state
    * - A_aux
-     - 10673
-     - 5065
-     - 13183
+     - 7744
+     - 3317
+     - 9819
      - ac at 1 Hz, hold state
    * - T_aux = A_aux/G_oc
-     - 540
-     - 256
-     - 667
+     - 392
+     - 168
+     - 497
      - 
    * - attenuation 1/(1 + T_aux) (ppm)
-     - 1847
-     - 3884
-     - 1496
+     - 2544
+     - 5918
+     - 2007
      - 
    * - injected offset at the input (mV)
-     - 43.04
-     - 40.66
-     - 45.23
+     - 43.05
+     - 40.68
+     - 45.24
      - 13.5 mV a battery
    * - stored voc_p - voc_n, predicted (V)
      - 0.715
-     - 0.794
-     - 0.662
+     - 0.793
+     - 0.661
      - 
    * - same, with the chord Gm of M3 (V)
-     - 0.711
-     - 0.789
+     - 0.710
+     - 0.788
      - 0.657
      - 
    * - stored voc_p - voc_n, hold op (V)
-     - 0.660
-     - 0.702
-     - 0.637
+     - 0.659
+     - 0.700
+     - 0.636
      - 
    * - predicted over hold op
-     - 1.084
-     - 1.131
-     - 1.039
+     - 1.085
+     - 1.133
+     - 1.040
      - tangent gm of M3
    * - probed crossover (MHz)
-     - 29.97
-     - 21.89
-     - 37.96
+     - 29.96
+     - 21.85
+     - 37.94
      - loop bench
    * - phase margin (deg)
-     - 77.2
-     - 77.7
-     - 74.2
+     - 77.3
+     - 77.8
+     - 74.3
      - loop bench
    * - loop dc gain (dB)
-     - 93.7
-     - 88.5
-     - 94.1
+     - 90.3
+     - 84.3
+     - 91.1
      - loop bench
 
-The loop bench reads 21.89 MHz at slow. With the crossover taken as 1/Cc, 21.5 MHz needs Cc = 680.3 fF, and the drawn 668.2 fF is -1.8 % from it, within 10 %.
+The drawn Cc of 668 fF lies 1.6 % below the 679 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.19 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
 
-With W of M1 and M2 halved the loop bench reads 19.23 MHz at slow, below 20 MHz, so the input-pair fault is caught on the schematic.
-
-The drawn Cc of 668 fF lies 1.8 % below the 680 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.23 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
-
-Three figures differ from the targets of the architecture. The gm of M3 is 1.19 times the Gm of M1 at tt instead of equal to it, and the prediction of the stored offset takes the measured weights. T_aux at slow is 256, not 500 or more, which doubles the loop-gain residual there to about 0.15 mV. The drawn R_zoc of 26 kohm lies above the 17 kohm that the formula gives when the auxiliary output is taken to carry one fifth of C2. The auxiliary output carries far less than that, so the formula is not a good guide there, and the offset bench shows the auxiliary loop settled within 4.4 uV at slow.
+Three figures differ from the targets of the architecture. The gm of M3 is 1.19 times the Gm of M1 at tt instead of equal to it, and the prediction of the stored offset takes the measured weights. T_aux is 392 at tt and 168 at slow, not 500 or more, because the first-stage loads at cmc were shortened to L 0.5 um for the common-mode loops. The loop-gain residual 40.5 mV / (1 + T_aux) is then about 0.10 mV at tt and 0.24 mV at slow, the largest term of the residual offset. The drawn R_zoc of 26 kohm lies above the 17 kohm that the formula gives when the auxiliary output is taken to carry one fifth of C2. The auxiliary output carries far less than that, so the formula is not a good guide there, and the offset bench shows the auxiliary loop settled within 4.4 uV at slow.
 
 The stored voc_p - voc_n is positive with the batteries placed as here, and the prediction G_oc (V3 + (gm1 V1 + gm2 V2)/gm3) lies 4 to 13 % above the hold-state operating point. The cause of the difference has not been found. The plan's prediction test against a prediction bench waits for that bench.
 
@@ -381,20 +377,165 @@ The loop bench is compared once with a second simulation, an open-loop AC of the
      - open loop
      - difference
    * - crossover (MHz)
-     - 29.97
-     - 30.34
-     - +1.23 %
+     - 29.96
+     - 30.33
+     - +1.24 %
    * - phase margin (deg)
-     - 77.23
-     - 76.63
+     - 77.28
+     - 76.68
      - -0.60 deg
 
-These figures are from ``make loopcheck`` on commit 39e82bb (LOOPCHECK PASS). The open-loop run takes about 7 minutes, so it is not part of ``make test``.
+These figures are from ``make loopcheck`` on commit a608320 (LOOPCHECK PASS). The run on commit 39e82bb, before the change of the common-mode control, gave +1.23 % and -0.60 deg. The open-loop run takes about 7 minutes, so it is not part of ``make test``.
+
+Sampled and start-up benches
+----------------------------
+
+Three benches judge the track-and-hold schematic as a sampled circuit and at start-up. The sfdr bench reads the distortion of the held output, the wake bench the start from power-down, and the cmloop bench the stability of the two common-mode loops. Every bench has the conditions of the ortho-track architecture, section Specification (2 pF between outp and outn, a 1 MHz clock with 50 % duty, vcm at vdd/2 and the reference current of the corner), and the three 13.5 mV batteries in the sense in which they add.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 35 25
+
+   * - bench
+     - testbench
+     - analysis
+     - figures
+   * - sfdr
+     - xschem/tb_th_sfdr.sch, post script benches/sfdr.py
+     - two transients from rest of 133 us, the second with the M2 battery reversed
+     - sfdr_db, sfdr_balanced_db
+   * - wake
+     - xschem/tb_th_wake.sch, post script benches/wake.py
+     - operating point with en low, then 20 us of transient
+     - wake_us, powerdown_na
+   * - cmloop
+     - xschem/tb_th_cmloop.sch, run by benches/cmloop.py
+     - operating point in hold and in track, each followed by two AC runs
+     - main_pm_deg, aux_pm_deg
+
+Held samples
+~~~~~~~~~~~~
+
+A held sample is the differential output in the middle of a hold phase, 750 ns into each clock period (clk falls at 500 ns). Both transient benches write their waveforms with ngspice's linearize and wrdata, which puts a row on every nanosecond, so each mid-hold instant is a row of the file. The library module ``ortho_track.sampled`` reads these files. It refuses a missing or empty file, a row with a field that is not a number or with fewer fields than the header, a time that does not rise, and a file that ends before the last instant it needs. A refused file makes the post script exit non-zero, which voids the run.
+
+Distortion
+~~~~~~~~~~
+
+The input is 200 mVpp differential (50 mV peak on each side around vcm) at 13/128 MHz. After 5 us to settle, the post script takes one sample in the middle of each of the next 128 hold phases (5.75 to 132.75 us) and computes the FFT without a window, since 13 cycles in 128 samples are coherent. ``sfdr_db`` is the carrier against the largest other bin, DC left out. The second run reverses the M2 battery (-13.5 mV), so that M1 and M2 track at the same operating point, and gives ``sfdr_balanced_db``, the linearity of the amplifier without the penalty of the offset scheme.
+
+The bench runs with reltol 1e-4 and a largest step of 5 ns. Against reltol 1e-5 and 1 ns, the mid-hold samples from 2 to 19 us at tt moved by at most 0.6 uV, about 105 dB below the carrier (plain ngspice runs of the deck cut to 20 us, before the change of the common-mode control below). One corner takes about 12 minutes for both runs.
+
+.. list-table:: sfdr bench on the schematic
+   :header-rows: 1
+
+   * - corner
+     - sfdr_db
+     - largest spur
+     - sfdr_balanced_db
+     - largest spur, balanced
+   * - tt
+     - 63.7
+     - second harmonic
+     - 109.6
+     - third harmonic
+   * - slow
+     - 64.3
+     - second harmonic
+     - 105.7
+     - third harmonic
+   * - fast
+     - 63.3
+     - second harmonic
+     - 110.5
+     - third harmonic
+
+The figures come from ``signoff sim signoff/track_hold.toml sfdr loop offset wake --schematic --samples 0 -j 3`` at commit a8c8412, and the ``.ci/run`` of commit a608320 gave the same figures.
+
+Comparison with the hand calculation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With each main stage modelled as i = G (v - a v3) and M1 and M2 tracking 2 o = 27 mV apart, the second harmonic relative to a tone of peak V is 3 a o V, in phase with cos 2x for a carrier V sin x (the architecture, section Budgets, distortion). The transconductor study gives a = 0.17 per V2 at tt for the pair of W 16 um with the rppd model of l 30 um, which is what the schematic uses. With o = 13.5 mV and V = 0.1 V the hand figure is +6.9e-4, or 63.2 dBc. The same study computed the static penalty from the swept curve as 63.2 dB.
+
+The function ``second_harmonic`` of ``ortho_track.sampled`` returns the second harmonic of the held record over the carrier, signed so that the hand model reads positive at any start phase. On the held samples of the sfdr bench at tt it gives +6.51e-4 (63.7 dBc), which is 0.5 dB from the hand figure and of the same sign. The balanced run gives -8.0e-7 (122 dB below the carrier). A factor of 2 in the amplitude would move the figure by 6 dB and a reversed battery sense would flip its sign, and the balanced run shows that nearly all of the second harmonic is the penalty of the scheme.
+
+Wake-up
+~~~~~~~
+
+The bench starts with en low and the reference current off. A plain operating point in that state converges by source stepping at tt and slow but fails at fast, so the bench takes its operating point from a 6 us transient (optran), as the loop bench does. en and the reference current rise at 1 us, at the start of a track phase, with 50 mV differential input. ``wake_us`` is the time from en to the last mid-hold sample that lies more than 0.5 mV from the sample at 19.75 us, the last mid-hold instant of the 20 us run. Samples before en do not count, and with no sample outside the band the figure is 0. The measurement fails unless that last sample lies within 2 mV of the differential input and the output common mode within 50 mV of vcm (case S3), and unless en is low while the power-down current is read.
+
+``powerdown_na`` is the mean vdd current from 0.2 to 0.45 us, while en is low and before the first clock edge. The first row of the transient is not used, because the transient operating point leaves capacitor currents of microamperes in it. With reltol 1e-4 the transient reads this current to about 1 nA (at tt the plain operating point gave 0.014 nA where the transient reads 1.2 nA), which is enough against the 50 nA limit.
+
+.. list-table:: wake bench on the schematic
+   :header-rows: 1
+
+   * - corner
+     - wake_us
+     - last held sample (mV)
+     - output common mode from vcm (mV)
+     - powerdown_na
+   * - tt
+     - 0.75
+     - 50.07
+     - +4.2
+     - 1.2
+   * - slow
+     - 0.75
+     - 50.21
+     - +7.0
+     - 2.7
+   * - fast
+     - 0.75
+     - 50.07
+     - +0.1
+     - 4.0
+
+The figures come from ``signoff sim signoff/track_hold.toml wake --schematic -j 3`` at commit 80071b9.
+
+Common-mode loops
+~~~~~~~~~~~~~~~~~
+
+Each common-mode loop is broken where its CMFB output meets its switch: cmm and the track switch for the main loop, cma and the hold switch for the auxiliary loop. The break must lie inside the cell, which holds no probe of its own, so the bench is a command. ``benches/cmloop.py`` moves the switch terminal of each of the two instances to a new net (cmm_break, cma_break) in the netlist that signoff hands it, and runs the testbench with a series voltage source and a shunt current source between the CMFB output and the new net. The loop gain is taken by double injection, T = (Tv Ti - 1)/(Tv + Ti + 2), from one AC run with the voltage source driven and one with the current source driven, so that neither the low output resistance of the CMFB diode nor the gate capacitance at cmc is assumed ideal. The phase margin is 180 deg plus the phase of T at the last downward crossing of 0 dB.
+
+The auxiliary loop is measured first, in hold, from the operating point that a 6 us transient gives (as in the loop bench). The main loop is measured in track, with the auxiliary gates held at their hold values through 10 kohm and the differential loop closed through fbp and fbn. The deck prints no phase margin when the auxiliary common mode of the hold state lies more than 0.5 V from vcm.
+
+Both loops have a phase of -180 deg at low frequency, which rises towards -90 deg above a few hundred kHz. The output common mode reaches the input pairs through the finite output resistance of their tails, which is positive feedback with a gain above one, so the loop without its CMFB has a pole in the right half-plane and the CMFB holds it. The Nyquist plot then encircles -1 once anticlockwise, and the loop stays stable while the phase at crossover lies between -180 and 0 deg, so 180 deg plus that phase is still the margin. A DC loop gain of 34 to 47 dB leaves a wide margin against a loss of CMFB gain. As a one-off check of the reading, a 20 nA common-mode step into A and B in hold, on the schematic before the change below, rang at about 23 MHz with a decay that corresponds to a damping near 0.2, as 21 deg of margin predicts.
+
+The first run on the schematic gave margins far below 55 deg. The loads at cmc (W 40.8 um, L 1 um a side) behind the 1/gm of the CMFB diodes put a pole near 40 MHz in both loops, and the 13.5 fF capacitors from voc_p and voc_n to the R1 midpoint were small beside the gates of M3 behind R2, so the auxiliary loop still sensed its common mode through a low-pass. The cmc loads became W 20.4 um, L 0.5 um and the CMFB diodes W 2 um, L 0.5 um, which keeps the mirror ratio and every current and cuts the gate area at cmc to a quarter, and the midpoint capacitors became 8.2 um squares of cap_cmim (about 100 fF each). A larger share of fixed load current at pb was tried as well and rejected. With the loads at pb widened from 32 to 52 um the main output stuck near vss in track, which is the state of case S3, so the fixed load current must stay below that of M1 and M3.
+
+.. list-table:: cmloop bench on the schematic
+   :header-rows: 1
+
+   * - corner
+     - aux_pm_deg
+     - auxiliary crossover (MHz)
+     - main_pm_deg
+     - main crossover (MHz)
+     - before the change, aux and main (deg)
+   * - tt
+     - 90.2
+     - 36.8
+     - 72.5
+     - 55.2
+     - 20.8, 50.9
+   * - slow
+     - 91.3
+     - 22.1
+     - 78.4
+     - 34.2
+     - 23.5, 51.1
+   * - fast
+     - 86.9
+     - 49.1
+     - 65.8
+     - 75.3
+     - 16.0, 48.1
+
+Both columns come from ``signoff sim signoff/track_hold.toml cmloop --schematic``, before the change at commit 3b6cba3 and after it at commit a8c8412. The main crossover now lies above that of the differential loop, so the layout's capacitance at cmc and at the CMFB diodes must be checked after extraction.
 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/track_hold.toml`` on commit 466b241, run on the schematic netlist. The offset figure at tt is the 40-sample mismatch run.
+The figures below come from ``.ci/run`` on a clean clone of commit a608320 with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 11 minutes on 8 cores, of which the sfdr runs took most.
 
 .. list-table::
    :header-rows: 1
@@ -405,47 +546,82 @@ The figures below come from ``signoff run signoff/track_hold.toml`` on commit 46
      - fast
      - limit
    * - loop.unity_gain_mhz
-     - 29.97
-     - 21.89
-     - 37.96
+     - 29.96
+     - 21.85
+     - 37.94
      - at least 20
    * - loop.phase_margin_deg
-     - 77.2
-     - 77.7
-     - 74.2
+     - 77.3
+     - 77.8
+     - 74.3
      - at least 55
    * - loop.dc_gain_db
-     - 93.7
-     - 88.5
-     - 94.1
+     - 90.3
+     - 84.3
+     - 91.1
      - at least 70 (stretch)
    * - offset.residual_mv, no mismatch
-     - 0.081
-     - 0.145
-     - 0.087
+     - 0.123
+     - 0.263
+     - 0.116
      - within 2
    * - offset.supply_ua
-     - 424.3
-     - 380.7
-     - 469.2
+     - 424.6
+     - 380.9
+     - 469.5
      - at most 500
    * - offset.settle_uv
-     - 0.06
-     - 4.35
-     - 0.002
+     - 0.05
+     - 3.62
+     - 0.01
      - below 20
+   * - sfdr.sfdr_db
+     - 63.73
+     - 64.31
+     - 63.27
+     - at least 60
+   * - sfdr.sfdr_balanced_db
+     - 109.6
+     - 105.7
+     - 110.5
+     - printed
+   * - wake.wake_us
+     - 0.75
+     - 0.75
+     - 0.75
+     - at most 5
+   * - wake.powerdown_na
+     - 1.23
+     - 2.72
+     - 3.96
+     - at most 50 (stretch)
+   * - clock.gap_ns
+     - 5.50
+     - 8.86
+     - 3.68
+     - 3 to 10 (own row)
+   * - cmloop.main_pm_deg
+     - 72.5
+     - 78.4
+     - 65.8
+     - at least 55 (own row)
+   * - cmloop.aux_pm_deg
+     - 90.2
+     - 91.3
+     - 86.9
+     - at least 55 (own row)
    * - auxiliary common mode in the loop bench (V)
-     - 1.642
-     - 1.493
-     - 1.781
+     - 1.672
+     - 1.525
+     - 1.813
      - vcm within 0.5 V
    * - auxiliary voc_p - voc_n in the loop bench (V)
-     - 0.660
-     - 0.702
+     - 0.659
+     - 0.700
      - 0.636
-     -
+     - 
 
-The 40 mismatch samples at tt gave a residual of 0.107 mV mean and 0.051 mV standard deviation, so mean + 3 sigma is 0.26 mV against the limit of 2 mV. The largest sample was 0.24 mV and the largest settle figure 0.11 uV. In every sample the mid-hold residual was the larger one, by 9 to 77 uV.
+The 40 mismatch samples at tt gave a residual of 0.146 mV mean and 0.051 mV standard deviation, so mean + 3 sigma is 0.30 mV against the limit of 2 mV. The largest sample was 0.29 mV and the largest settle figure 0.10 uV. In 23 of the samples the mid-hold residual was the larger one, and the mid-hold residual minus the end-of-track one ranged from -141 to +187 uV, so both windows decide the figure. The run on commit 466b241, before the change of the common-mode control, gave 0.26 mV.
 
 The stored voc_p - voc_n of 0.66 V at tt is 82 % of the 0.80 V that G_oc times the injected 40.5 mV would give with equal gm of the three stages. Its sign is positive with the batteries as placed here.
 
@@ -466,7 +642,7 @@ The rules below come from the second design review (cases S1 to S3 of the design
      - The residual offset is measured twice in each measured cycle, averaged over the last 100 ns of the track phase and over 100 ns in the middle of the following hold phase. The one of larger magnitude is printed as ``residual_mv``. The wake bench takes its samples in the middle of each hold phase, since the held output is what the user reads. The offset bench keeps this rule.
    * - S2
      - cmloop, schematic
-     - Equal small capacitors connect voc_p and voc_n to the R1 midpoint, so that the auxiliary common-mode loop does not sense through R2 alone. A bench breaks each common-mode loop (main and auxiliary CMFB) in turn and measures its phase margin at every corner. The capacitors are drawn, and the bench is not written yet.
+     - Equal small capacitors connect voc_p and voc_n to the R1 midpoint, so that the auxiliary common-mode loop does not sense through R2 alone. A bench breaks each common-mode loop (main and auxiliary CMFB) in turn and measures its phase margin at every corner. The cmloop bench holds this rule (see Common-mode loops).
    * - S3
      - wake
-     - The bench fails unless the sample at 20 us lies within 2 mV of the 50 mV differential input and the output common mode lies within 50 mV of vcm. A cell that never starts then fails the row instead of reading a wake time of zero. The wake bench is not written yet.
+     - The bench fails unless the sample at 20 us lies within 2 mV of the 50 mV differential input and the output common mode lies within 50 mV of vcm. A cell that never starts then fails the row instead of reading a wake time of zero. The wake bench holds this rule (see Wake-up).
