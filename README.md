@@ -2,7 +2,7 @@
 
 ortho-track is a Python library of layout primitives on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd) and the analog blocks built from it. Each primitive is a function that draws into a klayout.db layout, places the kit's SG13_dev PCells and returns its cell together with the positions of its terminals. Matched devices are drawn once, in the library, and every block reuses them.
 
-The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). The track-and-hold exists as a transistor-level schematic in `xschem/track_hold`, judged at every corner by its loop, offset and clock benches; its layout is not drawn yet. Its reference manual is `doc/track_hold.rst`. The comparator is not built yet. The primitives are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate, the common-centroid pair, the cascoded current mirror, the unit cap_cmim array and the segmented rppd resistor, each in its own module of `ortho_track.primitives`. Their reference manual is `doc/primitives.rst`.
+The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). The track-and-hold exists as a transistor-level schematic in `xschem/track_hold`, judged at every corner by its loop, offset, clock, sfdr, wake and common-mode loop benches; its layout is not drawn yet. Its reference manual is `doc/track_hold.rst`. The comparator is not built yet. The primitives are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate, the common-centroid pair, the cascoded current mirror, the unit cap_cmim array and the segmented rppd resistor, each in its own module of `ortho_track.primitives`. Their reference manual is `doc/primitives.rst`.
 
 ## Set-up and use
 
@@ -62,7 +62,7 @@ CACE is not used yet, because no block datasheet exists. The benches are xschem 
 | `layout` | the layout scripts and the table of every signed-off primitive size (`primitives.toml`) |
 | `xschem` | testbenches; `xschem/primitives` holds the schematic and symbol of every listed size, written by `xschem/make_schematics.py` from the same table; `xschem/track_hold` holds the cells of the track-and-hold |
 | `sizing` | the transconductor study and the sizing script of the track-and-hold, with their ngspice decks |
-| `benches` | scripts that run or read benches outside `signoff` (the loop comparison) |
+| `benches` | post scripts and commands of the benches (sfdr, wake, cmloop) and the loop comparison |
 | `signoff` | the configurations, the copies of the locked limits and the pending list |
 | `tests` | pytest, with the project's own test inputs in `cases`, files from elsewhere in `fixtures` and the deliberate-bug scripts of the faults in `faults` |
 | `doc` | reference manuals and the design review table |
