@@ -13,6 +13,9 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 DECK = HERE / "transconductor.sp"
+sys.path.insert(0, str(HERE.parent / "src"))
+
+from ortho_track.sampled import sfdr  # noqa: E402
 
 OFFSET = 0.0135
 PEAK = 0.1
@@ -220,27 +223,6 @@ def tracked_output(curve, vin, offset1=OFFSET, offset2=OFFSET):
     stored = curve(offset1) - curve(-offset2)
     target = curve(np.clip(vin + offset1, low, high)) - stored
     return curve.inverse(target, low, high) + offset2
-
-
-def amplitudes(wave):
-    samples = len(wave)
-    spectrum = 2 * np.abs(np.fft.rfft(wave)) / samples
-    spectrum[0] /= 2
-    if samples % 2 == 0:
-        spectrum[-1] /= 2
-    return spectrum
-
-
-def sfdr(wave, carrier=CYCLES):
-    """Carrier against the largest other bin, DC left out, in dB, with that bin."""
-    spectrum = amplitudes(wave)
-    spurs = spectrum.copy()
-    spurs[0] = 0
-    spurs[carrier] = 0
-    worst = int(np.argmax(spurs))
-    if spurs[worst] == 0:
-        return math.inf, worst
-    return float(20 * np.log10(spectrum[carrier] / spurs[worst])), worst
 
 
 def static_sfdr(curve, balanced=False):
