@@ -132,7 +132,7 @@ is R4, R1, R2 and R6 in this table.
 Review of the changed plan
 --------------------------
 
-A DC sweep of candidate input stages (R10) changed the main input stages from linearized doublets to source-degenerated pairs, and with them the sizing targets, the supply budget and the window of the input-pair fault. The changed plan then had a second review. The rows below give the finding, the fix and what covers it in this design.
+A DC sweep of candidate input stages (R10) changed the main input stages from linearized doublets to source-degenerated pairs, and with them the sizing targets, the supply budget and the window of the input-pair fault. The changed plan was reviewed once more. The rows below give the finding, the fix and what covers it in this design.
 
 .. list-table::
    :header-rows: 1
