@@ -6,6 +6,8 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 PYTHON ?= python3
+# python with the packages of .deps
+RUN_PYTHON = PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON)
 KLAYOUT ?= klayout
 # xschem needs a HOME with a .xschem folder, and memory undo when many netlists start together
 XSCHEM_HOME := $(CURDIR)/build/home
@@ -71,7 +73,8 @@ build/benches/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
-signoff: layouts netlists benches
+# the post scripts import numpy from .deps
+signoff: layouts netlists benches .deps/.installed
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; code=$$?; \
 	  cat build/signoff-$$config.txt; \
@@ -85,23 +88,23 @@ signoff: layouts netlists benches
 
 # python packages go into the clone, not into the machine
 .deps/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --upgrade --target .deps pytest "klayout>=0.30"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --upgrade --target .deps pytest "klayout>=0.30" numpy
 	touch $@
 
 unit: .deps/.installed
-	PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m pytest -q tests
+	$(RUN_PYTHON) -m pytest -q tests
 
 # a second view of every listed cell; a mismatch, a missing file or a crash fails
 kit-lvs: layouts $(LVS_NETLISTS) .deps/.installed
-	PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m ortho_track.kitlvs --jobs 2 $(CELLS)
+	$(RUN_PYTHON) -m ortho_track.kitlvs --jobs 2 $(CELLS)
 
 # a fault's build damages a GDS, so its command runs these with -o layouts, which keeps the damaged copy
 geometry-check: layouts .deps/.installed
-	@PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m ortho_track.geometry_check --table $(TABLE) $(GDS) \
+	@$(RUN_PYTHON) -m ortho_track.geometry_check --table $(TABLE) $(GDS) \
 	  > build/geometry-check.txt; status=$$?; cat build/geometry-check.txt; exit $$status
 
 rules: layouts .deps/.installed
-	@PYTHONPATH=$(CURDIR)/src:$(CURDIR)/.deps $(PYTHON) -m ortho_track.rules $(GDS) > build/rules.txt; \
+	@$(RUN_PYTHON) -m ortho_track.rules $(GDS) > build/rules.txt; \
 	  status=$$?; cat build/rules.txt; exit $$status
 
 test: unit kit-lvs geometry-check rules signoff
@@ -111,14 +114,14 @@ pending:
 
 # transconductor study of the track-and-hold input stages, three ngspice runs at a time
 .PHONY: study
-study:
-	$(PYTHON) sizing/transconductor.py --out build/study --jobs 3 --rst build/study/transconductor.rst
+study: .deps/.installed
+	$(RUN_PYTHON) sizing/transconductor.py --out build/study --jobs 3 --rst build/study/transconductor.rst
 
 # sizing targets of the track-and-hold from hold-state operating points and the loop bench, three ngspice runs at a time
 .PHONY: sizing
-sizing: build/xschem/track_hold.spice build/benches/tb_th_loop.spice build/benches/.spiceinit
+sizing: build/xschem/track_hold.spice build/benches/tb_th_loop.spice build/benches/.spiceinit .deps/.installed
 	@mkdir -p build/sizing
-	$(PYTHON) sizing/track_hold.py --out build/sizing --jobs 3 --rst build/sizing/track_hold.rst
+	$(RUN_PYTHON) sizing/track_hold.py --out build/sizing --jobs 3 --rst build/sizing/track_hold.rst
 
 clean:
 	rm -rf build
@@ -131,6 +134,6 @@ build/benches/tb_th_openloop.spice: xschem/tb_th_openloop.sch $(NETLISTS) $(BLOC
 	@grep -q '^\.control' $@ || { echo "xschem wrote no control block for tb_th_openloop"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for an instance of tb_th_openloop"; rm -f $@; exit 1; }
 
-loopcheck: build/benches/tb_th_loop.spice build/benches/tb_th_openloop.spice
-	$(PYTHON) benches/loopcheck.py --probe build/benches/tb_th_loop.spice \
+loopcheck: build/benches/tb_th_loop.spice build/benches/tb_th_openloop.spice .deps/.installed
+	$(RUN_PYTHON) benches/loopcheck.py --probe build/benches/tb_th_loop.spice \
 	  --openloop build/benches/tb_th_openloop.spice --out build/loopcheck

@@ -2,7 +2,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "src"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "src"), str(ROOT / ".deps")]
 
 from ortho_track.sampled import WaveformError, held_differential, sfdr
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {wake-up from power-down: en and the reference current rise at 1 us, 50 mV differential input, batteries adding} -260 -340 0 0 0.3 0.3 {}
+T {wake-up from power-down: en and the reference current rise at ten, set to the start and the middle of a track and of a hold phase in turn, 50 mV differential input, batteries adding} -260 -340 0 0 0.3 0.3 {}
 C {track_hold/track_hold.sym} 300 -100 0 0 {name=x1}
 C {lab_pin.sym} 240 -100 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 240 -80 0 0 {name=l2 lab=GND}
@@ -29,13 +29,13 @@ C {lab_pin.sym} 240 280 0 0 {name=l20 sig_type=std_logic lab=aux_gate_n}
 C {vsource.sym} -800 -100 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} -800 -130 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {gnd.sym} -800 -70 0 0 {name=l22 lab=GND}
-C {isource.sym} -700 -100 0 0 {name=Ibias value="pwl(0 0 1u 0 1.002u \{ibias\})"}
+C {isource.sym} -700 -100 0 0 {name=Ibias value="pwl(0 0 \{ten\} 0 \{ten+2e-9\} \{ibias\})"}
 C {lab_pin.sym} -700 -130 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -700 -70 0 0 {name=l24 sig_type=std_logic lab=ibias}
 C {vsource.sym} -600 -100 0 0 {name=Vcm value=\{vdd/2\} savecurrent=false}
 C {lab_pin.sym} -600 -130 0 0 {name=l25 sig_type=std_logic lab=vcm}
 C {gnd.sym} -600 -70 0 0 {name=l26 lab=GND}
-C {vsource.sym} -500 -100 0 0 {name=Ven value="pwl(0 0 1u 0 1.002u \{vdd\})" savecurrent=false}
+C {vsource.sym} -500 -100 0 0 {name=Ven value="pwl(0 0 \{ten\} 0 \{ten+2e-9\} \{vdd\})" savecurrent=false}
 C {lab_pin.sym} -500 -130 0 0 {name=l27 sig_type=std_logic lab=en}
 C {gnd.sym} -500 -70 0 0 {name=l28 lab=GND}
 C {vsource.sym} -400 -100 0 0 {name=Vinp value=25m savecurrent=false}
@@ -66,7 +66,7 @@ C {vsource.sym} -400 60 0 0 {name=Vfbn value=0 savecurrent=false}
 C {lab_pin.sym} -400 30 0 0 {name=l45 sig_type=std_logic lab=fbn}
 C {lab_pin.sym} -400 90 0 0 {name=l46 sig_type=std_logic lab=outn}
 C {code_shown.sym} -800 300 0 0 {name=control only_toplevel=true value="
-.param vdd=3.3 ibias=10u
+.param vdd=3.3 ibias=10u ten=1u
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -76,10 +76,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * a plain operating point with en low fails at fast (source stepping and the default transient op), so it comes from a 6 us transient as in the loop bench
-* the power-down current is read in the transient, 0.2 to 0.45 us, before the first clock edge
+* the power-down current is read in each transient, 0.2 to 0.45 us, before the first clock edge
 optran 1 1 1 1n 6u 0
+alterparam ten=1u
+reset
 tran 1n 20u 0 5n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
-wrdata wake.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
+wrdata wake_track_start.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
+alterparam ten=1.25u
+reset
+tran 1n 20u 0 5n
+linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
+wrdata wake_track_middle.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
+alterparam ten=1.5u
+reset
+tran 1n 20u 0 5n
+linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
+wrdata wake_hold_start.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
+alterparam ten=1.75u
+reset
+tran 1n 20u 0 5n
+linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
+wrdata wake_hold_middle.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 .endc
 "}

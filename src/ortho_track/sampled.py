@@ -1,5 +1,6 @@
 import math
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -11,11 +12,14 @@ SFDR_START = 5e-6
 SFDR_SAMPLES = 128
 SFDR_CYCLES = 13
 
-WAKE_EN = 1e-6
+# en rises at the start and the middle of a track phase and of a hold phase (clk falls at 500 ns)
+WAKE_RUNS = {"track_start": 1.0e-6, "track_middle": 1.25e-6, "hold_start": 1.5e-6, "hold_middle": 1.75e-6}
 WAKE_END = 20e-6
 WAKE_BAND = 0.5e-3
+WAKE_SETTLED = 5
 WAKE_FINAL = 2e-3
 WAKE_COMMON = 50e-3
+EN_RISE = 10e-9
 POWERDOWN_FROM = 0.2e-6
 POWERDOWN_TO = 0.45e-6
 
@@ -127,10 +131,46 @@ def held_differential(path, start=SFDR_START, count=SFDR_SAMPLES):
 
 # wake-up
 
-def wake(path, en=WAKE_EN, end=WAKE_END):
-    """Wake time in s and power-down supply current in A; raises WakeError where the held output is wrong."""
+class Wake(NamedTuple):
+    wake: float
+    powerdown: float
+    final: float
+    common: float
+
+
+def settled_index(differential, after):
+    """First held sample after en from which every later one lies in the band around the last."""
+    inside = np.abs(differential - differential[-1]) <= WAKE_BAND
+    candidates = np.flatnonzero(after)
+    if candidates.size == 0:
+        raise WakeError("no held sample after en")
+    outside = np.flatnonzero(after & ~inside)
+    first = int(outside[-1]) + 1 if outside.size else int(candidates[0])
+    if len(differential) - first < WAKE_SETTLED:
+        raise WakeError(f"only {len(differential) - first} held samples in the band at the end of the record, "
+                        f"{WAKE_SETTLED} needed")
+    return first
+
+
+def check_en(wave, en):
+    time, level = wave["time"], wave["v(en)"]
+    high = float(np.max(level))
+    if high < 1.0:
+        raise WakeError(f"en never rises (largest {high:.3f} V)")
+    if not np.any(time < en) or np.any(level[time < en] > 0.1 * high):
+        raise WakeError(f"en is not low before {en * 1e6:g} us")
+    late = time >= en + EN_RISE
+    if not np.any(late) or np.any(level[late] < 0.9 * high):
+        raise WakeError(f"en is not high from {(en + EN_RISE) * 1e6:g} us on")
+
+
+def wake(path, en):
+    """Wake time in s from en, power-down supply current in A, final held sample and common mode in V."""
     names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vcm)", "v(en)", "i(vdd)"]
     wave = read_waveform(path, names)
+    if en <= POWERDOWN_TO:
+        raise WakeError(f"en at {en * 1e6:g} us rises inside the power-down window")
+    check_en(wave, en)
 
     # supply current with en low, before the first clock edge
     time = wave["time"]
@@ -138,12 +178,9 @@ def wake(path, en=WAKE_EN, end=WAKE_END):
     if np.count_nonzero(window) < 2 or time[window][0] > POWERDOWN_FROM + TIME_TOLERANCE \
             or time[window][-1] < POWERDOWN_TO - TIME_TOLERANCE:
         raise WaveformError(f"{path}: no rows from {POWERDOWN_FROM * 1e6:g} to {POWERDOWN_TO * 1e6:g} us")
-    high = 0.1 * np.max(wave["v(en)"])
-    if np.any(wave["v(en)"][window] > max(high, 1e-3)):
-        raise WakeError(f"en is not low from {POWERDOWN_FROM * 1e6:g} to {POWERDOWN_TO * 1e6:g} us")
     powerdown = -float(np.mean(wave["i(vdd)"][window]))
 
-    times = mid_hold_times(0.0, int(round(end / PERIOD)))
+    times = mid_hold_times(0.0, int(round(WAKE_END / PERIOD)))
     values = sample(wave, names, times)
     differential = values["v(outp)"] - values["v(outn)"]
     final = differential[-1]
@@ -154,6 +191,20 @@ def wake(path, en=WAKE_EN, end=WAKE_END):
     if abs(common) > WAKE_COMMON:
         raise WakeError(f"output common mode {common * 1e3:+.1f} mV from vcm")
 
-    late = (times > en) & (np.abs(differential - final) > WAKE_BAND)
-    settled = float(times[late].max() - en) if np.any(late) else 0.0
-    return settled, powerdown, final, common
+    first = settled_index(differential, times > en + TIME_TOLERANCE)
+    return Wake(float(times[first] - en), powerdown, float(final), float(common))
+
+
+def worst_wake(runs):
+    """Largest wake time and largest power-down current over named runs."""
+    if not runs:
+        raise WakeError("no wake run")
+    slowest = max(runs, key=lambda name: runs[name].wake)
+    leakiest = max(runs, key=lambda name: runs[name].powerdown)
+    return slowest, leakiest
+
+
+def wake_runs(folder, runs=WAKE_RUNS):
+    """One Wake for each run, read from FOLDER/wake_NAME.txt with en at the given time."""
+    folder = Path(folder)
+    return {name: wake(folder / f"wake_{name}.txt", en) for name, en in runs.items()}
