@@ -270,3 +270,37 @@ names the bench that now holds it.
        and the common mode within 7 mV of vcm at every corner. The fixed part
        of the first-stage load is kept below the current of M1 and M3, which
        is what prevents this state.
+
+Review of the layout plan and of the wake figure
+------------------------------------------------
+
+Before the layout, the wake figure was checked by running the wake bench with en raised at eight points of the clock period, and the layout plan, the extraction and the CI budget were worked through with a half-circuit of the common-mode loop fitted to the schematic. The rows below are the findings that this design has taken up so far. R17 to R20 come with the layout of the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 32 17
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - test or run that covers it
+   * - R16
+     - The wake figure was the time of the last held sample outside the
+       0.5 mV band, a time at which the output has not yet settled, and en
+       rose only at the start of a track phase, the kindest instant. With en
+       raised at eight points of the period the bench printed 0.25 to 1.5 us,
+       while the first held sample from which every later one lies in the
+       band came 1.25 to 2.125 us after en at tt and up to 2.5 us at slow.
+     - moderate
+     - ``wake_us`` is the time from en to the first held sample from which
+       every later one lies within 0.5 mV of the last, and the worst of four
+       runs with en rising at the start and in the middle of a track and of
+       a hold phase. A record with fewer than five settled samples at its
+       end fails. The locked row's text says so, and its limit of 5 us is
+       unchanged.
+     - The wake row at every corner in ``signoff run
+       signoff/track_hold.toml`` (2.0, 2.5 and 2.0 us at tt, slow and fast in
+       the ``.ci/run`` of commit e2b862c), and the tests of the wake
+       measurement in ``tests/test_sampled.py`` and
+       ``tests/test_post_scripts.py``.

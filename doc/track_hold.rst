@@ -406,7 +406,7 @@ Three benches judge the track-and-hold schematic as a sampled circuit and at sta
      - sfdr_db, sfdr_balanced_db
    * - wake
      - xschem/tb_th_wake.sch, post script benches/wake.py
-     - operating point with en low, then 20 us of transient
+     - operating point with en low, then four transients of 20 us with en rising at four points of the clock period
      - wake_us, powerdown_na
    * - cmloop
      - xschem/tb_th_cmloop.sch, run by benches/cmloop.py
@@ -423,7 +423,41 @@ Distortion
 
 The input is 200 mVpp differential (50 mV peak on each side around vcm) at 13/128 MHz. After 5 us to settle, the post script takes one sample in the middle of each of the next 128 hold phases (5.75 to 132.75 us) and computes the FFT without a window, since 13 cycles in 128 samples are coherent. ``sfdr_db`` is the carrier against the largest other bin, DC left out. The second run reverses the M2 battery (-13.5 mV), so that M1 and M2 track at the same operating point, and gives ``sfdr_balanced_db``, the linearity of the amplifier without the penalty of the offset scheme.
 
-The bench runs with reltol 1e-4 and a largest step of 5 ns. Against reltol 1e-5 and 1 ns, the mid-hold samples from 2 to 19 us at tt moved by at most 0.6 uV, about 105 dB below the carrier (plain ngspice runs of the deck cut to 20 us, before the change of the common-mode control below). One corner takes about 12 minutes for both runs.
+The bench runs with reltol 1e-4 and a largest step of 5 ns. These tolerances were checked against reltol 1e-5 and a largest step of 1 ns at every corner. For the check, each of the two transients of the deck was run as a deck of its own, once with the bench's tolerances and once with the tight ones, by ``signoff sim`` on the schematic of commit 5c7a79a, whose cell and sfdr deck are those described here.
+
+.. list-table:: sfdr with the bench's tolerances and with reltol 1e-5 and 1 ns
+   :header-rows: 1
+
+   * - corner
+     - sfdr_db
+     - tight
+     - largest change of a held sample (uV)
+     - sfdr_balanced_db
+     - tight
+     - largest change of a held sample (uV)
+   * - tt
+     - 63.73
+     - 63.72
+     - 0.75
+     - 109.6
+     - 107.5
+     - 0.70
+   * - slow
+     - 64.31
+     - 64.32
+     - 0.77
+     - 105.7
+     - 105.7
+     - 0.52
+   * - fast
+     - 63.27
+     - 63.27
+     - 1.32
+     - 110.5
+     - 109.4
+     - 1.36
+
+``sfdr_db`` moves by at most 0.01 dB, and no held sample by more than 1.4 uV, 97 dB below the 0.1 V peak of the carrier. The balanced figure moves by up to 2.1 dB, because its largest spur (0.3 to 0.5 uV) is of the order of the change of a sample. It gates nothing, so the bench keeps the looser tolerances. With the machine shared by other runs, a transient took about 4 minutes with the bench's tolerances and about 10 minutes with the tight ones.
 
 .. list-table:: sfdr bench on the schematic
    :header-rows: 1
@@ -461,35 +495,84 @@ The function ``second_harmonic`` of ``ortho_track.sampled`` returns the second h
 Wake-up
 ~~~~~~~
 
-The bench starts with en low and the reference current off. A plain operating point in that state converges by source stepping at tt and slow but fails at fast, so the bench takes its operating point from a 6 us transient (optran), as the loop bench does. en and the reference current rise at 1 us, at the start of a track phase, with 50 mV differential input. ``wake_us`` is the time from en to the last mid-hold sample that lies more than 0.5 mV from the sample at 19.75 us, the last mid-hold instant of the 20 us run. Samples before en do not count, and with no sample outside the band the figure is 0. The measurement fails unless that last sample lies within 2 mV of the differential input and the output common mode within 50 mV of vcm (case S3), and unless en is low while the power-down current is read.
+The bench starts with en low and the reference current off, and raises both with 50 mV of differential input. A plain operating point in that state converges by source stepping at tt and slow but fails at fast, so the bench takes its operating point from a 6 us transient (optran), as the loop bench does. The deck then runs four transients of 20 us, one for each instant at which en can rise, set by the parameter ``ten`` through ``alterparam`` and ``reset``.
 
-``powerdown_na`` is the mean vdd current from 0.2 to 0.45 us, while en is low and before the first clock edge. The first row of the transient is not used, because the transient operating point leaves capacitor currents of microamperes in it. With reltol 1e-4 the transient reads this current to about 1 nA (at tt the plain operating point gave 0.014 nA where the transient reads 1.2 nA), which is enough against the 50 nA limit.
+.. list-table::
+   :header-rows: 1
 
-.. list-table:: wake bench on the schematic
+   * - run
+     - en rises at
+     - clock phase
+   * - track_start
+     - 1.00 us
+     - start of a track phase (clk rises)
+   * - track_middle
+     - 1.25 us
+     - middle of a track phase
+   * - hold_start
+     - 1.50 us
+     - start of a hold phase (clk falls)
+   * - hold_middle
+     - 1.75 us
+     - middle of a hold phase
+
+The wake time of a run is the time from en to the first mid-hold sample from which every later sample lies within 0.5 mV of the last one, at 19.75 us. It is an upper bound on the settling, read on the held output. Samples taken at or before en do not count. ``wake_us`` is the largest of the four, and each run's own figure is printed beside it as ``wake_us_RUN``.
+
+A run is refused, and the bench fails, when the last held sample lies more than 2 mV from the differential input or the output common mode more than 50 mV from vcm (case S3), when fewer than five held samples at the end of the record lie in the band (a record that is still moving has no wake time), when en is not low before its instant or not high from 10 ns after it, or when a run's file is missing or cut short. The measurement is ``wake`` and ``worst_wake`` of ``ortho_track.sampled``. Its tests include a record whose last sample outside the band is the one at 3.75 us, for which the answer is the next one at 4.75 us, samples 0.49 and 0.51 mV from the last, records with five and with four settled samples at the end, and four runs whose slowest comes first in one set and last in the other, with the largest power-down current in the opposite run.
+
+``powerdown_na`` is the largest of the four mean vdd currents from 0.2 to 0.45 us, while en is low and before the first clock edge. The first row of the transient is not used, because the transient operating point leaves capacitor currents of microamperes in it. With reltol 1e-4 the transient reads this current to about 1 nA (at tt the plain operating point gave 0.014 nA where the transient reads 1.2 nA), which is enough against the 50 nA limit. The four runs have the same state before en rises, so they read the same current.
+
+.. list-table:: wake bench on the schematic, wake time of each run (us)
    :header-rows: 1
 
    * - corner
+     - track_start
+     - track_middle
+     - hold_start
+     - hold_middle
      - wake_us
+   * - tt
+     - 1.75
+     - 1.50
+     - 1.25
+     - 2.00
+     - 2.00
+   * - slow
+     - 1.75
+     - 2.50
+     - 2.25
+     - 2.00
+     - 2.50
+   * - fast
+     - 1.75
+     - 1.50
+     - 1.25
+     - 2.00
+     - 2.00
+
+.. list-table:: wake bench on the schematic, final state
+   :header-rows: 1
+
+   * - corner
      - last held sample (mV)
      - output common mode from vcm (mV)
      - powerdown_na
    * - tt
-     - 0.75
      - 50.07
      - +4.2
-     - 1.2
+     - 1.23
    * - slow
-     - 0.75
      - 50.21
      - +7.0
-     - 2.7
+     - 2.72
    * - fast
-     - 0.75
      - 50.07
      - +0.1
-     - 4.0
+     - 3.96
 
-The figures come from ``signoff sim signoff/track_hold.toml wake --schematic -j 3`` at commit 80071b9.
+The last held sample and the common mode are the same in the four runs to 0.01 mV. At tt and fast every run but hold_middle is settled at the held sample of 2.75 us, the second after en, so the figure shrinks as en rises later in the period, until en rises in mid-hold and the sample at 2.75 us comes only one period after it (17 mV out at tt). At slow, the sample at 2.75 us lies 0.495 mV from the last one with en at the start of a track phase and 0.502 mV with en in mid-track, and 2.03 mV with en at the start of hold, so the last two runs settle only at 3.75 us. The figure moves in steps of the 1 us between held samples, and a few microvolts at the edge of the band can move one run's figure by a whole period, as at slow. The figure that the bench printed before the change, the last sample outside the band with en at the start of a track phase, was 0.75 us at every corner.
+
+The figures come from the ``.ci/run`` of commit e2b862c on a clean clone with an empty HOME, whose ``signoff run signoff/track_hold.toml`` printed them from the post script of each corner. An earlier ``signoff sim signoff/track_hold.toml wake --schematic -j 3`` of the same deck and measurement gave the same figures.
 
 Common-mode loops
 ~~~~~~~~~~~~~~~~~
@@ -535,7 +618,7 @@ Both columns come from ``signoff sim signoff/track_hold.toml cmloop --schematic`
 Figures
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit a608320 with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 11 minutes on 8 cores, of which the sfdr runs took most.
+The figures below come from ``.ci/run`` on a clean clone of commit e2b862c with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 9 minutes on 8 cores, of which the sfdr runs took most. Every figure but the wake time is the same as in the run of commit a608320, before the wake bench was changed.
 
 .. list-table::
    :header-rows: 1
@@ -585,10 +668,10 @@ The figures below come from ``.ci/run`` on a clean clone of commit a608320 with 
      - 105.7
      - 110.5
      - printed
-   * - wake.wake_us
-     - 0.75
-     - 0.75
-     - 0.75
+   * - wake.wake_us, worst of four runs
+     - 2.00
+     - 2.50
+     - 2.00
      - at most 5
    * - wake.powerdown_na
      - 1.23
@@ -645,4 +728,4 @@ The rules below come from the second design review (cases S1 to S3 of the design
      - Equal small capacitors connect voc_p and voc_n to the R1 midpoint, so that the auxiliary common-mode loop does not sense through R2 alone. A bench breaks each common-mode loop (main and auxiliary CMFB) in turn and measures its phase margin at every corner. The cmloop bench holds this rule (see Common-mode loops).
    * - S3
      - wake
-     - The bench fails unless the sample at 20 us lies within 2 mV of the 50 mV differential input and the output common mode lies within 50 mV of vcm. A cell that never starts then fails the row instead of reading a wake time of zero. The wake bench holds this rule (see Wake-up).
+     - The bench fails unless the last held sample of each run (19.75 us) lies within 2 mV of the 50 mV differential input and the output common mode lies within 50 mV of vcm. A cell that never starts then fails the row instead of reading a wake time of zero. The wake bench holds this rule (see Wake-up).
