@@ -570,7 +570,7 @@ A run is refused, and the bench fails, when the last held sample lies more than 
      - +0.1
      - 3.96
 
-The last held sample and the common mode are the same in the four runs to 0.01 mV. At tt and fast every run but hold_middle is settled at the held sample of 2.75 us, the second after en, so the figure shrinks as en rises later in the period, until en rises in mid-hold and the sample at 2.75 us comes only one period after it (17 mV out at tt). At slow, the sample at 2.75 us lies 0.495 mV from the last one with en at the start of a track phase and 0.502 mV with en in mid-track, and 2.03 mV with en at the start of hold, so the last two runs settle only at 3.75 us. The figure moves in steps of the 1 us between held samples, and a few microvolts at the edge of the band can move one run's figure by a whole period, as at slow. The figure that the bench printed before the change, the last sample outside the band with en at the start of a track phase, was 0.75 us at every corner.
+The last held sample and the common mode are the same in the four runs to 0.01 mV. At tt and fast every run but hold_middle is settled at the held sample of 2.75 us, the second after en, so the figure shrinks as en rises later in the period, until en rises in mid-hold and the sample at 2.75 us comes only one period after it (17 mV out at tt). At slow, the sample at 2.75 us lies 0.495 mV from the last one with en at the start of a track phase and 0.502 mV with en in mid-track, and 2.03 mV with en at the start of hold, so the last two runs settle only at 3.75 us. The figure moves in steps of the 1 us between held samples, and a few microvolts at the edge of the band can move one run's figure by a whole period, as at slow. Between two of the four instants the wake time of a later en is shorter by the step between them until the first settled sample moves one period later, so the worst over every instant of the period can lie about 0.25 us above ``wake_us``. The eight-point run of the design review (R16) found 2.125 us at tt, where the four runs give 2.00 us. The figure that the bench printed before the change, the last sample outside the band with en at the start of a track phase, was 0.75 us at every corner.
 
 The figures come from the ``.ci/run`` of commit e2b862c on a clean clone with an empty HOME, whose ``signoff run signoff/track_hold.toml`` printed them from the post script of each corner. An earlier ``signoff sim signoff/track_hold.toml wake --schematic -j 3`` of the same deck and measurement gave the same figures.
 
