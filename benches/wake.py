@@ -5,7 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "src"), str(ROOT / ".deps")]
 
-from ortho_track.sampled import WakeError, WaveformError, wake_runs, worst_wake  # noqa: E402
+from ortho_track.sampled import WakeError, WaveformError, wake_runs, worst_wake
 
 
 def main(argv):
