@@ -8,11 +8,14 @@ import shlex
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "src"))
+
+from ortho_track.corners import read_corners  # noqa: E402
+
 OP_DECK = HERE / "th_op.spice"
 NETLIST = ROOT / "build" / "xschem" / "track_hold.spice"
 LOOP_DECK = ROOT / "build" / "benches" / "tb_th_loop.spice"
@@ -42,22 +45,7 @@ class SizingError(ValueError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    mos: str
-    res: str
-    cap: str
-    vdd: float
-    temp: float
-    ibias: float
-
-
-CORNERS = [
-    Corner("tt", "mos_tt", "res_typ", "cap_typ", 3.3, 27, 10e-6),
-    Corner("slow", "mos_ss", "res_wcs", "cap_wcs", 3.0, 125, 9e-6),
-    Corner("fast", "mos_ff", "res_bcs", "cap_bcs", 3.6, -40, 11e-6),
-]
+CORNERS = read_corners(ROOT / "signoff" / "track_hold.limits.toml")
 
 
 # parsing

@@ -15,6 +15,7 @@ HERE = Path(__file__).resolve().parent
 DECK = HERE / "transconductor.sp"
 sys.path.insert(0, str(HERE.parent / "src"))
 
+from ortho_track.corners import read_corners  # noqa: E402
 from ortho_track.sampled import sfdr  # noqa: E402
 
 OFFSET = 0.0135
@@ -35,23 +36,9 @@ class HandCheckError(AssertionError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    mos: str
-    res: str
-    vdd: float
-    temp: float
-    iref: float
-    # extracted res_w1_l10p1_s3 against its drawn 7995 ohm, resistor bench of signoff/primitives.toml
-    extracted: float
-
-
-CORNERS = [
-    Corner("tt", "mos_tt", "res_typ", 3.3, 27, 10e-6, 7999.1),
-    Corner("slow", "mos_ss", "res_wcs", 3.0, 125, 9e-6, 8936.0),
-    Corner("fast", "mos_ff", "res_bcs", 3.6, -40, 11e-6, 7165.0),
-]
+# extracted res_w1_l10p1_s3 against its drawn 7995 ohm, resistor bench of signoff/primitives.toml
+EXTRACTED = {"tt": 7999.1, "slow": 8936.0, "fast": 7165.0}
+CORNERS = read_corners(HERE.parent / "signoff" / "track_hold.limits.toml")
 EXTRACTED_LENGTH = 30.0
 
 
@@ -253,7 +240,7 @@ def hand_check(curve, a, offset1=OFFSET, offset2=OFFSET, peak=PEAK):
 # ngspice runs
 
 def extracted_resistance(corner, length):
-    return corner.extracted * length / EXTRACTED_LENGTH
+    return EXTRACTED[corner.name] * length / EXTRACTED_LENGTH
 
 
 def run_include(corner, candidate, treatment):
@@ -261,7 +248,7 @@ def run_include(corner, candidate, treatment):
         f".lib cornerMOShv.lib {corner.mos}",
         f".lib cornerRES.lib {corner.res}",
         f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} iref={corner.iref:g} width={candidate.width:g}u "
+        f".param vdd={corner.vdd:g} iref={corner.ibias:g} width={candidate.width:g}u "
         f"fingers={candidate.fingers} ratio={candidate.ratio} lprobe={candidate.length or 30:g}u",
     ]
     if candidate.length is None:
@@ -415,7 +402,7 @@ def resistor_table(results):
                  if r.corner == corner.name and r.candidate.name == "deg_w16_l30" and r.treatment == "model"]
         value = model[0].rppd if model else math.nan
         current = model[0].current if model else math.nan
-        lines.append(f"{corner.name:6}  {value:24.1f}  {corner.extracted:22.1f}  {corner.extracted / value:.4f}"
+        lines.append(f"{corner.name:6}  {value:24.1f}  {EXTRACTED[corner.name]:22.1f}  {EXTRACTED[corner.name] / value:.4f}"
                      f"  {current * 1e6:.1f}")
     return "\n".join(lines)
 

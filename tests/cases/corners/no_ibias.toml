@@ -1,0 +1,15 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {ibias = 10e-6}
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 3.0
+temp = 125
+res = "wcs"
+cap = "bcs"
+params = {vddio = 3.0}
