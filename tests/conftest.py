@@ -1,4 +1,3 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
@@ -6,6 +5,7 @@ import pytest
 from ortho_track.build import read_table
 from ortho_track.geometry import Drawing
 from ortho_track.kit import load_kit
+from scripts import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "layout" / "primitives.toml"
@@ -42,7 +42,4 @@ def committed():
 
 @pytest.fixture(scope="session")
 def schematics():
-    spec = importlib.util.spec_from_file_location("make_schematics", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(SCRIPT)

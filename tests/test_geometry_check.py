@@ -1,4 +1,3 @@
-import importlib.util
 import tomllib
 from pathlib import Path
 
@@ -7,6 +6,7 @@ import pytest
 
 from ortho_track.build import build_table, read_table
 from ortho_track.geometry_check import CheckError, check_file, main, plan, read_layout
+from scripts import load_script
 
 HERE = Path(__file__).resolve().parent
 CASES = HERE / "cases" / "geometry_check.toml"
@@ -107,10 +107,7 @@ def test_edit_is_caught(case, built, entries, kit, tmp_path):
 
 
 def load_fault(name):
-    spec = importlib.util.spec_from_file_location(name, FAULTS / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(FAULTS / f"{name}.py")
 
 
 @pytest.mark.parametrize("fault, cell, says", [

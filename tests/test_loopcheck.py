@@ -1,13 +1,12 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
 
+from scripts import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/loopcheck"
-spec = importlib.util.spec_from_file_location("loopcheck", ROOT / "benches/loopcheck.py")
-loopcheck = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loopcheck)
+loopcheck = load_script(ROOT / "benches/loopcheck.py")
 
 
 def probe():

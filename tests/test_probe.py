@@ -3,6 +3,7 @@ from pathlib import Path
 import pytest
 
 from ortho_track.probe import ProbeError, bench_body, break_net
+from scripts import load_script
 
 CASES = Path(__file__).resolve().parent / "cases" / "probe"
 
@@ -61,13 +62,10 @@ def test_body_with_an_open_subcircuit_fails():
 
 
 def test_cmloop_bench_probes_the_nets_that_its_command_splits():
-    import importlib.util
     import re
 
     root = Path(__file__).resolve().parent.parent
-    spec = importlib.util.spec_from_file_location("cmloop", root / "benches" / "cmloop.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = load_script(root / "benches" / "cmloop.py")
     deck = (root / "xschem" / "tb_th_cmloop.sch").read_text()
     for cell, instance, net, new in module.BREAKS:
         assert re.search(rf"(?m)^V\w+ x1\.{new} x1\.{net} dc 0 ac 0$", deck)

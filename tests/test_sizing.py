@@ -1,15 +1,14 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
+from scripts import load_script
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sizing"
 
-spec = importlib.util.spec_from_file_location("track_hold_sizing", ROOT / "sizing" / "track_hold.py")
-sizing = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(sizing)
+sizing = load_script(ROOT / "sizing" / "track_hold.py", "track_hold_sizing")
 
 SizingError = sizing.SizingError
 V = 13.5e-3

@@ -1,16 +1,15 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from scripts import load_script
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "transconductor"
 
-spec = importlib.util.spec_from_file_location("transconductor", ROOT / "sizing" / "transconductor.py")
-transconductor = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(transconductor)
+transconductor = load_script(ROOT / "sizing" / "transconductor.py")
 
 OFFSET = transconductor.OFFSET
 HAND_DB = -20 * math.log10(3 * 0.25 * OFFSET * transconductor.PEAK)
