@@ -6,7 +6,7 @@ The main input stage M1 and the main feedback stage M2 of the track-and-hold are
 Testbench
 ---------
 
-The deck ``sizing/transconductor.sp`` holds two devices at L 1 um with their drains on ideal 1.5 V sources, which stand in for the cascode. The gates sit at vdd/2 plus and minus half the differential input. Each tail is one device at L 2 um mirrored from a diode of W 8 um, L 2 um and 4 fingers that carries the corner's reference current, so a tail of 40 uA is W 32 um with 16 fingers. The differential input is swept from -300 mV to +300 mV in steps of 0.5 mV with reltol = 1e-6, and the deck writes the differential drain current. ``sizing/transconductor.py`` writes a ``run.inc`` for each run beside a copy of the deck, runs ngspice with one thread and at most three runs at once, and reads the sweeps back.
+The deck ``sizing/transconductor.sp`` holds two devices at L 1 um with their drains on ideal 1.5 V sources, which stand in for the cascode. The gates sit at vdd/2 plus and minus half the differential input. Each tail is one device at L 2 um mirrored from a diode of W 8 um, L 2 um and 4 fingers that carries the corner's reference current, so a tail of 40 uA is W 32 um with 16 fingers. The differential input is swept from -300 mV to +300 mV in steps of 0.5 mV with reltol = 1e-6, and the deck writes the differential drain current. ``sizing/transconductor.py`` takes the corners from the track-and-hold's locked specification table (``ortho_track.corners``), writes a ``run.inc`` for each run beside a copy of the deck, runs ngspice with one thread and at most three runs at once, and reads the sweeps back.
 
 A plain pair is the same circuit with the two sources shorted, which is one tail of twice the size. Its devices are W 2 um and L 1 um with one finger. The architecture gives only the width of the plain pairs, so L 1 um is an assumption of this study. The W 32 um pair has 8 fingers. W halved keeps the finger count and halves the finger width.
 
