@@ -137,3 +137,23 @@ build/benches/tb_th_openloop.spice: xschem/tb_th_openloop.sch $(NETLISTS) $(BLOC
 loopcheck: build/benches/tb_th_loop.spice build/benches/tb_th_openloop.spice .deps/.installed
 	$(RUN_PYTHON) benches/loopcheck.py --probe build/benches/tb_th_loop.spice \
 	  --openloop build/benches/tb_th_openloop.spice --out build/loopcheck
+
+# loop and cmloop benches with the block's primitive cells extracted, kept out of make test
+# signoff sim exits 1 on a missed row, so the comparison, which needs every figure, gives the verdict
+CELLS_OUT := build/extracted-cells
+SIM_NOTE := echo "signoff sim reported a missed row or a failed run"
+.PHONY: extracted-cells
+extracted-cells: layouts build/xschem/track_hold.spice benches .deps/.installed
+	@rm -rf $(CELLS_OUT); mkdir -p $(CELLS_OUT)
+	cells=$$($(RUN_PYTHON) -m ortho_track.substitute cells build/xschem/track_hold.spice) && \
+	  signoff extract signoff/primitives.toml -j 8 --out $(CELLS_OUT)/extract --to $(CELLS_OUT)/cells $$cells
+	$(RUN_PYTHON) -m ortho_track.substitute build build/xschem/track_hold.spice --extracted $(CELLS_OUT)/cells \
+	  --out $(CELLS_OUT)/track_hold.spice --halved $(CELLS_OUT)/track_hold_halved.spice
+	signoff sim signoff/track_hold.toml loop cmloop --corner tt,slow,fast --schematic -j 8 \
+	  --out $(CELLS_OUT)/schematic || $(SIM_NOTE)
+	signoff sim signoff/track_hold.toml loop cmloop --corner tt,slow,fast --schematic -j 8 \
+	  --out $(CELLS_OUT)/cells-sim -D netlist=$(CELLS_OUT)/track_hold.spice || $(SIM_NOTE)
+	signoff sim signoff/track_hold.toml loop --corner slow --schematic --out $(CELLS_OUT)/halved \
+	  -D netlist=$(CELLS_OUT)/track_hold_halved.spice || $(SIM_NOTE)
+	@$(RUN_PYTHON) -m ortho_track.substitute compare $(CELLS_OUT)/schematic/spec/values.csv \
+	  $(CELLS_OUT)/cells-sim/spec/values.csv $(CELLS_OUT)/halved/spec/values.csv

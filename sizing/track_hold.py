@@ -14,6 +14,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "src"))
 
+from ortho_track import substitute  # noqa: E402
 from ortho_track.corners import read_corners  # noqa: E402
 
 OP_DECK = HERE / "th_op.spice"
@@ -35,7 +36,6 @@ OUTPUT_UNITS = 5
 TARGET_MHZ = 21.5
 CC_TOLERANCE = 0.10
 FAULT_LIMIT_MHZ = 20.0
-MAIN_PAIRS = ("XM1p", "XM1n", "XM2p", "XM2n")
 
 NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 END_MARK = "op_done"
@@ -240,14 +240,10 @@ def corner_deck(text, corner):
 
 
 def halve_main_pairs(text):
-    def half(match):
-        return f"{match.group(1)}w={float(match.group(2)) / 2:g}u"
-
-    for name in MAIN_PAIRS:
-        text, count = re.subn(rf"^({name} \S+ \S+ \S+ \S+ sg13_hv_nmos )w=([0-9.]+)u", half, text, flags=re.MULTILINE)
-        if count != 1:
-            raise SizingError(f"the loop deck has {count} devices {name}, one expected")
-    return text
+    try:
+        return substitute.halve_main_pairs(text)
+    except substitute.SubstituteError as error:
+        raise SizingError(str(error)) from error
 
 
 def op_include(corner, netlist=NETLIST):

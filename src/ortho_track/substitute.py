@@ -1,0 +1,230 @@
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+SUBSTRATE = "untied_substrate"
+GROUND = "0"
+MAIN_PAIRS = ("XM1p", "XM1n", "XM2p", "XM2n")
+
+# spare beyond the common-mode rows, kept for the top-level wiring
+SPARE_DEG = 5.0
+CM_LIMIT_DEG = 55.0
+CROSSOVER_FLOOR_MHZ = 20.0
+FAULT_BOUND_MHZ = 20.0
+
+
+class SubstituteError(ValueError):
+    pass
+
+
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckts(lines):
+    """Each .subckt of the lines as name -> (first line, line after .ends, ports)."""
+    found = {}
+    index = 0
+    while index < len(lines):
+        words = lines[index].split()
+        if words and words[0].lower() == ".subckt":
+            if len(words) < 2:
+                raise SubstituteError(f"line {index + 1}: a .subckt without a name")
+            name = words[1]
+            ports = [word for word in words[2:] if "=" not in word]
+            end = index + 1
+            while end < len(lines) and (lines[end].split() or [""])[0].lower() != ".ends":
+                end += 1
+            if end == len(lines):
+                raise SubstituteError(f"subcircuit {name} has no .ends")
+            if name in found:
+                raise SubstituteError(f"subcircuit {name} is defined twice")
+            found[name] = (index, end + 1, ports)
+            index = end + 1
+        else:
+            index += 1
+    return found
+
+
+def table_cells(path):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SubstituteError(f"{path}: {error}") from error
+    names = [entry.get("name") for entry in table.get("cell", [])]
+    if not names or not all(isinstance(name, str) for name in names):
+        raise SubstituteError(f"{path} lists no named cell")
+    return names
+
+
+def used_cells(text, cells):
+    """The cells of the table whose subcircuits the netlist defines, in the netlist's order."""
+    found = subckts(logical_lines(text))
+    return [name for name in found if name in set(cells)]
+
+
+def tie_substrate(lines, ports):
+    """The extracted cell's untied substrate joined to its vss port: the net takes the port's name and its own
+    ties to ground go, with any element that the renaming leaves across one node."""
+    if not any(SUBSTRATE in line.split() for line in lines):
+        return lines
+    if "vss" not in ports:
+        raise SubstituteError("the cell has an untied substrate but no vss port to tie it to")
+    tied = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].upper() in "RC" and SUBSTRATE in words[1:3]:
+            nodes = ["vss" if word == SUBSTRATE else word for word in words[1:3]]
+            if GROUND in nodes or nodes[0] == nodes[1]:
+                continue
+        tied.append(" ".join("vss" if word == SUBSTRATE else word for word in words) if words else line)
+    return tied
+
+
+def extracted_subckt(name, ports, folder):
+    path = Path(folder) / f"{name}.spice"
+    if not path.is_file():
+        raise SubstituteError(f"no extracted netlist of {name} ({path})")
+    lines = logical_lines(path.read_text())
+    found = subckts(lines)
+    if name not in found:
+        raise SubstituteError(f"{path} holds no subcircuit {name}")
+    first, last, extracted_ports = found[name]
+    if extracted_ports != ports:
+        raise SubstituteError(f"{path}: ports {' '.join(extracted_ports)} differ from the schematic's "
+                              f"{' '.join(ports)}")
+    return tie_substrate(lines[first:last], ports)
+
+
+def substitute(text, cells, folder):
+    """The netlist with the subcircuit of each named cell replaced by its extracted netlist from folder."""
+    lines = logical_lines(text)
+    found = subckts(lines)
+    missing = [name for name in cells if name not in found]
+    if missing:
+        raise SubstituteError(f"the netlist defines no subcircuit {missing[0]}")
+    extracted = {name: extracted_subckt(name, found[name][2], folder) for name in cells}
+    for name in sorted(cells, key=lambda name: found[name][0], reverse=True):
+        first, last, _ = found[name]
+        lines[first:last] = [f"* {name}: extracted netlist"] + extracted[name]
+    return "\n".join(lines) + "\n"
+
+
+def halve_main_pairs(text):
+    """W of M1 and M2 halved, the input-pair fault of the track-and-hold."""
+    def half(match):
+        return f"{match.group(1)}w={float(match.group(2)) / 2:g}u"
+
+    for name in MAIN_PAIRS:
+        text, count = re.subn(rf"^({name} \S+ \S+ \S+ \S+ sg13_hv_nmos )w=([0-9.]+)u", half, text, flags=re.MULTILINE)
+        if count != 1:
+            raise SubstituteError(f"the netlist has {count} devices {name}, one expected")
+    return text
+
+
+# comparison of the benches with the schematic's
+
+def read_values(path):
+    """values.csv of signoff sim as (row, corner) -> value."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise SubstituteError(f"{path}: {error}") from error
+    values = {}
+    for number, row in enumerate(rows, start=2):
+        try:
+            values[(row["row"], row["where"])] = float(row["value"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise SubstituteError(f"{path}, line {number}: cannot read {row}") from error
+    if not values:
+        raise SubstituteError(f"{path} holds no value")
+    return values
+
+
+def need(values, key, source):
+    if key not in values:
+        raise SubstituteError(f"{source} has no {key[0]} at {key[1]}")
+    return values[key]
+
+
+def compare(schematic, cells, halved, corners=("tt", "slow", "fast")):
+    """Lines of the side-by-side table and the list of misses of the spare and the crossover window."""
+    rows = [("unity_gain", "MHz"), ("phase_margin", "deg"), ("main_cm_phase_margin", "deg"),
+            ("aux_cm_phase_margin", "deg")]
+    lines = [f"{'row':<22} {'corner':<6} {'schematic':>10} {'cells':>10}"]
+    misses = []
+    for row, unit in rows:
+        for corner in corners:
+            before = need(schematic, (row, corner), "the schematic run")
+            after = need(cells, (row, corner), "the run with extracted cells")
+            lines.append(f"{row:<22} {corner:<6} {before:>10.2f} {after:>10.2f} {unit}")
+            if row.endswith("cm_phase_margin") and after < CM_LIMIT_DEG + SPARE_DEG:
+                misses.append(f"{row} at {corner}: {after:.2f} deg, below {CM_LIMIT_DEG + SPARE_DEG:g} deg")
+
+    slow = need(cells, ("unity_gain", "slow"), "the run with extracted cells")
+    half = need(halved, ("unity_gain", "slow"), "the run with W of M1 and M2 halved")
+    lines.append(f"{'unity_gain, W halved':<22} {'slow':<6} {'':>10} {half:>10.2f} MHz")
+    if slow < CROSSOVER_FLOOR_MHZ:
+        misses.append(f"unity_gain at slow: {slow:.2f} MHz, below {CROSSOVER_FLOOR_MHZ:g} MHz")
+    if half >= FAULT_BOUND_MHZ:
+        misses.append(f"unity_gain at slow with W halved: {half:.2f} MHz, not below {FAULT_BOUND_MHZ:g} MHz, "
+                      f"so the input-pair fault would not be caught")
+    return lines, misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Block netlists with extracted primitive cells.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    listing = commands.add_parser("cells", help="the table's cells that the netlist defines")
+    listing.add_argument("netlist")
+    listing.add_argument("--table", default="layout/primitives.toml")
+    build = commands.add_parser("build", help="the netlist with the extracted cells in place")
+    build.add_argument("netlist")
+    build.add_argument("--table", default="layout/primitives.toml")
+    build.add_argument("--extracted", required=True)
+    build.add_argument("--out", required=True)
+    build.add_argument("--halved", help="a second netlist with W of M1 and M2 halved")
+    table = commands.add_parser("compare", help="schematic and extracted cells side by side")
+    table.add_argument("schematic")
+    table.add_argument("cells")
+    table.add_argument("halved")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "cells":
+            print(" ".join(used_cells(Path(args.netlist).read_text(), table_cells(args.table))))
+            return 0
+        if args.command == "build":
+            text = Path(args.netlist).read_text()
+            result = substitute(text, used_cells(text, table_cells(args.table)), args.extracted)
+            Path(args.out).write_text(result)
+            if args.halved:
+                Path(args.halved).write_text(halve_main_pairs(result))
+            return 0
+        lines, misses = compare(read_values(args.schematic), read_values(args.cells), read_values(args.halved))
+    except (OSError, SubstituteError) as error:
+        print(f"substitute: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    for miss in misses:
+        print(f"MISS  {miss}")
+    print("EXTRACTED CELLS " + ("MISS" if misses else "PASS") +
+          f": common-mode margins at least {CM_LIMIT_DEG + SPARE_DEG:g} deg, slow crossover from "
+          f"{CROSSOVER_FLOOR_MHZ:g} MHz to the fault bound")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -18,6 +18,7 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | `make study` | the transconductor study of the track-and-hold input stages, into `build/study` |
 | `make sizing` | the sizing script of the track-and-hold, which writes its sizing table to `build/sizing/track_hold.rst` and fails when the input-pair fault would not be caught at slow |
 | `make loopcheck` | compares the loop bench of the track-and-hold with an open-loop simulation at tt (about 8 minutes) |
+| `make extracted-cells` | extracts the primitive cells that the track-and-hold uses, puts their extracted netlists in place of their schematics (`python -m ortho_track.substitute`), runs the loop and cmloop benches at tt, slow and fast on both netlists and the loop bench at slow with W of M1 and M2 halved, and prints them side by side (about 17 minutes on 8 cores, most of it the operating point of the cmloop bench at tt) |
 
 CI runs `.ci/run`, which calls `make test`. Every target that runs Python installs the packages that the project imports (pytest, klayout and numpy) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, or when `signoff lock` fails.
 
@@ -52,7 +53,7 @@ The PCell library's `sg13g2_tech.json` holds the same values for every key but t
 
 On the built cells the own measurements and the deck agree: neither finds a violation. On generated cases they disagree in two ways, and the deck is the weaker. The deck's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so an area whose far end is farther passes (cases `tie_outside` and `diagonal_outside` of `tests/cases/rules/latchup.toml`). The deck's wide-metal checks did not flag two wide lines closer than the rule, nor a notch of one wide shape (cases `m1e_two_wide_space_past_limit`, `m2f_two_wide_space_past_limit`, `tm2_two_wide_space_past_limit` and `m3e_notch_past_limit` of `tests/cases/rules/wide_metal.toml`). The own script fails all six. The comparison was run once, outside CI, with the deck's tables latchup, metal1, metaln and topmetal2.
 
-CACE is not used yet, because no block datasheet exists. The benches are xschem testbenches that netlist to plain ngspice decks, which `signoff` runs at each corner. `make study`, `make sizing` and `make loopcheck` run their decks in plain ngspice 45 with the kit's `.spiceinit` and the cornerMOShv, cornerRES and cornerCAP libraries, and are not part of `make test`. A deck also runs alone from `build/benches` with `PDK=ihp-sg13g2 ngspice -b DECK`, where `make` has copied the kit's `.spiceinit`.
+CACE is not used yet, because no block datasheet exists. The benches are xschem testbenches that netlist to plain ngspice decks, which `signoff` runs at each corner. `make study`, `make sizing` and `make loopcheck` run their decks in plain ngspice 45 with the kit's `.spiceinit` and the cornerMOShv, cornerRES and cornerCAP libraries, and `make extracted-cells` runs its benches through `signoff sim`. None of the four is part of `make test`. A deck also runs alone from `build/benches` with `PDK=ihp-sg13g2 ngspice -b DECK`, where `make` has copied the kit's `.spiceinit`.
 
 ## Layout of the repository
 
