@@ -82,6 +82,10 @@ def channel_tracks(capacitors):
     return order
 
 
+def reach(levels, level, right):
+    levels[level] = max(levels.get(level, right), right)
+
+
 def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, name=None):
     """Array of square cap_cmim units of side unit, assigned to capacitors row by row, inside dummy_ring rings
     of dummy units whose plates are tied to vss. Each unit row has a channel below it, where every net has a
@@ -110,15 +114,18 @@ def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, na
 
     with drawing.new_cell(name or "capacitor_array") as cell:
         device = drawing.pcell("cmim", {"w": fmt(unit), "l": fmt(unit)})
-        tracks = {net: [] for net in nets}
+        # a net's track runs only in the channels of rows that hold one of its units, as far as its last tap,
+        # because every micron of it beside the vss shields loads the plate
+        tracks = {net: {} for net in nets}
         for row_index, row in enumerate(grid):
             y = -row_index * pitch_y
             plate_bottom = y - enclosure
-            levels = {}
+            levels, shields = {}, []
             for index, net in enumerate(order):
                 level = drawing.snap(plate_bottom - TRACK_OFFSET - index * pitch)
+                if net in levels:
+                    shields.append(level)
                 levels.setdefault(net, level)
-                tracks[net].append(level)
             for column, letter in enumerate(row):
                 x = column * pitch_x
                 cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans(db.DVector(x, y))))
@@ -135,6 +142,7 @@ def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, na
                 drawing.box(cell, "TopVia1", db.DBox(centre - via_top / 2, level - via_top / 2,
                                                      centre + via_top / 2, level + via_top / 2))
                 drawing.box(cell, "Via4", db.DBox(centre - via / 2, level - via / 2, centre + via / 2, level + via / 2))
+                reach(tracks[top], level, centre + TRACK)
 
                 # bottom plate: a Metal5 tab down to a Via4 on its track
                 level = levels[bottom]
@@ -143,16 +151,24 @@ def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, na
                 drawing.box(cell, "Metal5", tab)
                 centre = tab.center().x
                 drawing.box(cell, "Via4", db.DBox(centre - via / 2, level - via / 2, centre + via / 2, level + via / 2))
+                reach(tracks[bottom], level, centre + TRACK)
 
-        # tracks across each channel, joined by one Metal3 column for each net
+            # the vss tracks between the plate tracks run as far as the longest of them
+            plates = [right for net, rows in tracks.items() if net != DUMMY for level, right in rows.items()
+                      if level in levels.values()]
+            if plates:
+                for level in shields:
+                    reach(tracks[DUMMY], level, max(plates))
+
+        # tracks along the channels, joined by one Metal3 column for each net
         array_left = -enclosure
-        array_right = (width - 1) * pitch_x + unit + enclosure
         terminals = {}
         for index, net in enumerate(nets):
             x = drawing.snap(array_left - COLUMN_OFFSET - index * pitch)
             levels = tracks[net]
-            for level in levels:
-                drawing.box(cell, "Metal4", db.DBox(x - TRACK / 2, level - TRACK / 2, array_right, level + TRACK / 2))
+            for level, right in levels.items():
+                drawing.box(cell, "Metal4", db.DBox(x - TRACK / 2, level - TRACK / 2, drawing.snap(right),
+                                                    level + TRACK / 2))
                 drawing.box(cell, "Via3", db.DBox(x - via / 2, level - via / 2, x + via / 2, level + via / 2))
             column = db.DBox(x - TRACK / 2, min(levels) - TRACK / 2, x + TRACK / 2, max(levels) + TRACK / 2)
             drawing.box(cell, "Metal3", column)
