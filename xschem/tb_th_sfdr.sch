@@ -76,11 +76,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * linearize puts a row on every nanosecond, so each mid-hold instant is a row
-tran 1n 133u 0 5n uic
+tran 1n 133u 0 2n uic
 linearize v(outp) v(outn) v(inp) v(inn)
 wrdata sfdr.txt v(outp) v(outn) v(inp) v(inn)
 alter vb2 dc = -13.5m
-tran 1n 133u 0 5n uic
+tran 1n 133u 0 2n uic
 linearize v(outp) v(outn) v(inp) v(inn)
 wrdata sfdr_balanced.txt v(outp) v(outn) v(inp) v(inn)
 .endc

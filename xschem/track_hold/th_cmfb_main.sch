@@ -11,22 +11,22 @@ C {iopin.sym} -300 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=nb}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Ma l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Ma l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l10 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=Mc l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=Mc l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l12 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 220 0 0 0 {name=l13 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 260 30 0 0 {name=l14 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 260 0 0 0 {name=l15 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=Mb l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=Mb l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l16 sig_type=std_logic lab=out}
 C {lab_pin.sym} 460 0 0 0 {name=l17 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 500 30 0 0 {name=l18 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 500 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=Md l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=Md l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 0 {name=l20 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 700 0 0 0 {name=l21 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 740 30 0 0 {name=l22 sig_type=std_logic lab=s2}
