@@ -262,3 +262,33 @@ def test_array_rows_as_text(drawing):
 ])
 def test_drawn_capacitance(kit, unit, assignment, letter, hand):
     assert drawn_capacitance(kit, unit, assignment)[letter] * 1e15 == pytest.approx(hand, rel=1e-3)
+
+
+def channel_tracks(drawing, placed):
+    """Metal4 tracks of each net, by the Metal3 column that they start from, as (y, right end) pairs."""
+    shapes = placed.cell.shapes(drawing.index("Metal4", "drawing"))
+    boxes = [shape.dbox for shape in shapes.each()]
+    tracks = {}
+    for net, terminal in placed.terminals.items():
+        left = terminal.box.left
+        tracks[net] = sorted((round(box.center().y, 3), round(box.right, 3)) for box in boxes
+                             if abs(box.left - left) < 1e-6)
+    return tracks
+
+
+def test_array_plate_tracks_only_where_used(drawing):
+    placed = capacitor_array(drawing, 10.5, ["ABBA", "BAAB"])
+    tracks = channel_tracks(drawing, placed)
+
+    # two unit rows between two dummy rows: a plate track in the channel of each unit row only
+    for net in ("a_top", "a_bottom", "b_top", "b_bottom"):
+        assert len(tracks[net]) == 2, net
+
+    # A ends at column 4 in the first row and at column 3 in the second, B the other way round
+    a_ends = [right for _, right in sorted(tracks["a_top"], reverse=True)]
+    b_ends = [right for _, right in sorted(tracks["b_top"], reverse=True)]
+    assert a_ends[0] > b_ends[0] and a_ends[1] < b_ends[1]
+    assert a_ends[0] - b_ends[0] == pytest.approx(b_ends[1] - a_ends[1])
+
+    # vss: the dummy track of every row and the shields beside the plate tracks of the two unit rows
+    assert len(tracks["vss"]) == 4 + 2 * 4
