@@ -274,7 +274,7 @@ names the bench that now holds it.
 Review of the layout plan and of the wake figure
 ------------------------------------------------
 
-Before the layout, the wake figure was checked by running the wake bench with en raised at eight points of the clock period, and the layout plan, the extraction and the CI budget were worked through with a half-circuit of the common-mode loop fitted to the schematic. The rows below are the findings that this design has taken up so far. R17 to R20 come with the layout of the block.
+Before the layout, the wake figure was checked by running the wake bench with en raised at eight points of the clock period, and the layout plan, the extraction and the CI budget were worked through with a half-circuit of the common-mode loop fitted to the schematic. The rows below are the findings that this design has taken up so far. R20 was taken up on the schematic with the extracted primitive cells, and R17 to R19 come with the layout of the block.
 
 .. list-table::
    :header-rows: 1
@@ -304,3 +304,29 @@ Before the layout, the wake figure was checked by running the wake bench with en
        the ``.ci/run`` of commit e2b862c), and the tests of the wake
        measurement in ``tests/test_sampled.py`` and
        ``tests/test_post_scripts.py``.
+   * - R20
+     - After extraction the main common-mode loop at fast loses its margin.
+       The output common mode carries only 0.1 to 0.35 pF, because the 2 pF
+       load lies between outp and outn, and the Cc array put about 56 fF on
+       each top plate at ccp, between Rc and Cc, most of it the coupling of
+       its plate tracks to the vss shields beside them. With every primitive
+       cell of the block extracted, the main margin at fast read 54.3 deg
+       (crossover 88 MHz) against 65.8 deg on the schematic, below the 55 deg
+       row, and the auxiliary margin 67.2 deg against 86.9 deg.
+     - serious
+     - The array primitive draws a plate track only in the channels of rows
+       that hold its units and ends it at its last tap, which takes each top
+       plate of the Cc array to 15.8 fF to vss and 5.7 fF to the substrate.
+       The input devices of the main CMFB are W 1 um instead of 2 um, which
+       moves the main crossover at fast from 75 to 52 MHz on the schematic
+       and keeps it above the differential crossover at every corner. Cc
+       turned with its bottom plate at ccp was tried and gave 0.7 deg less,
+       and W 0.5 um put the main crossover at slow below the differential
+       one. The capacitor cells are signed off again, and no limit changed.
+     - ``make extracted-cells`` on a clean clone of commit ce1d98f: with
+       every primitive cell of the block extracted, main margins of 84.5,
+       86.6 and 79.4 deg and auxiliary margins of 84.9, 88.5 and 80.3 deg at
+       tt, slow and fast, a slow crossover of 21.74 MHz and 19.10 MHz with W
+       of M1 and M2 halved. The rows main_cm_phase_margin and
+       aux_cm_phase_margin after extraction of the cells and of the block
+       wait for their layout.

@@ -101,7 +101,7 @@ Capacitor array
 
 ``capacitor_array(drawing, unit, assignment, capacitors, dummy_ring)`` draws square cap_cmim units of side ``unit`` in rows. ``assignment`` gives the rows from the top, one letter for each unit (``["ABBA", "BAAB"]``, or the same as ``"ABBA/BAAB"``), and ``capacitors`` names the capacitors by capital letters (``"AB"``). Every letter of the assignment must be one of them, every capacitor must have a unit, and the rows must be equally long. ``dummy_ring`` rings of dummy units surround the assignment, and both plates of every dummy are tied to ``vss``.
 
-Each row of units has a channel below it with one Metal4 track for each plate net and a ``vss`` track on both sides of every plate track, so that every plate track has the same neighbours. The channel tracks lie on a 1 um pitch, wider than the other tracks of the library, because they run the width of the array. A top plate reaches its track by a TopMetal1 tap with a TopVia1, a Metal5 landing and a Via4, and a bottom plate by a Metal5 tab and a Via4. Metal3 columns left of the array join the tracks of each net. The MIM rules and the TopMetal1 and via rules are read from the kit's rule table. The unit must lie between 3.65 um, which holds both taps, and 75 um, the largest MIM area of the kit.
+Each row of units has a channel below it with a place for one Metal4 track of each plate net and a ``vss`` track on both sides of every plate track, so that every plate track has the same neighbours. A plate net's track is drawn only in the channels of rows that hold one of its units, and it ends at its last tap. The ``vss`` tracks between the plate tracks run as far as the longest plate track of their channel, and the ``vss`` track of the dummy taps runs the width of the array. The channel tracks lie on a 1 um pitch, wider than the other tracks of the library. Every micron of a plate track beside its shields loads the plate, which matters where a plate sits on a node with little capacitance of its own, such as the node between Rc and Cc of the track-and-hold. In cap_u10p5_abba_baab, tracks across every channel and the full width of the array gave 47.2 fF from the top plate of A to ``vss`` and 8.9 fF to the substrate. With the tracks cut back as described they give 15.8 and 5.7 fF. Both figures come from ``signoff extract signoff/primitives.toml cap_u10p5_abba_baab``, before and after commit 69df2a1. A 1.5 um pitch was also extracted once and took the top plate down to 10.1 and 6.4 fF, for about 16 um more height of the array, and was not kept. A top plate reaches its track by a TopMetal1 tap with a TopVia1, a Metal5 landing and a Via4, and a bottom plate by a Metal5 tab and a Via4. Metal3 columns left of the array join the tracks of each net. The MIM rules and the TopMetal1 and via rules are read from the kit's rule table. The unit must lie between 3.65 um, which holds both taps, and 75 um, the largest MIM area of the kit.
 
 The drawn value of a capacitor is its unit count times 1.5 fF/um2 of area and 0.04 fF/um of edge, the kit's ``cmim_caspec`` and ``cmim_cpspec`` (``capacitors.drawn_capacitance``).
 
@@ -201,15 +201,15 @@ Every size is a cell of its own in ``layout/primitives.toml``, drawn by ``layout
      - 1462.9
    * - cap_u10p5_abba_baab
      - two capacitors of four 10.5 um units, ABBA over BAAB, one dummy ring, drawn 668.2 fF each (Cc)
-     - 7282.1
+     - 6693.2
    * - cap_u12p9_ab_ba
      - two capacitors of two 12.9 um units, AB over BA, one dummy ring, drawn 503.4 fF each (C_coc)
-     - 6469.8
+     - 5996.7
 
 Figures
 -------
 
-The figures below come from ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the extracted netlists, at the three corners of the specification. The resistances and capacitances are the values that the benches of the same run printed beside their errors, in ``build/signoff/primitives/spec/BENCH/CORNER/run.log``.
+The figures below come from ``signoff run signoff/primitives.toml`` (signoff 1.6c) on the extracted netlists, at the three corners of the specification, in the ``.ci/run`` of commit ce1d98f on a clean clone with an empty HOME. The resistances and capacitances are the values that the benches of the same run printed beside their errors, in ``build/signoff/primitives/spec/BENCH/CORNER/run.log``.
 
 .. list-table::
    :header-rows: 1
@@ -265,15 +265,15 @@ The figures below come from ``signoff run signoff/primitives.toml`` (signoff 1.6
      - reported
    * - capacitance of A and B (fF), and error against the drawn value (%)
      - cap_u10p5_abba_baab
-     - 735.8 and 739.1, 10.11 and 10.60
-     - 802.2 and 805.5, 20.05 and 20.54
-     - 669.5 and 672.8, 0.19 and 0.68
+     - 697.9 and 700.4, 4.45 and 4.81
+     - 764.4 and 766.8, 14.39 and 14.75
+     - 631.6 and 634.1, -5.47 and -5.11
      - reported
    * - capacitance of A and B (fF), and error against the drawn value (%)
      - cap_u12p9_ab_ba
-     - 557.9 and 560.6, 10.84 and 11.38
-     - 608.0 and 610.8, 20.79 and 21.34
-     - 507.9 and 510.6, 0.90 and 1.44
+     - 522.5 and 524.3, 3.81 and 4.15
+     - 572.7 and 574.4, 13.77 and 14.11
+     - 472.5 and 474.2, -6.13 and -5.78
      - reported
 
 The crossings that the specification's ranges also allow were run once on the extracted netlist of tgate_n4_p8 with ``signoff sim signoff/primitives.toml switch``, giving 713 ohm at ss, 3.0 V and -40 C (``--corner slow --at temp=-40``) and 879 ohm at ff, 3.0 V and 125 C (``--corner fast --at temp=125 --at vdd=3.0``). The slow corner remains the worst case.
@@ -282,7 +282,7 @@ The switch bench holds ``a`` at vdd/2 + 5 mV and ``b`` at vdd/2 - 5 mV with the 
 
 The mirror bench feeds the corner's reference current into the input of each mirror through a 0 V source, biases ``vcasc`` from the same current in a diode of a quarter of the mirror's W/L (NMOS 0.5/2 um, PMOS 1/2 um), holds every output at vdd/2 and prints the output current against the ratio times the measured input current. The NMOS error is the larger, because its input cascode drain sits at the gate voltage of the mirror, 1.06 V at tt in a run of the deck on the schematic netlists, and its output cascode at 1.65 V. The two crossings were run once on the extracted netlists with ``signoff sim signoff/primitives.toml mirror``, giving at most 0.167 % at ss, 3.0 V and -40 C (``--corner slow --at temp=-40``) and 0.122 % at ff, 3.0 V and 125 C (``--corner fast --at temp=125 --at vdd=3.0``), both from mirror_n_r4. No mismatch run has been made on the mirrors.
 
-The resistor bench puts 0.1 V across each resistor with ``b`` and the substrate grounded. The resistor cells are extracted with wire resistance (``parasitics = "rc"`` in ``signoff/primitives.toml``). Magic extracts each segment with its drawn W and L, so at tt the error is the resistance of the Metal1 joints and heads, and at slow and fast it is mostly the kit's corner spread of the sheet resistance (286 and 234 ohm/sq) with the temperature coefficient. The capacitor bench drives one top plate at a time with 1 V at 1 MHz and grounds every other terminal, so each reading holds the capacitor, its wiring and the coupling of its top plate to the grounded rest. At tt the wiring adds about 10 %, most of it the coupling of the top-plate tracks to the ``vss`` tracks beside them, and B, whose tap crosses more of the channel, reads about 0.5 % above A. The slow and fast corners add the kit's 1.1 and 0.9 of the MIM capacitance.
+The resistor bench puts 0.1 V across each resistor with ``b`` and the substrate grounded. The resistor cells are extracted with wire resistance (``parasitics = "rc"`` in ``signoff/primitives.toml``). Magic extracts each segment with its drawn W and L, so at tt the error is the resistance of the Metal1 joints and heads, and at slow and fast it is mostly the kit's corner spread of the sheet resistance (286 and 234 ohm/sq) with the temperature coefficient. The capacitor bench drives one top plate at a time with 1 V at 1 MHz and grounds every other terminal, so each reading holds the capacitor, its wiring and the coupling of its top plate to the grounded rest. At tt the wiring adds about 4 %, most of it the coupling of the top-plate tracks to the ``vss`` tracks beside them, and B, whose tap crosses more of the channel, reads about 0.35 % above A. Before the plate tracks were cut back to the rows that use them, the wiring added about 10 % at tt (735.8 and 739.1 fF for cap_u10p5_abba_baab). The slow and fast corners add the kit's 1.1 and 0.9 of the MIM capacitance.
 
 Geometry check
 --------------

@@ -20,7 +20,7 @@ The main output stage is five repeated units per side (cell th_outunit, a PMOS o
 
 R2 (cell res_w1_l28p9_s20, drawn 149.9 kohm) runs from each auxiliary output to the M3 gate on its side, and two R1 (cell res_w1_l10p1_s3, drawn 7995 ohm) in series join the two M3 gates. The divided differential voltage is voc / G_oc with G_oc = 19.75. The R1 midpoint (net mid) is the common mode of voc_p and voc_n. Two MIM capacitors of 8.2 um squares (about 100 fF each) connect voc_p and voc_n to mid, so that the auxiliary common-mode loop does not sense through R2 alone (case S2).
 
-Two common-mode feedback amplifiers compare a sensed common mode with vcm. The main one (th_cmfb_main) is a differential-difference pair that senses outp and outn at their gates only. The auxiliary one (th_cmfb_aux) senses mid. Each has a diode-connected PMOS load of 5 uA (W 2 um, L 0.5 um), so its gain is low and its output stays near its operating point while its loop is open. The diode of each amplifier forms a current mirror with the controlled part of the first-stage loads (W 20.4 um, L 0.5 um a side). The short L keeps the gate capacitance at cmc small, which the phase margin of both common-mode loops needs (see Common-mode loops below). A transmission gate connects the main amplifier to cmc while tracking and the auxiliary one while holding.
+Two common-mode feedback amplifiers compare a sensed common mode with vcm. The main one (th_cmfb_main) is a differential-difference pair that senses outp and outn at their gates only, with input devices of W 1 um and L 4 um that set the speed of the main common-mode loop. The auxiliary one (th_cmfb_aux) senses mid with devices of W 2 um and L 4 um. Each has a diode-connected PMOS load of 5 uA (W 2 um, L 0.5 um), so its gain is low and its output stays near its operating point while its loop is open. The diode of each amplifier forms a current mirror with the controlled part of the first-stage loads (W 20.4 um, L 0.5 um a side). The short L keeps the gate capacitance at cmc small, which the phase margin of both common-mode loops needs (see Common-mode loops below). A transmission gate connects the main amplifier to cmc while tracking and the auxiliary one while holding.
 
 Every switch is a library transmission gate: tgate_n4_p8 at the inputs of M1 and M2, tgate_n2_p4 at A, B and cmc. A 5 kohm battery resistor (cell res_w1_l9p5_s2) lies in series with the gate of each stage that drains into A: the inp gate of M1, the fbn gate of M2 and the M3 gate on the voc_n side. A positive voltage at the gate side of each battery raises outp - outn, so the three injected offsets add.
 
@@ -153,7 +153,7 @@ The currents below are those of the schematic at tt. Each mirrored current follo
 
 The transistor sizes of the first stage are the starting values of the architecture, confirmed by the transconductor study below. Cc and Rc were set from the probed crossover at slow, which must stay above 20 MHz after extraction and yet fall below 20 MHz when W of M1 and M2 is halved (design review case R13). Rc moves the crossover more than Gm does, because its zero lies near the crossover. With Rc of 7.9 kohm (30 um of rppd) the loop bench read 20.9 MHz at slow, too little margin for extraction, and 18.6 MHz with W halved. With 12.5 kohm (48 um) it read 28.1 MHz, far above the window in which the input-pair fault can be caught. With 9.4 kohm (36 um) it read 22.7 MHz, and 19.95 MHz with W halved. These runs used a working netlist with single rppd devices in place of the resistor cells. The drawn schematic reads 21.9 MHz at slow (figures below).
 
-The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the targets from operating points of the kit's models, at tt, slow and fast, with the conditions of each corner (model sections, supply, temperature and reference current) read from the block's locked specification table by ``ortho_track.corners``. It takes G_oc from the drawn R1 and R2, the degenerated Gm of M1 and M2 as 2/(1/gm_p + 1/gm_n + R) with the drawn degeneration resistor, gm of M3 and of the output stages, and A_aux from an AC run at 1 Hz in hold. The main-stage gm6 is taken in track, because its gates float in hold. The table below was written by ``make sizing`` on commit a608320, with 7 ngspice runs.
+The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the targets from operating points of the kit's models, at tt, slow and fast, with the conditions of each corner (model sections, supply, temperature and reference current) read from the block's locked specification table by ``ortho_track.corners``. It takes G_oc from the drawn R1 and R2, the degenerated Gm of M1 and M2 as 2/(1/gm_p + 1/gm_n + R) with the drawn degeneration resistor, gm of M3 and of the output stages, and A_aux from an AC run at 1 Hz in hold. The main-stage gm6 is taken in track, because its gates float in hold. The table below was written by ``make sizing`` on a clean clone of commit ce1d98f, with 7 ngspice runs.
 
 .. list-table::
    :header-rows: 1
@@ -240,7 +240,7 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - 
    * - main output stage, per side (uA)
      - 81.8
-     - 73.7
+     - 73.8
      - 89.9
      - track state
    * - auxiliary output stage, per side (uA)
@@ -249,14 +249,14 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - 18.0
      - hold state
    * - supply in hold (uA)
-     - 467.4
-     - 417.7
-     - 375.2
+     - 466.0
+     - 416.0
+     - 376.9
      - with the 10 uA reference
    * - supply in track (uA)
-     - 421.8
-     - 378.6
-     - 473.8
+     - 449.4
+     - 378.5
+     - 560.8
      - with the 10 uA reference
    * - first-stage gain to A, B
      - 380
@@ -304,22 +304,25 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - 1.040
      - tangent gm of M3
    * - probed crossover (MHz)
-     - 29.96
-     - 21.85
-     - 37.94
+     - 30.01
+     - 21.88
+     - 38.00
      - loop bench
    * - phase margin (deg)
      - 77.3
-     - 77.8
+     - 77.9
      - 74.3
      - loop bench
    * - loop dc gain (dB)
      - 90.3
      - 84.3
-     - 91.1
+     - 91.0
      - loop bench
 
-The drawn Cc of 668 fF lies 1.6 % below the 679 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.19 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
+
+The drawn Cc of 668 fF lies 1.7 % below the 680 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.22 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
+
+The two supply lines are the vdd current of each operating point, which ngspice reaches only by its transient fallback. They are not the supply row's figure, which is the average over a clock period of a running transient (offset.supply_ua under Figures). When the main CMFB's input devices were narrowed, the track line at fast rose from 473.8 to 560.8 uA while the currents of M1, M2, M3 and the output units moved by less than 0.1 % and the supply row did not move. Splitting the vdd current by cell put most of the difference in th_clock (-8 and +54 uA), a static CMOS cell with its inputs held, so the line carries what remains of the fallback transient rather than a bias current.
 
 Three figures differ from the targets of the architecture. The gm of M3 is 1.19 times the Gm of M1 at tt instead of equal to it, and the prediction of the stored offset takes the measured weights. T_aux is 392 at tt and 168 at slow, not 500 or more, because the first-stage loads at cmc were shortened to L 0.5 um for the common-mode loops. The loop-gain residual 40.5 mV / (1 + T_aux) is then about 0.10 mV at tt and 0.24 mV at slow, the largest term of the residual offset. The drawn R_zoc of 26 kohm lies above the 17 kohm that the formula gives when the auxiliary output is taken to carry one fifth of C2. The auxiliary output carries far less than that, so the formula is not a good guide there, and the offset bench shows the auxiliary loop settled within 4.4 uV at slow.
 
@@ -423,7 +426,7 @@ Distortion
 
 The input is 200 mVpp differential (50 mV peak on each side around vcm) at 13/128 MHz. After 5 us to settle, the post script takes one sample in the middle of each of the next 128 hold phases (5.75 to 132.75 us) and computes the FFT without a window, since 13 cycles in 128 samples are coherent. ``sfdr_db`` is the carrier against the largest other bin, DC left out. The second run reverses the M2 battery (-13.5 mV), so that M1 and M2 track at the same operating point, and gives ``sfdr_balanced_db``, the linearity of the amplifier without the penalty of the offset scheme.
 
-The bench runs with reltol 1e-4 and a largest step of 5 ns. These tolerances were checked against reltol 1e-5 and a largest step of 1 ns at every corner. For the check, each of the two transients of the deck was run as a deck of its own, once with the bench's tolerances and once with the tight ones, by ``signoff sim`` on the schematic of commit 5c7a79a, whose cell and sfdr deck are those described here.
+The bench runs with reltol 1e-4 and a largest step of 2 ns. The step was 5 ns until the input devices of the main CMFB were narrowed (see Common-mode loops). With that change the first transient at fast stopped at 41.5 us, on a falling clock edge, with "Timestep too small" at node clk_b of th_clock, in the ``signoff run signoff/track_hold.toml`` made for the change. The same deck ran through with a largest step of 2 ns (sfdr_db 63.28 dB) and with gear integration and 5 ns (63.27 dB), and with the former CMFB and 5 ns (63.27 dB). The 2 ns step lies between the two settings of the tolerance check below, which was made with the 5 ns step against reltol 1e-5 and a largest step of 1 ns at every corner. For the check, each of the two transients of the deck was run as a deck of its own, once with the bench's tolerances and once with the tight ones, by ``signoff sim`` on the schematic of commit 5c7a79a, whose cell and sfdr deck are those described here.
 
 .. list-table:: sfdr with the bench's tolerances and with reltol 1e-5 and 1 ns
    :header-rows: 1
@@ -470,20 +473,20 @@ The bench runs with reltol 1e-4 and a largest step of 5 ns. These tolerances wer
    * - tt
      - 63.7
      - second harmonic
-     - 109.6
+     - 107.3
      - third harmonic
    * - slow
      - 64.3
      - second harmonic
-     - 105.7
+     - 105.6
      - third harmonic
    * - fast
      - 63.3
      - second harmonic
-     - 110.5
+     - 109.3
      - third harmonic
 
-The figures come from ``signoff sim signoff/track_hold.toml sfdr loop offset wake --schematic --samples 0 -j 3`` at commit a8c8412, and the ``.ci/run`` of commit a608320 gave the same figures.
+The figures come from the ``.ci/run`` of commit ce1d98f. With the former main CMFB and the 5 ns step, the ``.ci/run`` of commit a608320 gave the same sfdr_db and a balanced figure of 109.6, 105.7 and 110.5 dB.
 
 Comparison with the hand calculation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -581,7 +584,7 @@ Each common-mode loop is broken where its CMFB output meets its switch: cmm and 
 
 The auxiliary loop is measured first, in hold, from the operating point that a 6 us transient gives (as in the loop bench). The main loop is measured in track, with the auxiliary gates held at their hold values through 10 kohm and the differential loop closed through fbp and fbn. The deck prints no phase margin when the auxiliary common mode of the hold state lies more than 0.5 V from vcm.
 
-Both loops have a phase of -180 deg at low frequency, which rises towards -90 deg above a few hundred kHz. The output common mode reaches the input pairs through the finite output resistance of their tails, which is positive feedback with a gain above one, so the loop without its CMFB has a pole in the right half-plane and the CMFB holds it. The Nyquist plot then encircles -1 once anticlockwise, and the loop stays stable while the phase at crossover lies between -180 and 0 deg, so 180 deg plus that phase is still the margin. A DC loop gain of 34 to 47 dB leaves a wide margin against a loss of CMFB gain. As a one-off check of the reading, a 20 nA common-mode step into A and B in hold, on the schematic before the change below, rang at about 23 MHz with a decay that corresponds to a damping near 0.2, as 21 deg of margin predicts.
+Both loops have a phase of -180 deg at low frequency, which rises towards -90 deg above a few hundred kHz. The output common mode reaches the input pairs through the finite output resistance of their tails, which is positive feedback with a gain above one, so the loop without its CMFB has a pole in the right half-plane and the CMFB holds it. The Nyquist plot then encircles -1 once anticlockwise, and the loop stays stable while the phase at crossover lies between -180 and 0 deg, so 180 deg plus that phase is still the margin. A DC loop gain of 32 to 47 dB leaves a wide margin against a loss of CMFB gain. As a one-off check of the reading, a 20 nA common-mode step into A and B in hold, on the schematic before the change below, rang at about 23 MHz with a decay that corresponds to a damping near 0.2, as 21 deg of margin predicts.
 
 The first run on the schematic gave margins far below 55 deg. The loads at cmc (W 40.8 um, L 1 um a side) behind the 1/gm of the CMFB diodes put a pole near 40 MHz in both loops, and the 13.5 fF capacitors from voc_p and voc_n to the R1 midpoint were small beside the gates of M3 behind R2, so the auxiliary loop still sensed its common mode through a low-pass. The cmc loads became W 20.4 um, L 0.5 um and the CMFB diodes W 2 um, L 0.5 um, which keeps the mirror ratio and every current and cuts the gate area at cmc to a quarter, and the midpoint capacitors became 8.2 um squares of cap_cmim (about 100 fF each). A larger share of fixed load current at pb was tried as well and rejected. With the loads at pb widened from 32 to 52 um the main output stuck near vss in track, which is the state of case S3, so the fixed load current must stay below that of M1 and M3.
 
@@ -593,32 +596,140 @@ The first run on the schematic gave margins far below 55 deg. The loads at cmc (
      - auxiliary crossover (MHz)
      - main_pm_deg
      - main crossover (MHz)
-     - before the change, aux and main (deg)
+     - main DC loop gain (dB)
+     - main, CMFB input W 2 um (deg, MHz, dB)
+     - before the change of the loads, aux and main (deg)
    * - tt
      - 90.2
      - 36.8
-     - 72.5
-     - 55.2
+     - 85.2
+     - 37.5
+     - 33.5
+     - 72.5, 55.2, 36.1
      - 20.8, 50.9
    * - slow
      - 91.3
      - 22.1
-     - 78.4
-     - 34.2
+     - 86.7
+     - 23.6
+     - 31.9
+     - 78.4, 34.2, 34.4
      - 23.5, 51.1
    * - fast
      - 86.9
      - 49.1
-     - 65.8
-     - 75.3
+     - 80.7
+     - 52.4
+     - 34.6
+     - 65.8, 75.3, 37.0
      - 16.0, 48.1
 
-Both columns come from ``signoff sim signoff/track_hold.toml cmloop --schematic``, before the change at commit 3b6cba3 and after it at commit a8c8412. The main crossover now lies above that of the differential loop, so the layout's capacitance at cmc and at the CMFB diodes must be checked after extraction.
+The first five columns come from ``make extracted-cells`` on a clean clone of commit ce1d98f, which runs ``signoff sim signoff/track_hold.toml loop cmloop --schematic`` on the drawn schematic. The column with the CMFB input devices at W 2 um comes from the same command at commit a8c8412, and the last column from commit 3b6cba3, before the change of the loads.
+
+Extracted cells
+~~~~~~~~~~~~~~~
+
+The output common mode carries only the gates of the main CMFB, the drains of the output stages and the parasitics of the capacitor arrays, 0.1 to 0.35 pF in all, because the 2 pF load lies between outp and outn and carries no common-mode current. Above 1/(Rc Cc), about 25 MHz, the compensation branch acts as Rc between the output and g6, and a capacitance at ccp (between Rc and Cc) forms a pole with Rc. This node is where the main common-mode loop is most sensitive to layout.
+
+``make extracted-cells`` extracts every primitive cell of the block (the two capacitor arrays, the five resistor cells and the two switch sizes) with ``signoff extract signoff/primitives.toml``, builds a copy of the block's netlist with those extracted netlists in place of their schematics (``python -m ortho_track.substitute build``, which ties the untied substrate of each extracted cell to its vss port), and runs the loop and cmloop benches at tt, slow and fast on the schematic and on that copy through ``signoff sim`` with ``-D netlist=...``. It also runs the loop bench at slow on the copy with W of M1 and M2 halved. Its last line is PASS when both common-mode margins are at least 60 deg at every corner (the 55 deg rows with 5 deg kept for the top-level wiring), the slow crossover is at least 20 MHz and the crossover with W halved lies below 20 MHz. The run takes 17 to 22 minutes on 8 cores, most of it the operating point of the cmloop bench at tt on the extracted resistors, which ngspice reaches only by its transient fallback after gmin and source stepping fail.
+
+With the former array primitive, whose plate tracks ran through every channel and across the whole array beside their vss shields, each top plate of the Cc array carried 47.2 fF to vss and 8.9 fF to the substrate, and the main margin at fast fell to 54.3 deg. Two changes mend it. The array primitive now draws a plate track only in the channels of rows that hold its units, and ends it at its last tap (see the primitives' reference manual), which takes the top plate down to 15.8 and 5.7 fF. The input devices of the main CMFB are W 1 um instead of 2 um at L 4 um, which lowers their gm by about 1/sqrt(2) and moves the main crossover at fast from 75 to 52 MHz on the schematic. The main loop stays faster than the differential loop at every corner (23.6 against 21.9 MHz at slow). Its DC loop gain falls by 2.4 to 2.5 dB, and the output common mode in track lies 21.5 to 27.5 mV above vcm instead of 13.4 to 13.8 mV. No row depends on either. The auxiliary loop gains from the array change alone.
+
+.. list-table:: tried at fast, every primitive cell of the block extracted
+   :header-rows: 1
+
+   * - design
+     - main_pm_deg
+     - main crossover (MHz)
+     - aux_pm_deg
+     - output common mode in track (mV above vcm)
+   * - former arrays, CMFB input W 2 um
+     - 54.3
+     - 88.1
+     - 67.2
+     - 13.8
+   * - arrays with tracks cut back, CMFB input W 2 um
+     - 61.9
+     - 79.7
+     - 80.3
+     - 13.8
+   * - as above, Cc turned so that its bottom plate faces ccp
+     - 61.2
+     - 81.3
+     - 80.3
+     - 13.8
+   * - arrays with tracks cut back, CMFB input W 0.5 um
+     - 87.6
+     - 39.2
+     - 80.3
+     - 33.3
+   * - arrays with tracks cut back, CMFB input W 1 um (drawn)
+     - 79.4
+     - 54.7
+     - 80.3
+     - 21.6
+
+The first row is the first run of ``make extracted-cells``, made on the working tree before the array change, whose design is that of commit 94ba1b6. The other rows are ``signoff sim signoff/track_hold.toml cmloop --corner fast --schematic -D netlist=...`` on copies of the block's netlist that ``ortho_track.substitute`` built from the working tree during the change, with the edit named in each row, and the last row matches the ``make extracted-cells`` run of commit ce1d98f. Turning Cc costs 0.7 deg, because after the array change the bottom plate carries more capacitance to ground (19.7 fF to vss and 8.4 fF to the substrate) than the top plate, so the top plate stays at ccp. A 1.5 um channel pitch, extracted once, would take the top plate to 10.1 and 6.4 fF for about 16 um more array height, and was not simulated. W 0.5 um gave the most margin but put the main crossover at slow (19.1 MHz, in a run of the same kind at tt and slow) below that of the differential loop, and left the output common mode 33 to 82 mV above vcm, so W 1 um was kept.
+
+.. list-table:: schematic and extracted cells side by side
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, cells
+     - slow, schematic
+     - slow, cells
+     - fast, schematic
+     - fast, cells
+   * - loop.unity_gain_mhz
+     - 30.01
+     - 29.84
+     - 21.88
+     - 21.74
+     - 38.00
+     - 37.76
+   * - loop.phase_margin_deg
+     - 77.3
+     - 77.2
+     - 77.9
+     - 77.8
+     - 74.3
+     - 74.3
+   * - cmloop.main_pm_deg
+     - 85.2
+     - 84.5
+     - 86.7
+     - 86.6
+     - 80.7
+     - 79.4
+   * - main crossover (MHz)
+     - 37.5
+     - 38.8
+     - 23.6
+     - 24.1
+     - 52.4
+     - 54.7
+   * - cmloop.aux_pm_deg
+     - 90.2
+     - 84.9
+     - 91.3
+     - 88.5
+     - 86.9
+     - 80.3
+   * - auxiliary crossover (MHz)
+     - 36.8
+     - 39.1
+     - 22.1
+     - 23.1
+     - 49.1
+     - 52.6
+
+Both columns of each corner come from ``make extracted-cells`` on a clean clone of commit ce1d98f. With W of M1 and M2 halved the copy with extracted cells reads 19.10 MHz at slow in the same run, so the slow crossover of 21.74 MHz lies inside the window from 20 MHz to the bound at which the input-pair fault is caught. The block's own wiring (outp, outn, g6p, g6n, ccp, ccn and cmc) is not in these figures. It comes with the layout of the cells and of the block, and the 24 deg or more that each loop keeps above 55 deg at fast are meant for it.
 
 Figures
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit e2b862c with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 9 minutes on 8 cores, of which the sfdr runs took most. Every figure but the wake time is the same as in the run of commit a608320, before the wake bench was changed.
+The figures below come from ``.ci/run`` on a clean clone of commit ce1d98f with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 17 minutes on 8 cores, shared with a ``make extracted-cells`` run, of which the sfdr runs at their 2 ns largest step took most. Against the run of commit e2b862c, the main common-mode margin and the figures of the sfdr bench moved with the change of the main CMFB and of the step, the loop figures by less than 0.3 %, the offset residual by at most 7 uV and the power-down current at tt from 1.23 to 4.40 nA, while the wake, supply and clock figures did not move.
 
 .. list-table::
    :header-rows: 1
@@ -629,24 +740,24 @@ The figures below come from ``.ci/run`` on a clean clone of commit e2b862c with 
      - fast
      - limit
    * - loop.unity_gain_mhz
-     - 29.96
-     - 21.85
-     - 37.94
+     - 30.01
+     - 21.88
+     - 38.00
      - at least 20
    * - loop.phase_margin_deg
      - 77.3
-     - 77.8
+     - 77.9
      - 74.3
      - at least 55
    * - loop.dc_gain_db
      - 90.3
      - 84.3
-     - 91.1
+     - 91.0
      - at least 70 (stretch)
    * - offset.residual_mv, no mismatch
-     - 0.123
-     - 0.263
-     - 0.116
+     - 0.127
+     - 0.270
+     - 0.119
      - within 2
    * - offset.supply_ua
      - 424.6
@@ -655,18 +766,18 @@ The figures below come from ``.ci/run`` on a clean clone of commit e2b862c with 
      - at most 500
    * - offset.settle_uv
      - 0.05
-     - 3.62
-     - 0.01
+     - 3.61
+     - 0.00
      - below 20
    * - sfdr.sfdr_db
      - 63.73
-     - 64.31
-     - 63.27
+     - 64.32
+     - 63.28
      - at least 60
    * - sfdr.sfdr_balanced_db
-     - 109.6
-     - 105.7
-     - 110.5
+     - 107.3
+     - 105.6
+     - 109.3
      - printed
    * - wake.wake_us, worst of four runs
      - 2.00
@@ -674,9 +785,9 @@ The figures below come from ``.ci/run`` on a clean clone of commit e2b862c with 
      - 2.00
      - at most 5
    * - wake.powerdown_na
-     - 1.23
+     - 4.40
      - 2.72
-     - 3.96
+     - 3.92
      - at most 50 (stretch)
    * - clock.gap_ns
      - 5.50
@@ -684,9 +795,9 @@ The figures below come from ``.ci/run`` on a clean clone of commit e2b862c with 
      - 3.68
      - 3 to 10 (own row)
    * - cmloop.main_pm_deg
-     - 72.5
-     - 78.4
-     - 65.8
+     - 85.2
+     - 86.7
+     - 80.7
      - at least 55 (own row)
    * - cmloop.aux_pm_deg
      - 90.2
@@ -696,7 +807,7 @@ The figures below come from ``.ci/run`` on a clean clone of commit e2b862c with 
    * - auxiliary common mode in the loop bench (V)
      - 1.672
      - 1.525
-     - 1.813
+     - 1.830
      - vcm within 0.5 V
    * - auxiliary voc_p - voc_n in the loop bench (V)
      - 0.659
@@ -704,7 +815,7 @@ The figures below come from ``.ci/run`` on a clean clone of commit e2b862c with 
      - 0.636
      - 
 
-The 40 mismatch samples at tt gave a residual of 0.146 mV mean and 0.051 mV standard deviation, so mean + 3 sigma is 0.30 mV against the limit of 2 mV. The largest sample was 0.29 mV and the largest settle figure 0.10 uV. In 23 of the samples the mid-hold residual was the larger one, and the mid-hold residual minus the end-of-track one ranged from -141 to +187 uV, so both windows decide the figure. The run on commit 466b241, before the change of the common-mode control, gave 0.26 mV.
+The 40 mismatch samples at tt gave a residual of 0.148 mV mean and 0.052 mV standard deviation, so mean + 3 sigma is 0.30 mV against the limit of 2 mV. The largest sample was 0.30 mV and the largest settle figure 0.11 uV. In 23 of the samples the mid-hold residual was the larger one, and the mid-hold residual minus the end-of-track one ranged from -141 to +187 uV, so both windows decide the figure. The run on commit 466b241, before the change of the common-mode control, gave 0.26 mV.
 
 The stored voc_p - voc_n of 0.66 V at tt is 82 % of the 0.80 V that G_oc times the injected 40.5 mV would give with equal gm of the three stages. Its sign is positive with the batteries as placed here.
 

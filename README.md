@@ -18,7 +18,7 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | `make study` | the transconductor study of the track-and-hold input stages, into `build/study` |
 | `make sizing` | the sizing script of the track-and-hold, which writes its sizing table to `build/sizing/track_hold.rst` and fails when the input-pair fault would not be caught at slow |
 | `make loopcheck` | compares the loop bench of the track-and-hold with an open-loop simulation at tt (about 8 minutes) |
-| `make extracted-cells` | extracts the primitive cells that the track-and-hold uses, puts their extracted netlists in place of their schematics (`python -m ortho_track.substitute`), runs the loop and cmloop benches at tt, slow and fast on both netlists and the loop bench at slow with W of M1 and M2 halved, and prints them side by side (about 17 minutes on 8 cores, most of it the operating point of the cmloop bench at tt) |
+| `make extracted-cells` | extracts the primitive cells that the track-and-hold uses, puts their extracted netlists in place of their schematics (`python -m ortho_track.substitute`), runs the loop and cmloop benches at tt, slow and fast on both netlists and the loop bench at slow with W of M1 and M2 halved, and prints them side by side (17 to 22 minutes on 8 cores, most of it the operating point of the cmloop bench at tt on the extracted cells) |
 
 CI runs `.ci/run`, which calls `make test`. Every target that runs Python installs the packages that the project imports (pytest, klayout and numpy) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, or when `signoff lock` fails.
 
@@ -59,7 +59,7 @@ CACE is not used yet, because no block datasheet exists. The benches are xschem 
 
 | folder | holds |
 |---|---|
-| `src/ortho_track` | the library: kit layers and rules, PCell placement, routing, primitives |
+| `src/ortho_track` | the library: kit layers and rules, PCell placement, routing, primitives, and the own checks and netlist tools |
 | `layout` | the layout scripts and the table of every signed-off primitive size (`primitives.toml`) |
 | `xschem` | testbenches; `xschem/primitives` holds the schematic and symbol of every listed size, written by `xschem/make_schematics.py` from the same table; `xschem/track_hold` holds the cells of the track-and-hold |
 | `sizing` | the transconductor study and the sizing script of the track-and-hold, with their ngspice decks |
