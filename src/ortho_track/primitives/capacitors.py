@@ -88,9 +88,9 @@ def reach(levels, level, right):
 
 def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, name=None):
     """Array of square cap_cmim units of side unit, assigned to capacitors row by row, inside dummy_ring rings
-    of dummy units whose plates are tied to vss. Each unit row has a channel below it, where every net has a
-    Metal4 track; the top plate reaches its track by TopMetal1 and the bottom plate by Metal5. Metal3 columns
-    left of the array join the tracks of each net."""
+    of dummy units whose plates are tied to vss. Each unit row has a channel below it, where every net with a
+    unit in the row has a Metal4 track up to its last tap; the top plate reaches its track by TopMetal1 and the
+    bottom plate by Metal5. Metal3 columns left of the array join the tracks of each net."""
     kit = drawing.kit
     check_unit(kit, unit)
     rows = check_assignment(assignment, capacitors)
@@ -120,7 +120,7 @@ def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, na
         for row_index, row in enumerate(grid):
             y = -row_index * pitch_y
             plate_bottom = y - enclosure
-            levels, shields = {}, []
+            levels, shields, plate_reach = {}, [], 0.0
             for index, net in enumerate(order):
                 level = drawing.snap(plate_bottom - TRACK_OFFSET - index * pitch)
                 if net in levels:
@@ -143,6 +143,8 @@ def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, na
                                                      centre + via_top / 2, level + via_top / 2))
                 drawing.box(cell, "Via4", db.DBox(centre - via / 2, level - via / 2, centre + via / 2, level + via / 2))
                 reach(tracks[top], level, centre + TRACK)
+                if letter:
+                    plate_reach = max(plate_reach, centre + TRACK)
 
                 # bottom plate: a Metal5 tab down to a Via4 on its track
                 level = levels[bottom]
@@ -152,13 +154,13 @@ def capacitor_array(drawing, unit, assignment, capacitors="AB", dummy_ring=1, na
                 centre = tab.center().x
                 drawing.box(cell, "Via4", db.DBox(centre - via / 2, level - via / 2, centre + via / 2, level + via / 2))
                 reach(tracks[bottom], level, centre + TRACK)
+                if letter:
+                    plate_reach = max(plate_reach, centre + TRACK)
 
             # the vss tracks between the plate tracks run as far as the longest of them
-            plates = [right for net, rows in tracks.items() if net != DUMMY for level, right in rows.items()
-                      if level in levels.values()]
-            if plates:
+            if plate_reach:
                 for level in shields:
-                    reach(tracks[DUMMY], level, max(plates))
+                    reach(tracks[DUMMY], level, plate_reach)
 
         # tracks along the channels, joined by one Metal3 column for each net
         array_left = -enclosure
