@@ -629,7 +629,7 @@ The first five columns come from ``make extracted-cells`` on a clean clone of co
 Extracted cells
 ~~~~~~~~~~~~~~~
 
-The output common mode carries only the gates of the main CMFB, the drains of the output stages and the parasitics of the capacitor arrays, 0.1 to 0.35 pF in all, because the 2 pF load lies between outp and outn and carries no common-mode current. Above 1/(Rc Cc), about 25 MHz, the compensation branch acts as Rc between the output and g6, and a capacitance at ccp (between Rc and Cc) forms a pole with Rc. This node is where the main common-mode loop is most sensitive to layout.
+The output common mode carries only the gates of the main CMFB, the drains of the output stages and the parasitics of the capacitor arrays, 0.1 to 0.35 pF in all by the estimate of design review case R20, because the 2 pF load lies between outp and outn and carries no common-mode current. Above 1/(Rc Cc), about 25 MHz, the compensation branch acts as Rc between the output and g6, and a capacitance at ccp (between Rc and Cc) forms a pole with Rc. This node is where the main common-mode loop is most sensitive to layout.
 
 ``make extracted-cells`` extracts every primitive cell of the block (the two capacitor arrays, the five resistor cells and the two switch sizes) with ``signoff extract signoff/primitives.toml``, builds a copy of the block's netlist with those extracted netlists in place of their schematics (``python -m ortho_track.substitute build``, which ties the untied substrate of each extracted cell to its vss port), and runs the loop and cmloop benches at tt, slow and fast on the schematic and on that copy through ``signoff sim`` with ``-D netlist=...``. It also runs the loop bench at slow on the copy with W of M1 and M2 halved. Its last line is PASS when both common-mode margins are at least 60 deg at every corner (the 55 deg rows with 5 deg kept for the top-level wiring), the slow crossover is at least 20 MHz and the crossover with W halved lies below 20 MHz. The run takes 17 to 22 minutes on 8 cores, most of it the operating point of the cmloop bench at tt on the extracted resistors, which ngspice reaches only by its transient fallback after gmin and source stepping fail.
 
