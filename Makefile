@@ -18,7 +18,7 @@ XSCHEM_BENCH := $(XSCHEM_RUN) --tcl 'set undo_type memory'
 
 TABLE := layout/primitives.toml
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
-BENCHES := tb_switch tb_pair tb_mirror tb_resistor tb_capacitor tb_th_loop tb_th_offset tb_th_clock tb_th_sfdr tb_th_wake tb_th_cmloop
+BENCHES := tb_switch tb_pair tb_mirror tb_resistor tb_capacitor tb_th_loop tb_th_offset tb_th_clock tb_th_sfdr tb_th_wake tb_th_cmloop tb_th_noise tb_th_prediction
 BLOCK_VIEWS := $(wildcard xschem/track_hold/*.sch xschem/track_hold/*.sym)
 CONFIGS := primitives track_hold autozero_comparator
 LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)
@@ -88,7 +88,7 @@ signoff: layouts netlists benches .deps/.installed
 
 # python packages go into the clone, not into the machine
 .deps/.installed: pyproject.toml
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check --upgrade --target .deps pytest "klayout>=0.30" numpy
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --upgrade --target .deps pytest "klayout>=0.30" numpy pyyaml cace==2.13.0
 	touch $@
 
 unit: .deps/.installed
@@ -107,7 +107,7 @@ rules: layouts .deps/.installed
 	@$(RUN_PYTHON) -m ortho_track.rules $(GDS) > build/rules.txt; \
 	  status=$$?; cat build/rules.txt; exit $$status
 
-test: unit kit-lvs geometry-check rules signoff
+test: unit kit-lvs geometry-check rules signoff datasheet-loop
 
 pending:
 	@cat signoff/pending
@@ -157,3 +157,29 @@ extracted-cells: layouts build/xschem/track_hold.spice benches .deps/.installed
 	  -D netlist=$(CELLS_OUT)/track_hold_halved.spice || $(SIM_NOTE)
 	@$(RUN_PYTHON) -m ortho_track.substitute compare $(CELLS_OUT)/schematic/spec/values.csv \
 	  $(CELLS_OUT)/cells-sim/spec/values.csv $(CELLS_OUT)/halved/spec/values.csv
+
+# CACE templates and corner files, generated from the testbenches and the locked table
+.PHONY: templates datasheet datasheet-loop
+CACE := HOME=$(XSCHEM_HOME) $(RUN_PYTHON) -m cace
+templates: .deps/.installed
+	$(RUN_PYTHON) cace/make_templates.py
+
+# the whole datasheet on the schematic, outside make test; the area waits for the layout
+datasheet: .deps/.installed | $(XSCHEM_HOME)/.xschem
+	$(RUN_PYTHON) cace/make_templates.py --check
+	@rm -rf build/cace
+	$(CACE) cace/track_hold.yaml --source schematic --skip-parameter area -j 8 --no-progress-bar \
+	  > build/datasheet.txt 2>&1; status=$$?; sed -n '/CACE Summary/,$$p' build/datasheet.txt; exit $$status
+	@for file in doc/datasheet/track_hold.md doc/datasheet/track_hold_schematic.md; do \
+	  sed -i '1i <!-- written by make datasheet (CACE 2.13.0) from cace/track_hold.yaml -->' $$file; done
+
+# one short CACE run in CI: the loop bench at tt, whose three rows must be met
+LOOP_RESULTS := unity_gain phase_margin dc_gain
+datasheet-loop: .deps/.installed | $(XSCHEM_HOME)/.xschem
+	@rm -rf build/cace-loop
+	$(RUN_PYTHON) cace/make_templates.py --check
+	$(RUN_PYTHON) cace/narrow.py cace/track_hold.yaml --parameters $(LOOP_RESULTS) --corners tt --out build/cace-loop
+	@$(CACE) build/cace-loop/track_hold.yaml --source schematic -j 3 --no-progress-bar > build/cace-loop.txt 2>&1; \
+	  status=$$?; sed -n '/CACE Summary/,$$p' build/cace-loop.txt; \
+	  [ $$status -eq 0 ] || { echo "CACE ended with $$status, see build/cace-loop.txt"; exit 1; }
+	$(RUN_PYTHON) cace/check_summary.py $$(ls build/cace-loop/runs/*/summary.md) $(LOOP_RESULTS)

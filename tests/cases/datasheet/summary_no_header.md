@@ -1,0 +1,10 @@
+
+# CACE Summary for track_hold
+
+**netlist source**: schematic
+
+| :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
+| crossover            | ngspice              | unity_gain           |          20 MHz | 30.007 MHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| phase margin         | ngspice              | phase_margin         |          55 deg | 77.325 deg |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| loop gain at 1 Hz    | ngspice              | dc_gain              |           70 dB |  90.271 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+
