@@ -20,9 +20,11 @@ vholdn holdn 0 0
 rholdp holdp aux_gate_p 1T
 rholdn holdn aux_gate_n 1T
 
-* model value of the degeneration resistor cell at this corner
+* model values of the R1 and degeneration cell and of the R2 cell at this corner
 vprobe rp 0 0.1
 xprobe rp 0 0 res_w1_l10p1_s3
+vprobe2 rq 0 0.1
+xprobe2 rq 0 0 res_w1_l28p9_s20
 
 .control
 set num_threads=1
@@ -38,7 +40,12 @@ let hold_gate_p = v(aux_gate_p)
 let hold_gate_n = v(aux_gate_n)
 let hold_m3_vin = v(x1.g3p) - v(offset3_b)
 let hold_supply = -i(vdd)
-let rdeg_model = -0.1 / i(vprobe)
+* the probe currents are read in the resistor models, because a source current after the transient fallback
+* carries what is left of that transient (about +0.7 % on the R1 cell and +20 % on the R2 cell at tt)
+let rdeg_model = -0.1 / @n.xprobe.xr2.nr1[ibody]
+let r2_model = -0.1 / @n.xprobe2.xr2.nr1[ibody]
+let rdeg_circuit = @n.x1.xs1.xr1.xr2.nr1[r_dc] + @n.x1.xs1.xr1.xr3.nr1[r_dc] + @n.x1.xs1.xr1.xr4.nr1[r_dc]
+let hold_divider = (v(x1.voc_p) - v(x1.voc_n)) / (v(x1.g3p) - v(offset3_a))
 let hold_gm_xm1p = @n.x1.xs1.xm1p.nsg13_hv_nmos[gm]
 print hold_gm_xm1p
 let hold_ids_xm1p = @n.x1.xs1.xm1p.nsg13_hv_nmos[ids]
@@ -75,6 +82,29 @@ let hold_ids_xm3n = @n.x1.xs1.xm3n.nsg13_hv_nmos[ids]
 print hold_ids_xm3n
 let hold_gds_xm3n = @n.x1.xs1.xm3n.nsg13_hv_nmos[gds]
 print hold_gds_xm3n
+* body transconductance of the input pairs and output conductance of their tails
+let hold_gmb_xm1p = @n.x1.xs1.xm1p.nsg13_hv_nmos[gmb]
+print hold_gmb_xm1p
+let hold_gmb_xm1n = @n.x1.xs1.xm1n.nsg13_hv_nmos[gmb]
+print hold_gmb_xm1n
+let hold_gmb_xm2p = @n.x1.xs1.xm2p.nsg13_hv_nmos[gmb]
+print hold_gmb_xm2p
+let hold_gmb_xm2n = @n.x1.xs1.xm2n.nsg13_hv_nmos[gmb]
+print hold_gmb_xm2n
+let hold_gmb_xm3p = @n.x1.xs1.xm3p.nsg13_hv_nmos[gmb]
+print hold_gmb_xm3p
+let hold_gmb_xm3n = @n.x1.xs1.xm3n.nsg13_hv_nmos[gmb]
+print hold_gmb_xm3n
+let hold_gds_xmt1p = @n.x1.xs1.xmt1p.nsg13_hv_nmos[gds]
+print hold_gds_xmt1p
+let hold_gds_xmt1n = @n.x1.xs1.xmt1n.nsg13_hv_nmos[gds]
+print hold_gds_xmt1n
+let hold_gds_xmt2p = @n.x1.xs1.xmt2p.nsg13_hv_nmos[gds]
+print hold_gds_xmt2p
+let hold_gds_xmt2n = @n.x1.xs1.xmt2n.nsg13_hv_nmos[gds]
+print hold_gds_xmt2n
+let hold_gds_xmt3 = @n.x1.xs1.xmt3.nsg13_hv_nmos[gds]
+print hold_gds_xmt3
 let hold_gm_xmca = @n.x1.xs1.xmca.nsg13_hv_nmos[gm]
 print hold_gm_xmca
 let hold_ids_xmca = @n.x1.xs1.xmca.nsg13_hv_nmos[ids]
@@ -135,7 +165,7 @@ let hold_ids_xo1p_xmp = @n.x1.xo1p.xmp.nsg13_hv_pmos[ids]
 print hold_ids_xo1p_xmp
 let hold_gds_xo1p_xmp = @n.x1.xo1p.xmp.nsg13_hv_pmos[gds]
 print hold_gds_xo1p_xmp
-print hold_voc_diff hold_voc_cm hold_a_cm hold_gate_p hold_gate_n hold_supply rdeg_model hold_m3_vin
+print hold_voc_diff hold_voc_cm hold_a_cm hold_gate_p hold_gate_n hold_supply rdeg_model r2_model rdeg_circuit hold_divider hold_m3_vin
 
 * auxiliary loop closed, battery 3 drives the auxiliary pair input; gains read across the pair's own gates
 ac lin 1 1 1

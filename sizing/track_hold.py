@@ -98,9 +98,19 @@ def closed_loop_gain(r1, r2):
     return 1 + positive(r2, "R2") / positive(r1, "R1")
 
 
-def degenerated_gm(gm_p, gm_n, resistance):
+def not_negative(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise SizingError(f"{what} is {value!r}, it must be a number of at least 0")
+    return float(value)
+
+
+def degenerated_gm(gm_p, gm_n, resistance, gmb_p=0.0, gmb_n=0.0):
     """Differential Gm of a pair with a resistor between the sources of its two tails."""
-    return 2 / (1 / positive(gm_p, "gm") + 1 / positive(gm_n, "gm") + positive(resistance, "degeneration resistor"))
+    # the bulk sits at vss while each source moves with the signal, so gmb adds to the source conductance
+    source_p = positive(gm_p, "gm") + not_negative(gmb_p, "gmb")
+    source_n = positive(gm_n, "gm") + not_negative(gmb_n, "gmb")
+    resistance = positive(resistance, "degeneration resistor")
+    return (gm_p / source_p + gm_n / source_n) / (resistance + 1 / source_p + 1 / source_n)
 
 
 def pair_gm(gm_p, gm_n):
@@ -183,11 +193,17 @@ OP_NAMES = ["hold_gm_xm1p", "hold_gm_xm1n", "hold_gm_xm2p", "hold_gm_xm2n", "hol
             "hold_ids_xmca", "hold_gm_xoap_xmp", "hold_gm_xoan_xmp", "hold_ids_xoap_xmp", "hold_ids_xoan_xmp",
             "track_gm_xo1p_xmp", "track_gm_xo1n_xmp", "track_ids_xo1p_xmp", "track_ids_xo1n_xmp",
             "hold_voc_diff", "hold_m3_vin", "hold_supply", "track_supply", "rdeg_model", "aux_gain", "first_gain"]
+BODY_NAMES = ["hold_gmb_xm1p", "hold_gmb_xm1n", "hold_gmb_xm2p", "hold_gmb_xm2n"]
 
 
-def size_corner(points, drawn, source="points"):
+def size_corner(points, drawn, source="points", body=None):
+    """Figures of one corner. With body None the prediction takes gmb whenever the points hold it."""
     need(points, *OP_NAMES, source=source)
     p = points
+    if body is None:
+        body = any(name in p for name in BODY_NAMES)
+    if body:
+        need(p, *BODY_NAMES, source=source)
     g_oc = closed_loop_gain(drawn["r1"], drawn["r2"])
     gm1 = degenerated_gm(p["hold_gm_xm1p"], p["hold_gm_xm1n"], drawn["rdeg"])
     gm2 = degenerated_gm(p["hold_gm_xm2p"], p["hold_gm_xm2n"], drawn["rdeg"])
@@ -213,12 +229,29 @@ def size_corner(points, drawn, source="points"):
         "supply_hold": p["hold_supply"], "supply_track": p["track_supply"],
         "a_aux": a_aux, "first_gain": p["first_gain"], "t_aux": a_aux / g_oc,
         "attenuation": attenuation(a_aux, g_oc),
-        "voc_predicted": stored_offset(g_oc, gm1, gm2, gm3),
+        "voc_plain": stored_offset(g_oc, gm1, gm2, gm3),
         "voc_chord": stored_offset(g_oc, gm1, gm2, gm3_chord),
         "voc_simulated": p["hold_voc_diff"],
-        "voc_ratio": stored_offset(g_oc, gm1, gm2, gm3) / positive(p["hold_voc_diff"], "hold_voc_diff"),
-        "injected": injected_offset(gm1, gm2, gm3),
+        "injected_plain": injected_offset(gm1, gm2, gm3),
+        "body": body,
     }
+
+    # the prediction at the corner takes gmb and the resistor of the corner, as the simulation does
+    if body:
+        figures["eta1"] = (p["hold_gmb_xm1p"] + p["hold_gmb_xm1n"]) / (p["hold_gm_xm1p"] + p["hold_gm_xm1n"])
+        figures["gm1_body_drawn"] = degenerated_gm(p["hold_gm_xm1p"], p["hold_gm_xm1n"], drawn["rdeg"],
+                                                   p["hold_gmb_xm1p"], p["hold_gmb_xm1n"])
+        figures["gm2_body_drawn"] = degenerated_gm(p["hold_gm_xm2p"], p["hold_gm_xm2n"], drawn["rdeg"],
+                                                   p["hold_gmb_xm2p"], p["hold_gmb_xm2n"])
+        figures["voc_body_drawn"] = stored_offset(g_oc, figures["gm1_body_drawn"], figures["gm2_body_drawn"], gm3)
+        gm1 = figures["gm1_body"] = degenerated_gm(p["hold_gm_xm1p"], p["hold_gm_xm1n"], p["rdeg_model"],
+                                                   p["hold_gmb_xm1p"], p["hold_gmb_xm1n"])
+        gm2 = figures["gm2_body"] = degenerated_gm(p["hold_gm_xm2p"], p["hold_gm_xm2n"], p["rdeg_model"],
+                                                   p["hold_gmb_xm2p"], p["hold_gmb_xm2n"])
+    figures["voc_predicted"] = stored_offset(g_oc, gm1, gm2, gm3)
+    figures["voc_ratio"] = figures["voc_predicted"] / positive(p["hold_voc_diff"], "hold_voc_diff")
+    figures["voc_plain_ratio"] = figures["voc_plain"] / p["hold_voc_diff"]
+    figures["injected"] = injected_offset(gm1, gm2, gm3)
     return figures
 
 
@@ -308,12 +341,22 @@ def table_rows(sizes, loops, drawn):
         loop_cells[1].append(f"{loop['phase_margin_deg']:.1f}" if loop else "not run")
         loop_cells[2].append(f"{loop['dc_gain_db']:.1f}" if loop else "not run")
 
+    body = all(sizes[c.name]["body"] for c in CORNERS)
+    body_gm = [
+        row("gmb/gm of M1", "eta1", 1, 3, "hold state"),
+        row("Gm of M1 with gmb, drawn resistor (uS)", "gm1_body_drawn", 1e6, 1, ""),
+        row("Gm of M1 with gmb, model resistor (uS)", "gm1_body", 1e6, 1, "used by the prediction"),
+    ] if body else []
+    body_voc = [row("same, with gmb of M1 and M2 (V)", "voc_body_drawn", 1, 3, "drawn resistor")] if body else []
+    plain_ratio = [row("first-order formula over hold op", "voc_plain_ratio", 1, 3, "")] if body else []
+
     return [
         row("G_oc = 1 + R2/R1", "g_oc", 1, 3, f"drawn R1 {drawn['r1']:.0f} ohm, R2 {drawn['r2'] / 1e3:.2f} kohm"),
         row("Gm of M1, degenerated (uS)", "gm1", 1e6, 1, f"hold state, drawn resistor {drawn['rdeg']:.0f} ohm"),
         row("Gm of M2, degenerated (uS)", "gm2", 1e6, 1, "hold state, drawn resistor"),
         row("Gm of M1 with the model resistor (uS)", "gm1_model", 1e6, 1, "resistor cell at the corner"),
         row("degeneration resistor, model (ohm)", "rdeg_model", 1, 0, ""),
+    ] + body_gm + [
         row("gm of M3 (uS)", "gm3", 1e6, 1, "plain pair, hold state"),
         row("chord Gm of M3 (uS)", "gm3_chord", 1e6, 1, "current over input of the pair in hold"),
         row("gm6, main output stage (mS)", "gm6", 1e3, 3, f"{OUTPUT_UNITS} units a side, track state"),
@@ -335,9 +378,13 @@ def table_rows(sizes, loops, drawn):
         row("T_aux = A_aux/G_oc", "t_aux", 1, 0, ""),
         row("attenuation 1/(1 + T_aux) (ppm)", "attenuation", 1e6, 0, ""),
         row("injected offset at the input (mV)", "injected", 1e3, 2, "13.5 mV a battery"),
-        row("stored voc_p - voc_n, predicted (V)", "voc_predicted", 1, 3, ""),
+        row("stored voc_p - voc_n, first-order formula (V)", "voc_plain", 1, 3, "no gmb, drawn resistor"),
         row("same, with the chord Gm of M3 (V)", "voc_chord", 1, 3, ""),
+    ] + body_voc + [
+        row("stored voc_p - voc_n, predicted (V)", "voc_predicted", 1, 3,
+            "gmb and the model resistor" if body else "first-order formula"),
         row("stored voc_p - voc_n, hold op (V)", "voc_simulated", 1, 3, ""),
+    ] + plain_ratio + [
         row("predicted over hold op", "voc_ratio", 1, 3, "tangent gm of M3"),
         ["probed crossover (MHz)"] + loop_cells[0] + ["loop bench"],
         ["phase margin (deg)"] + loop_cells[1] + ["loop bench"],

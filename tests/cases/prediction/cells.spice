@@ -1,0 +1,2 @@
+.subckt track_hold vdd vss
+.ends
