@@ -167,7 +167,7 @@ templates: .deps/.installed
 # the whole datasheet on the schematic, outside make test; the area waits for the layout
 datasheet: .deps/.installed | $(XSCHEM_HOME)/.xschem
 	$(RUN_PYTHON) cace/make_templates.py --check
-	@rm -rf build/cace
+	@rm -rf build/cace doc/datasheet
 	$(CACE) cace/track_hold.yaml --source schematic --skip-parameter area -j 8 --no-progress-bar \
 	  > build/datasheet.txt 2>&1; status=$$?; sed -n '/CACE Summary/,$$p' build/datasheet.txt; exit $$status
 	@for file in doc/datasheet/track_hold.md doc/datasheet/track_hold_schematic.md; do \

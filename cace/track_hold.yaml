@@ -168,6 +168,10 @@ parameters:
         maximum: 40
         step: linear
         stepsize: 1
+    variables:
+      residual:
+        display: residual offset
+        unit: V
     plot:
       offset_histogram:
         type: histogram
@@ -207,6 +211,16 @@ parameters:
         format: ascii
         suffix: .data
         variables: [frequency, loop_gain, loop_phase, unity_gain, phase_margin, dc_gain]
+    variables:
+      frequency:
+        display: frequency
+        unit: Hz
+      loop_gain:
+        display: loop gain
+        unit: dB
+      loop_phase:
+        display: loop phase
+        unit: deg
     plot:
       loop_gain:
         type: semilogx
@@ -252,6 +266,12 @@ parameters:
         variables: [null]
         script: sfdr.py
         script_variables: [sfdr, sfdr_balanced, bin, spectrum_db]
+    variables:
+      bin:
+        display: bin of 128 held samples (carrier at 13)
+      spectrum_db:
+        display: level against the carrier
+        unit: dB
     plot:
       held_spectrum:
         type: xyplot

@@ -3,7 +3,7 @@ Track-and-hold
 
 The track-and-hold is a fully differential amplifier that stores an amplified copy of its own offset, after "An Amplified Offset Compensation Scheme and its Application in a Track and Hold Circuit", sections II and III. It tracks with unity gain while the clock is high and holds its output on the Miller capacitors while the clock is low. During each hold phase an auxiliary output stage, closed around the first stage through a divider of gain G_oc = 1 + R2/R1, stores the total offset, amplified by G_oc, on C_coc. During the next track phase the divided copy of that voltage drives the auxiliary input pair and cancels the offset in the main loop.
 
-The schematic is drawn and judged on its own at every corner. The layout is not drawn yet.
+The schematic is drawn and judged on its own at every corner. The layout is not drawn yet. The block's specification lives in its CACE datasheet, ``cace/track_hold.yaml``, which holds every row of the locked specification table with its limit and unit, the three corners and the pins (see Datasheet below).
 
 Topology
 --------
@@ -153,7 +153,7 @@ The currents below are those of the schematic at tt. Each mirrored current follo
 
 The transistor sizes of the first stage are the starting values of the architecture, confirmed by the transconductor study below. Cc and Rc were set from the probed crossover at slow, which must stay above 20 MHz after extraction and yet fall below 20 MHz when W of M1 and M2 is halved (design review case R13). Rc moves the crossover more than Gm does, because its zero lies near the crossover. With Rc of 7.9 kohm (30 um of rppd) the loop bench read 20.9 MHz at slow, too little margin for extraction, and 18.6 MHz with W halved. With 12.5 kohm (48 um) it read 28.1 MHz, far above the window in which the input-pair fault can be caught. With 9.4 kohm (36 um) it read 22.7 MHz, and 19.95 MHz with W halved. These runs used a working netlist with single rppd devices in place of the resistor cells. The drawn schematic reads 21.9 MHz at slow (figures below).
 
-The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the targets from operating points of the kit's models, at tt, slow and fast, with the conditions of each corner (model sections, supply, temperature and reference current) read from the block's locked specification table by ``ortho_track.corners``. It takes G_oc from the drawn R1 and R2, the degenerated Gm of M1 and M2 as 2/(1/gm_p + 1/gm_n + R) with the drawn degeneration resistor, gm of M3 and of the output stages, and A_aux from an AC run at 1 Hz in hold. The main-stage gm6 is taken in track, because its gates float in hold. The table below was written by ``make sizing`` on a clean clone of commit ce1d98f, with 7 ngspice runs.
+The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the targets from operating points of the kit's models, at tt, slow and fast, with the conditions of each corner (model sections, supply, temperature and reference current) read from the block's locked specification table by ``ortho_track.corners``. It takes G_oc from the drawn R1 and R2, the degenerated Gm of M1 and M2 as 2/(1/gm_p + 1/gm_n + R) with the drawn degeneration resistor, gm of M3 and of the output stages, and A_aux from an AC run at 1 Hz in hold. The main-stage gm6 is taken in track, because its gates float in hold. For the prediction of the stored offset it takes the same Gm with the body transconductance of M1 and M2 and with the resistor of the corner (see Offset prediction). The table below was written by ``make sizing`` on the working tree of this change, with 7 ngspice runs.
 
 .. list-table::
    :header-rows: 1
@@ -179,15 +179,30 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - 155.5
      - hold state, drawn resistor
    * - Gm of M1 with the model resistor (uS)
-     - 143.8
-     - 119.3
-     - 164.7
+     - 143.2
+     - 118.8
+     - 166.3
      - resistor cell at the corner
    * - degeneration resistor, model (ohm)
-     - 7934
-     - 8864
-     - 7271
+     - 7995
+     - 8930
+     - 7161
      - 
+   * - gmb/gm of M1
+     - 0.223
+     - 0.255
+     - 0.201
+     - hold state
+   * - Gm of M1 with gmb, drawn resistor (uS)
+     - 126.9
+     - 111.5
+     - 138.2
+     - 
+   * - Gm of M1 with gmb, model resistor (uS)
+     - 126.9
+     - 104.6
+     - 148.5
+     - used by the prediction
    * - gm of M3 (uS)
      - 170.3
      - 127.5
@@ -249,14 +264,14 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - 18.0
      - hold state
    * - supply in hold (uA)
-     - 466.0
+     - 470.6
      - 416.0
-     - 376.9
+     - 375.8
      - with the 10 uA reference
    * - supply in track (uA)
-     - 449.4
+     - 421.8
      - 378.5
-     - 560.8
+     - 475.2
      - with the 10 uA reference
    * - first-stage gain to A, B
      - 380
@@ -279,29 +294,44 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - 2007
      - 
    * - injected offset at the input (mV)
-     - 43.05
-     - 40.68
-     - 45.24
+     - 45.11
+     - 43.44
+     - 46.10
      - 13.5 mV a battery
-   * - stored voc_p - voc_n, predicted (V)
+   * - stored voc_p - voc_n, first-order formula (V)
      - 0.715
      - 0.793
      - 0.661
-     - 
+     - no gmb, drawn resistor
    * - same, with the chord Gm of M3 (V)
      - 0.710
      - 0.788
      - 0.657
      - 
+   * - same, with gmb of M1 and M2 (V)
+     - 0.664
+     - 0.733
+     - 0.617
+     - drawn resistor
+   * - stored voc_p - voc_n, predicted (V)
+     - 0.664
+     - 0.704
+     - 0.644
+     - gmb and the model resistor
    * - stored voc_p - voc_n, hold op (V)
      - 0.659
      - 0.700
      - 0.636
      - 
-   * - predicted over hold op
+   * - first-order formula over hold op
      - 1.085
      - 1.133
      - 1.040
+     - 
+   * - predicted over hold op
+     - 1.008
+     - 1.007
+     - 1.012
      - tangent gm of M3
    * - probed crossover (MHz)
      - 30.01
@@ -322,11 +352,11 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
 
 The drawn Cc of 668 fF lies 1.7 % below the 680 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.22 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
 
-The two supply lines are the vdd current of each operating point, which ngspice reaches only by its transient fallback. They are not the supply row's figure, which is the average over a clock period of a running transient (offset.supply_ua under Figures). When the main CMFB's input devices were narrowed, the track line at fast rose from 473.8 to 560.8 uA while the currents of M1, M2, M3 and the output units moved by less than 0.1 % and the supply row did not move. Splitting the vdd current by cell put most of the difference in th_clock (-8 and +54 uA), a static CMOS cell with its inputs held, so the line carries what remains of the fallback transient rather than a bias current.
+The two supply lines are the vdd current of each operating point, which ngspice reaches only by its transient fallback. They are not the supply row's figure, which is the average over a clock period of a running transient (offset.supply_ua under Figures). When the main CMFB's input devices were narrowed, the track line at fast rose from 473.8 to 560.8 uA while the currents of M1, M2, M3 and the output units moved by less than 0.1 % and the supply row did not move. Splitting the vdd current by cell put most of the difference in th_clock (-8 and +54 uA), a static CMOS cell with its inputs held, so the line carries what remains of the fallback transient rather than a bias current. With a second resistor probe added to the operating-point deck for the offset prediction, the track line reads 475.2 uA at fast and 421.8 instead of 449.4 uA at tt, and the hold line 470.6 instead of 466.0 uA at tt, while every branch current of the table stayed the same.
 
-Three figures differ from the targets of the architecture. The gm of M3 is 1.19 times the Gm of M1 at tt instead of equal to it, and the prediction of the stored offset takes the measured weights. T_aux is 392 at tt and 168 at slow, not 500 or more, because the first-stage loads at cmc were shortened to L 0.5 um for the common-mode loops. The loop-gain residual 40.5 mV / (1 + T_aux) is then about 0.10 mV at tt and 0.24 mV at slow, the largest term of the residual offset. The drawn R_zoc of 26 kohm lies above the 17 kohm that the formula gives when the auxiliary output is taken to carry one fifth of C2. The auxiliary output carries far less than that, so the formula is not a good guide there, and the offset bench shows the auxiliary loop settled within 4.4 uV at slow.
+Three figures differ from the targets of the architecture. The gm of M3 is 1.19 times the Gm of M1 at tt by the first-order formula, and 1.34 times the Gm that the body effect leaves, instead of equal to it, and the prediction of the stored offset takes the measured weights. T_aux is 392 at tt and 168 at slow, not 500 or more, because the first-stage loads at cmc were shortened to L 0.5 um for the common-mode loops. The loop-gain residual 40.5 mV / (1 + T_aux) is then about 0.10 mV at tt and 0.24 mV at slow, the largest term of the residual offset. The drawn R_zoc of 26 kohm lies above the 17 kohm that the formula gives when the auxiliary output is taken to carry one fifth of C2. The auxiliary output carries far less than that, so the formula is not a good guide there, and the offset bench shows the auxiliary loop settled within 4.4 uV at slow.
 
-The stored voc_p - voc_n is positive with the batteries placed as here, and the prediction G_oc (V3 + (gm1 V1 + gm2 V2)/gm3) lies 4 to 13 % above the hold-state operating point. The cause of the difference has not been found. The plan's prediction test against a prediction bench waits for that bench.
+The stored voc_p - voc_n is positive with the batteries placed as here. The first-order prediction G_oc (V3 + (gm1 V1 + gm2 V2)/gm3) with the drawn resistor lay 4 to 13 % above the hold-state operating point, because it left out the body effect of M1 and M2 and took the drawn resistor at every corner. The prediction now takes both and lies within 1.3 % of the operating point and of the prediction bench at every corner (see Offset prediction).
 
 Transconductor study
 --------------------
@@ -725,6 +755,262 @@ The first row is the first run of ``make extracted-cells``, made on the working 
      - 52.6
 
 Both columns of each corner come from ``make extracted-cells`` on a clean clone of commit ce1d98f. With W of M1 and M2 halved the copy with extracted cells reads 19.10 MHz at slow in the same run, so the slow crossover of 21.74 MHz lies inside the window from 20 MHz to the bound at which the input-pair fault is caught. The block's own wiring (outp, outn, g6p, g6n, ccp, ccn and cmc) is not in these figures. It comes with the layout of the cells and of the block, and the 24 deg or more that each loop keeps above 55 deg at fast are meant for it.
+
+Offset prediction
+-----------------
+
+The sizing script predicts from the hold-state operating point the offset that holding stores, voc_p - voc_n = G_oc (V3 + (Gm1 V1 + Gm2 V2)/gm3), the injected offset referred to the input, (Gm1 V1 + Gm2 V2 + gm3 V3)/Gm2, and the attenuation 1/(1 + A_aux/G_oc) that the auxiliary loop leaves of it. The prediction bench (``xschem/tb_th_prediction.sch``) measures the same three in a running transient. The command bench ``prediction`` (``benches/prediction.py``) runs the sizing script's operating-point deck and the prediction bench at the same corner through ``signoff``, sizes the corner with the sizing script's own functions and prints predicted over simulated for the stored voc (``voc_ratio``) and for the attenuation (``attenuation_ratio``), with their signs, so that a stored offset of the wrong sign reads negative. The project's own rows prediction_voc and prediction_attenuation hold both ratios within 1/1.5 and 1.5 at tt, where the prediction test is defined, and two stretch rows print them at slow and fast. No fault uses the bench.
+
+The bench is the offset bench with reltol 1e-6 and vntol 1e-9, because the attenuation is a difference of about 100 uV on nodes near 1.65 V. It runs three transients of 3.8 us from rest: all batteries at 0, all at 13.5 mV, and a third in which the batteries step from 0 to 13.5 mV at 3.05 us, after the hold switches of the measured track phase have opened, so that the stored offset does not know of them. Each residual is averaged over 3.4 to 3.5 us, the end of the measured track phase, and ``stored_voc_mv`` is voc_p - voc_n over the same window, which is what the last hold phase left on C_coc. The third run less the first is the injected total referred to the input (``injected_mv``), and the attenuation is the change of the residual between the first two runs over that total. Terms that do not depend on the injected offset, such as the charge of the hold switch, drop out of the difference. The bench prints the attenuation only when the difference has moved by less than 5 % of itself between the last two track phases.
+
+.. list-table:: difference of the residuals at the end of each track phase, runs of 5.8 us (uV)
+   :header-rows: 1
+
+   * - corner
+     - 1.5 us
+     - 2.5 us
+     - 3.5 us
+     - 4.5 us
+     - 5.5 us
+   * - tt
+     - 186.0
+     - 111.738
+     - 111.685
+     - 111.6848
+     - 111.6842
+   * - slow
+     - 775.8
+     - 265.06
+     - 261.464
+     - 261.4388
+     - 261.4383
+
+Each clock period leaves at most 0.7 % of the change before it, so the difference at 3.5 us lies within 0.01 % of the one at 5.5 us, and 3.8 us is long enough. At tt the difference read 111.667, 111.685 and 111.689 uV with reltol 1e-5, 1e-6 and 1e-7. These runs were made in plain ngspice 45 on the schematic of this change.
+
+The first-order prediction lay 4 to 13 % above the hold-state operating point (1.085, 1.133 and 1.040 at tt, slow and fast). Two causes were found. The bulk of M1 and M2 sits at vss while each source moves with the signal, so the body transconductance adds to the conductance at the source. With gms = gm + gmb the current of the pair follows from i_p (R + 1/gms_p + 1/gms_n) = (gm_p/gms_p) vg_p - (gm_n/gms_n) vg_n, and with gmb/gm of 0.223 at tt the degenerated Gm falls from 143.2 to 126.9 uS, which the noise bench and an AC run of the pair alone (126.95 uS) confirm. M3 is a plain pair whose common source does not move with a differential signal, so its gm stands. The second cause is the resistor: the script took the drawn 7995 ohm at every corner, while the model gives 7995, 8930 and 7161 ohm at tt, slow and fast. The operating-point deck had read the model resistor from the current of its probe source, which after the transient fallback still carries what is left of that transient (+0.7 % on the degeneration cell and +20 % on the R2 cell at tt), and now reads the current of the resistor model, which agrees with the extracted 7999, 8936 and 7165 ohm of the transconductor study. The prediction now takes gmb and the resistor at the corner, and the sizing table keeps the first-order figures beside it.
+
+.. list-table:: predicted stored voc over the hold-state operating point, one term added at a time
+   :header-rows: 1
+
+   * - prediction
+     - tt
+     - slow
+     - fast
+   * - first-order formula, drawn resistor
+     - 1.085
+     - 1.133
+     - 1.040
+   * - resistor at the corner alone
+     - 1.085
+     - 1.091
+     - 1.083
+   * - chord gm of M3 alone
+     - 1.078
+     - 1.126
+     - 1.033
+   * - R1/R2 of the model alone
+     - 1.086
+     - 1.138
+     - 1.035
+   * - gmb alone, drawn resistor
+     - 1.008
+     - 1.048
+     - 0.971
+   * - gmb and the resistor at the corner (used)
+     - 1.008
+     - 1.007
+     - 1.012
+   * - and the finite T_aux
+     - 1.005
+     - 1.001
+     - 1.010
+   * - and the chord gm of M3
+     - 0.999
+     - 0.995
+     - 1.004
+   * - and gds of M1, M2 and the tails, and the divider in the circuit
+     - 0.999
+     - 0.999
+     - 1.000
+
+Each term after the second cause moves the ratio by less than 0.6 %, so the prediction leaves them out. The model G_oc is 19.765, 19.827 and 19.667 at tt, slow and fast, and the divider in the circuit reads 19.751, 19.813 and 19.686, against 19.750 from the drawn values.
+
+.. list-table:: prediction bench against the sizing script
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - stored voc_p - voc_n, predicted (mV)
+     - 664.17
+     - 704.39
+     - 643.56
+   * - stored voc_p - voc_n, bench, less the zero run (mV)
+     - 659.01
+     - 699.50
+     - 636.00
+   * - prediction.voc_ratio
+     - 1.008
+     - 1.007
+     - 1.012
+   * - attenuation, predicted (ppm)
+     - 2544.0
+     - 5918.5
+     - 2007.4
+   * - attenuation, bench (ppm)
+     - 2465.0
+     - 6000.2
+     - 2105.2
+   * - prediction.attenuation_ratio
+     - 1.032
+     - 0.986
+     - 0.954
+   * - injected offset, predicted and bench (mV)
+     - 45.11, 45.31
+     - 43.44, 43.58
+     - 46.10, 46.36
+   * - difference of the residuals (uV)
+     - 111.7
+     - 261.5
+     - 97.6
+   * - its change over the last period (uV)
+     - -0.05
+     - -3.60
+     - 0.00
+   * - run time, operating point and bench (s)
+     - 65 + 85
+     - 41 + 76
+     - 55 + 91
+
+The figures come from ``signoff sim signoff/track_hold.toml prediction --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, with other ngspice runs on the machine. With the first-order Gm the injected offset was predicted at 43.05 mV at tt, 5 % below the bench. The stored voc of the zero run is below 0.1 mV at every corner, since the schematic has no mismatch.
+
+Noise
+-----
+
+The noise bench (``xschem/tb_th_noise.sch``) is set up as the loop bench: the hold-state operating point from the transient fallback, the auxiliary gates held at their hold values and the clock high. The probe sources carry no signal, so the loop is closed in follower connection, and a ``.noise`` analysis runs from v(outp, outn) to the input source at inp, on a linear grid of 1 kHz from 1 kHz to 500 kHz. The bench prints ``input_uvrms``, the input-referred noise integrated over that band, and ``spot_nv``, the spot density at 100 kHz. It prints neither when the auxiliary stage lies outside the hold range that the loop bench checks. The grid is linear because ngspice's decade grid ends short of 500 kHz, and ngspice integrates between the points with a power law, so the flicker region stays accurate.
+
+In use the auxiliary gates float while tracking and C_coc holds them. A resistor that holds them at AC would add its own noise and turn the auxiliary output stage into a common-source amplifier of its device noise. Each holding path is therefore 10 kohm in series with 1 MH, which holds the gate at DC and leaves it open from 1 kHz upwards. The transient fallback cannot build up the current of so large an inductor (the gate moved by 12 mV and the auxiliary common mode failed its check), so a 1 ohm resistor that is open and noiseless at AC (``ac=1e15 noisy=0``) lies across each inductor and carries the DC. With 10 kohm alone the bench read 88.7 uV at tt, 15 % more, because the holding resistors added 16.9 uV and the auxiliary output stage 40.3 uV instead of 2.4 uV. A ten times larger inductance moved the figure by 0.0003 %. The battery sources of the bench short their 5 kohm resistors, so the batteries add no noise here. In use, with the pins open, each would add about 9.1 nV/sqrt(Hz) at its gate.
+
+.. list-table:: noise bench on the schematic
+   :header-rows: 1
+
+   * - corner
+     - input_uvrms (uV)
+     - spot_nv (nV/sqrt(Hz))
+     - run time (s)
+   * - tt
+     - 77.15
+     - 95.40
+     - 44
+   * - slow
+     - 90.40
+     - 112.2
+     - 38
+   * - fast
+     - 66.47
+     - 81.93
+     - 45
+
+The figures come from ``signoff sim signoff/track_hold.toml noise --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, with six other ngspice runs on the machine. The ``.ci/run`` of the commit that adds the bench printed the same figures (see Figures).
+
+Flicker noise dominates the band. At tt the density is 984.5 nV/sqrt(Hz) at 1 kHz, 280.3 at 10 kHz, 95.4 at 100 kHz and 64.0 at 500 kHz, over a white floor of 55.1 nV/sqrt(Hz), so the input-referred flicker corner lies near 200 kHz and flicker noise is 66.6 uV of the 77.15 uV (74.5 % of the power). The table splits the figure at tt by group. Each device's output noise spectrum was divided by the gain (0.9996) and integrated over the band. ngspice's own integrated values per device were not used, because for the kit's compiled models the drain term of a device exceeded its own total there.
+
+.. list-table:: input-referred noise at tt by group, 1 kHz to 500 kHz (uV rms)
+   :header-rows: 1
+
+   * - group
+     - total
+     - flicker
+     - white
+   * - PMOS loads Mla, Mlb, Mlca, Mlcb
+     - 59.21
+     - 53.58
+     - 25.21
+   * - tails Mt1p, Mt1n, Mt2p, Mt2n
+     - 25.85
+     - 21.17
+     - 14.83
+   * - M3 pair and its tail
+     - 22.83
+     - 19.76
+     - 11.44
+   * - M1 pair
+     - 20.00
+     - 18.98
+     - 6.33
+   * - M2 pair
+     - 20.02
+     - 18.99
+     - 6.33
+   * - R1 and R2 of the divider
+     - 15.03
+     - 0.20
+     - 15.03
+   * - degeneration resistors
+     - 14.07
+     - 0.08
+     - 14.07
+   * - switches
+     - 4.67
+     - 0
+     - 4.67
+   * - output stages
+     - 2.45
+     - 1.83
+     - 1.62
+   * - CMFB amplifiers and bias
+     - 1.70
+     - 1.41
+     - 0.95
+   * - cascodes Mca, Mcb, Mpa, Mpb
+     - 1.31
+     - 1.27
+     - 0.33
+   * - all
+     - 77.16
+     - 66.61
+     - 38.94
+
+The largest sources are the controlled parts of the loads, Mlca and Mlcb (W 20.4 um, L 0.5 um), with 37.1 uV each, of which 34.7 uV is flicker noise. Their short L was chosen for the common-mode loops (see Common-mode loops), and a longer one would trade their flicker noise against the margin of both loops. The noise row is a stretch row with no limit, so the design is not changed for it.
+
+The hand estimate takes the thermal noise of the first stage at the track-state operating point at tt, each term referred to the input by the degenerated Gm of M2. Gamma is (2/3) n with n = 1 + gmb/gm, the long-channel value with the body factor, which a noise run of each device alone at the same bias confirmed within 10 % (0.813 against 0.815 for M1, 0.889 against 0.872 for a tail). The sources of M1 and M2 sit at 0.66 V above their bulk, so n is 1.22 and the degenerated Gm is 127 uS (an AC run of the pair alone gave 126.95 uS), and not the 143.2 uS that the formula without body effect gives (see Offset prediction below). The degeneration resistor then appears at the input with the factor n, and each tail's noise current reaches the output through the fraction R/(R + 1/gm_p + 1/gm_n) = 0.572, because the tails are separate.
+
+.. list-table:: hand estimate of the white input noise at tt
+   :header-rows: 1
+
+   * - term
+     - formula and values
+     - nV/sqrt(Hz)
+   * - M1p, M1n
+     - sqrt(4kT gamma/gm), gamma 0.815, gm 339.1 and 330.5 uS
+     - 6.31, 6.40
+   * - M2p, M2n
+     - the same, gm 330.8 and 339.3 uS
+     - 6.39, 6.31
+   * - degeneration resistor of M1, of M2
+     - n sqrt(4kT R), R 7995 ohm
+     - 14.07 each
+   * - tails, each of four
+     - sqrt(4kT gamma gm_t) 0.572/Gm2, gamma 0.872, gm_t 313 uS
+     - 10.39 each
+   * - M3p, M3n
+     - sqrt(4kT gamma gm)/Gm2, gamma 0.812, gm 190.2 and 154.2 uS
+     - 12.59, 11.34
+   * - R1 and R2 at the M3 gates
+     - sqrt(4kT 2 (R1 || R2)) gm3/Gm2, R1 || R2 7590 ohm, gm3 170.3 uS
+     - 21.26
+   * - Mla, Mlb
+     - sqrt(4kT gamma gm)/Gm2, gamma 0.994, gm 268.3 uS
+     - 16.55 each
+   * - Mlca, Mlcb
+     - the same, gamma 0.974, gm 323.2 uS
+     - 17.98 each
+   * - all
+     - root sum of squares
+     - 54.06
+
+Over the 499 kHz of the band the estimate is 38.2 uV. Against the bench's integrated figure of 77.15 uV this is a factor of 2.02, outside the factor of 1.5 that the comparison asks for, and the comparison is listed as a miss: a thermal estimate cannot account for the flicker noise that makes three quarters of the power. Against the white part of the bench, 38.94 uV, it agrees within 2 %, and at 500 kHz, where flicker noise is smallest, the bench's 64.0 nV/sqrt(Hz) lies 18 % above the white estimate of 54.1. With the Gm of 143.2 uS the same terms gave 33.4 uV, 14 % below the white part. The estimate leaves out the switches (4.7 uV). The terms and the device figures come from a track-state operating point at tt in plain ngspice 45, and the split by group from the spectra of the same bench at tt.
 
 Figures
 -------

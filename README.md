@@ -2,7 +2,7 @@
 
 ortho-track is a Python library of layout primitives on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd) and the analog blocks built from it. Each primitive is a function that draws into a klayout.db layout, places the kit's SG13_dev PCells and returns its cell together with the positions of its terminals. Matched devices are drawn once, in the library, and every block reuses them.
 
-The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). The track-and-hold exists as a transistor-level schematic in `xschem/track_hold`, judged at every corner by its loop, offset, clock, sfdr, wake and common-mode loop benches; its layout is not drawn yet. Its reference manual is `doc/track_hold.rst`. The comparator is not built yet. The primitives are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate, the common-centroid pair, the cascoded current mirror, the unit cap_cmim array and the segmented rppd resistor, each in its own module of `ortho_track.primitives`. Their reference manual is `doc/primitives.rst`.
+The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). The track-and-hold exists as a transistor-level schematic in `xschem/track_hold`, judged at every corner by its loop, offset, clock, sfdr, wake, common-mode loop, noise and prediction benches; its layout is not drawn yet. Its specification is the CACE datasheet `cace/track_hold.yaml`, which holds every row of the locked table with its limit and unit, the three corners and the pins, and runs the same xschem testbenches. Its reference manual is `doc/track_hold.rst`, and the datasheet that CACE last wrote from the schematic is `doc/datasheet/track_hold_schematic.md`. The comparator is not built yet. The primitives are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate, the common-centroid pair, the cascoded current mirror, the unit cap_cmim array and the segmented rppd resistor, each in its own module of `ortho_track.primitives`. Their reference manual is `doc/primitives.rst`.
 
 ## Set-up and use
 
@@ -11,16 +11,19 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | command | what it does |
 |---|---|
 | `make` | builds every layout, schematic netlist and testbench deck from source, runs `signoff run` on each configuration in `signoff/` and runs the kit's KLayout LVS deck on every listed primitive |
-| `make test` | runs the unit tests, the kit's LVS deck and the same sign-off, and prints `signoff/pending` |
+| `make test` | runs the unit tests, the kit's LVS deck, the same sign-off and one short CACE run of the loop bench at tt, and prints `signoff/pending` |
 | `make kit-lvs` | runs the kit's KLayout LVS deck alone, on every cell of `layout/primitives.toml` |
 | `make geometry-check` | checks the guard rings and end dummies of every built cell against `layout/primitives.toml` |
 | `make rules` | measures the kit's LU.b and wide-metal spacing rules on every built cell, into `build/rules.txt` |
 | `make study` | the transconductor study of the track-and-hold input stages, into `build/study` |
 | `make sizing` | the sizing script of the track-and-hold, which writes its sizing table to `build/sizing/track_hold.rst` and fails when the input-pair fault would not be caught at slow |
 | `make loopcheck` | compares the loop bench of the track-and-hold with an open-loop simulation at tt (about 8 minutes) |
+| `make datasheet` | runs CACE on the schematic with every row of `cace/track_hold.yaml` but the area, and writes the datasheet with its plots to `doc/datasheet` (about 30 minutes on 8 cores) |
+| `make datasheet-loop` | the CACE run of `make test`: the loop bench's three rows at tt, which must be reported as met |
+| `make templates` | writes the CACE templates in `cace/templates` from the xschem testbenches, and the corner files in `cace/corners` from the locked table |
 | `make extracted-cells` | extracts the primitive cells that the track-and-hold uses, puts their extracted netlists in place of their schematics (`python -m ortho_track.substitute`), runs the loop and cmloop benches at tt, slow and fast on both netlists and the loop bench at slow with W of M1 and M2 halved, and prints them side by side (17 to 22 minutes on 8 cores, most of it the operating point of the cmloop bench at tt on the extracted cells) |
 
-CI runs `.ci/run`, which calls `make test`. Every target that runs Python installs the packages that the project imports (pytest, klayout and numpy) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, or when `signoff lock` fails.
+CI runs `.ci/run`, which calls `make test`. Every target that runs Python installs the packages that the project imports (pytest, klayout, numpy, PyYAML and cace 2.13.0) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, when `signoff lock` fails, or when the CACE run of the loop bench does not report its three rows as met. One of the unit tests holds every limit, unit, sample count and corner of the datasheet against the locked table.
 
 ## Tools
 
@@ -30,6 +33,7 @@ CI runs `.ci/run`, which calls `make test`. Every target that runs Python instal
 | KLayout 0.30 (`klayout -zz -r`) with the klayout Python module | layout scripts |
 | xschem 3.4 | schematics, symbols and testbenches, netlisted to SPICE |
 | ngspice 45 | simulation, with the kit's `.spiceinit` and the cornerMOShv, cornerRES and cornerCAP libraries |
+| CACE 2.13.0 (PyPI package cace) | the block's datasheet, run on the same testbenches |
 | Magic and Netgen | used by `signoff` for extraction and LVS |
 | the kit's KLayout LVS deck (`run_lvs.py`, deep mode) | a second LVS view of every primitive, from the netlist that xschem writes for LVS |
 | pytest | unit tests |
@@ -53,7 +57,21 @@ The PCell library's `sg13g2_tech.json` holds the same values for every key but t
 
 On the built cells the own measurements and the deck agree: neither finds a violation. On generated cases they disagree in two ways, and the deck is the weaker. The deck's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, so an area whose far end is farther passes (cases `tie_outside` and `diagonal_outside` of `tests/cases/rules/latchup.toml`). The deck's wide-metal checks did not flag two wide lines closer than the rule, nor a notch of one wide shape (cases `m1e_two_wide_space_past_limit`, `m2f_two_wide_space_past_limit`, `tm2_two_wide_space_past_limit` and `m3e_notch_past_limit` of `tests/cases/rules/wide_metal.toml`). The own script fails all six. The comparison was run once, outside CI, with the deck's tables latchup, metal1, metaln and topmetal2.
 
-CACE is not used yet, because no block datasheet exists. The benches are xschem testbenches that netlist to plain ngspice decks, which `signoff` runs at each corner. `make study`, `make sizing` and `make loopcheck` run their decks in plain ngspice 45 with the kit's `.spiceinit` and the cornerMOShv, cornerRES and cornerCAP libraries, and `make extracted-cells` runs its benches through `signoff sim`. None of the four is part of `make test`. A deck also runs alone from `build/benches` with `PDK=ihp-sg13g2 ngspice -b DECK`, where `make` has copied the kit's `.spiceinit`.
+The benches are xschem testbenches that netlist to plain ngspice decks, which `signoff` runs at each corner. `make study`, `make sizing` and `make loopcheck` run their decks in plain ngspice 45 with the kit's `.spiceinit` and the cornerMOShv, cornerRES and cornerCAP libraries, and `make extracted-cells` runs its benches through `signoff sim`. None of the four is part of `make test`. A deck also runs alone from `build/benches` with `PDK=ihp-sg13g2 ngspice -b DECK`, where `make` has copied the kit's `.spiceinit`.
+
+## Datasheet
+
+The track-and-hold's datasheet is `cace/track_hold.yaml`. It holds one parameter for every row of the locked table `signoff/track_hold.limits.toml`, under the row's name and with its limits and unit, and a stretch row's limits carry `fail: false`, so that CACE reports them without judging them. The condition `corner` runs the three corners of the locked table as whole corners (tt, slow and fast), and the offset row runs 40 mismatch samples at tt.
+
+CACE runs the project's own xschem testbenches. `cace/make_templates.py` (`make templates`) writes each CACE template in `cace/templates` from its testbench in `xschem/`: the cell's symbol is the one that CACE copies as a primitive, the corner's model lines and supply parameters come from `cace/corners`, which the same script writes from the locked table, and each bench also writes its figures in base units (V, A, Hz, s) where it prints them, because CACE scales a limit by the prefix of its unit. A generated file says so in its first lines, and a unit test fails when a committed one differs from what the script writes. The offset samples use the kit's mismatch sections with `.option seed` set to the sample number, and `cace/scripts/three_sigma.py` gives mean - 3 sigma and mean + 3 sigma, which the row's limits judge. The sfdr and wake rows take their figures from `cace/scripts/sfdr.py` and `cace/scripts/wake.py`, which call the library's held-sample measurements on the waveform files of each run, as the benches' post scripts do under `signoff`.
+
+CACE does not run the following, and `signoff` judges each of them with the same benches in plain ngspice 45.
+
+| item | why CACE does not run it |
+|---|---|
+| area row | the layout is not drawn yet; the parameter is in the datasheet and `make datasheet` leaves it out |
+| extracted netlist | the layout is not drawn yet, so CACE runs on the schematic only |
+| own rows clock_gap, main_cm_phase_margin, aux_cm_phase_margin, prediction_voc and prediction_attenuation | they are the project's rows, not the locked specification's, so the datasheet does not hold them; the cmloop and prediction benches are also commands that split nets of the cell's netlist or run two decks, and CACE's ngspice tool runs one templated deck a run |
 
 ## Layout of the repository
 
@@ -65,8 +83,9 @@ CACE is not used yet, because no block datasheet exists. The benches are xschem 
 | `sizing` | the transconductor study and the sizing script of the track-and-hold, with their ngspice decks |
 | `benches` | post scripts and commands of the benches (sfdr, wake, cmloop) and the loop comparison |
 | `signoff` | the configurations, the copies of the locked limits and the pending list |
+| `cace` | the CACE datasheet of the track-and-hold, its generated templates and corner files, its postprocessing scripts and the template generator |
 | `tests` | pytest, with the project's own test inputs in `cases`, files from elsewhere in `fixtures` and the deliberate-bug scripts of the faults in `faults` |
-| `doc` | reference manuals and the design review table |
+| `doc` | reference manuals, the design review table and, in `doc/datasheet`, the datasheet that `make datasheet` writes |
 
 GDS, waveforms and extraction output are build products under `build/` and are never committed.
 
