@@ -1012,6 +1012,17 @@ The hand estimate takes the thermal noise of the first stage at the track-state 
 
 Over the 499 kHz of the band the estimate is 38.2 uV. Against the bench's integrated figure of 77.15 uV this is a factor of 2.02, outside the factor of 1.5 that the comparison asks for, and the comparison is listed as a miss: a thermal estimate cannot account for the flicker noise that makes three quarters of the power. Against the white part of the bench, 38.94 uV, it agrees within 2 %, and at 500 kHz, where flicker noise is smallest, the bench's 64.0 nV/sqrt(Hz) lies 18 % above the white estimate of 54.1. With the Gm of 143.2 uS the same terms gave 33.4 uV, 14 % below the white part. The estimate leaves out the switches (4.7 uV). The terms and the device figures come from a track-state operating point at tt in plain ngspice 45, and the split by group from the spectra of the same bench at tt.
 
+Datasheet
+---------
+
+The block's specification lives in its CACE datasheet, ``cace/track_hold.yaml``. It holds a parameter for each row of the locked table, under the row's name and with its limits and unit, the three corners of that table, the pins of the cell and the conditions of the benches. A stretch row's limits carry ``fail: false``, so that CACE prints them without judging them, and the noise row has no limit. A unit test holds every limit, unit, sample count and corner of the datasheet, and its pins against the cell's symbol, to the locked table, and fails on a copy with any one of them changed.
+
+CACE runs the same xschem testbenches as ``signoff``. ``cace/make_templates.py`` writes each template in ``cace/templates`` from its testbench, with the corner's model lines, temperature, supply and reference current included from ``cace/corners`` (written from the locked table), and with a line that writes the bench's figures in base units where the bench prints them, because CACE scales a limit by the prefix of its unit. The condition ``corner`` runs tt, slow and fast as whole corners. The offset row runs 40 samples at tt with the kit's mismatch sections and ``.option seed`` set to the sample number, collated into one set whose mean - 3 sigma and mean + 3 sigma ``cace/scripts/three_sigma.py`` gives to the row's limits. The sfdr and wake rows take their figures from ``cace/scripts/sfdr.py`` and ``cace/scripts/wake.py``, which read the waveform files of each run with the library's held-sample measurements.
+
+CACE cannot run three items, which ``signoff`` judges with the same benches in plain ngspice 45. The area row waits for the layout, as do runs on the extracted netlist. The project's own rows (clock_gap, both common-mode margins and the two prediction ratios) are not rows of the locked table, and their cmloop and prediction benches are commands that split nets of the cell's netlist or run two decks, while CACE's ngspice tool runs one templated deck a run.
+
+``make datasheet`` runs every row but the area on the schematic and writes ``doc/datasheet``: the summary with its plots (loop gain and phase, the spectrum of the held samples and the histogram of the 40 offset samples) in ``track_hold_schematic.md``, and the pins, conditions, symbol and schematic in ``track_hold.md``. On the schematic of this change it took 12.4 minutes on 8 cores, and every figure equals the one that ``signoff`` printed for the same row to the digits shown (for example 21.882 MHz and 74.33 deg at slow and fast, 63.28 dB at fast, 469.5 uA at fast and, over the 40 samples, a mean of 0.148 mV and a standard deviation of 0.052 mV, so mean + 3 sigma is 0.303 mV). The samples are ``signoff``'s, whose seeds also run from 1 to 40: samples 1, 2, 3, 17 and 40, the ones compared, gave the same residual in both runs to six digits. ``make test`` runs the loop bench's three rows at tt through CACE in about a minute and fails unless all three are reported as met.
+
 Figures
 -------
 
