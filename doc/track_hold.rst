@@ -1021,7 +1021,7 @@ CACE runs the same xschem testbenches as ``signoff``. ``cace/make_templates.py``
 
 CACE cannot run three items, which ``signoff`` judges with the same benches in plain ngspice 45. The area row waits for the layout, as do runs on the extracted netlist. The project's own rows (clock_gap, both common-mode margins and the two prediction ratios) are not rows of the locked table, and their cmloop and prediction benches are commands that split nets of the cell's netlist or run two decks, while CACE's ngspice tool runs one templated deck a run.
 
-``make datasheet`` runs every row but the area on the schematic and writes ``doc/datasheet``: the summary with its plots (loop gain and phase, the spectrum of the held samples and the histogram of the 40 offset samples) in ``track_hold_schematic.md``, and the pins, conditions, symbol and schematic in ``track_hold.md``. On the schematic of this change it took 12.4 minutes on 8 cores, and every figure equals the one that ``signoff`` printed for the same row to the digits shown (for example 21.882 MHz and 74.33 deg at slow and fast, 63.28 dB at fast, 469.5 uA at fast and, over the 40 samples, a mean of 0.148 mV and a standard deviation of 0.052 mV, so mean + 3 sigma is 0.303 mV). The samples are ``signoff``'s, whose seeds also run from 1 to 40: samples 1, 2, 3, 17 and 40, the ones compared, gave the same residual in both runs to six digits. ``make test`` runs the loop bench's three rows at tt through CACE in about a minute and fails unless all three are reported as met.
+``make datasheet`` runs every row but the area on the schematic and writes ``doc/datasheet``: the summary with its plots (loop gain and phase, the spectrum of the held samples and the histogram of the 40 offset samples) in ``track_hold_schematic.md``, and the pins, conditions, symbol and schematic in ``track_hold.md``. On the schematic of this change it took 12.4 minutes on 8 cores, and every figure equals the one that ``signoff`` printed for the same row to the digits shown (for example 21.882 MHz and 74.33 deg at slow and fast, 63.28 dB at fast, 469.5 uA at fast and, over the 40 samples, a mean of 0.148 mV and a standard deviation of 0.052 mV, so mean + 3 sigma is 0.303 mV). The samples are ``signoff``'s, whose seeds also run from 1 to 40: samples 1, 2, 3, 17 and 40, the ones compared, gave the same residual in both runs to the five or six digits that CACE's file holds. ``make test`` runs the loop bench's three rows at tt through CACE in about a minute and fails unless all three are reported as met.
 
 Figures
 -------
