@@ -31,8 +31,9 @@ Primitives and Faults.
        figure outside the hold range. The auxiliary stage is exactly one fifth
        of the main one, and no deck uses rshunt.
      - The loop bench with its range check, and its comparison with the
-       open-loop bench (``make loopcheck``). The noise bench is not written
-       yet.
+       open-loop bench (``make loopcheck``). The noise bench holds the gates
+       at DC in the same way and leaves them open at AC, with the same range
+       check.
    * - R2
      - At slow, gm at a fixed current falls to 0.72 to 0.76 of tt and Cc grows
        by 10 %, so the planned 28.6 MHz at tt becomes 18.7 to 19.6 MHz, below
@@ -101,11 +102,14 @@ Primitives and Faults.
        not 40.5 mV.
      - moderate
      - The sizing script takes the gm of each stage from a hold-state
-       operating point and weights the prediction by them. The gm of M3 is
-       1.19 times the Gm of M1 at tt, not equal to it.
-     - ``make sizing`` predicts 0.715 V against 0.659 V from the hold-state
-       operating point at tt. The prediction bench and its test are not
-       written yet.
+       operating point and weights the prediction by them, with the body
+       effect of M1 and M2 and the resistor of the corner. The gm of M3 is
+       1.34 times the Gm of M1 at tt, not equal to it.
+     - The rows prediction_voc and prediction_attenuation of the prediction
+       bench in ``signoff run signoff/track_hold.toml``: at tt the predicted
+       stored voc is 1.008 times the bench's and the predicted attenuation
+       1.032 times (``signoff sim`` of the prediction bench, design document,
+       section Offset prediction).
    * - R8
      - The offset bench started from a hold-state operating point, where the
        main output gates float, so both outputs started near vdd and had to

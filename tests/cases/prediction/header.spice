@@ -1,5 +1,5 @@
 * tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .temp 27
 .param vdd=3.3
 .param ibias=1e-05
