@@ -18,7 +18,7 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | `make study` | the transconductor study of the track-and-hold input stages, into `build/study` |
 | `make sizing` | the sizing script of the track-and-hold, which writes its sizing table to `build/sizing/track_hold.rst` and fails when the input-pair fault would not be caught at slow |
 | `make loopcheck` | compares the loop bench of the track-and-hold with an open-loop simulation at tt (about 8 minutes) |
-| `make datasheet` | runs CACE on the schematic with every row of `cace/track_hold.yaml` but the area, and writes the datasheet with its plots to `doc/datasheet` (about 30 minutes on 8 cores) |
+| `make datasheet` | runs CACE on the schematic with every row of `cace/track_hold.yaml` but the area, and writes the datasheet with its plots to `doc/datasheet` (12 minutes on 8 cores on the schematic of the commit that added it) |
 | `make datasheet-loop` | the CACE run of `make test`: the loop bench's three rows at tt, which must be reported as met |
 | `make templates` | writes the CACE templates in `cace/templates` from the xschem testbenches, and the corner files in `cace/corners` from the locked table |
 | `make extracted-cells` | extracts the primitive cells that the track-and-hold uses, puts their extracted netlists in place of their schematics (`python -m ortho_track.substitute`), runs the loop and cmloop benches at tt, slow and fast on both netlists and the loop bench at slow with W of M1 and M2 halved, and prints them side by side (17 to 22 minutes on 8 cores, most of it the operating point of the cmloop bench at tt on the extracted cells) |
