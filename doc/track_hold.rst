@@ -883,7 +883,7 @@ Each term after the second cause moves the ratio by less than 0.6 %, so the pred
      - 41 + 76
      - 55 + 91
 
-The figures come from ``signoff sim signoff/track_hold.toml prediction --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, with other ngspice runs on the machine. With the first-order Gm the injected offset was predicted at 43.05 mV at tt, 5 % below the bench. The stored voc of the zero run is below 0.1 mV at every corner, since the schematic has no mismatch.
+The figures come from ``signoff sim signoff/track_hold.toml prediction --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, with other ngspice runs on the machine, and the ``.ci/run`` of commit 09b520e on a clean clone printed the same ratios. With the first-order Gm the injected offset was predicted at 43.05 mV at tt, 5 % below the bench. The stored voc of the zero run is below 0.1 mV at every corner, since the schematic has no mismatch.
 
 Noise
 -----
@@ -912,7 +912,7 @@ In use the auxiliary gates float while tracking and C_coc holds them. A resistor
      - 81.93
      - 45
 
-The figures come from ``signoff sim signoff/track_hold.toml noise --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, with six other ngspice runs on the machine. The ``.ci/run`` of the commit that adds the bench printed the same figures (see Figures).
+The figures come from ``signoff sim signoff/track_hold.toml noise --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, with six other ngspice runs on the machine. The ``.ci/run`` of commit 09b520e on a clean clone printed the same figures (see Figures).
 
 Flicker noise dominates the band. At tt the density is 984.5 nV/sqrt(Hz) at 1 kHz, 280.3 at 10 kHz, 95.4 at 100 kHz and 64.0 at 500 kHz, over a white floor of 55.1 nV/sqrt(Hz), so the input-referred flicker corner lies near 200 kHz and flicker noise is 66.6 uV of the 77.15 uV (74.5 % of the power). The table splits the figure at tt by group. Each device's output noise spectrum was divided by the gain (0.9996) and integrated over the band. ngspice's own integrated values per device were not used, because for the kit's compiled models the drain term of a device exceeded its own total there.
 
@@ -1026,7 +1026,7 @@ CACE cannot run three items, which ``signoff`` judges with the same benches in p
 Figures
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit ce1d98f with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 17 minutes on 8 cores, shared with a ``make extracted-cells`` run, of which the sfdr runs at their 2 ns largest step took most. Against the run of commit e2b862c, the main common-mode margin and the figures of the sfdr bench moved with the change of the main CMFB and of the step, the loop figures by less than 0.3 %, the offset residual by at most 7 uV and the power-down current at tt from 1.23 to 4.40 nA, while the wake, supply and clock figures did not move.
+The figures below come from ``.ci/run`` on a clean clone of commit 09b520e with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 16 minutes on 8 cores, of which the spec check of the track-and-hold took 804 s, and the CACE run of the loop bench at tt about a minute. Every figure that the table held before equals the one of the ``.ci/run`` of commit ce1d98f to the digits shown, and the noise and prediction rows are new. Against the run of commit e2b862c, the main common-mode margin and the figures of the sfdr bench moved with the change of the main CMFB and of the step, the loop figures by less than 0.3 %, the offset residual by at most 7 uV and the power-down current at tt from 1.23 to 4.40 nA, while the wake, supply and clock figures did not move.
 
 .. list-table::
    :header-rows: 1
@@ -1101,6 +1101,26 @@ The figures below come from ``.ci/run`` on a clean clone of commit ce1d98f with 
      - 91.3
      - 86.9
      - at least 55 (own row)
+   * - noise.input_uvrms
+     - 77.15
+     - 90.40
+     - 66.47
+     - reported (stretch)
+   * - noise.spot_nv, at 100 kHz
+     - 95.40
+     - 112.2
+     - 81.93
+     - printed
+   * - prediction.voc_ratio
+     - 1.008
+     - 1.007
+     - 1.012
+     - 1/1.5 to 1.5 at tt (own row)
+   * - prediction.attenuation_ratio
+     - 1.032
+     - 0.986
+     - 0.954
+     - 1/1.5 to 1.5 at tt (own row)
    * - auxiliary common mode in the loop bench (V)
      - 1.672
      - 1.525
