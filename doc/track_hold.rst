@@ -890,7 +890,7 @@ Noise
 
 The noise bench (``xschem/tb_th_noise.sch``) is set up as the loop bench: the hold-state operating point from the transient fallback, the auxiliary gates held at their hold values and the clock high. The probe sources carry no signal, so the loop is closed in follower connection, and a ``.noise`` analysis runs from v(outp, outn) to the input source at inp, on a linear grid of 1 kHz from 1 kHz to 500 kHz. The bench prints ``input_uvrms``, the input-referred noise integrated over that band, and ``spot_nv``, the spot density at 100 kHz. It prints neither when the auxiliary stage lies outside the hold range that the loop bench checks. The grid is linear because ngspice's decade grid ends short of 500 kHz, and ngspice integrates between the points with a power law, so the flicker region stays accurate.
 
-In use the auxiliary gates float while tracking and C_coc holds them. A resistor that holds them at AC would add its own noise and turn the auxiliary output stage into a common-source amplifier of its device noise. Each holding path is therefore 10 kohm in series with 1 MH, which holds the gate at DC and leaves it open from 1 kHz upwards. The transient fallback cannot build up the current of so large an inductor (the gate moved by 12 mV and the auxiliary common mode failed its check), so a 1 ohm resistor that is open and noiseless at AC (``ac=1e15 noisy=0``) lies across each inductor and carries the DC. With 10 kohm alone the bench read 88.7 uV at tt, 15 % more, because the holding resistors added 16.9 uV and the auxiliary output stage 40.3 uV instead of 2.4 uV. A ten times larger inductance moved the figure by 0.0003 %. The battery sources of the bench short their 5 kohm resistors, so the batteries add no noise here. In use, with the pins open, each would add about 9.1 nV/sqrt(Hz) at its gate.
+In use the auxiliary gates float while tracking and C_coc holds them. A resistor that holds them at AC would add its own noise and turn the auxiliary output stage into a common-source amplifier of its device noise. Each holding resistor is therefore 10 kohm at DC and open and noiseless at AC (``ac=1e15 noisy=0``), so it sets the same operating point as in the loop bench and leaves the gate floating in the noise analysis. With a plain 10 kohm the bench read 88.7 uV at tt, 15 % more, because the holding resistors added 16.9 uV and the auxiliary output stage 40.3 uV instead of 2.4 uV. A holding path of 10 kohm in series with 1 MH, bypassed by 1 ohm that is open at AC, gave the same figure at tt and slow (77.153 and 90.396 uV), and 66.466 against 66.477 uV at fast, where its operating point had the auxiliary common mode 17 mV off that of the loop bench, so the plain form was kept. The battery sources of the bench short their 5 kohm resistors, so the batteries add no noise here. In use, with the pins open, each would add about 9.1 nV/sqrt(Hz) at its gate.
 
 .. list-table:: noise bench on the schematic
    :header-rows: 1
@@ -898,21 +898,17 @@ In use the auxiliary gates float while tracking and C_coc holds them. A resistor
    * - corner
      - input_uvrms (uV)
      - spot_nv (nV/sqrt(Hz))
-     - run time (s)
    * - tt
      - 77.15
      - 95.40
-     - 44
    * - slow
      - 90.40
      - 112.2
-     - 38
    * - fast
-     - 66.47
-     - 81.93
-     - 45
+     - 66.48
+     - 81.94
 
-The figures come from ``signoff sim signoff/track_hold.toml noise --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, with six other ngspice runs on the machine. The ``.ci/run`` of commit 09b520e on a clean clone printed the same figures (see Figures).
+The figures come from ``signoff sim signoff/track_hold.toml noise --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, where the three corners took 76 s side by side while a CI run shared the machine.
 
 Flicker noise dominates the band. At tt the density is 984.5 nV/sqrt(Hz) at 1 kHz, 280.3 at 10 kHz, 95.4 at 100 kHz and 64.0 at 500 kHz, over a white floor of 55.1 nV/sqrt(Hz), so the input-referred flicker corner lies near 200 kHz and flicker noise is 66.6 uV of the 77.15 uV (74.5 % of the power). The table splits the figure at tt by group. Each device's output noise spectrum was divided by the gain (0.9996) and integrated over the band. ngspice's own integrated values per device were not used, because for the kit's compiled models the drain term of a device exceeded its own total there.
 
@@ -1104,12 +1100,12 @@ The figures below come from ``.ci/run`` on a clean clone of commit 09b520e with 
    * - noise.input_uvrms
      - 77.15
      - 90.40
-     - 66.47
+     - 66.48
      - reported (stretch)
    * - noise.spot_nv, at 100 kHz
      - 95.40
      - 112.2
-     - 81.93
+     - 81.94
      - printed
    * - prediction.voc_ratio
      - 1.008

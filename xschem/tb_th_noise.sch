@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {input-referred noise in track with the loop closed as a follower, auxiliary gates held at their hold values and open at ac} -260 -340 0 0 0.3 0.3 {}
-T {the track operating point comes from the transient fallback, which cannot charge a large inductor, so each inductor has a bypass that is 1 ohm at dc and open and noiseless at ac} -400 160 0 0 0.2 0.2 {}
+T {each holding resistor is open and noiseless at ac, because the auxiliary gates float in use} -400 160 0 0 0.2 0.2 {}
 C {track_hold/track_hold.sym} 300 -100 0 0 {name=x1}
 C {lab_pin.sym} 240 -100 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 240 -80 0 0 {name=l2 lab=GND}
@@ -72,24 +72,12 @@ C {gnd.sym} -300 90 0 0 {name=l48 lab=GND}
 C {vsource.sym} -200 60 0 0 {name=Vholdn value=0 savecurrent=false}
 C {lab_pin.sym} -200 30 0 0 {name=l49 sig_type=std_logic lab=holdn}
 C {gnd.sym} -200 90 0 0 {name=l50 lab=GND}
-C {res.sym} -100 60 0 0 {name=Rholdp value=1T m=1}
+C {res.sym} -100 60 0 0 {name=Rholdp value="1T ac=1e15 noisy=0" m=1}
 C {lab_pin.sym} -100 30 0 0 {name=l51 sig_type=std_logic lab=holdp}
-C {lab_pin.sym} -100 90 0 0 {name=l52 sig_type=std_logic lab=coilp}
-C {res.sym} -800 220 0 0 {name=Rholdn value=1T m=1}
+C {lab_pin.sym} -100 90 0 0 {name=l52 sig_type=std_logic lab=aux_gate_p}
+C {res.sym} -800 220 0 0 {name=Rholdn value="1T ac=1e15 noisy=0" m=1}
 C {lab_pin.sym} -800 190 0 0 {name=l53 sig_type=std_logic lab=holdn}
-C {lab_pin.sym} -800 250 0 0 {name=l54 sig_type=std_logic lab=coiln}
-C {ind.sym} -700 220 0 0 {name=Lholdp value=1e6 m=1}
-C {lab_pin.sym} -700 190 0 0 {name=l55 sig_type=std_logic lab=coilp}
-C {lab_pin.sym} -700 250 0 0 {name=l56 sig_type=std_logic lab=aux_gate_p}
-C {res.sym} -600 220 0 0 {name=Rbypassp value="1 ac=1e15 noisy=0" m=1}
-C {lab_pin.sym} -600 190 0 0 {name=l57 sig_type=std_logic lab=coilp}
-C {lab_pin.sym} -600 250 0 0 {name=l58 sig_type=std_logic lab=aux_gate_p}
-C {ind.sym} -500 220 0 0 {name=Lholdn value=1e6 m=1}
-C {lab_pin.sym} -500 190 0 0 {name=l59 sig_type=std_logic lab=coiln}
-C {lab_pin.sym} -500 250 0 0 {name=l60 sig_type=std_logic lab=aux_gate_n}
-C {res.sym} -400 220 0 0 {name=Rbypassn value="1 ac=1e15 noisy=0" m=1}
-C {lab_pin.sym} -400 190 0 0 {name=l61 sig_type=std_logic lab=coiln}
-C {lab_pin.sym} -400 250 0 0 {name=l62 sig_type=std_logic lab=aux_gate_n}
+C {lab_pin.sym} -800 250 0 0 {name=l54 sig_type=std_logic lab=aux_gate_n}
 C {code_shown.sym} -800 300 0 0 {name=control only_toplevel=true value="
 .param vdd=3.3 ibias=10u
 .lib cornerMOShv.lib mos_tt
@@ -106,7 +94,7 @@ let hold_diff = v(x1.voc_p) - v(x1.voc_n)
 set hold_diff_v = \"$&hold_diff\"
 let vdd_now = v(vdd)
 set vdd_v = \"$&vdd_now\"
-* the off hold switch leaks about 1 nA/V, so 10 kohm holds the gate at dc, and the inductor leaves it floating at ac as in use
+* the off hold switch leaks about 1 nA/V, so 10 kohm holds the gate at dc, and the resistor's ac value leaves it floating as in use
 alter vholdp dc = hold_p
 alter vholdn dc = hold_n
 alter rholdp = 10k
