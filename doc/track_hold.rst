@@ -1006,7 +1006,7 @@ The hand estimate takes the thermal noise of the first stage at the track-state 
      - root sum of squares
      - 54.06
 
-Over the 499 kHz of the band the estimate is 38.2 uV. Against the bench's integrated figure of 77.15 uV this is a factor of 2.02, outside the factor of 1.5 that the comparison asks for, and the comparison is listed as a miss: a thermal estimate cannot account for the flicker noise that makes three quarters of the power. Against the white part of the bench, 38.94 uV, it agrees within 2 %, and at 500 kHz, where flicker noise is smallest, the bench's 64.0 nV/sqrt(Hz) lies 18 % above the white estimate of 54.1. With the Gm of 143.2 uS the same terms gave 33.4 uV, 14 % below the white part. The estimate leaves out the switches (4.7 uV). The terms and the device figures come from a track-state operating point at tt in plain ngspice 45, and the split by group from the spectra of the same bench at tt.
+Over the 499 kHz of the band the estimate is 38.2 uV. Against the bench's integrated figure of 77.15 uV this is a factor of 2.02, outside the factor of 1.5 that the comparison asks for, and the comparison is listed as a miss: a thermal estimate cannot account for the flicker noise that makes three quarters of the power. Against the white part of the bench, 38.94 uV, it agrees within 2 %, and at 500 kHz, where flicker noise is smallest, the bench's 64.0 nV/sqrt(Hz) lies 18 % above the white estimate of 54.1. With the Gm of 143.2 uS the same terms gave 33.4 uV, 14 % below the white part. The estimate leaves out the switches (4.7 uV). The terms and the device figures come from a track-state operating point at tt in plain ngspice 45, and the split by group from the spectra of the bench at tt with the holding path of inductor and bypass, which gave the same figure there.
 
 Datasheet
 ---------
