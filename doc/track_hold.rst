@@ -883,7 +883,7 @@ Each term after the second cause moves the ratio by less than 0.6 %, so the pred
      - 41 + 76
      - 55 + 91
 
-The figures come from ``signoff sim signoff/track_hold.toml prediction --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, with other ngspice runs on the machine, and the ``.ci/run`` of commit 09b520e on a clean clone printed the same ratios. With the first-order Gm the injected offset was predicted at 43.05 mV at tt, 5 % below the bench. The stored voc of the zero run is below 0.1 mV at every corner, since the schematic has no mismatch.
+The figures come from ``signoff sim signoff/track_hold.toml prediction --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, with other ngspice runs on the machine, and the ``.ci/run`` of commit 78fba77 on a clean clone printed the same ratios. With the first-order Gm the injected offset was predicted at 43.05 mV at tt, 5 % below the bench. The stored voc of the zero run is below 0.1 mV at every corner, since the schematic has no mismatch.
 
 Noise
 -----
@@ -908,7 +908,7 @@ In use the auxiliary gates float while tracking and C_coc holds them. A resistor
      - 66.48
      - 81.94
 
-The figures come from ``signoff sim signoff/track_hold.toml noise --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, where the three corners took 76 s side by side while a CI run shared the machine.
+The figures come from ``signoff sim signoff/track_hold.toml noise --corner tt,slow,fast --schematic -j 3`` on the working tree of this change, where the three corners took 76 s side by side while a CI run shared the machine. The ``.ci/run`` of commit 78fba77 on a clean clone printed the same figures (see Figures).
 
 Flicker noise dominates the band. At tt the density is 984.5 nV/sqrt(Hz) at 1 kHz, 280.3 at 10 kHz, 95.4 at 100 kHz and 64.0 at 500 kHz, over a white floor of 55.1 nV/sqrt(Hz), so the input-referred flicker corner lies near 200 kHz and flicker noise is 66.6 uV of the 77.15 uV (74.5 % of the power). The table splits the figure at tt by group. Each device's output noise spectrum was divided by the gain (0.9996) and integrated over the band. ngspice's own integrated values per device were not used, because for the kit's compiled models the drain term of a device exceeded its own total there.
 
@@ -1022,7 +1022,7 @@ CACE cannot run three items, which ``signoff`` judges with the same benches in p
 Figures
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 09b520e with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 16 minutes on 8 cores, of which the spec check of the track-and-hold took 804 s, and the CACE run of the loop bench at tt about a minute. Every figure that the table held before equals the one of the ``.ci/run`` of commit ce1d98f to the digits shown, and the noise and prediction rows are new. Against the run of commit e2b862c, the main common-mode margin and the figures of the sfdr bench moved with the change of the main CMFB and of the step, the loop figures by less than 0.3 %, the offset residual by at most 7 uV and the power-down current at tt from 1.23 to 4.40 nA, while the wake, supply and clock figures did not move.
+The figures below come from ``.ci/run`` on a clean clone of commit 78fba77 with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 16 minutes on 8 cores, of which the spec check of the track-and-hold took 838 s, and the CACE run of the loop bench at tt about a minute. Every figure that the table held before equals the one of the ``.ci/run`` of commit ce1d98f to the digits shown, and the noise and prediction rows are new. Against the run of commit e2b862c, the main common-mode margin and the figures of the sfdr bench moved with the change of the main CMFB and of the step, the loop figures by less than 0.3 %, the offset residual by at most 7 uV and the power-down current at tt from 1.23 to 4.40 nA, while the wake, supply and clock figures did not move.
 
 .. list-table::
    :header-rows: 1
