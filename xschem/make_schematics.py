@@ -88,12 +88,14 @@ def ports_and_devices(entry):
         fingers = entry.get("fingers", 2) // pattern.count("A")
         w = entry["w"] * fingers
         dummies = entry.get("dummies", 1)
-        nets = {"A": {"d": "da", "g": "ga", "s": "s", "b": bulk}, "B": {"d": "db", "g": "gb", "s": "s", "b": bulk}}
+        split = entry.get("sources", "shared") == "split"
+        source_a, source_b = ("sa", "sb") if split else ("s", "s")
+        nets = {"A": {"d": "da", "g": "ga", "s": source_a, "b": bulk}, "B": {"d": "db", "g": "gb", "s": source_b, "b": bulk}}
         dummy = {"d": bulk, "g": bulk, "s": bulk, "b": bulk}
         devices = [(kind, w, entry["l"], fingers, dummy)] * dummies
         devices += [(kind, w, entry["l"], fingers, nets[letter]) for letter in pattern]
         devices += [(kind, w, entry["l"], fingers, dummy)] * dummies
-        return ["da", "db", "ga", "gb", "s", bulk], devices
+        return ["da", "db", "ga", "gb"] + list(dict.fromkeys([source_a, source_b])) + [bulk], devices
     if primitive == "cascoded_mirror":
         kind = entry["kind"]
         bulk = "vss" if kind == "nmos" else "vdd"

@@ -5,8 +5,8 @@ import klayout.db as db
 
 from .geometry import Drawing
 from .kit import load_kit
-from .primitives import (capacitor_array, cascoded_mirror, common_centroid_pair, guarded_device, segmented_resistor,
-                         transmission_gate)
+from .primitives import (PrimitiveError, capacitor_array, cascoded_mirror, common_centroid_pair, guarded_device,
+                         matched_rows, segmented_resistor, transmission_gate)
 
 
 def read_table(path):
@@ -34,7 +34,8 @@ def draw_entry(drawing, entry):
                                  entry.get("fingers", 1), entry.get("ring", 0.5), entry.get("well_ring", 1.0), name=name)
     if primitive == "common_centroid_pair":
         return common_centroid_pair(drawing, entry["kind"], entry["w"], entry["l"], entry.get("fingers", 2),
-                                    entry.get("pattern", "ABBA"), entry.get("dummies", 1), entry.get("ring"), name=name)
+                                    entry.get("pattern", "ABBA"), entry.get("dummies", 1), entry.get("ring"),
+                                    entry.get("sources", "shared"), name=name)
     if primitive == "cascoded_mirror":
         return cascoded_mirror(drawing, entry["kind"], entry["w"], entry["l"], entry["wc"], entry["lc"], entry["ratios"],
                                entry.get("fingers", 1), entry.get("pattern"), entry.get("dummies", 1), entry.get("ring"),
@@ -45,7 +46,31 @@ def draw_entry(drawing, entry):
     if primitive == "capacitor_array":
         return capacitor_array(drawing, entry["unit"], entry["assignment"], entry.get("capacitors", "AB"),
                                entry.get("dummy_ring", 1), name=name)
+    if primitive == "matched_rows":
+        return matched_rows(drawing, entry["kind"], table_rows(entry), entry.get("dummies", 1), entry.get("ring"),
+                            entry.get("top_nets"), entry.get("bottom_nets"), name=name)
     raise ValueError(f"cell {name} names no known primitive ({primitive!r})")
+
+
+def table_units(units, name):
+    """Units written as 'source drain gate', one string a unit."""
+    if not isinstance(units, list):
+        raise PrimitiveError(f"cell {name}: units {units!r} is not a list")
+    parsed = []
+    for unit in units:
+        words = unit.split() if isinstance(unit, str) else []
+        if len(words) != 3:
+            raise PrimitiveError(f"cell {name}: unit {unit!r} is not 'source drain gate'")
+        parsed.append(dict(zip(("source", "drain", "gate"), words)))
+    return parsed
+
+
+def table_rows(entry):
+    rows = entry.get("rows")
+    if not isinstance(rows, list) or not rows:
+        raise PrimitiveError(f"cell {entry.get('name')}: rows must be a list of tables")
+    return [(row["w"], row["l"], row.get("fingers", 1), table_units(row.get("units"), entry.get("name")))
+            for row in rows]
 
 
 def build_table(table, out, only=(), kit_name="ihp-sg13g2"):

@@ -44,6 +44,14 @@ class Terminal:
 class Placed:
     cell: db.Cell
     terminals: dict = field(default_factory=dict)
+    # net -> every piece of metal of the net that a level above may reach, where a label marks only one
+    pieces: dict = field(default_factory=dict)
+
+    def reachable(self):
+        pieces = {net: list(boxes) for net, boxes in self.pieces.items()}
+        for net, terminal in self.terminals.items():
+            pieces.setdefault(net, [terminal])
+        return pieces
 
 
 class Drawing:

@@ -1,13 +1,38 @@
 from ..devices import check_mos
 from ..geometry import Placed
 from .base import BULK, NTAP_WIDTH, PrimitiveError, check_fingers, check_kind, check_width
-from .rows import Row, ringed_row
+from .rows import Row, ringed_row, row_pieces
 
 
-def common_centroid_pair(drawing, kind, w, l, fingers=2, pattern="ABBA", dummies=1, ring=None, name=None):
+SOURCES = ("shared", "split")
+
+
+def pair_nets(kind, sources="shared"):
+    """Nets of A, B and the dummies; with split sources each device has its own source sa or sb."""
+    if sources not in SOURCES:
+        raise PrimitiveError(f"sources {sources!r} is not shared or split")
+    bulk = BULK[kind]
+    source_a, source_b = ("s", "s") if sources == "shared" else ("sa", "sb")
+    nets = {"A": {"source": source_a, "drain": "da", "gate": "ga"},
+            "B": {"source": source_b, "drain": "db", "gate": "gb"}}
+    return nets, {"source": bulk, "drain": bulk, "gate": bulk}
+
+
+def pair_tracks(kind, sources="shared"):
+    """Track order above and below the row. Bulk tracks close each group, and with split sources sa and sb lie
+    between da and db, so that each drain and each source has the same neighbours as its twin."""
+    bulk = BULK[kind]
+    middle = ["s"] if sources == "shared" else ["sa", "sb"]
+    return [bulk, "da"] + middle + ["db", bulk], [bulk, "ga", "gb", bulk]
+
+
+def common_centroid_pair(drawing, kind, w, l, fingers=2, pattern="ABBA", dummies=1, ring=None, sources="shared",
+                         name=None):
     """Two matched devices A and B in one row after pattern, with dummies at both ends, inside their guard ring.
-    Each device has fingers gate fingers of width w, shared equally among its segments of the pattern."""
+    Each device has fingers gate fingers of width w, shared equally among its segments of the pattern. The
+    sources are one net s, or with sources 'split' two nets sa and sb."""
     check_kind(kind)
+    nets, dummy = pair_nets(kind, sources)
     pattern = pattern.upper()
     if not pattern or set(pattern) - {"A", "B"}:
         raise PrimitiveError(f"pattern {pattern!r} is not made of A and B")
@@ -27,17 +52,13 @@ def common_centroid_pair(drawing, kind, w, l, fingers=2, pattern="ABBA", dummies
         raise PrimitiveError(f"{fingers} fingers a device do not share out over the {segments_a} segments of {pattern}")
     per_segment = fingers // segments_a
     check_mos(drawing.kit, kind, w * per_segment, l, per_segment)
-    bulk = BULK[kind]
-    nets = {"A": {"source": "s", "drain": "da", "gate": "ga"},
-            "B": {"source": "s", "drain": "db", "gate": "gb"}}
-    dummy = {"source": bulk, "drain": bulk, "gate": bulk}
+    top_nets, bottom_nets = pair_tracks(kind, sources)
     segments = [dummy] * dummies + [nets[letter] for letter in pattern] + [dummy] * dummies
     with drawing.new_cell(name or f"pair_{kind}") as cell:
         row = Row(drawing, cell, kind, w, l, per_segment, segments, 0.0)
-        # bulk tracks on both sides of each signal group give da and db, ga and gb the same neighbours
-        terminals, *_ = ringed_row(drawing, cell, row, kind, ring,
-                                top_nets=[bulk, "da", "s", "db", bulk], bottom_nets=[bulk, "ga", "gb", bulk])
-    return Placed(cell, terminals)
+        terminals, inner, above, below = ringed_row(drawing, cell, row, kind, ring, top_nets=top_nets,
+                                                    bottom_nets=bottom_nets)
+    return Placed(cell, terminals, row_pieces(terminals, inner, above + below, BULK[kind]))
 
 
 def centroid_matched(pattern):

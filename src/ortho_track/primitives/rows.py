@@ -1,6 +1,7 @@
 import klayout.db as db
 
 from ..devices import place_mos
+from ..geometry import Terminal
 from ..kit import KitError
 from .base import BULK, RING_GAP, SEGMENT_GAP, TRACK, TRACK_SPACE, PrimitiveError
 from .guards import draw_guard
@@ -191,3 +192,15 @@ def ringed_row(drawing, cell, rows, ring_kind, width, box=None, top_nets=None, b
         if row.kind == "pmos":
             implant_gates(drawing, cell, row)
     return terminals, inner, above, below
+
+
+def row_pieces(terminals, inner, tracks, bulk, inner_nets=()):
+    """Each signal track across the inside of the ring, and the labelled ring sides, by net."""
+    pieces = {}
+    for net, y in tracks:
+        if net == bulk or net in inner_nets:
+            continue
+        pieces.setdefault(net, []).append(Terminal("Metal2", track_box(y, inner.left, inner.right)))
+    for net, terminal in terminals.items():
+        pieces.setdefault(net, [terminal])
+    return pieces
