@@ -72,7 +72,19 @@ Transmission gate
 Common-centroid pair
 --------------------
 
-``common_centroid_pair(drawing, kind, w, l, fingers, pattern, dummies, ring)`` places one PCell segment for each letter of ``pattern`` and ``dummies`` segments of the same size at both ends. Each device has ``fingers`` gate fingers of width ``w``, shared equally among its segments, so its total width is ``w`` times ``fingers``. The pattern must hold as many A as B and give both one centroid (ABBA, ABBAABBA), and ``fingers`` must be a multiple of the count of A. The ring is 0.5 um wide around an NMOS pair and 1 um around a PMOS pair unless ``ring`` is given. Sources join on track ``s``, drains on ``da`` and ``db``, gates on ``ga`` and ``gb``. The tracks above the row run bulk, ``da``, ``s``, ``db``, bulk and those below run bulk, ``ga``, ``gb``, bulk, so that both drains and both gates have the same neighbours. The dummies have gate, source and drain on the bulk tracks next to the row, and every bulk track is tied to the guard ring at both of its ends. In the extraction of pair_n_w2_l1_f4_abba by ``signoff run signoff/primitives.toml``, da and db carry 7.97 and 8.11 fF of wiring capacitance, ga and gb 9.85 and 9.95 fF, and the capacitance between da and db is 0.04 fF. An NMOS pair sits in a p+ ring (bulk ``vss``) and a PMOS pair in an n-well with an n+ ring (bulk ``vdd``).
+``common_centroid_pair(drawing, kind, w, l, fingers, pattern, dummies, ring, sources)`` places one PCell segment for each letter of ``pattern`` and ``dummies`` segments of the same size at both ends. Each device has ``fingers`` gate fingers of width ``w``, shared equally among its segments, so its total width is ``w`` times ``fingers``. The pattern must hold as many A as B and give both one centroid (ABBA, ABBAABBA), and ``fingers`` must be a multiple of the count of A. The ring is 0.5 um wide around an NMOS pair and 1 um around a PMOS pair unless ``ring`` is given. Sources join on track ``s``, drains on ``da`` and ``db``, gates on ``ga`` and ``gb``. The tracks above the row run bulk, ``da``, ``s``, ``db``, bulk and those below run bulk, ``ga``, ``gb``, bulk, so that both drains and both gates have the same neighbours. The dummies have gate, source and drain on the bulk tracks next to the row, and every bulk track is tied to the guard ring at both of its ends. In the extraction of pair_n_w2_l1_f4_abba by ``signoff run signoff/primitives.toml``, da and db carry 7.97 and 8.11 fF of wiring capacitance, ga and gb 9.85 and 9.95 fF, and the capacitance between da and db is 0.04 fF. An NMOS pair sits in a p+ ring (bulk ``vss``) and a PMOS pair in an n-well with an n+ ring (bulk ``vdd``).
+
+With ``sources="split"`` each device keeps its own source track, ``sa`` for A and ``sb`` for B, for a degenerated pair whose sources go to separate tails and to the two ends of a resistor (M1 and M2 of the track-and-hold). The tracks above the row then run bulk, ``da``, ``sa``, ``sb``, ``db``, bulk, so that each source lies between its own drain and its twin's source and both sources, like both drains, have the same neighbours. The segments of A and B are separate PCells, so no diffusion is shared between the two sources. In the extraction of pair_n_w4_l1_f4_abba_split by ``signoff extract signoff/primitives.toml``, sa and sb carry 10.14 and 9.72 fF of wiring capacitance, da and db 8.41 and 8.70 fF, and ga and gb 11.02 and 11.12 fF. Each drain couples 4.0 to 4.1 fF to its own source and the two sources couple 4.12 fF to each other, while a drain couples 0.04 to 0.07 fF to the other device's source. A value of ``sources`` other than ``shared`` or ``split`` is refused.
+
+Matched rows
+------------
+
+``matched_rows(drawing, kind, rows, dummies, ring, top_nets, bottom_nets)`` places rows of unit devices of one kind side by side inside one guard ring, each row with ``dummies`` units at both ends. A row is ``(w, l, fingers, units)``: every unit is one PCell of ``fingers`` fingers of width ``w``, and a dictionary gives its source, drain and gate nets. A schematic device of W and ng is drawn as one or more units in parallel, which LVS merges, so the units of several devices can be interleaved in one row (the tail sources of the track-and-hold's first stage, or a bias mirror). Every source and drain net gets a Metal2 track above the rows and every gate net one below, in the order of ``top_nets`` and ``bottom_nets`` when given, which must name exactly the nets of the rows. A diode-connected device has its drain above and its gate below, and the two tracks are joined by the cell that places the rows. In a table a unit is written ``"source drain gate"``.
+
+Assembly of cells
+-----------------
+
+A cell of a block is drawn by placing primitives and joining their nets (``ortho_track.assembly``). Every primitive returns the pieces of metal that a level above may reach: each signal track across the inside of its ring, each resistor head and the labelled ring side of its bulk. ``Assembly.place`` puts a child at a given corner, optionally mirrored, and maps each of its terminals to a net of the cell. The labels of the child are removed, so that only the top cell names nets and an open between two pieces cannot be hidden by a shared label. ``Assembly.route`` joins the pieces of each net on one Metal3 column with a Via2 on each Metal2 piece, or a Via1, a Metal2 pad and a Via2 on a Metal1 piece. Where no column crosses every piece, each piece gets a Metal3 stub up to a Metal4 trunk of its own in a channel above the children. A column keeps its space to every Metal3 shape, and a pad to every Metal2 shape of the children. Every port is labelled on Metal3, and its column runs up to the channel, so that a finished cell can be placed in another (``Assembly.placed``) and its ports carried on to trunks there. ``ortho_track.blocks`` reads the cell's ports and its children from ``layout/track_hold/NAME.toml``.
 
 Cascoded current mirror
 -----------------------
@@ -184,6 +196,9 @@ Every size is a cell of its own in ``layout/primitives.toml``, drawn by ``layout
    * - pair_p_w2_l1_f4_abba
      - PMOS, L 1 um, four 2 um fingers a device, ABBA, two dummies each end (8/1 um a device)
      - 376.4
+   * - pair_n_w4_l1_f4_abba_split
+     - NMOS, L 1 um, four 4 um fingers a device, ABBA, one dummy each end, split sources (16/1 um a device, M1 and M2 of the track-and-hold)
+     - 297.2
    * - mirror_n_r4
      - NMOS, mirror 2/2 um and cascode 2/1 um a unit, one output of ratio 4 (BBABB), one dummy each end (the track-and-hold bias, 10 uA in and 40 uA out)
      - 423.1

@@ -21,6 +21,8 @@ LAYERS = {
     "MIM": ("MIM", "drawing"),
 }
 TAP_NAMES = {"p": "p+", "n": "n+"}
+# a block has no rows of its own; its children are checked by their own entries
+BLOCK_RINGS = {"nmos": ["p"], "pmos": ["n"], "rppd": ["p"]}
 
 
 class CheckError(ValueError):
@@ -86,9 +88,36 @@ def plan(entry):
             rows = [RowPlan(columns, columns if index < ring or index >= ring + len(assignment) else ring)
                     for index in range(len(assignment) + 2 * ring)]
             return Plan({}, {"cmim": rows})
+        if primitive == "matched_rows":
+            return matched_plan(entry)
+        if primitive == "block":
+            kinds = entry.get("kinds", ["nmos", "pmos"])
+            unknown = sorted(set(kinds) - set(BLOCK_RINGS))
+            if not kinds or unknown:
+                raise CheckError(f"block {entry.get('name')!r} lists device kinds {kinds!r}; "
+                                 f"they must be some of {', '.join(BLOCK_RINGS)}")
+            return Plan({kind: BLOCK_RINGS[kind] for kind in kinds}, {})
     except (KeyError, TypeError, IndexError, ValueError) as error:
         raise CheckError(f"table entry {entry.get('name')!r} cannot be read: {error}") from error
     raise CheckError(f"table entry {entry.get('name')!r} names no primitive that the check knows ({primitive!r})")
+
+
+def matched_plan(entry):
+    """Rows of one gate length lie side by side in one band, so they are checked as one row."""
+    kind = entry["kind"]
+    dummies = entry.get("dummies", 1)
+    groups = []
+    for row in entry["rows"]:
+        count = len(row["units"]) + 2 * dummies
+        fingers = row.get("fingers", 1)
+        if groups and groups[-1].length == row["l"]:
+            if groups[-1].fingers != fingers:
+                raise CheckError(f"table entry {entry.get('name')!r} has rows of one length with different "
+                                 f"finger counts, which the check cannot tell apart")
+            groups[-1].count += count
+            continue
+        groups.append(RowPlan(count, dummies, fingers, row["l"]))
+    return Plan({kind: ["p" if kind == "nmos" else "n"]}, {kind: groups})
 
 
 class Shapes:
@@ -311,13 +340,26 @@ def check_file(path, entries, kit):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Checks the guard rings and end dummies of built cells against their table.")
     parser.add_argument("gds", nargs="+")
-    parser.add_argument("--table", default="layout/primitives.toml")
+    parser.add_argument("--table", action="append", help="a table of cells; may be given more than once "
+                        "(default layout/primitives.toml)")
     args = parser.parse_args(argv)
+    tables = args.table or ["layout/primitives.toml"]
+    entries = {}
+    for table in tables:
+        try:
+            read = {entry["name"]: entry for entry in read_table(table)}
+        except (OSError, ValueError, KeyError) as error:
+            print(f"FAIL  {table}: {error}")
+            return 1
+        twice = sorted(set(read) & set(entries))
+        if twice:
+            print(f"FAIL  {table}: cell {twice[0]} is named in another table too")
+            return 1
+        entries.update(read)
     try:
-        entries = {entry["name"]: entry for entry in read_table(args.table)}
         kit = load_kit()
     except (OSError, ValueError, KeyError) as error:
-        print(f"FAIL  {args.table}: {error}")
+        print(f"FAIL  kit: {error}")
         return 1
     failed = checked = 0
     for path in args.gds:

@@ -1,0 +1,228 @@
+import klayout.db as db
+
+from .geometry import Placed, Terminal
+from .kit import METALS
+
+# Metal3 columns run vertically and Metal4 trunks horizontally, both at one width and pitch
+WIDTH = 0.30
+PITCH = 0.60
+# least length of a column, which keeps it above Metal3's least area with a via at each end
+LEAST_RUN = 0.60
+# trunks start this far above the highest child
+CHANNEL_GAP = 1.0
+LABELS = ("pin", "text")
+SUPPLIES = ("vdd", "vss")
+
+
+class AssemblyError(ValueError):
+    pass
+
+
+def strip_labels(drawing, cell):
+    """Remove pins and texts from cell and every cell below it, so that only the level above names nets."""
+    layers = [drawing.index(metal, purpose) for metal in METALS for purpose in LABELS]
+    for index in [cell.cell_index()] + list(cell.called_cells()):
+        for layer in layers:
+            drawing.layout.cell(index).shapes(layer).clear()
+
+
+def _crosses(box, x):
+    return box.left + WIDTH / 2 - 1e-9 <= x <= box.right - WIDTH / 2 + 1e-9
+
+
+class Assembly:
+    """A cell of placed child cells whose nets meet on Metal3 columns, and where one column cannot reach every
+    piece of a net, on a Metal4 trunk in a channel above the children."""
+
+    def __init__(self, drawing, name, ports):
+        if len(set(ports)) != len(ports):
+            raise AssemblyError(f"cell {name} names a port twice")
+        self.drawing = drawing
+        self.cell = drawing.layout.create_cell(name)
+        self.ports = list(ports)
+        self.pieces = {}
+        self.obstacles = {metal: db.Region() for metal in ("Metal2", "Metal3", "Metal4")}
+        self.columns = []
+        self.trunks = 0
+        self.labels = {}
+
+    def place(self, placed, x, y, nets, mirror=False):
+        """Place a child with its lower left corner at (x, y); nets maps each of its terminals to a net of this
+        cell. A supply terminal keeps its name unless mapped. With mirror the child is flipped about its
+        vertical axis."""
+        drawing = self.drawing
+        reachable = placed.reachable()
+        unknown = sorted(set(nets) - set(reachable))
+        if unknown:
+            raise AssemblyError(f"{placed.cell.name} has no terminal {unknown[0]}")
+        missing = sorted(net for net in reachable if net not in nets and net not in SUPPLIES)
+        if missing:
+            raise AssemblyError(f"terminal {missing[0]} of {placed.cell.name} is given no net")
+        strip_labels(drawing, placed.cell)
+        bbox = placed.cell.dbbox()
+        if mirror:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(drawing.snap(x + bbox.right), drawing.snap(y - bbox.bottom)))
+        else:
+            trans = db.DTrans(db.DVector(drawing.snap(x - bbox.left), drawing.snap(y - bbox.bottom)))
+        self.cell.insert(db.DCellInstArray(placed.cell.cell_index(), trans))
+        for terminal, boxes in reachable.items():
+            net = nets.get(terminal, terminal)
+            for piece in boxes:
+                self.pieces.setdefault(net, []).append(Terminal(piece.layer, piece.box.transformed(trans)))
+        dbu = drawing.layout.dbu
+        for metal, region in self.obstacles.items():
+            shapes = db.Region(placed.cell.begin_shapes_rec(drawing.index(metal)))
+            region.insert(shapes.transformed(db.ICplxTrans(db.DCplxTrans(trans), dbu)))
+        return bbox.transformed(trans)
+
+    def extent(self):
+        return self.cell.dbbox()
+
+    def route(self, order=None):
+        """Join the pieces of every net with more than one, and give every port a column to carry its label."""
+        nets = order or sorted(self.pieces)
+        missing = [port for port in self.ports if port not in self.pieces]
+        if missing:
+            raise AssemblyError(f"port {missing[0]} of {self.cell.name} reaches no child")
+        channel = self.extent().top + CHANNEL_GAP
+        self.channel = channel
+        for net in nets:
+            pieces = self.pieces[net]
+            if len(pieces) < 2 and net not in self.ports:
+                continue
+            column = self._one_column(net, pieces)
+            if column is not None:
+                continue
+            y = self.drawing.snap(channel + self.trunks * PITCH + WIDTH / 2)
+            self.trunks += 1
+            stubs = []
+            for piece in pieces:
+                if piece.layer == "Metal3":
+                    stubs.append(self._extend(net, piece, y))
+                    continue
+                x = self._free_x(piece.box, min(piece.box.center().y, y), max(piece.box.center().y, y),
+                                 piece.layer == "Metal1")
+                if x is None:
+                    raise AssemblyError(f"no free column reaches {net} at {piece.box} in {self.cell.name}")
+                self._column(net, x, [piece], top=y)
+                stubs.append(x)
+            self._trunk(y, stubs)
+
+    def _extend(self, net, piece, y):
+        """A child's own Metal3 column carried on up to the trunk at y."""
+        drawing = self.drawing
+        x = drawing.snap(piece.box.center().x)
+        half = piece.box.width() / 2
+        box = db.DBox(x - half, piece.box.top - WIDTH, x + half, y + WIDTH / 2)
+        above = db.DBox(x - half, piece.box.top + drawing.rule("Mn_b") + drawing.kit.grid, x + half, y + WIDTH / 2)
+        if above.height() > 0 and self._blocked("Metal3", above):
+            raise AssemblyError(f"the column of {net} at x {x:.3f} cannot reach its trunk in {self.cell.name}")
+        drawn = drawing.box(self.cell, "Metal3", box)
+        self.obstacles["Metal3"].insert(db.Region(drawn.to_itype(drawing.layout.dbu)))
+        if net in self.ports and net not in self.labels:
+            self.labels[net] = drawing.label(self.cell, net, "Metal3", db.DBox(x - half, y - WIDTH / 2, x + half,
+                                                                               y + WIDTH / 2))
+        return x
+
+    def placed(self):
+        """The finished block as a child of another: its ports, each reachable on its labelled column."""
+        cell = self.finish()
+        terminals = {net: Terminal("Metal3", self._column_of(net)) for net in self.ports}
+        return Placed(cell, terminals)
+
+    def _column_of(self, net):
+        label = self.labels[net].box
+        dbu = self.drawing.layout.dbu
+        shapes = db.Region(self.cell.shapes(self.drawing.index("Metal3"))).merged()
+        for polygon in shapes.interacting(db.Region(label.to_itype(dbu))).each():
+            return polygon.bbox().to_dtype(dbu)
+        raise AssemblyError(f"the label of {net} lies on no Metal3 of {self.cell.name}")
+
+    def _one_column(self, net, pieces):
+        if any(piece.layer == "Metal3" for piece in pieces):
+            return None
+        left = max(piece.box.left for piece in pieces)
+        right = min(piece.box.right for piece in pieces)
+        if right - left < WIDTH - 1e-9:
+            return None
+        span = db.DBox(left, 0, right, 1)
+        low = min(piece.box.center().y for piece in pieces)
+        high = max(piece.box.center().y for piece in pieces)
+        # a port's column runs up to the channel, so that a level above can carry it on to a trunk
+        top = self.channel if net in self.ports else None
+        x = self._free_x(span, low, top or high, any(piece.layer == "Metal1" for piece in pieces))
+        if x is None:
+            return None
+        self._column(net, x, pieces, top=top)
+        return x
+
+    def _free_x(self, span, low, high, pads=False):
+        """The leftmost column inside span that keeps its space to every Metal3 shape from low to high and, where
+        it lands on Metal1, whose Metal2 pads keep theirs."""
+        x = self.drawing.snap(span.left + WIDTH / 2)
+        while x <= span.right - WIDTH / 2 + 1e-9:
+            top = max(high, low + LEAST_RUN)
+            if not self._blocked("Metal3", db.DBox(x - WIDTH / 2, low - WIDTH / 2, x + WIDTH / 2, top + WIDTH / 2)):
+                if not pads or not any(self._blocked("Metal2", self._pad(x, y)) for y in (low, high)):
+                    return x
+            x = self.drawing.snap(x + PITCH / 2)
+        return None
+
+    def _blocked(self, metal, box):
+        # a shape closer than the metal's space
+        grow = self.drawing.rule("Mn_b")
+        dbu = self.drawing.layout.dbu
+        area = db.Region(box.enlarged(grow - 1e-4, grow - 1e-4).to_itype(dbu))
+        return not self.obstacles[metal].interacting(area).is_empty()
+
+    def _pad(self, x, y):
+        # Metal2 between a Via1 and a Via2, long enough in y for Metal2's least area
+        half = self.drawing.snap(self.drawing.rule("Mn_d") / WIDTH / 2 + self.drawing.kit.grid)
+        return db.DBox(x - WIDTH / 2, y - half, x + WIDTH / 2, y + half)
+
+    def _column(self, net, x, pieces, top=None):
+        drawing = self.drawing
+        ys = [piece.box.center().y for piece in pieces] + ([top] if top is not None else [])
+        bottom, high = min(ys), max(ys)
+        if high - bottom < LEAST_RUN:
+            high = bottom + LEAST_RUN
+        box = db.DBox(x - WIDTH / 2, bottom - WIDTH / 2, x + WIDTH / 2, high + WIDTH / 2)
+        drawing.box(self.cell, "Metal3", box)
+        self.obstacles["Metal3"].insert(db.Region(drawing.snapped(box).to_itype(drawing.layout.dbu)))
+        for piece in pieces:
+            self._drop(piece, x)
+        if net in self.ports and net not in self.labels:
+            self.labels[net] = drawing.label(self.cell, net, "Metal3",
+                                             db.DBox(x - WIDTH / 2, high - WIDTH / 2, x + WIDTH / 2, high + WIDTH / 2))
+
+    def _drop(self, piece, x):
+        drawing = self.drawing
+        y = piece.box.center().y
+        if not _crosses(piece.box, x):
+            raise AssemblyError(f"a column at x {x:.3f} misses the piece {piece.box}")
+        if piece.layer == "Metal1":
+            self._cut("Via1", x, y)
+            pad = drawing.box(self.cell, "Metal2", self._pad(x, y))
+            self.obstacles["Metal2"].insert(db.Region(pad.to_itype(drawing.layout.dbu)))
+        elif piece.layer != "Metal2":
+            raise AssemblyError(f"a column reaches Metal1 and Metal2 pieces, not {piece.layer}")
+        self._cut("Via2", x, y)
+
+    def _cut(self, via, x, y):
+        size = self.drawing.via_rules(via)[0]
+        self.drawing.box(self.cell, via, db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
+
+    def _trunk(self, y, stubs):
+        drawing = self.drawing
+        box = drawing.box(self.cell, "Metal4", db.DBox(min(stubs) - WIDTH / 2, y - WIDTH / 2, max(stubs) + WIDTH / 2,
+                                                       y + WIDTH / 2))
+        self.obstacles["Metal4"].insert(db.Region(box.to_itype(drawing.layout.dbu)))
+        for x in stubs:
+            self._cut("Via3", x, y)
+
+    def finish(self):
+        """The ports without a label, which must be none."""
+        missing = [port for port in self.ports if port not in self.labels]
+        if missing:
+            raise AssemblyError(f"port {missing[0]} of {self.cell.name} has no label")
+        return self.cell
