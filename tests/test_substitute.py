@@ -29,7 +29,7 @@ def test_extracted_cells_replace_the_schematics():
     text = built()
     assert "X0 a__t b vss rppd l=10u w=1u b=0 postsim=1" in body(text, "res_a")
     assert "XR1 a b vss rppd w=1u l=10u m=1 b=0" not in text
-    assert body(text, "stage") == body(BLOCK, "stage")
+    assert body(text, "th_stage1") == body(BLOCK, "th_stage1")
     assert body(text, "blk")[0] == ".subckt blk vdd vss inp outp outn"
 
 
@@ -74,11 +74,45 @@ def test_cell_not_in_netlist_fails():
 
 
 def test_halved_main_pairs():
-    text = substitute.halve_main_pairs(BLOCK)
+    text = substitute.halve_main_pairs(BLOCK, stage="th_stage1")
     assert sum("w=8u l=1u" in line for line in text.splitlines()) == 4
-    assert "XM3p out g s vss sg13_hv_nmos w=16u" in text
-    with pytest.raises(SubstituteError, match="XM2n"):
-        substitute.halve_main_pairs(BLOCK.replace("XM2n", "XM9n"))
+    assert "XM3p out g3p s vss sg13_hv_nmos w=16u" in text
+    with pytest.raises(SubstituteError, match="add up to 48 um"):
+        substitute.halve_main_pairs(BLOCK.replace("XM2n out g2n", "XM2n out g3p"))
+    with pytest.raises(SubstituteError, match="no subcircuit th_stage1"):
+        substitute.halve_main_pairs(BLOCK.replace("th_stage1", "stage"))
+
+
+def test_halved_extracted_stage():
+    text = substitute.substitute(BLOCK, ["th_stage1"], CASES / "extracted")
+    halved = substitute.halve_main_pairs(text)
+    assert sum(" w=2u l=1u" in line for line in halved.splitlines()) == 16
+    assert sum(" w=4u l=1u" in line for line in halved.splitlines()) == 5
+    assert "Cw0 g1p out 4.7e-16" in halved
+
+
+def test_halving_needs_a_width_in_um():
+    with pytest.raises(SubstituteError, match="gives no W in um"):
+        substitute.halve_main_pairs(BLOCK.replace("XM1n out g1n s1n vss sg13_hv_nmos w=16u",
+                                                  "XM1n out g1n s1n vss sg13_hv_nmos w=16e-6"))
+
+
+def test_wiring_allowance():
+    text = substitute.add_wiring(BLOCK, [("outp", 40e-15), ("mid", 2e-14)], block="blk")
+    lines = body(text, "blk")
+    assert lines[-3:] == ["Cwire_outp outp vss 4e-14", "Cwire_mid mid vss 2e-14", ".ends"]
+    with pytest.raises(SubstituteError, match="no net lost"):
+        substitute.add_wiring(BLOCK, [("lost", 1e-15)], block="blk")
+    with pytest.raises(SubstituteError, match="positive capacitance"):
+        substitute.add_wiring(BLOCK, [("outp", 0.0)], block="blk")
+    with pytest.raises(SubstituteError, match="no subcircuit track_hold"):
+        substitute.add_wiring(BLOCK, [("outp", 1e-15)])
+
+
+@pytest.mark.parametrize("text", ["outp", "=1e-15", "outp=big", "outp="])
+def test_garbled_wiring_argument(text):
+    with pytest.raises(Exception, match="NET=FARAD"):
+        substitute.wiring_argument(text)
 
 
 def test_command_line(tmp_path, capsys):

@@ -7,7 +7,11 @@ from pathlib import Path
 
 SUBSTRATE = "untied_substrate"
 GROUND = "0"
-MAIN_PAIRS = ("XM1p", "XM1n", "XM2p", "XM2n")
+STAGE = "th_stage1"
+BLOCK = "track_hold"
+MAIN_GATES = ("g1p", "g1n", "g2p", "g2n")
+# W of M1 and M2 together, four devices of 16 um
+MAIN_WIDTH_UM = 64.0
 
 # spare beyond the common-mode rows, kept for the top-level wiring
 SPARE_DEG = 5.0
@@ -121,16 +125,62 @@ def substitute(text, cells, folder):
     return "\n".join(lines) + "\n"
 
 
-def halve_main_pairs(text):
-    """W of M1 and M2 halved, the input-pair fault of the track-and-hold."""
-    def half(match):
-        return f"{match.group(1)}w={float(match.group(2)) / 2:g}u"
+def halve_main_pairs(text, stage=STAGE):
+    """W of M1 and M2 halved, the input-pair fault of the track-and-hold: every device of the first stage whose
+    gate is a main or feedback input, one line a device in the schematic or one a finger once extracted."""
+    lines = logical_lines(text)
+    found = subckts(lines)
+    if stage not in found:
+        raise SubstituteError(f"the netlist defines no subcircuit {stage}")
+    first, last, _ = found[stage]
+    total = 0.0
+    for index in range(first + 1, last - 1):
+        words = lines[index].split()
+        if len(words) < 6 or words[0][0].upper() not in "XM" or words[5] != "sg13_hv_nmos" or words[2] not in MAIN_GATES:
+            continue
+        match = re.search(r"(?<=\s)w=([0-9.]+(?:e[-+]?[0-9]+)?)u(?=\s|$)", lines[index])
+        if match is None:
+            raise SubstituteError(f"{words[0]} of {stage} gives no W in um: {lines[index]}")
+        width = float(match.group(1))
+        total += width
+        lines[index] = lines[index][:match.start()] + f"w={width / 2:g}u" + lines[index][match.end():]
+    if abs(total - MAIN_WIDTH_UM) > 1e-6:
+        raise SubstituteError(f"the devices of {stage} on {', '.join(MAIN_GATES)} add up to {total:g} um of W, "
+                              f"not the {MAIN_WIDTH_UM:g} um of M1 and M2")
+    return "\n".join(lines) + "\n"
 
-    for name in MAIN_PAIRS:
-        text, count = re.subn(rf"^({name} \S+ \S+ \S+ \S+ sg13_hv_nmos )w=([0-9.]+)u", half, text, flags=re.MULTILINE)
-        if count != 1:
-            raise SubstituteError(f"the netlist has {count} devices {name}, one expected")
-    return text
+
+def add_wiring(text, wiring, block=BLOCK):
+    """A capacitor from each named net of the block to vss, an allowance for wiring not yet drawn."""
+    lines = logical_lines(text)
+    found = subckts(lines)
+    if block not in found:
+        raise SubstituteError(f"the netlist defines no subcircuit {block}")
+    first, last, ports = found[block]
+    nets = set(ports)
+    for line in lines[first + 1:last - 1]:
+        nets.update(word for word in line.split()[1:] if "=" not in word)
+    added = []
+    for net, farad in wiring:
+        if net not in nets:
+            raise SubstituteError(f"{block} has no net {net} for a wiring allowance")
+        if not farad > 0:
+            raise SubstituteError(f"the wiring allowance of {net} must be a positive capacitance, not {farad!r}")
+        added.append(f"Cwire_{net} {net} vss {farad:g}")
+    lines[last - 1:last - 1] = ["* allowance for the top-level wiring"] + added
+    return "\n".join(lines) + "\n"
+
+
+def wiring_argument(text):
+    """NET=FARAD, for example outp=40e-15."""
+    net, _, value = text.partition("=")
+    try:
+        farad = float(value)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NET=FARAD") from error
+    if not net:
+        raise argparse.ArgumentTypeError(f"{text!r} is not NET=FARAD")
+    return net, farad
 
 
 # comparison of the benches with the schematic's
@@ -196,6 +246,9 @@ def main(argv=None):
     build.add_argument("--extracted", required=True)
     build.add_argument("--out", required=True)
     build.add_argument("--halved", help="a second netlist with W of M1 and M2 halved")
+    build.add_argument("--also", nargs="*", default=[], help="cells outside the table to replace too")
+    build.add_argument("--wiring", type=wiring_argument, action="append", default=[],
+                       help="NET=FARAD, a capacitor to vss on a net of the block, in both netlists")
     table = commands.add_parser("compare", help="schematic and extracted cells side by side")
     table.add_argument("schematic")
     table.add_argument("cells")
@@ -208,7 +261,9 @@ def main(argv=None):
             return 0
         if args.command == "build":
             text = Path(args.netlist).read_text()
-            result = substitute(text, used_cells(text, table_cells(args.table)), args.extracted)
+            result = substitute(text, used_cells(text, table_cells(args.table)) + args.also, args.extracted)
+            if args.wiring:
+                result = add_wiring(result, args.wiring)
             Path(args.out).write_text(result)
             if args.halved:
                 Path(args.halved).write_text(halve_main_pairs(result))

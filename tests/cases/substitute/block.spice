@@ -3,15 +3,15 @@
 + outn
 xr inp mid vss res_a
 xc mid outp mid outn vss cap_a
-xs1 mid outp vdd vss stage
+xs1 inp mid outp outn mid outp vdd vss th_stage1
 .ends
 
-.subckt stage g out vdd vss
-XM1p out g s vss sg13_hv_nmos w=16u l=1u ng=4 m=1
-XM1n out g s vss sg13_hv_nmos w=16u l=1u ng=4 m=1
-XM2p out g s vss sg13_hv_nmos w=16u l=1u ng=4 m=1
-XM2n out g s vss sg13_hv_nmos w=16u l=1u ng=4 m=1
-XM3p out g s vss sg13_hv_nmos w=16u l=1u ng=4 m=1
+.subckt th_stage1 g1p g1n g2p g2n g3p out vdd vss
+XM1p out g1p s1p vss sg13_hv_nmos w=16u l=1u ng=4 m=1
+XM1n out g1n s1n vss sg13_hv_nmos w=16u l=1u ng=4 m=1
+XM2p out g2p s2p vss sg13_hv_nmos w=16u l=1u ng=4 m=1
+XM2n out g2n s2n vss sg13_hv_nmos w=16u l=1u ng=4 m=1
+XM3p out g3p s vss sg13_hv_nmos w=16u l=1u ng=4 m=1
 .ends
 
 .subckt res_a a b vss
