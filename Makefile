@@ -23,6 +23,11 @@ BLOCK_VIEWS := $(wildcard xschem/track_hold/*.sch xschem/track_hold/*.sym)
 CONFIGS := primitives track_hold autozero_comparator
 LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)
 
+# the cells of the track-and-hold, each laid out by its script in layout/track_hold from the primitives of its table
+BLOCK_CELLS := th_stage1 th_outunit th_cmfb_main th_cmfb_aux th_bias th_clock th_inv1 th_inv2 th_inv4 th_inv_delay th_nand2
+BLOCK_TABLES := $(wildcard layout/track_hold/*.toml)
+BLOCK_GDS := $(BLOCK_CELLS:%=build/gds/%.gds)
+
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 BLOCKS := build/xschem/track_hold.spice
@@ -33,12 +38,22 @@ DECKS := $(BENCHES:%=build/benches/%.spice)
 
 all: signoff kit-lvs geometry-check rules
 
-layouts: $(GDS)
-netlists: $(NETLISTS) $(BLOCKS)
+layouts: $(GDS) $(BLOCK_GDS)
+netlists: $(NETLISTS) $(BLOCKS) $(BLOCK_CELLS:%=build/xschem/%.spice)
 benches: $(DECKS) build/benches/.spiceinit
 
 $(GDS) &: layout/primitives.py $(TABLE) $(LIBRARY)
 	$(KLAYOUT) -zz -r layout/primitives.py
+
+build/gds/th_%.gds: layout/track_hold/th_%.py $(BLOCK_TABLES) $(LIBRARY)
+	$(KLAYOUT) -zz -r $<
+
+# one script draws the five gates, which the clock generator places
+GATE_GDS := $(patsubst %,build/gds/%.gds,th_inv1 th_inv2 th_inv4 th_inv_delay th_nand2)
+$(GATE_GDS) &: layout/track_hold/th_gates.py $(BLOCK_TABLES) $(LIBRARY)
+	$(KLAYOUT) -zz -r layout/track_hold/th_gates.py
+
+build/gds/th_clock.gds: layout/track_hold/th_gates.py
 
 xschem/primitives/%.sch xschem/primitives/%.sym: $(TABLE) xschem/make_schematics.py $(LIBRARY)
 	$(PYTHON) xschem/make_schematics.py $(TABLE) xschem/primitives
@@ -52,6 +67,18 @@ build/xschem/track_hold.spice: $(BLOCK_VIEWS) $(NETLISTS) | $(XSCHEM_HOME)/.xsch
 	$(XSCHEM) -o build/xschem -N track_hold.spice xschem/track_hold/track_hold.sch > /dev/null
 	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for a track_hold instance"; rm -f $@; exit 1; }
 	@grep -q '^\.subckt track_hold ' $@ || { echo "xschem wrote no subcircuit for track_hold"; rm -f $@; exit 1; }
+
+build/xschem/th_%.spice: xschem/track_hold/th_%.sch $(BLOCK_VIEWS) $(NETLISTS) | $(XSCHEM_HOME)/.xschem
+	@mkdir -p build/xschem
+	$(XSCHEM) -o build/xschem -N th_$*.spice $< > /dev/null
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for an instance of th_$*"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt th_$* ' $@ || { echo "xschem wrote no subcircuit for th_$*"; rm -f $@; exit 1; }
+
+build/lvs/th_%.spice: xschem/track_hold/th_%.sch $(BLOCK_VIEWS) $(NETLISTS) | $(XSCHEM_HOME)/.xschem
+	@mkdir -p build/lvs
+	$(XSCHEM_RUN) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/lvs -N th_$*.spice $< > /dev/null
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for an instance of th_$*"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt th_$* ' $@ || { echo "xschem wrote no subcircuit for th_$*"; rm -f $@; exit 1; }
 
 # the kit's KLayout LVS reads devices as M, R and C lines, which xschem writes only for LVS
 build/lvs/%.spice: xschem/primitives/%.sch xschem/primitives/%.sym | $(XSCHEM_HOME)/.xschem
@@ -95,16 +122,16 @@ unit: .deps/.installed
 	$(RUN_PYTHON) -m pytest -q tests
 
 # a second view of every listed cell; a mismatch, a missing file or a crash fails
-kit-lvs: layouts $(LVS_NETLISTS) .deps/.installed
-	$(RUN_PYTHON) -m ortho_track.kitlvs --jobs 2 $(CELLS)
+kit-lvs: layouts $(LVS_NETLISTS) $(BLOCK_CELLS:%=build/lvs/%.spice) .deps/.installed
+	$(RUN_PYTHON) -m ortho_track.kitlvs --jobs 2 $(CELLS) $(BLOCK_CELLS)
 
 # a fault's build damages a GDS, so its command runs these with -o layouts, which keeps the damaged copy
 geometry-check: layouts .deps/.installed
-	@$(RUN_PYTHON) -m ortho_track.geometry_check --table $(TABLE) $(GDS) \
+	@$(RUN_PYTHON) -m ortho_track.geometry_check --table $(TABLE) $(BLOCK_TABLES:%=--table %) $(GDS) $(BLOCK_GDS) \
 	  > build/geometry-check.txt; status=$$?; cat build/geometry-check.txt; exit $$status
 
 rules: layouts .deps/.installed
-	@$(RUN_PYTHON) -m ortho_track.rules $(GDS) > build/rules.txt; \
+	@$(RUN_PYTHON) -m ortho_track.rules $(GDS) $(BLOCK_GDS) > build/rules.txt; \
 	  status=$$?; cat build/rules.txt; exit $$status
 
 test: unit kit-lvs geometry-check rules signoff datasheet-loop
@@ -138,16 +165,21 @@ loopcheck: build/benches/tb_th_loop.spice build/benches/tb_th_openloop.spice .de
 	$(RUN_PYTHON) benches/loopcheck.py --probe build/benches/tb_th_loop.spice \
 	  --openloop build/benches/tb_th_openloop.spice --out build/loopcheck
 
-# loop and cmloop benches with the block's primitive cells extracted, kept out of make test
+# loop and cmloop benches with the block's cells and primitive cells extracted, kept out of make test
 # signoff sim exits 1 on a missed row, so the comparison, which needs every figure, gives the verdict
 CELLS_OUT := build/extracted-cells
 SIM_NOTE := echo "signoff sim reported a missed row or a failed run"
+# top-level wiring not drawn yet: about 300 um of 0.3 um Metal3 on each output and 150 um on each output-stage
+# gate, at 0.066 fF/um to the substrate by the kit's Magic rules, doubled for crossings and neighbours
+WIRING := outp=40e-15 outn=40e-15 g6p=20e-15 g6n=20e-15
 .PHONY: extracted-cells
-extracted-cells: layouts build/xschem/track_hold.spice benches .deps/.installed
+extracted-cells: layouts netlists benches .deps/.installed
 	@rm -rf $(CELLS_OUT); mkdir -p $(CELLS_OUT)
 	cells=$$($(RUN_PYTHON) -m ortho_track.substitute cells build/xschem/track_hold.spice) && \
 	  signoff extract signoff/primitives.toml -j 8 --out $(CELLS_OUT)/extract --to $(CELLS_OUT)/cells $$cells
+	signoff extract signoff/track_hold.toml -j 8 --out $(CELLS_OUT)/extract-block --to $(CELLS_OUT)/cells $(BLOCK_CELLS)
 	$(RUN_PYTHON) -m ortho_track.substitute build build/xschem/track_hold.spice --extracted $(CELLS_OUT)/cells \
+	  --also $(BLOCK_CELLS) $(WIRING:%=--wiring %) \
 	  --out $(CELLS_OUT)/track_hold.spice --halved $(CELLS_OUT)/track_hold_halved.spice
 	signoff sim signoff/track_hold.toml loop cmloop --corner tt,slow,fast --schematic -j 8 \
 	  --out $(CELLS_OUT)/schematic || $(SIM_NOTE)

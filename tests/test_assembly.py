@@ -5,7 +5,7 @@ from ortho_track.assembly import Assembly, AssemblyError, strip_labels
 from ortho_track.blocks import BlockError, Children, block_entry, new_block, stack
 from ortho_track.build import PrimitiveError, table_units
 from ortho_track.geometry_check import CheckError, check_cell, plan
-from ortho_track.primitives import common_centroid_pair, matched_rows, segmented_resistor
+from ortho_track.primitives import common_centroid_pair, guarded_device, matched_rows, segmented_resistor
 
 VIAS = (("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"))
 TAIL = [(2.0, 2.0, 2, [{"source": "vss", "drain": "x", "gate": "bias"}, {"source": "vss", "drain": "y", "gate": "bias"}])]
@@ -320,3 +320,29 @@ def test_block_check_finds_a_device_outside_its_ring(drawing, kit):
     cell.insert(db.DCellInstArray(loose.cell.cell_index(), db.DTrans(db.DVector(0, -40))))
     problems, _ = check_cell(kit, drawing.layout, cell, entry)
     assert any("lie in no closed p+ ring" in problem for problem in problems)
+
+
+def test_guarded_device_gives_whole_tracks(drawing):
+    placed = guarded_device(drawing, "nmos", db.DBox(0, 0, 10, 6), 0.5, 2.0, 1.0)
+    label = placed.terminals["d"].box
+    track = placed.pieces["d"][0].box
+    assert track.height() == pytest.approx(label.height())
+    assert track.width() > 3 * label.width()
+
+
+def test_free_column_nearest_to_a_point(drawing):
+    block = Assembly(drawing, "block", ["x"])
+    span = db.DBox(0, 0, 10, 1)
+    assert block.free_x(span, 0, 5) == pytest.approx(0.15)
+    assert block.free_x(span, 0, 5, near=4.0) == pytest.approx(4.05)
+    block.obstacles["Metal3"].insert(db.Region(db.DBox(3.9, 0, 4.2, 5).to_itype(drawing.layout.dbu)))
+    assert block.free_x(span, 0, 5, near=4.0) == pytest.approx(3.45)
+
+
+def test_pads_only_where_a_column_lands_on_metal1(drawing):
+    block = Assembly(drawing, "block", ["x"])
+    span = db.DBox(0, 0, 1.0, 1)
+    block.obstacles["Metal2"].insert(db.Region(db.DBox(0, 4.8, 1.0, 5.1).to_itype(drawing.layout.dbu)))
+    # a Metal2 shape near the top end blocks a pad there, but no pad is wanted there
+    assert block.free_x(span, 0, 5, pads=[0.0]) is not None
+    assert block.free_x(span, 0, 5, pads=[0.0, 5.0]) is None

@@ -175,11 +175,13 @@ DECK = """.param vdd=3.3 ibias=10u
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.subckt th_stage1 g1p g1n g2p g2n g3p xa xb vss
 XM1p xa g1p s1p vss sg13_hv_nmos w=16u l=1u ng=4 m=1
 XM1n xb g1n s1n vss sg13_hv_nmos w=16u l=1u ng=4 m=1
 XM2p xb g2p s2p vss sg13_hv_nmos w=16u l=1u ng=4 m=1
 XM2n xa g2n s2n vss sg13_hv_nmos w=16u l=1u ng=4 m=1
 XM3p xb g3p s3 vss sg13_hv_nmos w=24u l=1u ng=4 m=1
+.ends
 XM1 b en a vss sg13_hv_nmos w=4u l=0.45u ng=2 m=1
 """
 
@@ -196,8 +198,8 @@ def test_corner_deck_and_halved_pairs():
 def test_deck_edits_refuse_a_missing_line():
     with pytest.raises(SizingError, match="cornerCAP"):
         sizing.corner_deck(DECK.replace(".lib cornerCAP.lib cap_typ\n", ""), sizing.CORNERS[0])
-    with pytest.raises(SizingError, match="XM2n"):
-        sizing.halve_main_pairs(DECK.replace("XM2n", "XM9n"))
+    with pytest.raises(SizingError, match="add up to 48 um"):
+        sizing.halve_main_pairs(DECK.replace("XM2n xa g2n", "XM2n xa g3n"))
 
 
 def test_chord_gm():

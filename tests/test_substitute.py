@@ -89,6 +89,7 @@ def test_halved_extracted_stage():
     assert sum(" w=2u l=1u" in line for line in halved.splitlines()) == 16
     assert sum(" w=4u l=1u" in line for line in halved.splitlines()) == 5
     assert "Cw0 g1p out 4.7e-16" in halved
+    assert "X0 out g1p__label6xt3 s1p vss sg13_hv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=2u l=1u" in halved
 
 
 def test_halving_needs_a_width_in_um():

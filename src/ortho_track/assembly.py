@@ -30,6 +30,11 @@ def _crosses(box, x):
     return box.left + WIDTH / 2 - 1e-9 <= x <= box.right - WIDTH / 2 + 1e-9
 
 
+def landings(pieces):
+    # heights at which a column lands on Metal1 and needs a Metal2 pad
+    return [piece.box.center().y for piece in pieces if piece.layer == "Metal1"]
+
+
 class Assembly:
     """A cell of placed child cells whose nets meet on Metal3 columns, and where one column cannot reach every
     piece of a net, on a Metal4 trunk in a channel above the children."""
@@ -98,24 +103,24 @@ class Assembly:
             stubs = []
             for piece in pieces:
                 if piece.layer == "Metal3":
-                    stubs.append(self._extend(net, piece, y))
+                    stubs.append(self.extend(net, piece, y))
                     continue
-                x = self._free_x(piece.box, min(piece.box.center().y, y), max(piece.box.center().y, y),
-                                 piece.layer == "Metal1")
+                x = self.free_x(piece.box, min(piece.box.center().y, y), max(piece.box.center().y, y),
+                                landings([piece]))
                 if x is None:
                     raise AssemblyError(f"no free column reaches {net} at {piece.box} in {self.cell.name}")
-                self._column(net, x, [piece], top=y)
+                self.column(net, x, [piece], top=y)
                 stubs.append(x)
-            self._trunk(y, stubs)
+            self.trunk(y, stubs)
 
-    def _extend(self, net, piece, y):
+    def extend(self, net, piece, y):
         """A child's own Metal3 column carried on up to the trunk at y."""
         drawing = self.drawing
         x = drawing.snap(piece.box.center().x)
         half = piece.box.width() / 2
         box = db.DBox(x - half, piece.box.top - WIDTH, x + half, y + WIDTH / 2)
         above = db.DBox(x - half, piece.box.top + drawing.rule("Mn_b") + drawing.kit.grid, x + half, y + WIDTH / 2)
-        if above.height() > 0 and self._blocked("Metal3", above):
+        if above.height() > 0 and self.blocked("Metal3", above):
             raise AssemblyError(f"the column of {net} at x {x:.3f} cannot reach its trunk in {self.cell.name}")
         drawn = drawing.box(self.cell, "Metal3", box)
         self.obstacles["Metal3"].insert(db.Region(drawn.to_itype(drawing.layout.dbu)))
@@ -150,37 +155,44 @@ class Assembly:
         high = max(piece.box.center().y for piece in pieces)
         # a port's column runs up to the channel, so that a level above can carry it on to a trunk
         top = self.channel if net in self.ports else None
-        x = self._free_x(span, low, top or high, any(piece.layer == "Metal1" for piece in pieces))
+        x = self.free_x(span, low, top or high, landings(pieces))
         if x is None:
             return None
-        self._column(net, x, pieces, top=top)
+        self.column(net, x, pieces, top=top)
         return x
 
-    def _free_x(self, span, low, high, pads=False):
-        """The leftmost column inside span that keeps its space to every Metal3 shape from low to high and, where
-        it lands on Metal1, whose Metal2 pads keep theirs."""
+    def free_x(self, span, low, high, pads=(), near=None):
+        """A column inside span that keeps its space to every Metal3 shape from low to high, and whose Metal2 pads
+        at the heights in pads, where it lands on Metal1, keep theirs: the one nearest to near, or the leftmost."""
+        candidates = []
         x = self.drawing.snap(span.left + WIDTH / 2)
         while x <= span.right - WIDTH / 2 + 1e-9:
-            top = max(high, low + LEAST_RUN)
-            if not self._blocked("Metal3", db.DBox(x - WIDTH / 2, low - WIDTH / 2, x + WIDTH / 2, top + WIDTH / 2)):
-                if not pads or not any(self._blocked("Metal2", self._pad(x, y)) for y in (low, high)):
-                    return x
+            candidates.append(x)
             x = self.drawing.snap(x + PITCH / 2)
+        if near is not None:
+            candidates.sort(key=lambda x: abs(x - near))
+        top = max(high, low + LEAST_RUN)
+        for x in candidates:
+            if self.blocked("Metal3", db.DBox(x - WIDTH / 2, low - WIDTH / 2, x + WIDTH / 2, top + WIDTH / 2)):
+                continue
+            if any(self.blocked("Metal2", self.pad(x, y)) for y in pads):
+                continue
+            return x
         return None
 
-    def _blocked(self, metal, box):
+    def blocked(self, metal, box):
         # a shape closer than the metal's space
         grow = self.drawing.rule("Mn_b")
         dbu = self.drawing.layout.dbu
         area = db.Region(box.enlarged(grow - 1e-4, grow - 1e-4).to_itype(dbu))
         return not self.obstacles[metal].interacting(area).is_empty()
 
-    def _pad(self, x, y):
+    def pad(self, x, y):
         # Metal2 between a Via1 and a Via2, long enough in y for Metal2's least area
         half = self.drawing.snap(self.drawing.rule("Mn_d") / WIDTH / 2 + self.drawing.kit.grid)
         return db.DBox(x - WIDTH / 2, y - half, x + WIDTH / 2, y + half)
 
-    def _column(self, net, x, pieces, top=None):
+    def column(self, net, x, pieces, top=None):
         drawing = self.drawing
         ys = [piece.box.center().y for piece in pieces] + ([top] if top is not None else [])
         bottom, high = min(ys), max(ys)
@@ -202,7 +214,7 @@ class Assembly:
             raise AssemblyError(f"a column at x {x:.3f} misses the piece {piece.box}")
         if piece.layer == "Metal1":
             self._cut("Via1", x, y)
-            pad = drawing.box(self.cell, "Metal2", self._pad(x, y))
+            pad = drawing.box(self.cell, "Metal2", self.pad(x, y))
             self.obstacles["Metal2"].insert(db.Region(pad.to_itype(drawing.layout.dbu)))
         elif piece.layer != "Metal2":
             raise AssemblyError(f"a column reaches Metal1 and Metal2 pieces, not {piece.layer}")
@@ -212,7 +224,7 @@ class Assembly:
         size = self.drawing.via_rules(via)[0]
         self.drawing.box(self.cell, via, db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
 
-    def _trunk(self, y, stubs):
+    def trunk(self, y, stubs):
         drawing = self.drawing
         box = drawing.box(self.cell, "Metal4", db.DBox(min(stubs) - WIDTH / 2, y - WIDTH / 2, max(stubs) + WIDTH / 2,
                                                        y + WIDTH / 2))

@@ -136,7 +136,9 @@ def halve_main_pairs(text, stage=STAGE):
     total = 0.0
     for index in range(first + 1, last - 1):
         words = lines[index].split()
-        if len(words) < 6 or words[0][0].upper() not in "XM" or words[5] != "sg13_hv_nmos" or words[2] not in MAIN_GATES:
+        # with wire resistance, a piece of a net is named NET__SUFFIX
+        gate = words[2].split("__")[0] if len(words) > 2 else ""
+        if len(words) < 6 or words[0][0].upper() not in "XM" or words[5] != "sg13_hv_nmos" or gate not in MAIN_GATES:
             continue
         match = re.search(r"(?<=\s)w=([0-9.]+(?:e[-+]?[0-9]+)?)u(?=\s|$)", lines[index])
         if match is None:

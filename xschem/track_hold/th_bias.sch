@@ -72,3 +72,29 @@ C {lab_pin.sym} 1220 530 0 0 {name=l53 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1180 500 0 0 {name=l54 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1220 470 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 500 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=Mdn l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 30 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 0 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=Mdn1 l=0.45u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 0 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 30 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 0 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=Mdp l=1u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 0 0 0 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 30 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 0 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=Mdp1 l=1.5u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 0 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 30 0 0 {name=l71 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 0 0 0 {name=l72 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=Mdp2 l=0.4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2380 0 0 0 {name=l74 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 30 0 0 {name=l75 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 0 0 0 {name=l76 sig_type=std_logic lab=vdd}
+T {end dummies of the layout, all terminals on the rail} 1440 -80 0 0 0.3 0.3 {}

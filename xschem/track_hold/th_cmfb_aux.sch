@@ -35,3 +35,19 @@ C {lab_pin.sym} 980 30 0 0 {name=l23 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 940 0 0 0 {name=l24 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 980 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l26 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=Mdn1 l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1180 0 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 30 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=Mdn2 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 30 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 0 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1680 0 0 0 {name=Mdp l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1660 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 30 0 0 {name=l37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
+T {end dummies of the layout, all terminals on the rail} 1200 -80 0 0 0.3 0.3 {}

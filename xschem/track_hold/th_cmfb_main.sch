@@ -51,3 +51,19 @@ C {lab_pin.sym} 260 530 0 0 {name=l36 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 220 500 0 0 {name=l37 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 260 470 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 500 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=Mdn1 l=4u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 30 0 0 {name=l42 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 0 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 0 0 0 {name=Mdn2 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 0 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 0 0 0 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 30 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1700 0 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 0 0 0 {name=Mdp l=0.5u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 0 {name=l48 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 0 0 0 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 30 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1940 0 0 0 {name=l51 sig_type=std_logic lab=vdd}
+T {end dummies of the layout, all terminals on the rail} 1440 -80 0 0 0.3 0.3 {}

@@ -2,9 +2,9 @@ import klayout.db as db
 
 from ..devices import check_mos
 from ..geometry import Placed
-from .base import RING_KINDS, PrimitiveError, check_fingers, check_kind, check_width
+from .base import BULK, RING_KINDS, PrimitiveError, check_fingers, check_kind, check_width
 from .guards import draw_guard
-from .rows import Row, ringed_row
+from .rows import Row, ringed_row, row_pieces
 
 
 def guard_ring(drawing, kind, box, width, name=None):
@@ -28,5 +28,5 @@ def guarded_device(drawing, kind, box, width, w, l, fingers=1, name=None):
     check_mos(drawing.kit, device, w, l, fingers)
     with drawing.new_cell(name or f"guard_{kind}") as cell:
         row = Row(drawing, cell, device, w / fingers, l, fingers, [{"source": "s", "drain": "d", "gate": "g"}], 0.0)
-        terminals, *_ = ringed_row(drawing, cell, row, kind, width, box=box)
-    return Placed(cell, terminals)
+        terminals, inner, above, below = ringed_row(drawing, cell, row, kind, width, box=box)
+    return Placed(cell, terminals, row_pieces(terminals, inner, above + below, BULK[device]))

@@ -1,6 +1,6 @@
 * th_stage1, a first stage as Magic extracts it, one line a finger (written for the tests)
 .subckt th_stage1 g1p g1n g2p g2n g3p out vdd vss
-X0 out g1p s1p vss sg13_hv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
+X0 out g1p__label6xt3 s1p vss sg13_hv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
 X1 out g1p s1p vss sg13_hv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
 X2 out g1p s1p vss sg13_hv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
 X3 out g1p s1p vss sg13_hv_nmos ad=0.76p pd=4.38u as=1.36p ps=8.68u w=4u l=1u pre_layout=0
