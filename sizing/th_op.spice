@@ -31,7 +31,8 @@ set num_threads=1
 set numdgt=10
 
 * hold: the output-stage gates float, so plain newton fails and a short transient starts the op
-optran 1 1 1 1n 6u 0
+* gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
+optran 0 0 0 1n 6u 0
 op
 let hold_voc_diff = v(x1.voc_p) - v(x1.voc_n)
 let hold_voc_cm = (v(x1.voc_p) + v(x1.voc_n)) / 2

@@ -90,7 +90,8 @@ Iaux 0 x1.cma_break dc 0 ac 0
 .control
 set num_threads=1
 * the hold state has floating output-stage gates, so its operating point comes from a short transient
-optran 1 1 1 1n 6u 0
+* gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
+optran 0 0 0 1n 6u 0
 op
 let hold_p = v(aux_gate_p)
 let hold_n = v(aux_gate_n)

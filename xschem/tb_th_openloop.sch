@@ -103,7 +103,8 @@ C {code_shown.sym} -800 300 0 0 {name=control only_toplevel=true value="
 .control
 set num_threads=1
 * the hold state has floating output-stage gates, so its operating point comes from a short transient
-optran 1 1 1 1n 6u 0
+* gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
+optran 0 0 0 1n 6u 0
 op
 let hold_p = v(aux_gate_p)
 let hold_n = v(aux_gate_n)
@@ -117,7 +118,8 @@ alter vholdn dc = hold_n
 alter rholdp = 10k
 alter rholdn = 10k
 * the break elements settle in tens of microseconds, so the track state gets a longer transient
-optran 1 1 1 1n 60u 0
+* gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
+optran 0 0 0 1n 60u 0
 alter vclk dc = $vdd_v
 op
 let aux_cm_v = (v(x1.voc_p) + v(x1.voc_n)) / 2

@@ -77,7 +77,8 @@ set wr_singlescale
 set wr_vecnames
 * a plain operating point with en low fails at fast (source stepping and the default transient op), so it comes from a 6 us transient as in the loop bench
 * the power-down current is read in each transient, 0.2 to 0.45 us, before the first clock edge
-optran 1 1 1 1n 6u 0
+* gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
+optran 0 0 0 1n 6u 0
 alterparam ten=1u
 reset
 tran 1n 20u 0 5n
