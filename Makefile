@@ -172,6 +172,8 @@ SIM_NOTE := echo "signoff sim reported a missed row or a failed run"
 # top-level wiring not drawn yet: about 300 um of 0.3 um Metal3 on each output and 150 um on each output-stage
 # gate, at 0.066 fF/um to the substrate by the kit's Magic rules, doubled for crossings and neighbours
 WIRING := outp=40e-15 outn=40e-15 g6p=20e-15 g6n=20e-15
+# the extracted netlists reach their operating points an order of magnitude sooner with klu, so both columns use it
+CELLS_KLU := $(CELLS_OUT)/track_hold_klu.toml
 .PHONY: extracted-cells
 extracted-cells: layouts netlists benches .deps/.installed
 	@rm -rf $(CELLS_OUT); mkdir -p $(CELLS_OUT)
@@ -181,11 +183,13 @@ extracted-cells: layouts netlists benches .deps/.installed
 	$(RUN_PYTHON) -m ortho_track.substitute build build/xschem/track_hold.spice --extracted $(CELLS_OUT)/cells \
 	  --also $(BLOCK_CELLS) $(WIRING:%=--wiring %) \
 	  --out $(CELLS_OUT)/track_hold.spice --halved $(CELLS_OUT)/track_hold_halved.spice
-	signoff sim signoff/track_hold.toml loop cmloop --corner tt,slow,fast --schematic -j 8 \
+	printf 'include = "signoff/track_hold.toml"\nname = "track_hold-klu"\n\n[spice]\noptions = "klu"\n' \
+	  > $(CELLS_OUT)/track_hold_klu.toml
+	signoff sim $(CELLS_KLU) loop cmloop --corner tt,slow,fast --schematic -j 8 \
 	  --out $(CELLS_OUT)/schematic || $(SIM_NOTE)
-	signoff sim signoff/track_hold.toml loop cmloop --corner tt,slow,fast --schematic -j 8 \
+	signoff sim $(CELLS_KLU) loop cmloop --corner tt,slow,fast --schematic -j 8 \
 	  --out $(CELLS_OUT)/cells-sim -D netlist=$(CELLS_OUT)/track_hold.spice || $(SIM_NOTE)
-	signoff sim signoff/track_hold.toml loop --corner slow --schematic --out $(CELLS_OUT)/halved \
+	signoff sim $(CELLS_KLU) loop --corner slow --schematic --out $(CELLS_OUT)/halved \
 	  -D netlist=$(CELLS_OUT)/track_hold_halved.spice || $(SIM_NOTE)
 	@$(RUN_PYTHON) -m ortho_track.substitute compare $(CELLS_OUT)/schematic/spec/values.csv \
 	  $(CELLS_OUT)/cells-sim/spec/values.csv $(CELLS_OUT)/halved/spec/values.csv
@@ -215,3 +219,9 @@ datasheet-loop: .deps/.installed | $(XSCHEM_HOME)/.xschem
 	  status=$$?; sed -n '/CACE Summary/,$$p' build/cace-loop.txt; \
 	  [ $$status -eq 0 ] || { echo "CACE ended with $$status, see build/cace-loop.txt"; exit 1; }
 	$(RUN_PYTHON) cace/check_summary.py $$(ls build/cace-loop/runs/*/summary.md) $(LOOP_RESULTS)
+
+# pictures of the track-and-hold's cells for the design document, rendered from the built GDS
+PICTURED := th_stage1 th_outunit th_cmfb_main th_cmfb_aux th_bias th_clock
+.PHONY: pictures
+pictures: $(PICTURED:%=build/gds/%.gds) .deps/.installed
+	ORTHO_CELLS="$(PICTURED)" $(RUN_PYTHON) layout/pictures.py

@@ -278,7 +278,7 @@ names the bench that now holds it.
 Review of the layout plan and of the wake figure
 ------------------------------------------------
 
-Before the layout, the wake figure was checked by running the wake bench with en raised at eight points of the clock period, and the layout plan, the extraction and the CI budget were worked through with a half-circuit of the common-mode loop fitted to the schematic. The rows below are the findings that this design has taken up so far. R20 was taken up on the schematic with the extracted primitive cells, and R17 to R19 come with the layout of the block.
+Before the layout, the wake figure was checked by running the wake bench with en raised at eight points of the clock period, and the layout plan, the extraction and the CI budget were worked through with a half-circuit of the common-mode loop fitted to the schematic. The rows below are the findings that this design has taken up so far. R20 was taken up on the schematic with the extracted primitive cells and judged again with the block's cells extracted, R17 came with the cells of the block, and R18 and R19 come with the layout of the whole block.
 
 .. list-table::
    :header-rows: 1
@@ -331,6 +331,29 @@ Before the layout, the wake figure was checked by running the wake bench with en
        every primitive cell of the block extracted, main margins of 84.5,
        86.6 and 79.4 deg and auxiliary margins of 84.9, 88.5 and 80.3 deg at
        tt, slow and fast, a slow crossover of 21.74 MHz and 19.10 MHz with W
-       of M1 and M2 halved. The rows main_cm_phase_margin and
-       aux_cm_phase_margin after extraction of the cells and of the block
-       wait for their layout.
+       of M1 and M2 halved. ``make extracted-cells`` on the working tree of
+       the change that laid out the block's cells, with every cell and
+       primitive cell extracted and an allowance for the top-level wiring of
+       outp, outn, g6p and g6n: main margins of 83.0, 84.7 and 78.1 deg and
+       auxiliary margins of 90.0, 88.5 and 87.6 deg, a slow crossover of
+       20.76 MHz and 18.32 MHz with W halved. The rows
+       main_cm_phase_margin and aux_cm_phase_margin after extraction of the
+       whole block wait for its layout.
+   * - R17
+     - M1 and M2 are degenerated pairs with separate sources joined by a
+       resistor, but the library's common-centroid pair joined both sources
+       on one track. Drawn with it, s1p and s1n would become one net, LVS of
+       the block would fail, and the degeneration that the sfdr and
+       crossover budgets need would be lost.
+     - serious
+     - The pair primitive takes ``sources="split"``: each device keeps its
+       own source track, with the tracks in the order bulk, da, sa, sb, db,
+       bulk so that both sources have matched neighbours. The size of M1
+       and M2 (pair_n_w4_l1_f4_abba_split) is signed off in
+       ``signoff/primitives.toml`` and checked by the geometry check, and
+       th_stage1 draws M1 and M2 with it.
+     - drc, lvs and pex of pair_n_w4_l1_f4_abba_split in ``signoff run
+       signoff/primitives.toml`` and of th_stage1 in ``signoff run
+       signoff/track_hold.toml``, with the kit's KLayout LVS on both, and
+       the tests of the split pair in ``tests/test_assembly.py``. LVS of the
+       whole block waits for its layout.

@@ -1008,6 +1008,108 @@ The hand estimate takes the thermal noise of the first stage at the track-state 
 
 Over the 499 kHz of the band the estimate is 38.2 uV. Against the bench's integrated figure of 77.15 uV this is a factor of 2.02, outside the factor of 1.5 that the comparison asks for, and the comparison is listed as a miss: a thermal estimate cannot account for the flicker noise that makes three quarters of the power. Against the white part of the bench, 38.94 uV, it agrees within 2 %, and at 500 kHz, where flicker noise is smallest, the bench's 64.0 nV/sqrt(Hz) lies 18 % above the white estimate of 54.1. With the Gm of 143.2 uS the same terms gave 33.4 uV, 14 % below the white part. The estimate leaves out the switches (4.7 uV). The terms and the device figures come from a track-state operating point at tt in plain ngspice 45, and the split by group from the spectra of the bench at tt with the holding path of inductor and bypass, which gave the same figure there.
 
+Layout
+------
+
+The block is built from cells that follow the schematic's hierarchy. Each cell is a klayout.db script in ``layout/track_hold`` that draws its children from a table of its own (``layout/track_hold/NAME.toml``) with the library's primitives and joins them with the library's assembly (see the primitives' reference manual, section Assembly of cells). Every pair and mirror is a common-centroid or interleaved row with end dummies in its own guard ring, NMOS in a p+ ring and PMOS in an n-well with an n+ ring, and every port is labelled on Metal3. The dummies are drawn in each cell's schematic too, one device for each kind and gate length with all four terminals on the rail, because the kit's KLayout LVS does not drop shorted devices. They carry no current, and with them alone the loop bench at tt gave the same figures as before (30.007 MHz and 77.33 deg).
+
+Each cell passes drc (the kit's full deck), lvs against its xschem schematic and extraction with wire resistance in ``signoff run signoff/track_hold.toml``, and the kit's KLayout LVS, the geometry check and the rule measurements run on each in ``make test``. The sizes below are the bounding boxes from that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 14 16
+
+   * - cell
+     - contents, from the bottom
+     - size (um)
+     - area (um2)
+   * - th_stage1
+     - the five tails in one ring (Mt1p, Mt1n, Mt2p and Mt2n interleaved ABCDDCBA in units of two 8 um fingers, Mt3 in a second row); the degeneration resistors and M1 and M2 as split-source pairs (pair_n_w4_l1_f4_abba_split), mirrored about the middle; M3 and the NMOS cascodes; the PMOS loads (Mla and Mlb, Mlca and Mlcb, each pair ABBA in its own row) and the PMOS cascodes
+     - 73.69 x 61.32
+     - 4518.7
+   * - th_outunit
+     - the NMOS current source, and above it the output PMOS
+     - 32.90 x 24.35
+     - 801.1
+   * - th_cmfb_main
+     - the four input devices in one row (Ma, Mc, Md, Mb), the tails (Mt1 and Mt2 as ABBA) and the diode loads
+     - 32.78 x 21.35
+     - 699.9
+   * - th_cmfb_aux
+     - the input pair (ABBA), the tail and the diode loads
+     - 32.78 x 21.35
+     - 699.9
+   * - th_bias
+     - the ibias mirror (Mref, Mnpb, Mnp interleaved); Mnc2 with the NMOS power-down switches, and Mnc1; Mpp with the PMOS switches, and the pair Mpb and Mpc (ABBA)
+     - 35.14 x 30.04
+     - 1055.6
+   * - th_clock
+     - the 18 gates in two tiers of nine, the input gates and the track path's delay below, the track drivers and the hold path above
+     - 125.10 x 47.20
+     - 5904.7
+   * - th_inv1, th_inv2, th_inv4, th_inv_delay, th_nand2
+     - an NMOS row in a p+ ring below a PMOS row in an n-well
+     - 8.8 to 22.6 x 15.2 to 20.2
+     - 151 to 342
+
+The layout changed the finger counts of eleven devices of th_stage1, each at the same W and L, so that the devices divide into matched units: the four large tails from 16 to 4 fingers, Mt3 from 8 to 2, M3, the NMOS cascodes and the PMOS cascodes from 4 to 8, the PMOS loads Mla and Mlb from 16 to 4 and Mlca and Mlcb from 5 to 4. On the schematic this moved the crossover from 30.01 to 29.94 MHz at tt and from 21.88 to 21.94 MHz at slow, and the power-down current at tt from 1.23 to 1.86 nA. With those finger counts the hold-state operating point of the loop bench at tt, which ngspice took from its transient after gmin and source stepping had failed, failed as well ("Transient op failed, timestep too small"), while the same netlist without the dummies, or with the former finger counts, converged. The benches with a hold-state operating point (loop, cmloop, noise, wake and the sizing script's deck) now go to the transient at once (``optran 0 0 0 1n 6u 0``), as the kit notes record for the crossings of design review case R21, and converged at every corner with the same figures as ``.option klu`` gives at tt.
+
+.. image:: layout/th_stage1.png
+   :width: 640
+
+.. image:: layout/th_clock.png
+   :width: 640
+
+The pictures of every cell are in ``doc/layout``, written by ``make pictures`` (``layout/pictures.py``) from the built GDS.
+
+Extracted cells in place
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make extracted-cells`` extracts the block's cells (with wire resistance) and its primitive cells, puts every extracted netlist in place of its schematic, and adds a capacitance to vss on the nets that the top level will route: 40 fF on outp and outn, about 300 um of 0.3 um Metal3 at 0.066 fF/um to the substrate by the kit's Magic extraction rules, doubled for crossings and neighbours, and 20 fF on g6p and g6n for 150 um. It runs the loop and cmloop benches at tt, slow and fast on the schematic and on that netlist, both with ``.option klu``, and the loop bench at slow with W of M1 and M2 halved in the extracted first stage (every finger whose gate is g1p, g1n, g2p or g2n, at the drawn parasitics). Its last line is PASS when both common-mode margins are at least 60 deg at every corner (the 55 deg rows with 5 deg kept for the top-level wiring that the allowance does not cover), the slow crossover is at least 20 MHz and the crossover with W halved lies below 20 MHz.
+
+.. list-table:: schematic and extracted cells side by side
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, cells
+     - slow, schematic
+     - slow, cells
+     - fast, schematic
+     - fast, cells
+   * - loop.unity_gain_mhz
+     - 29.94
+     - 28.15
+     - 21.94
+     - 20.76
+     - 37.76
+     - 35.29
+   * - loop.phase_margin_deg
+     - 77.47
+     - 75.14
+     - 77.94
+     - 75.25
+     - 74.59
+     - 72.74
+   * - cmloop.main_pm_deg
+     - 85.98
+     - 83.00
+     - 87.59
+     - 84.68
+     - 81.33
+     - 78.14
+   * - cmloop.aux_pm_deg
+     - 91.21
+     - 90.04
+     - 92.31
+     - 88.50
+     - 87.79
+     - 87.61
+
+Both columns of each corner come from one run of ``make extracted-cells`` on the working tree of this change (13.8 minutes on 8 cores, PASS). With W of M1 and M2 halved the extracted netlist reads 18.32 MHz at slow in the same run, so the slow crossover of 20.76 MHz lies inside the window from 20 MHz to the fault bound, and both common-mode loops keep at least 78.1 deg at every corner, 23 deg above their rows. No change of the design was needed.
+
+The slow crossover falls by 5.4 %. Loop runs at slow of the same kind, each with one part of the extraction in place, split it: the primitive cells alone give 21.80 MHz, with the extracted first stage added 21.28 MHz, with the output units instead 21.47 MHz, with every cell but no wiring allowance 20.97 MHz, and the allowance takes it to 20.76 MHz. The first stage and the output units take most of it. The first stage extracted without wire resistance gives 21.62 MHz, so its wiring capacitance costs 0.18 MHz and its wire resistance 0.35 MHz. Nodal analysis of the extracted first stage gives 73 to 77 ohm from each end of each degeneration resistor to the sources of its pair, mostly the single contacts and vias of the drops, and 47 to 62 ohm to the tails, with the four ends alike within 5 ohm. About 150 ohm in series with 8.9 kohm of degeneration at slow lowers Gm by about 1.6 %, which is the loss measured. Double cuts on those drops are the first lever should the block's own wiring take the crossover towards 20 MHz.
+
 Datasheet
 ---------
 

@@ -10,10 +10,10 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 
 | command | what it does |
 |---|---|
-| `make` | builds every layout, schematic netlist and testbench deck from source, runs `signoff run` on each configuration in `signoff/` and runs the kit's KLayout LVS deck on every listed primitive |
+| `make` | builds every layout, schematic netlist and testbench deck from source, runs `signoff run` on each configuration in `signoff/` and runs the kit's KLayout LVS deck on every listed primitive and every cell of the track-and-hold |
 | `make test` | runs the unit tests, the kit's LVS deck, the same sign-off and one short CACE run of the loop bench at tt, and prints `signoff/pending` |
-| `make kit-lvs` | runs the kit's KLayout LVS deck alone, on every cell of `layout/primitives.toml` |
-| `make geometry-check` | checks the guard rings and end dummies of every built cell against `layout/primitives.toml` |
+| `make kit-lvs` | runs the kit's KLayout LVS deck alone, on every cell of `layout/primitives.toml` and every cell of the track-and-hold in `layout/track_hold` |
+| `make geometry-check` | checks the guard rings and end dummies of every built cell against `layout/primitives.toml` and the tables in `layout/track_hold` |
 | `make rules` | measures the kit's LU.b and wide-metal spacing rules on every built cell, into `build/rules.txt` |
 | `make study` | the transconductor study of the track-and-hold input stages, into `build/study` |
 | `make sizing` | the sizing script of the track-and-hold, which writes its sizing table to `build/sizing/track_hold.rst` and fails when the input-pair fault would not be caught at slow |
@@ -21,7 +21,8 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | `make datasheet` | runs CACE on the schematic with every row of `cace/track_hold.yaml` but the area, and writes the datasheet with its plots to `doc/datasheet` (12 minutes on 8 cores on the schematic of the commit that added it) |
 | `make datasheet-loop` | the CACE run of `make test`: the loop bench's three rows at tt, which must be reported as met |
 | `make templates` | writes the CACE templates in `cace/templates` from the xschem testbenches, and the corner files in `cace/corners` from the locked table |
-| `make extracted-cells` | extracts the primitive cells that the track-and-hold uses, puts their extracted netlists in place of their schematics (`python -m ortho_track.substitute`), runs the loop and cmloop benches at tt, slow and fast on both netlists and the loop bench at slow with W of M1 and M2 halved, and prints them side by side (17 to 22 minutes on 8 cores, most of it the operating point of the cmloop bench at tt on the extracted cells) |
+| `make extracted-cells` | extracts the cells of the track-and-hold and the primitive cells that it uses, puts their extracted netlists in place of their schematics (`python -m ortho_track.substitute`) with a capacitance on outp, outn, g6p and g6n for the top-level wiring, runs the loop and cmloop benches at tt, slow and fast on both netlists and the loop bench at slow with W of M1 and M2 halved, with `.option klu`, and prints them side by side |
+| `make pictures` | renders a picture of each cell of the track-and-hold from its built GDS into `doc/layout` (`layout/pictures.py`) |
 
 CI runs `.ci/run`, which calls `make test`. Every target that runs Python installs the packages that the project imports (pytest, klayout, numpy, PyYAML and cace 2.13.0) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, when `signoff lock` fails, or when the CACE run of the loop bench does not report its three rows as met. One of the unit tests holds every limit, unit, sample count and corner of the datasheet against the locked table.
 
@@ -78,7 +79,7 @@ CACE does not run the following, and `signoff` judges each of them with the same
 | folder | holds |
 |---|---|
 | `src/ortho_track` | the library: kit layers and rules, PCell placement, routing, primitives, and the own checks and netlist tools |
-| `layout` | the layout scripts and the table of every signed-off primitive size (`primitives.toml`) |
+| `layout` | the layout scripts and the table of every signed-off primitive size (`primitives.toml`); `layout/track_hold` holds the script and the table of each cell of the track-and-hold, and `layout/pictures.py` renders their pictures |
 | `xschem` | testbenches; `xschem/primitives` holds the schematic and symbol of every listed size, written by `xschem/make_schematics.py` from the same table; `xschem/track_hold` holds the cells of the track-and-hold |
 | `sizing` | the transconductor study and the sizing script of the track-and-hold, with their ngspice decks |
 | `benches` | post scripts and commands of the benches (sfdr, wake, cmloop) and the loop comparison |
