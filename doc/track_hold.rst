@@ -661,7 +661,7 @@ Extracted cells
 
 The output common mode carries only the gates of the main CMFB, the drains of the output stages and the parasitics of the capacitor arrays, 0.1 to 0.35 pF in all by the estimate of design review case R20, because the 2 pF load lies between outp and outn and carries no common-mode current. Above 1/(Rc Cc), about 25 MHz, the compensation branch acts as Rc between the output and g6, and a capacitance at ccp (between Rc and Cc) forms a pole with Rc. This node is where the main common-mode loop is most sensitive to layout.
 
-``make extracted-cells`` extracts every primitive cell of the block (the two capacitor arrays, the five resistor cells and the two switch sizes) with ``signoff extract signoff/primitives.toml``, builds a copy of the block's netlist with those extracted netlists in place of their schematics (``python -m ortho_track.substitute build``, which ties the untied substrate of each extracted cell to its vss port), and runs the loop and cmloop benches at tt, slow and fast on the schematic and on that copy through ``signoff sim`` with ``-D netlist=...``. It also runs the loop bench at slow on the copy with W of M1 and M2 halved. Its last line is PASS when both common-mode margins are at least 60 deg at every corner (the 55 deg rows with 5 deg kept for the top-level wiring), the slow crossover is at least 20 MHz and the crossover with W halved lies below 20 MHz. The run takes 17 to 22 minutes on 8 cores, most of it the operating point of the cmloop bench at tt on the extracted resistors, which ngspice reaches only by its transient fallback after gmin and source stepping fail.
+Before the block's own cells were drawn, ``make extracted-cells`` extracted every primitive cell of the block (the two capacitor arrays, the five resistor cells and the two switch sizes) with ``signoff extract signoff/primitives.toml``, built a copy of the block's netlist with those extracted netlists in place of their schematics (``python -m ortho_track.substitute build``, which ties the untied substrate of each extracted cell to its vss port), and ran the loop and cmloop benches at tt, slow and fast on the schematic and on that copy through ``signoff sim`` with ``-D netlist=...``. The section Layout gives its figures with the block's cells extracted too. It also ran the loop bench at slow on the copy with W of M1 and M2 halved, and took 17 to 22 minutes on 8 cores, most of it the operating point of the cmloop bench at tt on the extracted resistors, which ngspice reached only by its transient fallback after gmin and source stepping had failed.
 
 With the former array primitive, whose plate tracks ran through every channel and across the whole array beside their vss shields, each top plate of the Cc array carried 47.2 fF to vss and 8.9 fF to the substrate, and the main margin at fast fell to 54.3 deg. Two changes mend it. The array primitive now draws a plate track only in the channels of rows that hold its units, and ends it at its last tap (see the primitives' reference manual), which takes the top plate down to 15.8 and 5.7 fF. The input devices of the main CMFB are W 1 um instead of 2 um at L 4 um, which lowers their gm by about 1/sqrt(2) and moves the main crossover at fast from 75 to 52 MHz on the schematic. The main loop stays faster than the differential loop at every corner (23.6 against 21.9 MHz at slow). Its DC loop gain falls by 2.4 to 2.5 dB, and the output common mode in track lies 21.5 to 27.5 mV above vcm instead of 13.4 to 13.8 mV. No row depends on either. The auxiliary loop gains from the array change alone.
 

@@ -10,23 +10,6 @@ from ortho_track.geometry import Placed, Terminal  # noqa: E402
 from ortho_track.primitives.base import TRACK  # noqa: E402
 
 
-def track_pieces(drawing, placed):
-    """A guarded device with each labelled terminal widened to its whole Metal2 track.
-
-    guard_ring gives only the label at the left end of a track, narrower than a column's reach, so the
-    Assembly could drop a column onto it at one x alone."""
-    dbu = drawing.layout.dbu
-    metal = db.Region(placed.cell.shapes(drawing.index("Metal2")))
-    pieces = {}
-    for net, terminal in placed.terminals.items():
-        if terminal.layer != "Metal2":
-            continue
-        label = db.Region(terminal.box.to_itype(dbu))
-        tracks = [polygon.bbox().to_dtype(dbu) for polygon in metal.interacting(label).each()]
-        pieces[net] = [Terminal("Metal2", max(tracks, key=lambda box: box.width()))]
-    return Placed(placed.cell, placed.terminals, pieces)
-
-
 def ring_box(drawing, cell):
     dbu = drawing.layout.dbu
     return db.Region(cell.begin_shapes_rec(drawing.index("Activ"))).bbox().to_dtype(dbu)
@@ -96,7 +79,7 @@ def beside(drawing, name, left, right, nets, bridged):
 
 def draw():
     drawing, children, block = new_block("th_bias")
-    nc1 = track_pieces(drawing, children["th_bias_nc1"])
+    nc1 = children["th_bias_nc1"]
     cascode = beside(drawing, "th_bias_ncas", children["th_bias_cascode"], nc1, {"s": "nc1", "d": "ncas", "g": "ncas"},
                      ("s", "d"))
 
