@@ -2,7 +2,8 @@ import klayout.db as db
 import pytest
 
 from ortho_track.assembly import Assembly, AssemblyError, strip_labels
-from ortho_track.blocks import BlockError, Children, block_entry, new_block, stack
+from ortho_track.blocks import BlockError, block_entry, centred_row, new_block, stack
+from ortho_track.primitives.base import check_dummies, guard_width
 from ortho_track.build import PrimitiveError, table_units
 from ortho_track.geometry_check import CheckError, check_cell, plan
 from ortho_track.primitives import common_centroid_pair, guarded_device, matched_rows, segmented_resistor
@@ -346,3 +347,28 @@ def test_pads_only_where_a_column_lands_on_metal1(drawing):
     # a Metal2 shape near the top end blocks a pad there, but no pad is wanted there
     assert block.free_x(span, 0, 5, pads=[0.0]) is not None
     assert block.free_x(span, 0, 5, pads=[0.0, 5.0]) is None
+
+
+def test_centred_row_over_a_wider_child(drawing):
+    block = Assembly(drawing, "block", ["x"])
+    wide = block.place(matched_rows(drawing, "nmos", TAIL * 1, name="wide"), 0, 0, {"x": "x", "y": "y", "bias": "b"})
+    small = matched_rows(drawing, "pmos", DIODE, name="small")
+    other = matched_rows(drawing, "pmos", DIODE, name="other")
+    boxes = centred_row(block, wide, [(small, {"d": "d1"}), (other, {"d": "d2"})], gap=1.0)
+    assert boxes[1].left - boxes[0].right == pytest.approx(1.0)
+    assert boxes[0].bottom == pytest.approx(wide.top + 1.0)
+    middle = (boxes[0].left + boxes[1].right) / 2
+    assert middle == pytest.approx(wide.center().x, abs=drawing.kit.grid)
+
+
+@pytest.mark.parametrize("dummies", [0, -1, 1.5, True, "1"])
+def test_dummy_count_refused(dummies):
+    with pytest.raises(PrimitiveError, match="at least one dummy at each end"):
+        check_dummies(dummies)
+
+
+def test_guard_width_defaults(drawing):
+    assert guard_width(drawing, "nmos") == 0.5
+    assert guard_width(drawing, "pmos") == 1.0
+    with pytest.raises(PrimitiveError, match="width of an ntap1"):
+        guard_width(drawing, "pmos", 0.5)

@@ -3,22 +3,18 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
 
-from ortho_track.blocks import CHILD_GAP, new_block, write_block  # noqa: E402
+from ortho_track.blocks import centred_row, new_block, write_block  # noqa: E402
 
 
 def draw():
-    drawing, children, block = new_block("th_cmfb_aux")
+    _, children, block = new_block("th_cmfb_aux")
     inputs = children["th_cmfb_aux_in"]
     tail = children["th_cmfb_aux_tail"]
     load = children["th_cmfb_aux_load"]
 
     # input pair below, tail and loads side by side above it, centred on the pair
     row = block.place(inputs, 0.0, 0.0, {"s": "s1", "da": "out", "db": "o2", "ga": "in", "gb": "ref"})
-    width = tail.cell.dbbox().width() + CHILD_GAP + load.cell.dbbox().width()
-    x = drawing.snap(row.center().x - width / 2)
-    y = row.top + CHILD_GAP
-    left = block.place(tail, x, y, {"s1": "s1", "nb": "nb"})
-    block.place(load, left.right + CHILD_GAP, y, {"out": "out", "o2": "o2"})
+    centred_row(block, row, [(tail, {"s1": "s1", "nb": "nb"}), (load, {"out": "out", "o2": "o2"})])
     block.route()
     return block
 

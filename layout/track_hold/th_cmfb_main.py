@@ -3,11 +3,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
 
-from ortho_track.blocks import CHILD_GAP, new_block, write_block  # noqa: E402
+from ortho_track.blocks import centred_row, new_block, write_block  # noqa: E402
 
 
 def draw():
-    drawing, children, block = new_block("th_cmfb_main")
+    _, children, block = new_block("th_cmfb_main")
     inputs = children["th_cmfb_main_in"]
     tail = children["th_cmfb_main_tail"]
     load = children["th_cmfb_main_load"]
@@ -15,11 +15,7 @@ def draw():
     # input row below, tails and loads side by side above it, centred on the row
     row = block.place(inputs, 0.0, 0.0, {"s1": "s1", "s2": "s2", "out": "out", "o2": "o2", "inp": "inp",
                                          "inn": "inn", "ref": "ref"})
-    width = tail.cell.dbbox().width() + CHILD_GAP + load.cell.dbbox().width()
-    x = drawing.snap(row.center().x - width / 2)
-    y = row.top + CHILD_GAP
-    left = block.place(tail, x, y, {"s1": "s1", "s2": "s2", "nb": "nb"})
-    block.place(load, left.right + CHILD_GAP, y, {"out": "out", "o2": "o2"})
+    centred_row(block, row, [(tail, {"s1": "s1", "s2": "s2", "nb": "nb"}), (load, {"out": "out", "o2": "o2"})])
     block.route()
     return block
 

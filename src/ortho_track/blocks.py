@@ -59,6 +59,20 @@ def stack(assembly, placements, x=0.0, y=0.0, gap=CHILD_GAP):
     return boxes
 
 
+def centred_row(assembly, under, placements, gap=CHILD_GAP):
+    """Place children side by side in a row above the box under, centred on it, each as (placed, nets); returns
+    the box of each."""
+    width = sum(placed.cell.dbbox().width() for placed, _ in placements) + gap * (len(placements) - 1)
+    x = assembly.drawing.snap(under.center().x - width / 2)
+    y = under.top + gap
+    boxes = []
+    for placed, nets in placements:
+        box = assembly.place(placed, x, y, nets)
+        boxes.append(box)
+        x = box.right + gap
+    return boxes
+
+
 def new_block(name, table=None, drawing=None):
     """A drawing, the block's children and an assembly with the block's ports, from layout/track_hold/NAME.toml
     unless another table is given; a block drawn inside another passes the drawing of that one."""

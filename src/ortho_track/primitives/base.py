@@ -40,3 +40,18 @@ def check_positive(kit, value, what):
         raise PrimitiveError(f"{what} {value!r} is not a positive size in um")
     if not kit.on_grid(value):
         raise PrimitiveError(f"{what} {value} um is off the {kit.grid} um grid")
+
+
+def check_dummies(dummies):
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+        raise PrimitiveError(f"{dummies!r} dummies: a row needs at least one dummy at each end")
+
+
+def guard_width(drawing, kind, ring=None):
+    """The width of a device row's guard ring: the one given, or 0.5 um of p+ around NMOS and an ntap1's width
+    of n+ around PMOS, checked against the tap's rules."""
+    tap = "p" if kind == "nmos" else "n"
+    if ring is None:
+        ring = 0.5 if tap == "p" else NTAP_WIDTH
+    check_width(drawing, ring, tap)
+    return ring

@@ -1,6 +1,6 @@
 from ..devices import check_mos
 from ..geometry import Placed
-from .base import BULK, NTAP_WIDTH, SEGMENT_GAP, PrimitiveError, check_fingers, check_kind, check_width
+from .base import BULK, SEGMENT_GAP, PrimitiveError, check_dummies, check_fingers, check_kind, guard_width
 from .rows import Row, ringed_row, row_pieces
 
 TERMINALS = ("source", "drain", "gate")
@@ -24,12 +24,8 @@ def matched_rows(drawing, kind, rows, dummies=1, ring=None, top_nets=None, botto
     check_kind(kind)
     if not isinstance(rows, (list, tuple)) or not rows:
         raise PrimitiveError("matched rows need at least one row")
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
-        raise PrimitiveError(f"{dummies!r} dummies: a row needs at least one dummy at each end")
-    tap = "p" if kind == "nmos" else "n"
-    if ring is None:
-        ring = 0.5 if tap == "p" else NTAP_WIDTH
-    check_width(drawing, ring, tap)
+    check_dummies(dummies)
+    ring = guard_width(drawing, kind, ring)
     for index, row in enumerate(rows):
         if not isinstance(row, (list, tuple)) or len(row) != 4:
             raise PrimitiveError(f"row {index + 1} is not (w, l, fingers, units)")

@@ -4,8 +4,8 @@ import klayout.db as db
 
 from ..devices import check_mos
 from ..geometry import Placed
-from .base import (BULK, NTAP_WIDTH, SEGMENT_GAP, TRACK, PrimitiveError, check_fingers, check_kind, check_positive,
-                   check_width)
+from .base import (BULK, SEGMENT_GAP, TRACK, PrimitiveError, check_dummies, check_fingers, check_kind, check_positive,
+                   guard_width)
 from .rows import Row, ringed_row
 
 # the input is unit A; the outputs are B, C and so on
@@ -86,12 +86,8 @@ def cascoded_mirror(drawing, kind, w, l, wc, lc, ratios=(1,), fingers=1, pattern
     check_kind(kind)
     order = mirror_pattern(ratios, pattern)
     ratios = check_ratios(ratios)
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
-        raise PrimitiveError(f"{dummies!r} dummies: a row needs at least one dummy at each end")
-    tap = "p" if kind == "nmos" else "n"
-    if ring is None:
-        ring = 0.5 if tap == "p" else NTAP_WIDTH
-    check_width(drawing, ring, tap)
+    check_dummies(dummies)
+    ring = guard_width(drawing, kind, ring)
     check_fingers(fingers)
     for value, what in ((w, "W"), (l, "L"), (wc, "cascode W"), (lc, "cascode L")):
         check_positive(drawing.kit, value, what)

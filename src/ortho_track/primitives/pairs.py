@@ -1,6 +1,6 @@
 from ..devices import check_mos
 from ..geometry import Placed
-from .base import BULK, NTAP_WIDTH, PrimitiveError, check_fingers, check_kind, check_width
+from .base import BULK, PrimitiveError, check_dummies, check_fingers, check_kind, guard_width
 from .rows import Row, ringed_row, row_pieces
 
 
@@ -40,12 +40,8 @@ def common_centroid_pair(drawing, kind, w, l, fingers=2, pattern="ABBA", dummies
         raise PrimitiveError(f"pattern {pattern!r} gives A and B different sizes")
     if not centroid_matched(pattern):
         raise PrimitiveError(f"pattern {pattern!r} does not share one centroid")
-    if not isinstance(dummies, int) or dummies < 1:
-        raise PrimitiveError("a row needs at least one dummy at each end")
-    tap = "p" if kind == "nmos" else "n"
-    if ring is None:
-        ring = 0.5 if tap == "p" else NTAP_WIDTH
-    check_width(drawing, ring, tap)
+    check_dummies(dummies)
+    ring = guard_width(drawing, kind, ring)
     check_fingers(fingers)
     segments_a = pattern.count("A")
     if fingers % segments_a:
