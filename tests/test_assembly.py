@@ -101,7 +101,8 @@ def test_diode_has_a_piece_above_and_below(drawing):
     pytest.param([(2.0, 2.0, 2, [{"source": "vss", "drain": "x y", "gate": "g"}])], 1, "not a net name",
                  id="spaced-net"),
     pytest.param([(2.0, 2.0, 2)], 1, "is not \\(w, l, fingers, units\\)", id="short-row"),
-    pytest.param(TAIL, 0, "at least one dummy", id="no-dummy"),
+    pytest.param(TAIL, -1, "is a whole number", id="negative-dummies"),
+    pytest.param(TAIL, 1.0, "is a whole number", id="fraction-dummies"),
 ])
 def test_matched_rows_rejected(drawing, rows, dummies, message):
     with pytest.raises(PrimitiveError, match=message):
@@ -372,3 +373,11 @@ def test_guard_width_defaults(drawing):
     assert guard_width(drawing, "pmos") == 1.0
     with pytest.raises(PrimitiveError, match="width of an ntap1"):
         guard_width(drawing, "pmos", 0.5)
+
+
+def test_logic_rows_without_dummies(drawing, kit):
+    placed = matched_rows(drawing, "nmos", [(1.0, 0.45, 1, [{"source": "vss", "drain": "y", "gate": "a"}])], dummies=0)
+    entry = {"name": placed.cell.name, "primitive": "matched_rows", "kind": "nmos", "dummies": 0,
+             "rows": [{"w": 1.0, "l": 0.45, "fingers": 1, "units": ["vss y a"]}]}
+    problems, summary = check_cell(kit, drawing.layout, placed.cell, entry)
+    assert problems == [] and "1 nmos segment" in summary

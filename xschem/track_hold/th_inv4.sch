@@ -18,14 +18,3 @@ C {lab_pin.sym} 260 30 0 0 {name=l9 sig_type=std_logic lab=y}
 C {lab_pin.sym} 220 0 0 0 {name=l10 sig_type=std_logic lab=a}
 C {lab_pin.sym} 260 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 480 0 0 0 {name=Mdp l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 30 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 500 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 0 0 0 {name=Mdn l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 30 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 -30 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 0 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {end dummies of the layout, all terminals on the rail} 480 -80 0 0 0.3 0.3 {}

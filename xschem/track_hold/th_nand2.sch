@@ -29,14 +29,3 @@ C {lab_pin.sym} 740 30 0 0 {name=l18 sig_type=std_logic lab=y}
 C {lab_pin.sym} 700 0 0 0 {name=l19 sig_type=std_logic lab=b}
 C {lab_pin.sym} 740 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 0 0 0 {name=l21 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=Mdp l=0.4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 30 0 0 {name=l22 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 940 0 0 0 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 -30 0 0 {name=l24 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 980 0 0 0 {name=l25 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 0 0 0 {name=Mdn l=0.45u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1180 0 0 0 {name=l27 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 -30 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 0 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {end dummies of the layout, all terminals on the rail} 960 -80 0 0 0.3 0.3 {}

@@ -42,8 +42,10 @@ def check_positive(kit, value, what):
         raise PrimitiveError(f"{what} {value} um is off the {kit.grid} um grid")
 
 
-def check_dummies(dummies):
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 1:
+def check_dummies(dummies, least=1):
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < least:
+        if least == 0:
+            raise PrimitiveError(f"{dummies!r} dummies: the count of dummies at each end is a whole number")
         raise PrimitiveError(f"{dummies!r} dummies: a row needs at least one dummy at each end")
 
 

@@ -20,11 +20,12 @@ def check_units(units, index):
 def matched_rows(drawing, kind, rows, dummies=1, ring=None, top_nets=None, bottom_nets=None, name=None):
     """Rows of unit devices of one kind side by side inside one guard ring, each row with dummies at both ends.
     Each row is (w, l, fingers, units): a unit is one PCell of fingers gate fingers of width w, whose source,
-    drain and gate nets a dict gives. Parallel units of one device are joined by their tracks."""
+    drain and gate nets a dict gives. Parallel units of one device are joined by their tracks. Rows of logic,
+    whose matching does not matter, may have no dummies."""
     check_kind(kind)
     if not isinstance(rows, (list, tuple)) or not rows:
         raise PrimitiveError("matched rows need at least one row")
-    check_dummies(dummies)
+    check_dummies(dummies, least=0)
     ring = guard_width(drawing, kind, ring)
     for index, row in enumerate(rows):
         if not isinstance(row, (list, tuple)) or len(row) != 4:
