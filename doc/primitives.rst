@@ -79,7 +79,7 @@ With ``sources="split"`` each device keeps its own source track, ``sa`` for A an
 Matched rows
 ------------
 
-``matched_rows(drawing, kind, rows, dummies, ring, top_nets, bottom_nets)`` places rows of unit devices of one kind side by side inside one guard ring, each row with ``dummies`` units at both ends. A row is ``(w, l, fingers, units)``: every unit is one PCell of ``fingers`` fingers of width ``w``, and a dictionary gives its source, drain and gate nets. A schematic device of W and ng is drawn as one or more units in parallel, which LVS merges, so the units of several devices can be interleaved in one row (the tail sources of the track-and-hold's first stage, or a bias mirror). Every source and drain net gets a Metal2 track above the rows and every gate net one below, in the order of ``top_nets`` and ``bottom_nets`` when given, which must name exactly the nets of the rows. A diode-connected device has its drain above and its gate below, and the two tracks are joined by the cell that places the rows. In a table a unit is written ``"source drain gate"``.
+``matched_rows(drawing, kind, rows, dummies, ring, top_nets, bottom_nets)`` places rows of unit devices of one kind side by side inside one guard ring, each row with ``dummies`` units at both ends. A row is ``(w, l, fingers, units)``: every unit is one PCell of ``fingers`` fingers of width ``w``, and a dictionary gives its source, drain and gate nets. A schematic device of W and ng is drawn as one or more units in parallel, which LVS merges, so the units of several devices can be interleaved in one row (the tail sources of the track-and-hold's first stage, or a bias mirror). Every source and drain net gets a Metal2 track above the rows and every gate net one below, in the order of ``top_nets`` and ``bottom_nets`` when given, which must name exactly the nets of the rows. A diode-connected device has its drain above and its gate below, and the two tracks are joined by the cell that places the rows. ``dummies`` may be 0 for the rows of a logic gate, whose devices need no matching. In a table a unit is written ``"source drain gate"``.
 
 Assembly of cells
 -----------------

@@ -1011,7 +1011,7 @@ Over the 499 kHz of the band the estimate is 38.2 uV. Against the bench's integr
 Layout
 ------
 
-The block is built from cells that follow the schematic's hierarchy. Each cell is a klayout.db script in ``layout/track_hold`` that draws its children from a table of its own (``layout/track_hold/NAME.toml``) with the library's primitives and joins them with the library's assembly (see the primitives' reference manual, section Assembly of cells). Every pair and mirror is a common-centroid or interleaved row with end dummies in its own guard ring, NMOS in a p+ ring and PMOS in an n-well with an n+ ring, and every port is labelled on Metal3. The dummies are drawn in each cell's schematic too, one device for each kind and gate length with all four terminals on the rail, because the kit's KLayout LVS does not drop shorted devices. They carry no current, and with them alone the loop bench at tt gave the same figures as before (30.007 MHz and 77.33 deg).
+The block is built from cells that follow the schematic's hierarchy. Each cell is a klayout.db script in ``layout/track_hold`` that draws its children from a table of its own (``layout/track_hold/NAME.toml``) with the library's primitives and joins them with the library's assembly (see the primitives' reference manual, section Assembly of cells). Every pair and mirror is a common-centroid or interleaved row with end dummies in its own guard ring, NMOS in a p+ ring and PMOS in an n-well with an n+ ring, and every port is labelled on Metal3. The rows of the logic gates have no dummies. The dummies are drawn in each cell's schematic too, one device for each kind and gate length with all four terminals on the rail, because the kit's KLayout LVS does not drop shorted devices. They carry no current, and with them alone the loop bench at tt gave the same figures as before (30.007 MHz and 77.33 deg).
 
 Each cell passes drc (the kit's full deck), lvs against its xschem schematic and extraction with wire resistance in ``signoff run signoff/track_hold.toml``, and the kit's KLayout LVS, the geometry check and the rule measurements run on each in ``make test``. The sizes below are the bounding boxes from that run.
 
@@ -1045,20 +1045,22 @@ Each cell passes drc (the kit's full deck), lvs against its xschem schematic and
      - 1055.6
    * - th_clock
      - the 18 gates in two tiers of nine, the input gates and the track path's delay below, the track drivers and the hold path above
-     - 125.10 x 47.20
-     - 5904.7
+     - 88.70 x 44.80
+     - 3973.8
    * - th_inv1, th_inv2, th_inv4, th_inv_delay, th_nand2
-     - an NMOS row in a p+ ring below a PMOS row in an n-well
-     - 8.8 to 22.6 x 15.2 to 20.2
-     - 151 to 342
+     - an NMOS row in a p+ ring below a PMOS row in an n-well, without dummies
+     - 5.8 to 10.4 x 14.0 to 19.0
+     - 92 to 145
 
-The layout changed the finger counts of eleven devices of th_stage1, each at the same W and L, so that the devices divide into matched units: the four large tails from 16 to 4 fingers, Mt3 from 8 to 2, M3, the NMOS cascodes and the PMOS cascodes from 4 to 8, the PMOS loads Mla and Mlb from 16 to 4 and Mlca and Mlcb from 5 to 4. On the schematic this moved the crossover from 30.01 to 29.94 MHz at tt and from 21.88 to 21.94 MHz at slow, and the power-down current at tt from 1.23 to 1.86 nA. With those finger counts the hold-state operating point of the loop bench at tt, which ngspice took from its transient after gmin and source stepping had failed, failed as well ("Transient op failed, timestep too small"), while the same netlist without the dummies, or with the former finger counts, converged. The benches with a hold-state operating point (loop, cmloop, noise, wake and the sizing script's deck) now go to the transient at once (``optran 0 0 0 1n 6u 0``), as the kit notes record for the crossings of design review case R21, and converged at every corner with the same figures as ``.option klu`` gives at tt.
+The layout changed the finger counts of eleven devices of th_stage1, each at the same W and L, so that the devices divide into matched units: the four large tails from 16 to 4 fingers, Mt3 from 8 to 2, M3, the NMOS cascodes and the PMOS cascodes from 4 to 8, the PMOS loads Mla and Mlb from 16 to 4 and Mlca and Mlcb from 5 to 4. On the schematic this moved the crossover from 30.01 to 29.94 MHz at tt and from 21.88 to 21.94 MHz at slow. With those finger counts the hold-state operating point of the loop bench at tt, which ngspice took from its transient after gmin and source stepping had failed, failed as well ("Transient op failed, timestep too small"), while the same netlist without the dummies, or with the former finger counts, converged. The benches with a hold-state operating point (loop, cmloop, noise, wake and the sizing script's deck) now go to the transient at once (``optran 0 0 0 1n 6u 0``), as the kit notes record for the crossings of design review case R21, and converged at every corner with the same figures as ``.option klu`` gives at tt.
 
 .. image:: layout/th_stage1.png
    :width: 640
 
 .. image:: layout/th_clock.png
    :width: 640
+
+The gates were first drawn with a dummy at each end of each row, like the other cells. With those dummies in the gates' schematics the ``.ci/run`` of commit b7f0693 voided the sfdr bench at fast: its second transient (the balanced run) stopped 1 ns after a falling clock edge at 46.5 us with the timestep too small at the output of the clock's input inverter (x1.xclk.clk_b). The same deck run alone in ngspice stopped at the same point. It ran through with the dummies of the gates taken out of the netlist, with all dummies taken out, and with ``method=gear``, while ``.option klu`` moved the stop to 104.5 us. The rows of a logic gate need no matching, so the gates are drawn without dummies.
 
 The pictures of every cell are in ``doc/layout``, written by ``make pictures`` (``layout/pictures.py``) from the built GDS.
 
@@ -1124,7 +1126,7 @@ CACE cannot run three items, which ``signoff`` judges with the same benches in p
 Figures
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit 78fba77 with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the layout is not drawn). The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 16 minutes on 8 cores, of which the spec check of the track-and-hold took 838 s, and the CACE run of the loop bench at tt about a minute. Every figure that the table held before equals the one of the ``.ci/run`` of commit ce1d98f to the digits shown, and the noise and prediction rows are new. Against the run of commit e2b862c, the main common-mode margin and the figures of the sfdr bench moved with the change of the main CMFB and of the step, the loop figures by less than 0.3 %, the offset residual by at most 7 uV and the power-down current at tt from 1.23 to 4.40 nA, while the wake, supply and clock figures did not move.
+The figures below come from ``.ci/run`` on a clean clone of commit a5a4830 with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the block's top level is not drawn) and signed off its eleven cells alone. The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 21.7 minutes on 8 cores, of which the spec check of the track-and-hold took 1068 s, against 16.4 minutes and 838 s for commit 78fba77 before the cells were drawn. Against that run, the figures moved with the finger counts of the first stage and the dummies of the cells (section Layout): the loop figures by at most 0.7 %, the offset residual by at most 16 uV, the supply current by at most 6.3 uA, the sfdr by at most 0.53 dB, the slow wake time from 2.50 to 2.25 us and the main common-mode margin by at most 0.9 deg. The power-down current, a few nA of leakage, moved from 4.40, 2.72 and 3.92 nA to 4.75, 1.62 and 4.29 nA.
 
 .. list-table::
    :header-rows: 1
@@ -1135,54 +1137,54 @@ The figures below come from ``.ci/run`` on a clean clone of commit 78fba77 with 
      - fast
      - limit
    * - loop.unity_gain_mhz
-     - 30.01
-     - 21.88
-     - 38.00
+     - 29.94
+     - 21.94
+     - 37.76
      - at least 20
    * - loop.phase_margin_deg
-     - 77.3
+     - 77.5
      - 77.9
-     - 74.3
+     - 74.6
      - at least 55
    * - loop.dc_gain_db
-     - 90.3
-     - 84.3
-     - 91.0
+     - 90.2
+     - 84.0
+     - 91.3
      - at least 70 (stretch)
    * - offset.residual_mv, no mismatch
-     - 0.127
-     - 0.270
-     - 0.119
+     - 0.130
+     - 0.285
+     - 0.116
      - within 2
    * - offset.supply_ua
-     - 424.6
-     - 380.9
-     - 469.5
+     - 423.0
+     - 382.8
+     - 463.2
      - at most 500
    * - offset.settle_uv
-     - 0.05
-     - 3.61
+     - 0.04
+     - 3.08
      - 0.00
      - below 20
    * - sfdr.sfdr_db
-     - 63.73
-     - 64.32
-     - 63.28
+     - 63.58
+     - 64.54
+     - 62.75
      - at least 60
    * - sfdr.sfdr_balanced_db
-     - 107.3
-     - 105.6
-     - 109.3
+     - 106.7
+     - 105.1
+     - 108.6
      - printed
    * - wake.wake_us, worst of four runs
      - 2.00
-     - 2.50
+     - 2.25
      - 2.00
      - at most 5
    * - wake.powerdown_na
-     - 4.40
-     - 2.72
-     - 3.92
+     - 4.75
+     - 1.62
+     - 4.29
      - at most 50 (stretch)
    * - clock.gap_ns
      - 5.50
@@ -1190,24 +1192,24 @@ The figures below come from ``.ci/run`` on a clean clone of commit 78fba77 with 
      - 3.68
      - 3 to 10 (own row)
    * - cmloop.main_pm_deg
-     - 85.2
-     - 86.7
-     - 80.7
+     - 86.0
+     - 87.6
+     - 81.3
      - at least 55 (own row)
    * - cmloop.aux_pm_deg
-     - 90.2
-     - 91.3
-     - 86.9
+     - 91.2
+     - 92.3
+     - 87.8
      - at least 55 (own row)
    * - noise.input_uvrms
-     - 77.15
-     - 90.40
-     - 66.48
+     - 77.23
+     - 91.25
+     - 65.91
      - reported (stretch)
    * - noise.spot_nv, at 100 kHz
-     - 95.40
-     - 112.2
-     - 81.94
+     - 95.37
+     - 113.0
+     - 81.23
      - printed
    * - prediction.voc_ratio
      - 1.008
@@ -1215,24 +1217,24 @@ The figures below come from ``.ci/run`` on a clean clone of commit 78fba77 with 
      - 1.012
      - 1/1.5 to 1.5 at tt (own row)
    * - prediction.attenuation_ratio
-     - 1.032
-     - 0.986
-     - 0.954
+     - 0.987
+     - 0.948
+     - 0.940
      - 1/1.5 to 1.5 at tt (own row)
    * - auxiliary common mode in the loop bench (V)
-     - 1.672
-     - 1.525
-     - 1.830
+     - 1.686
+     - 1.557
+     - 1.822
      - vcm within 0.5 V
    * - auxiliary voc_p - voc_n in the loop bench (V)
-     - 0.659
-     - 0.700
-     - 0.636
+     - 0.651
+     - 0.693
+     - 0.626
      - 
 
-The 40 mismatch samples at tt gave a residual of 0.148 mV mean and 0.052 mV standard deviation, so mean + 3 sigma is 0.30 mV against the limit of 2 mV. The largest sample was 0.30 mV and the largest settle figure 0.11 uV. In 23 of the samples the mid-hold residual was the larger one, and the mid-hold residual minus the end-of-track one ranged from -141 to +187 uV, so both windows decide the figure. The run on commit 466b241, before the change of the common-mode control, gave 0.26 mV.
+The 40 mismatch samples at tt gave a residual of 0.174 mV mean and 0.064 mV standard deviation, so mean + 3 sigma is 0.37 mV against the limit of 2 mV. The largest sample was 0.35 mV and the largest settle figure 0.09 uV. In 28 of the samples the mid-hold residual was the larger one, and the mid-hold residual minus the end-of-track one ranged from -150 to +202 uV, so both windows decide the figure. The run of commit 78fba77 gave 0.30 mV, and the run on commit 466b241, before the change of the common-mode control, 0.26 mV.
 
-The stored voc_p - voc_n of 0.66 V at tt is 82 % of the 0.80 V that G_oc times the injected 40.5 mV would give with equal gm of the three stages. Its sign is positive with the batteries as placed here.
+The stored voc_p - voc_n of 0.65 V at tt is 81 % of the 0.80 V that G_oc times the injected 40.5 mV would give with equal gm of the three stages. Its sign is positive with the batteries as placed here.
 
 Bench rules
 -----------

@@ -24,7 +24,7 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | `make extracted-cells` | extracts the cells of the track-and-hold and the primitive cells that it uses, puts their extracted netlists in place of their schematics (`python -m ortho_track.substitute`) with a capacitance on outp, outn, g6p and g6n for the top-level wiring, runs the loop and cmloop benches at tt, slow and fast on both netlists and the loop bench at slow with W of M1 and M2 halved, with `.option klu`, and prints them side by side |
 | `make pictures` | renders a picture of each cell of the track-and-hold from its built GDS into `doc/layout` (`layout/pictures.py`) |
 
-CI runs `.ci/run`, which calls `make test`. Every target that runs Python installs the packages that the project imports (pytest, klayout, numpy, PyYAML and cace 2.13.0) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, when `signoff lock` fails, or when the CACE run of the loop bench does not report its three rows as met. One of the unit tests holds every limit, unit, sample count and corner of the datasheet against the locked table.
+CI runs `.ci/run`, which calls `make test`. Every target that runs Python installs the packages that the project imports (pytest, klayout, numpy, PyYAML and cace 2.13.0) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive or cell of the track-and-hold, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, when `signoff lock` fails, or when the CACE run of the loop bench does not report its three rows as met. One of the unit tests holds every limit, unit, sample count and corner of the datasheet against the locked table.
 
 ## Tools
 
