@@ -331,12 +331,11 @@ Before the layout, the wake figure was checked by running the wake bench with en
        every primitive cell of the block extracted, main margins of 84.5,
        86.6 and 79.4 deg and auxiliary margins of 84.9, 88.5 and 80.3 deg at
        tt, slow and fast, a slow crossover of 21.74 MHz and 19.10 MHz with W
-       of M1 and M2 halved. ``make extracted-cells`` on the working tree of
-       the change that laid out the block's cells, with every cell and
-       primitive cell extracted and an allowance for the top-level wiring of
-       outp, outn, g6p and g6n: main margins of 83.0, 84.7 and 78.1 deg and
-       auxiliary margins of 90.0, 88.5 and 87.6 deg, a slow crossover of
-       20.76 MHz and 18.32 MHz with W halved. The rows
+       of M1 and M2 halved. ``make extracted-cells`` on commit a7577c7, with
+       every cell and primitive cell extracted and an allowance for the
+       top-level wiring of outp, outn, g6p and g6n: main margins of 83.0,
+       84.7 and 78.2 deg and auxiliary margins of 90.0, 88.5 and 87.6 deg,
+       a slow crossover of 20.75 MHz and 18.31 MHz with W halved. The rows
        main_cm_phase_margin and aux_cm_phase_margin after extraction of the
        whole block wait for its layout.
    * - R17

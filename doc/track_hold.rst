@@ -1083,34 +1083,34 @@ Extracted cells in place
      - 29.94
      - 28.15
      - 21.94
-     - 20.76
+     - 20.75
      - 37.76
      - 35.29
    * - loop.phase_margin_deg
      - 77.47
      - 75.14
      - 77.94
-     - 75.25
+     - 75.24
      - 74.59
      - 72.74
    * - cmloop.main_pm_deg
      - 85.98
-     - 83.00
+     - 82.97
      - 87.59
-     - 84.68
+     - 84.66
      - 81.33
-     - 78.14
+     - 78.19
    * - cmloop.aux_pm_deg
      - 91.21
-     - 90.04
+     - 90.03
      - 92.31
-     - 88.50
+     - 88.48
      - 87.79
      - 87.61
 
-Both columns of each corner come from one run of ``make extracted-cells`` on the working tree of this change (13.8 minutes on 8 cores, PASS). With W of M1 and M2 halved the extracted netlist reads 18.32 MHz at slow in the same run, so the slow crossover of 20.76 MHz lies inside the window from 20 MHz to the fault bound, and both common-mode loops keep at least 78.1 deg at every corner, 23 deg above their rows. No change of the design was needed.
+Both columns of each corner come from one run of ``make extracted-cells`` on commit a7577c7 (13.3 minutes on 8 cores, PASS). An earlier run, with the clock gates still drawn with dummies, gave the same figures within 0.05. With W of M1 and M2 halved the extracted netlist reads 18.31 MHz at slow in the same run, so the slow crossover of 20.75 MHz lies inside the window from 20 MHz to the fault bound, and both common-mode loops keep at least 78.2 deg at every corner, 23 deg above their rows. No change of the design was needed.
 
-The slow crossover falls by 5.4 %. Loop runs at slow of the same kind, each with one part of the extraction in place, split it: the primitive cells alone give 21.80 MHz, with the extracted first stage added 21.28 MHz, with the output units instead 21.47 MHz, with every cell but no wiring allowance 20.97 MHz, and the allowance takes it to 20.76 MHz. The first stage and the output units take most of it. The first stage extracted without wire resistance gives 21.62 MHz, so its wiring capacitance costs 0.18 MHz and its wire resistance 0.35 MHz. Nodal analysis of the extracted first stage gives 73 to 77 ohm from each end of each degeneration resistor to the sources of its pair, mostly the single contacts and vias of the drops, and 47 to 62 ohm to the tails, with the four ends alike within 5 ohm. About 150 ohm in series with 8.9 kohm of degeneration at slow lowers Gm by about 1.6 %, which is the loss measured. Double cuts on those drops are the first lever should the block's own wiring take the crossover towards 20 MHz.
+The slow crossover falls by 5.4 %. Loop runs at slow of the same kind, each with one part of the extraction in place and made before the gates lost their dummies, split it: the primitive cells alone give 21.80 MHz, with the extracted first stage added 21.28 MHz, with the output units instead 21.47 MHz, with every cell but no wiring allowance 20.97 MHz, and the allowance takes it to 20.76 MHz. The first stage and the output units take most of it. The first stage extracted without wire resistance gives 21.62 MHz, so its wiring capacitance costs 0.18 MHz and its wire resistance 0.35 MHz. Nodal analysis of the extracted first stage gives 73 to 77 ohm from each end of each degeneration resistor to the sources of its pair, mostly the single contacts and vias of the drops, and 47 to 62 ohm to the tails, with the four ends alike within 5 ohm. About 150 ohm in series with 8.9 kohm of degeneration at slow lowers Gm by about 1.6 %, which is the loss measured. Double cuts on those drops are the first lever should the block's own wiring take the crossover towards 20 MHz.
 
 Datasheet
 ---------
@@ -1121,7 +1121,7 @@ CACE runs the same xschem testbenches as ``signoff``. ``cace/make_templates.py``
 
 CACE cannot run three items, which ``signoff`` judges with the same benches in plain ngspice 45. The area row waits for the layout, as do runs on the extracted netlist. The project's own rows (clock_gap, both common-mode margins and the two prediction ratios) are not rows of the locked table, and their cmloop and prediction benches are commands that split nets of the cell's netlist or run two decks, while CACE's ngspice tool runs one templated deck a run.
 
-``make datasheet`` runs every row but the area on the schematic and writes ``doc/datasheet``: the summary with its plots (loop gain and phase, the spectrum of the held samples and the histogram of the 40 offset samples) in ``track_hold_schematic.md``, and the pins, conditions, symbol and schematic in ``track_hold.md``. On the schematic of this change it took 12.4 minutes on 8 cores, and every figure equals the one that ``signoff`` printed for the same row to the digits shown (for example 21.882 MHz and 74.33 deg at slow and fast, 63.28 dB at fast, 469.5 uA at fast and, over the 40 samples, a mean of 0.148 mV and a standard deviation of 0.052 mV, so mean + 3 sigma is 0.303 mV). The samples are ``signoff``'s, whose seeds also run from 1 to 40: samples 1, 2, 3, 17 and 40, the ones compared, gave the same residual in both runs to the five or six digits that CACE's file holds. ``make test`` runs the loop bench's three rows at tt through CACE in about a minute and fails unless all three are reported as met.
+``make datasheet`` runs every row but the area on the schematic and writes ``doc/datasheet``: the summary with its plots (loop gain and phase, the spectrum of the held samples and the histogram of the 40 offset samples) in ``track_hold_schematic.md``, and the pins, conditions, symbol and schematic in ``track_hold.md``. The datasheet in ``doc/datasheet`` was written on the schematic of commit a5a4830 (the design of this change), with the cells' finger counts and dummies, in 17.2 minutes on 8 cores, and every figure equals the one that the ``.ci/run`` of commit a5a4830 printed for the same row to the digits shown (for example 21.942 MHz and 74.59 deg at slow and fast, 62.75 dB at fast, 463.2 uA at fast and, over the 40 samples, a mean of 0.174 mV and a standard deviation of 0.064 mV, so mean - 3 sigma and mean + 3 sigma are -0.019 and 0.366 mV). The samples are ``signoff``'s, whose seeds also run from 1 to 40: samples 1, 2 and 3, the ones compared in this run, gave the same residual in both runs to the four digits that CACE's summary shows (0.1782, 0.1575 and 0.1541 mV). ``make test`` runs the loop bench's three rows at tt through CACE in about a minute and fails unless all three are reported as met.
 
 Figures
 -------
