@@ -9,7 +9,11 @@ sys.path[:0] = [str(ROOT / "src"), str(ROOT / ".deps")]
 from ortho_track.probe import ProbeError, run
 
 # each common-mode loop is broken between its CMFB output and the switch that it drives
-BREAKS = [("track_hold", "xscm", "cmm", "cmm_break"), ("track_hold", "xhcm", "cma", "cma_break")]
+# cell, switch instance in the schematic, phases that gate the switch in a flat extraction, net, new net
+BREAKS = [
+    ("track_hold", "xscm", ("trk", "trk_b"), "cmm", "cmm_break"),
+    ("track_hold", "xhcm", ("hld", "hld_b"), "cma", "cma_break"),
+]
 FIGURES = ["main_pm_deg", "aux_pm_deg"]
 
 

@@ -190,7 +190,7 @@ def test_unknown_terminal_fails(drawing):
 def test_port_without_child_fails(drawing):
     block, *_ = two_rows(drawing)
     block.ports.append("lost")
-    with pytest.raises(AssemblyError, match="port lost of block reaches no child"):
+    with pytest.raises(AssemblyError, match="net lost of block reaches no child"):
         block.route()
 
 
@@ -381,3 +381,104 @@ def test_logic_rows_without_dummies(drawing, kit):
              "rows": [{"w": 1.0, "l": 0.45, "fingers": 1, "units": ["vss y a"]}]}
     problems, summary = check_cell(kit, drawing.layout, placed.cell, entry)
     assert problems == [] and "1 nmos segment" in summary
+
+
+# channels between children, packed trunks, named nets
+
+def test_flipped_child_reaches_a_channel_below_it(drawing):
+    block = Assembly(drawing, "block", ["x", "bias", "d", "vdd", "vss"])
+    tail = matched_rows(drawing, "nmos", TAIL, name="tail")
+    load = matched_rows(drawing, "pmos", DIODE, name="load")
+    box = block.place(tail, 0.0, 0.0, {"x": "x", "y": "d", "bias": "bias"})
+    channel = box.top + 1.0
+    ceiling = channel + 8 * 0.6
+    block.place(load, 0.0, ceiling + 1.0, {"d": "d"}, flip=True)
+    block.route(channel=channel, ceiling=ceiling, packed=True)
+    cell = block.finish()
+    flipped = [inst for inst in cell.each_inst() if inst.cell.name == "load"][0]
+    assert flipped.trans.is_mirror()
+    assert flipped.dbbox().bottom == pytest.approx(ceiling + 1.0)
+    for net, pieces in block.pieces.items():
+        for piece in pieces:
+            assert reaches(drawing, cell, net, piece.layer, piece.box), f"{net} at {piece.box}"
+
+
+def test_trunks_above_the_ceiling_are_refused(drawing):
+    block = Assembly(drawing, "block", ["x", "bias", "d", "vdd", "vss"])
+    tail = matched_rows(drawing, "nmos", TAIL, name="tail")
+    load = matched_rows(drawing, "pmos", DIODE, name="load")
+    box = block.place(tail, 0.0, 0.0, {"x": "x", "y": "d", "bias": "bias"})
+    # far to the right, so that d needs a trunk
+    block.place(load, 60.0, box.top + 4.0, {"d": "d"}, flip=True)
+    with pytest.raises(AssemblyError, match="ceiling"):
+        block.route(channel=box.top + 1.0, ceiling=box.top + 1.2, packed=True)
+
+
+def four_tails(drawing, packed):
+    block = Assembly(drawing, "block", ["vss"])
+    tail = matched_rows(drawing, "nmos", TAIL, name="tail")
+    for x, net in ((0.0, "p"), (30.0, "p"), (100.0, "q"), (130.0, "q")):
+        block.place(tail, x, 0.0 if x in (0.0, 100.0) else 12.0, {"x": net, "y": net, "bias": f"{net}b"})
+    block.route(packed=packed)
+    return block
+
+
+def test_packed_trunks_share_tracks_where_their_spans_allow(drawing):
+    # p and q, and their gates, lie far apart; vss spans all four
+    assert four_tails(drawing, packed=False).trunks == 5
+    packed = four_tails(drawing, packed=True)
+    assert packed.trunks == 3
+    cell = packed.finish()
+    for net, pieces in packed.pieces.items():
+        if net == "vss":
+            for piece in pieces:
+                assert reaches(drawing, cell, net, piece.layer, piece.box)
+
+
+def test_named_net_gets_a_text_without_a_pin(drawing):
+    block = Assembly(drawing, "block", ["x", "bias", "vdd", "vss"], named=["d"])
+    tail = matched_rows(drawing, "nmos", TAIL, name="tail")
+    load = matched_rows(drawing, "pmos", DIODE, name="load")
+    stack(block, [(tail, {"x": "x", "y": "d", "bias": "bias"}), (load, {"d": "d"})])
+    block.route()
+    cell = block.finish()
+    texts = [text.text.string for text in cell.shapes(drawing.index("Metal3", "text")).each()]
+    assert sorted(texts) == ["bias", "d", "vdd", "vss", "x"]
+    assert cell.shapes(drawing.index("Metal3", "pin")).size() == 4
+
+
+def test_a_net_both_named_and_a_port_is_refused(drawing):
+    with pytest.raises(AssemblyError, match="as a port and an inner net"):
+        Assembly(drawing, "block", ["x"], named=["x"])
+
+
+def test_a_trunk_of_one_stub_keeps_metal4_area(drawing):
+    inner = Assembly(drawing, "inner", ["x", "bias", "d", "vss"])
+    tail = matched_rows(drawing, "nmos", TAIL, name="tail")
+    inner.place(tail, 0.0, 0.0, {"x": "x", "y": "d", "bias": "bias"})
+    inner.route()
+    outer = Assembly(drawing, "outer", ["x"])
+    outer.place(inner.placed(), 0.0, 0.0, {"x": "x", "bias": "b", "d": "d"})
+    outer.route()
+    cell = outer.finish()
+    trunks = [box for box in drawing.shapes_of(cell, "Metal4")]
+    assert trunks and all(box.width() * box.height() >= drawing.rule("Mn_d") - 1e-9 for box in trunks)
+
+
+def test_preferred_column_is_taken_where_free(drawing):
+    block = Assembly(drawing, "block", ["vss"])
+    tail = matched_rows(drawing, "nmos", TAIL, name="tail")
+    block.place(tail, 0.0, 0.0, {"x": "p", "y": "p", "bias": "pb"})
+    block.place(tail, 30.0, 12.0, {"x": "p", "y": "p", "bias": "pb"})
+    wanted = []
+
+    def prefer(net, piece):
+        if net != "pb":
+            return None
+        # a place of the search's grid near the middle of the track, away from the other nets' columns
+        wanted.append(drawing.snap(piece.box.left + 0.15 + int(piece.box.width() / 2 / 0.3) * 0.3))
+        return wanted[-1]
+
+    block.route(packed=True, prefer=prefer)
+    cuts = {round(box.center().x, 3) for box in drawing.shapes_of(block.cell, "Via2")}
+    assert len(wanted) == 2 and set(wanted) <= cuts

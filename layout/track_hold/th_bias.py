@@ -77,8 +77,8 @@ def beside(drawing, name, left, right, nets, bridged):
     return Placed(cell, {}, pieces)
 
 
-def draw():
-    drawing, children, block = new_block("th_bias")
+def draw(drawing=None):
+    drawing, children, block = new_block("th_bias", drawing=drawing)
     nc1 = children["th_bias_nc1"]
     cascode = beside(drawing, "th_bias_ncas", children["th_bias_cascode"], nc1, {"s": "nc1", "d": "ncas", "g": "ncas"},
                      ("s", "d"))

@@ -100,8 +100,8 @@ def route_packed(block):
             block.trunk(y, stubs)
 
 
-def draw():
-    drawing, _, block = new_block("th_clock")
+def draw(drawing=None):
+    drawing, _, block = new_block("th_clock", drawing=drawing)
     gates = {}
     for _, gate, _ in LOWER + UPPER:
         if gate not in gates:

@@ -6,8 +6,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "src"))
 from ortho_track.blocks import centred_row, new_block, write_block  # noqa: E402
 
 
-def draw():
-    _, children, block = new_block("th_cmfb_aux")
+def draw(drawing=None):
+    _, children, block = new_block("th_cmfb_aux", drawing=drawing)
     inputs = children["th_cmfb_aux_in"]
     tail = children["th_cmfb_aux_tail"]
     load = children["th_cmfb_aux_load"]

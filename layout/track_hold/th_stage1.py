@@ -106,8 +106,8 @@ def join(block, net, near=None):
     block.trunk(trunk, stubs)
 
 
-def draw():
-    drawing, children, block = new_block("th_stage1")
+def draw(drawing=None):
+    drawing, children, block = new_block("th_stage1", drawing=drawing)
     tails = children["th_stage1_tails"]
     pair = children["th_stage1_input"]
     resistor = children["th_stage1_r"]

@@ -39,22 +39,27 @@ class Assembly:
     """A cell of placed child cells whose nets meet on Metal3 columns, and where one column cannot reach every
     piece of a net, on a Metal4 trunk in a channel above the children."""
 
-    def __init__(self, drawing, name, ports):
+    def __init__(self, drawing, name, ports, named=()):
+        """named lists inner nets that get a text label, without a pin, where they are routed."""
         if len(set(ports)) != len(ports):
             raise AssemblyError(f"cell {name} names a port twice")
+        if set(named) & set(ports):
+            raise AssemblyError(f"cell {name} names {sorted(set(named) & set(ports))[0]} as a port and an inner net")
         self.drawing = drawing
         self.cell = drawing.layout.create_cell(name)
         self.ports = list(ports)
+        self.named = list(named)
+        self.tracks = []
         self.pieces = {}
         self.obstacles = {metal: db.Region() for metal in ("Metal2", "Metal3", "Metal4")}
         self.columns = []
         self.trunks = 0
         self.labels = {}
 
-    def place(self, placed, x, y, nets, mirror=False):
+    def place(self, placed, x, y, nets, mirror=False, flip=False):
         """Place a child with its lower left corner at (x, y); nets maps each of its terminals to a net of this
         cell. A supply terminal keeps its name unless mapped. With mirror the child is flipped about its
-        vertical axis."""
+        vertical axis, with flip about its horizontal one, so that its top faces down."""
         drawing = self.drawing
         reachable = placed.reachable()
         unknown = sorted(set(nets) - set(reachable))
@@ -65,7 +70,11 @@ class Assembly:
             raise AssemblyError(f"terminal {missing[0]} of {placed.cell.name} is given no net")
         strip_labels(drawing, placed.cell)
         bbox = placed.cell.dbbox()
-        if mirror:
+        if mirror and flip:
+            trans = db.DTrans(db.DTrans.R180, db.DVector(drawing.snap(x + bbox.right), drawing.snap(y + bbox.top)))
+        elif flip:
+            trans = db.DTrans(db.DTrans.M0, db.DVector(drawing.snap(x - bbox.left), drawing.snap(y + bbox.top)))
+        elif mirror:
             trans = db.DTrans(db.DTrans.M90, db.DVector(drawing.snap(x + bbox.right), drawing.snap(y - bbox.bottom)))
         else:
             trans = db.DTrans(db.DVector(drawing.snap(x - bbox.left), drawing.snap(y - bbox.bottom)))
@@ -83,51 +92,91 @@ class Assembly:
     def extent(self):
         return self.cell.dbbox()
 
-    def route(self, order=None):
-        """Join the pieces of every net with more than one, and give every port a column to carry its label."""
+    def route(self, order=None, channel=None, ceiling=None, packed=False, prefer=None):
+        """Join the pieces of every net with more than one, and give every port a column to carry its label.
+
+        The trunks lie in a channel above the children, or from the height channel up to ceiling where children
+        lie above and below it; those above reach down to it. With packed, trunks whose spans keep their space
+        share a track, and the children's own columns are all carried on to their trunks before any new column
+        is placed, because a new column could stand in the way of one that cannot move. prefer(net, piece) may
+        give the x that a piece's column should lie nearest to."""
         nets = order or sorted(self.pieces)
-        missing = [port for port in self.ports if port not in self.pieces]
+        missing = [port for port in self.ports + self.named if port not in self.pieces]
         if missing:
-            raise AssemblyError(f"port {missing[0]} of {self.cell.name} reaches no child")
-        channel = self.extent().top + CHANNEL_GAP
+            raise AssemblyError(f"net {missing[0]} of {self.cell.name} reaches no child")
+        channel = self.extent().top + CHANNEL_GAP if channel is None else channel
         self.channel = channel
-        for net in nets:
-            pieces = self.pieces[net]
-            if len(pieces) < 2 and net not in self.ports:
+        routed = [net for net in nets if len(self.pieces[net]) > 1 or net in self.ports + self.named]
+        fixed = [net for net in routed if packed and any(piece.layer == "Metal3" for piece in self.pieces[net])]
+        plans = {net: self._plan(net, ceiling, packed) for net in fixed}
+        for net in routed:
+            if net in plans:
                 continue
-            column = self._one_column(net, pieces)
-            if column is not None:
-                continue
-            y = self.drawing.snap(channel + self.trunks * PITCH + WIDTH / 2)
-            self.trunks += 1
-            stubs = []
-            for piece in pieces:
+            if self._one_column(net, self.pieces[net], prefer) is None:
+                plans[net] = self._plan(net, ceiling, packed)
+        for net, (y, stubs) in plans.items():
+            for piece in self.pieces[net]:
                 if piece.layer == "Metal3":
-                    stubs.append(self.extend(net, piece, y))
                     continue
                 x = self.free_x(piece.box, min(piece.box.center().y, y), max(piece.box.center().y, y),
-                                landings([piece]))
+                                landings([piece]), prefer(net, piece) if prefer else None)
                 if x is None:
                     raise AssemblyError(f"no free column reaches {net} at {piece.box} in {self.cell.name}")
                 self.column(net, x, [piece], top=y)
                 stubs.append(x)
             self.trunk(y, stubs)
 
+    def _plan(self, net, ceiling, packed):
+        # a trunk's height, with the children's own columns carried on to it
+        pieces = self.pieces[net]
+        track = self._track(pieces, packed)
+        y = self.drawing.snap(self.channel + track * PITCH + WIDTH / 2)
+        if ceiling is not None and y + WIDTH / 2 > ceiling:
+            raise AssemblyError(f"the trunk of {net} lies above the channel's ceiling at {ceiling} in "
+                                f"{self.cell.name}")
+        return y, [self.extend(net, piece, y) for piece in pieces if piece.layer == "Metal3"]
+
+    def _track(self, pieces, packed):
+        # the lowest track whose trunks keep their space to this net's span, or a new one
+        grow = WIDTH + self.drawing.rule("Mn_b")
+        span = (min(piece.box.left for piece in pieces) - grow, max(piece.box.right for piece in pieces) + grow)
+        for index, spans in enumerate(self.tracks):
+            if packed and all(span[1] < left or right < span[0] for left, right in spans):
+                spans.append(span)
+                return index
+        self.tracks.append([span])
+        self.trunks = len(self.tracks)
+        return len(self.tracks) - 1
+
     def extend(self, net, piece, y):
-        """A child's own Metal3 column carried on up to the trunk at y."""
+        """A child's own Metal3 column carried on up, or down, to the trunk at y."""
         drawing = self.drawing
         x = drawing.snap(piece.box.center().x)
         half = piece.box.width() / 2
-        box = db.DBox(x - half, piece.box.top - WIDTH, x + half, y + WIDTH / 2)
-        above = db.DBox(x - half, piece.box.top + drawing.rule("Mn_b") + drawing.kit.grid, x + half, y + WIDTH / 2)
-        if above.height() > 0 and self.blocked("Metal3", above):
+        space = drawing.rule("Mn_b") + drawing.kit.grid
+        if y < piece.box.bottom:
+            box = db.DBox(x - half, y - WIDTH / 2, x + half, piece.box.bottom + WIDTH)
+            beyond = db.DBox(x - half, y - WIDTH / 2, x + half, piece.box.bottom - space)
+        else:
+            box = db.DBox(x - half, piece.box.top - WIDTH, x + half, y + WIDTH / 2)
+            beyond = db.DBox(x - half, piece.box.top + space, x + half, y + WIDTH / 2)
+        if beyond.height() > 0 and self.blocked("Metal3", beyond):
             raise AssemblyError(f"the column of {net} at x {x:.3f} cannot reach its trunk in {self.cell.name}")
         drawn = drawing.box(self.cell, "Metal3", box)
         self.obstacles["Metal3"].insert(db.Region(drawn.to_itype(drawing.layout.dbu)))
-        if net in self.ports and net not in self.labels:
-            self.labels[net] = drawing.label(self.cell, net, "Metal3", db.DBox(x - half, y - WIDTH / 2, x + half,
-                                                                               y + WIDTH / 2))
+        self._label(net, db.DBox(x - half, y - WIDTH / 2, x + half, y + WIDTH / 2))
         return x
+
+    def _label(self, net, box):
+        if net in self.labels:
+            return
+        if net in self.ports:
+            self.labels[net] = self.drawing.label(self.cell, net, "Metal3", box)
+        elif net in self.named:
+            center = self.drawing.snapped(box).center()
+            self.cell.shapes(self.drawing.index("Metal3", "text")).insert(db.DText(net, db.DTrans(db.DVector(
+                center.x, center.y))))
+            self.labels[net] = Terminal("Metal3", box)
 
     def placed(self):
         """The finished block as a child of another: its ports, each reachable on its labelled column."""
@@ -143,7 +192,7 @@ class Assembly:
             return polygon.bbox().to_dtype(dbu)
         raise AssemblyError(f"the label of {net} lies on no Metal3 of {self.cell.name}")
 
-    def _one_column(self, net, pieces):
+    def _one_column(self, net, pieces, prefer=None):
         if any(piece.layer == "Metal3" for piece in pieces):
             return None
         left = max(piece.box.left for piece in pieces)
@@ -151,11 +200,11 @@ class Assembly:
         if right - left < WIDTH - 1e-9:
             return None
         span = db.DBox(left, 0, right, 1)
-        low = min(piece.box.center().y for piece in pieces)
-        high = max(piece.box.center().y for piece in pieces)
-        # a port's column runs up to the channel, so that a level above can carry it on to a trunk
+        # a port's column runs on to the channel, so that a level above can carry it on to a trunk
         top = self.channel if net in self.ports else None
-        x = self.free_x(span, low, top or high, landings(pieces))
+        ys = [piece.box.center().y for piece in pieces] + ([top] if top is not None else [])
+        near = prefer(net, pieces[0]) if prefer else None
+        x = self.free_x(span, min(ys), max(ys), landings(pieces), near)
         if x is None:
             return None
         self.column(net, x, pieces, top=top)
@@ -203,9 +252,7 @@ class Assembly:
         self.obstacles["Metal3"].insert(db.Region(drawing.snapped(box).to_itype(drawing.layout.dbu)))
         for piece in pieces:
             self._drop(piece, x)
-        if net in self.ports and net not in self.labels:
-            self.labels[net] = drawing.label(self.cell, net, "Metal3",
-                                             db.DBox(x - WIDTH / 2, high - WIDTH / 2, x + WIDTH / 2, high + WIDTH / 2))
+        self._label(net, db.DBox(x - WIDTH / 2, high - WIDTH / 2, x + WIDTH / 2, high + WIDTH / 2))
 
     def _drop(self, piece, x):
         drawing = self.drawing
@@ -226,15 +273,17 @@ class Assembly:
 
     def trunk(self, y, stubs):
         drawing = self.drawing
-        box = drawing.box(self.cell, "Metal4", db.DBox(min(stubs) - WIDTH / 2, y - WIDTH / 2, max(stubs) + WIDTH / 2,
-                                                       y + WIDTH / 2))
+        left, right = min(stubs) - WIDTH / 2, max(stubs) + WIDTH / 2
+        # a trunk of one stub, a port's, is stretched to Metal4's least area
+        grow = max(0.0, drawing.snap(drawing.rule("Mn_d") / WIDTH / 2 + drawing.kit.grid) - (right - left) / 2)
+        box = drawing.box(self.cell, "Metal4", db.DBox(left - grow, y - WIDTH / 2, right + grow, y + WIDTH / 2))
         self.obstacles["Metal4"].insert(db.Region(box.to_itype(drawing.layout.dbu)))
         for x in stubs:
             self._cut("Via3", x, y)
 
     def finish(self):
         """The ports without a label, which must be none."""
-        missing = [port for port in self.ports if port not in self.labels]
+        missing = [port for port in self.ports + self.named if port not in self.labels]
         if missing:
-            raise AssemblyError(f"port {missing[0]} of {self.cell.name} has no label")
+            raise AssemblyError(f"net {missing[0]} of {self.cell.name} has no label")
         return self.cell

@@ -1,7 +1,7 @@
 import klayout.db as db
 
 from ..devices import check_mos
-from ..geometry import Placed
+from ..geometry import Placed, Terminal
 from .base import NTAP_WIDTH, RING_GAP, TRACK, check_fingers, check_width
 from .guards import draw_ring, ring_well, well_gap
 from .rows import Row, implant_gates, nearest, row_extent, thick_oxide, track_box, track_levels
@@ -18,8 +18,8 @@ def transmission_gate(drawing, wn, wp, ln=None, lp=None, fingers=1, ring=0.5, we
     check_width(drawing, ring)
     check_width(drawing, well_ring, "n")
     with drawing.new_cell(name or "tgate") as cell:
-        terminals = _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring, well_ring)
-    return Placed(cell, terminals)
+        terminals, pieces = _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring, well_ring)
+    return Placed(cell, terminals, pieces)
 
 
 def _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring, well_ring):
@@ -43,11 +43,12 @@ def _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring, well_ring):
     outer_n, sides_n = draw_ring(drawing, cell, "p", inner_n, ring)
     outer_p, sides_p = draw_ring(drawing, cell, "n", inner_p, well_ring)
     ring_well(drawing, cell, inner_p, well_ring, filled=True)
-    terminals = {}
+    terminals, pieces = {}, {}
     for net in ("a", "b"):
         box = track_box(above[net], inner_n.left, inner_p.right)
         drawing.box(cell, "Metal2", box)
         terminals[net] = drawing.label(cell, net, "Metal2", db.DBox(box.left, box.bottom, box.left + TRACK, box.top))
+        pieces[net] = [Terminal("Metal2", box)]
     gate_n = track_box(below["gate"], inner_n.left, inner_n.right)
     gate_p = track_box(below["gate"], inner_p.left, inner_p.right)
     drawing.box(cell, "Metal2", gate_n)
@@ -56,6 +57,11 @@ def _draw_tgate(drawing, cell, wn, wp, ln, lp, fingers, ring, well_ring):
     terminals["enb"] = drawing.label(cell, "enb", "Metal2", db.DBox(gate_p.right - TRACK, gate_p.bottom, gate_p.right, gate_p.top))
     terminals["vss"] = drawing.label(cell, "vss", "Metal1", sides_n[0])
     terminals["vdd"] = drawing.label(cell, "vdd", "Metal1", sides_p[0])
+    # the level above may land on a track anywhere along it
+    pieces["en"] = [Terminal("Metal2", gate_n)]
+    pieces["enb"] = [Terminal("Metal2", gate_p)]
+    pieces["vss"] = [terminals["vss"]]
+    pieces["vdd"] = [terminals["vdd"]]
     thick_oxide(drawing, cell, [nrow, prow])
     implant_gates(drawing, cell, prow)
-    return terminals
+    return terminals, pieces

@@ -1,0 +1,345 @@
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE.parents[1] / "src"), str(HERE)]
+
+import klayout.db as db  # noqa: E402
+
+import th_bias  # noqa: E402
+import th_clock  # noqa: E402
+import th_cmfb_aux  # noqa: E402
+import th_cmfb_main  # noqa: E402
+import th_outunit  # noqa: E402
+import th_stage1  # noqa: E402
+from ortho_track.assembly import CHANNEL_GAP, PITCH, WIDTH, Assembly, AssemblyError  # noqa: E402
+from ortho_track.blocks import CHILD_GAP, ROOT, Children, block_entry, table_of, write_block  # noqa: E402
+from ortho_track.devices import fmt  # noqa: E402
+from ortho_track.geometry import Drawing, Placed, Terminal  # noqa: E402
+from ortho_track.kit import load_kit  # noqa: E402
+from ortho_track.primitives import guard_ring  # noqa: E402
+from ortho_track.primitives.base import TRACK  # noqa: E402
+
+PRIMITIVES = ROOT / "layout" / "primitives.toml"
+# a piece narrower than this gives its column no choice of x
+NARROW = 1.5
+# trunks of the channel between the core and the top row
+TRACKS = 27
+# the clock strip's substrate ring: clearance to the strip and ring width
+RING_CLEARANCE = 2.0
+RING_WIDTH = 1.0
+
+
+def units_column(drawing, unit, count, name):
+    """count output units one above the other; the port columns of each net lie on one x and are joined
+    into one column, which is the net's only piece."""
+    pitch = drawing.snap(unit.cell.dbbox().height() + CHILD_GAP)
+    with drawing.new_cell(name) as cell:
+        for index in range(count):
+            cell.insert(db.DCellInstArray(unit.cell.cell_index(), db.DTrans(db.DVector(0, index * pitch))))
+        pieces = {}
+        for net, terminal in unit.terminals.items():
+            box = terminal.box
+            for index in range(count - 1):
+                drawing.box(cell, "Metal3", db.DBox(box.left, box.top + index * pitch - WIDTH, box.right,
+                                                    box.bottom + (index + 1) * pitch + WIDTH))
+            pieces[net] = [Terminal("Metal3", db.DBox(box.left, box.bottom, box.right,
+                                                      box.top + (count - 1) * pitch))]
+    return Placed(cell, {}, pieces)
+
+
+def mim(drawing, name, side):
+    """One cap_cmim of the given side; each plate reaches a Metal3 stub below the capacitor through a Metal4
+    pad: the top plate by TopMetal1, a TopVia1, a Metal5 landing and a Via4, the bottom plate by a Metal5 tab
+    and a Via4."""
+    kit = drawing.kit
+    enclosure = kit.rule("Mim_c")
+    pad = kit.rule("TM1_a")
+    via_top, via_top_enclosure = kit.rule("TV1_a"), kit.rule("TV1_c")
+    via = kit.rule("Vn_a")
+    with drawing.new_cell(name) as cell:
+        device = drawing.pcell("cmim", {"w": fmt(side), "l": fmt(side)})
+        cell.insert(db.DCellInstArray(device.cell_index(), db.DTrans()))
+        plate_bottom = -enclosure
+        level_top = drawing.snap(plate_bottom - 1.0)
+        level_bottom = drawing.snap(level_top - 1.0)
+        terminals = {}
+
+        # top plate
+        left = 0.3
+        drawing.box(cell, "TopMetal1", db.DBox(left, level_top - pad / 2, left + pad, pad))
+        x_top = drawing.snap(left + pad / 2)
+        half = via_top / 2 + via_top_enclosure
+        drawing.box(cell, "Metal5", db.DBox(x_top - half, level_top - half, x_top + half, level_top + half))
+        drawing.box(cell, "TopVia1", db.DBox(x_top - via_top / 2, level_top - via_top / 2, x_top + via_top / 2,
+                                             level_top + via_top / 2))
+
+        # bottom plate
+        right = side - 0.3
+        tab = db.DBox(right - 2 * TRACK, level_bottom - via / 2 - kit.rule("Vn_c1"), right, plate_bottom + 0.1)
+        drawing.box(cell, "Metal5", tab)
+        x_bottom = drawing.snap(tab.center().x)
+
+        for net, x, level in (("top", x_top, level_top), ("bottom", x_bottom, level_bottom)):
+            drawing.box(cell, "Via4", db.DBox(x - via / 2, level - via / 2, x + via / 2, level + via / 2))
+            drawing.box(cell, "Metal4", db.DBox(x - WIDTH / 2, level - WIDTH, x + WIDTH / 2, level + WIDTH))
+            drawing.box(cell, "Via3", db.DBox(x - via / 2, level - via / 2, x + via / 2, level + via / 2))
+            stub = drawing.box(cell, "Metal3", db.DBox(x - WIDTH / 2, level - WIDTH, x + WIDTH / 2, level + WIDTH))
+            terminals[net] = Terminal("Metal3", stub)
+    return Placed(cell, terminals)
+
+
+def metal3_spans(drawing, cell):
+    dbu = drawing.layout.dbu
+    left = cell.dbbox().left
+    region = db.Region(cell.begin_shapes_rec(drawing.index("Metal3"))).merged()
+    return [(box.left * dbu - left, box.right * dbu - left) for box in (polygon.bbox() for polygon in region.each())]
+
+
+def fixed_spans(drawing, placed):
+    """x spans, from the child's left side, of its Metal3 and of the pieces whose column has no choice of x."""
+    left = placed.cell.dbbox().left
+    spans = metal3_spans(drawing, placed.cell)
+    for pieces in placed.reachable().values():
+        spans += [(piece.box.left - left, piece.box.right - left) for piece in pieces
+                  if piece.layer != "Metal3" and piece.box.width() < NARROW]
+    return spans
+
+
+def clashes(spans, taken, space):
+    return any(low < right + space and left < high + space for left, right in spans for low, high in taken)
+
+
+def columns_at(drawing, placed, left, mirror, taken, space):
+    """For a child whose left side is at x = left, mirrored or not, the x of a column for each of its pieces,
+    each the leftmost that keeps clear of taken and of the others (as the assembly will seek it), by
+    (terminal, index), and the spans that these and the child's Metal3 hold; None where one does not fit."""
+    bbox = placed.cell.dbbox()
+
+    def span_of(low, high):
+        # low and high from the child's own left side
+        return (left + bbox.width() - high, left + bbox.width() - low) if mirror else (left + low, left + high)
+
+    metal3 = [span_of(low, high) for low, high in metal3_spans(drawing, placed.cell)]
+    if clashes(metal3, taken, space):
+        return None
+    chosen, centres = [], {}
+    pieces = [((terminal, index), span_of(piece.box.left - bbox.left, piece.box.right - bbox.left))
+              for terminal, boxes in placed.reachable().items() for index, piece in enumerate(boxes)
+              if piece.layer != "Metal3"]
+    for key, (low, high) in sorted(pieces, key=lambda item: item[1][1] - item[1][0]):
+        centre = drawing.snap(low + WIDTH / 2)
+        while centre <= high - WIDTH / 2 + 1e-9:
+            span = (centre - WIDTH / 2, centre + WIDTH / 2)
+            if not clashes([span], taken + chosen, space):
+                chosen.append(span)
+                centres[key] = centre
+                break
+            centre = drawing.snap(centre + PITCH / 2)
+        else:
+            return None
+    return centres, metal3 + chosen
+
+
+class Side:
+    """Children of one side of the block placed from its bottom up, in rows, each child at the least distance
+    from the side's outer edge at which a column of each of its pieces keeps clear of those of the children
+    below and of the bands reserved for the children above. The left side grows from its outer edge at x =
+    edge to the right, the right side, mirrored, from its outer edge to the left."""
+
+    def __init__(self, drawing, edge, mirror, reserved):
+        self.drawing = drawing
+        self.edge = edge
+        self.mirror = mirror
+        self.taken = [self.span(low, high) for low, high in reserved]
+        self.space = drawing.rule("Mn_b") + 0.05
+        self.plan = []
+        self.y = 0.0
+        self.width = 0.0
+
+    def span(self, low, high):
+        # a span given from the outer edge, in the block's x
+        return (self.edge - high, self.edge - low) if self.mirror else (self.edge + low, self.edge + high)
+
+    def left_of(self, placed, x):
+        return self.drawing.snap(self.edge - x - placed.cell.dbbox().width() if self.mirror else self.edge + x)
+
+    def row(self, children, start=0.0):
+        x = start
+        height = 0.0
+        for placed, nets in children:
+            while True:
+                found = columns_at(self.drawing, placed, self.left_of(placed, x), self.mirror, self.taken,
+                                   self.space)
+                if found is not None:
+                    break
+                x = self.drawing.snap(x + 0.1)
+            centres, spans = found
+            self.plan.append((placed, nets, self.left_of(placed, x), self.y, centres))
+            self.taken += spans
+            box = placed.cell.dbbox()
+            x = self.drawing.snap(x + box.width() + CHILD_GAP)
+            height = max(height, box.height())
+            self.width = max(self.width, x - CHILD_GAP)
+        self.y = self.drawing.snap(self.y + height + CHILD_GAP)
+
+    def at(self, placed, nets, x):
+        self.plan.append((placed, nets, self.left_of(placed, x), self.y, {}))
+        box = placed.cell.dbbox()
+        self.width = max(self.width, x + box.width())
+        self.y = self.drawing.snap(self.y + box.height() + CHILD_GAP)
+
+    def place(self, block, preferred):
+        """Place the plan; preferred gets the planned x of each piece's column, by the piece's net and box."""
+        for placed, nets, left, y, centres in self.plan:
+            before = {net: len(pieces) for net, pieces in block.pieces.items()}
+            block.place(placed, left, y, nets, mirror=self.mirror)
+            for terminal, boxes in placed.reachable().items():
+                net = nets.get(terminal, terminal)
+                start = before.get(net, 0)
+                for index in range(len(boxes)):
+                    if (terminal, index) in centres:
+                        preferred[(net, piece_key(block.pieces[net][start + index]))] = centres[(terminal, index)]
+                before[net] = start + len(boxes)
+
+
+def piece_key(piece):
+    box = piece.box
+    return round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)
+
+
+def draw(drawing=None):
+    drawing = drawing or Drawing(load_kit())
+    entry = block_entry("track_hold", table_of("track_hold"))
+    block = Assembly(drawing, "track_hold", entry["ports"], named=entry.get("named", ()))
+    parts = Children(drawing, PRIMITIVES)
+    # R1 is the size of the first stage's degeneration resistors, which that cell draws flat; a cell of R1's
+    # own under the size's name would make the kit's LVS read those as subcircuits in the first stage too
+    parts.entries["th_r1"] = dict(parts.entries["res_w1_l10p1_s3"], name="th_r1")
+
+    unit = th_outunit.draw(drawing).placed()
+    units = units_column(drawing, unit, 5, "th_outunits")
+    stage1 = th_stage1.draw(drawing).placed()
+    cmfb_main = th_cmfb_main.draw(drawing).placed()
+    cmfb_aux = th_cmfb_aux.draw(drawing).placed()
+    bias = th_bias.draw(drawing).placed()
+    clock = th_clock.draw(drawing).placed()
+    ccm = mim(drawing, "th_ccm", 8.2)
+
+    def switch(name, a, b, phase):
+        return parts[name], {"a": a, "b": b, "en": phase, "enb": f"{phase}_b"}
+
+    # one side's children with its nets, p on the left and n on the right as mirror images
+    def side_plan(n, edge):
+        s = "n" if n else "p"
+        node = "b" if n else "a"
+        g3 = "offset3_a" if n else "g3p"
+        voc = f"voc_{s}"
+        reserved_units = [(low, high) for low, high in metal3_spans(drawing, units.cell)]
+        # the auxiliary unit sits below the column of main units, its port columns beside theirs
+        aux_x = 4.4
+        aux_spans = [(aux_x + low, aux_x + high) for low, high in metal3_spans(drawing, unit.cell)]
+        side = Side(drawing, edge, n, reserved_units + aux_spans)
+        cmfb = (cmfb_aux, {"in": "mid", "ref": "vcm", "out": "cma", "nb": "ibias"}) if n else \
+            (cmfb_main, {"inp": "outp", "inn": "outn", "ref": "vcm", "out": "cmm", "nb": "ibias"})
+        side.row([cmfb], start=6.0)
+        # the n side's R2 and R1 keep the schematic's ends, so that the kit's LVS matches them as subcircuits
+        r2 = {"a": g3, "b": voc} if n else {"a": voc, "b": g3}
+        r1 = {"a": "mid", "b": g3} if n else {"a": g3, "b": "mid"}
+        side.row([(parts["res_w1_l28p9_s20"], r2)], start=4.4)
+        side.row([(parts["res_w1_l12p5_s8"], {"a": f"aux_gate_{s}", "b": f"cz{s}"}),
+                  (parts["th_r1"], r1)], start=4.4)
+        batteries = [(parts["res_w1_l9p5_s2"], {"a": "offset2_a", "b": "offset2_b"}),
+                     (parts["res_w1_l9p5_s2"], {"a": "offset3_a", "b": "offset3_b"})] if n else \
+            [(parts["res_w1_l9p5_s2"], {"a": "offset1_a", "b": "offset1_b"})]
+        side.row([(parts["res_w1_l11p9_s3"], {"a": f"g6{s}", "b": f"cc{s}"})] + batteries +
+                 [(ccm, {"top": voc, "bottom": "mid"})], start=4.4)
+        inputs = [switch("tgate_n4_p8", "inn", "g1n", "trk"), switch("tgate_n4_p8", "vcm", "g1n", "hld"),
+                  switch("tgate_n4_p8", "fbn", "offset2_a", "trk"), switch("tgate_n4_p8", "vcm", "offset2_a", "hld")] \
+            if n else \
+            [switch("tgate_n4_p8", "inp", "offset1_a", "trk"), switch("tgate_n4_p8", "vcm", "offset1_a", "hld"),
+             switch("tgate_n4_p8", "fbp", "g2p", "trk"), switch("tgate_n4_p8", "vcm", "g2p", "hld")]
+        side.row(inputs[:3], start=4.4)
+        side.row(inputs[3:] + [switch("tgate_n2_p4", node, f"g6{s}", "trk"),
+                               switch("tgate_n2_p4", node, f"aux_gate_{s}", "hld")], start=4.4)
+        side.at(unit, {"g": f"aux_gate_{s}", "out": voc, "nb": "ibias"}, aux_x)
+        side.at(units, {"g": f"g6{s}", "out": f"out{s}", "nb": "ibias"}, 0.0)
+        return side
+
+    side_width = max(side_plan(False, 0.0).width, side_plan(True, 1000.0).width)
+
+    # the centre: C_coc, Cc and the first stage, on the axis
+    coc = parts["cap_u12p9_ab_ba"]
+    cc = parts["cap_u10p5_abba_baab"]
+    # Cc sits off the axis by its column width, so that its columns pass left of the first stage's
+    shift = 1.6
+    axis = drawing.snap(side_width + CHILD_GAP + cc.cell.dbbox().width() / 2 + shift)
+    x_stage1 = drawing.snap(axis - stage1.cell.dbbox().width() / 2)
+    x_cc = drawing.snap(axis - cc.cell.dbbox().width() / 2 - shift)
+    x_coc = drawing.snap(x_stage1 + 7.85)
+    y = 0.0
+    box = block.place(coc, x_coc, y, {"a_top": "czp", "a_bottom": "voc_p", "b_top": "czn", "b_bottom": "voc_n"})
+    box = block.place(cc, x_cc, box.top + CHILD_GAP, {"a_top": "ccp", "a_bottom": "outp", "b_top": "ccn",
+                                                      "b_bottom": "outn"})
+    block.place(stage1, x_stage1, box.top + CHILD_GAP,
+                {"g1p": "offset1_b", "g1n": "g1n", "g2p": "g2p", "g2n": "offset2_b", "g3p": "g3p", "g3n": "offset3_b",
+                 "a": "a", "b": "b", "cmc": "cmc", "ibias": "ibias", "ncas": "ncas", "pcas": "pcas", "pb": "pb"})
+
+    preferred = {}
+    side_plan(False, 0.0).place(block, preferred)
+    side_plan(True, drawing.snap(2 * axis)).place(block, preferred)
+
+    # the channel, and above it the clock strip in its substrate ring with the bias and the CMFB switches,
+    # their ports facing down, each moved along until its columns miss those coming up from the core
+    channel = drawing.snap(block.extent().top + CHANNEL_GAP)
+    ceiling = drawing.snap(channel + TRACKS * PITCH)
+    top = drawing.snap(ceiling + CHILD_GAP)
+    rising = [(piece.box.left, piece.box.right) for pieces in block.pieces.values() for piece in pieces
+              if piece.layer == "Metal3" or piece.box.width() < NARROW]
+    rising += [(centre - WIDTH / 2, centre + WIDTH / 2) for centre in preferred.values()]
+    space = drawing.rule("Mn_b") + 0.05
+
+    def clear_x(placed, x, way=0):
+        # the nearest x, either way or only the given one, at which the child's pieces, whose columns come
+        # down, miss the rising ones
+        left = placed.cell.dbbox().left
+        spans = [(piece.box.left - left, piece.box.right - left) for pieces in placed.reachable().values()
+                 for piece in pieces]
+        for step in range(2000):
+            if way:
+                shifted = drawing.snap(x + way * step * 0.1)
+            else:
+                shifted = drawing.snap(x + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+            if not clashes([(shifted + low, shifted + high) for low, high in spans], rising, space):
+                return shifted
+        raise AssemblyError(f"no place for {placed.cell.name} above the channel")
+
+    strip = clock.cell.dbbox()
+    inner = db.DBox(0, 0, strip.width() + 2 * RING_CLEARANCE, strip.height() + 2 * RING_CLEARANCE)
+    ring = guard_ring(drawing, "substrate", inner, RING_WIDTH, name="th_clock_ring")
+    ring_width = ring.cell.dbbox().width()
+    offset = drawing.snap((ring_width - strip.width()) / 2)
+    x_clock = clear_x(clock, drawing.snap(axis - strip.width() / 2))
+    ring_box = block.place(ring, x_clock - offset, top, {})
+    block.place(clock, x_clock, ring_box.bottom + drawing.snap((ring_box.height() - strip.height()) / 2),
+                {"clk": "clk", "en": "en", "trk": "trk", "trk_b": "trk_b", "hld": "hld", "hld_b": "hld_b",
+                 "en_b": "en_b"}, flip=True)
+    x_bias = clear_x(bias, ring_box.left - CHILD_GAP - bias.cell.dbbox().width(), -1)
+    block.place(bias, x_bias, top, {"ibias": "ibias", "ncas": "ncas", "pcas": "pcas", "pb": "pb", "en": "en",
+                                    "en_b": "en_b"}, flip=True)
+    scm, scm_nets = switch("tgate_n2_p4", "cmm", "cmc", "trk")
+    box = block.place(scm, clear_x(scm, ring_box.right + CHILD_GAP, 1), top, scm_nets)
+    hcm, hcm_nets = switch("tgate_n2_p4", "cma", "cmc", "hld")
+    block.place(hcm, clear_x(hcm, box.right + CHILD_GAP, 1), top, hcm_nets)
+
+    # nets whose pieces leave the least choice first
+    def narrowest(net):
+        return min(piece.box.width() for piece in block.pieces[net])
+
+    block.route(order=sorted(block.pieces, key=lambda net: (narrowest(net), net)), channel=channel, ceiling=ceiling,
+                packed=True, prefer=lambda net, piece: preferred.get((net, piece_key(piece))))
+    return block
+
+
+if __name__ == "__main__":
+    print(f"wrote {write_block(draw())}")
