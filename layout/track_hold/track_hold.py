@@ -23,8 +23,11 @@ from ortho_track.primitives.base import TRACK  # noqa: E402
 PRIMITIVES = ROOT / "layout" / "primitives.toml"
 # a piece narrower than this gives its column no choice of x
 NARROW = 1.5
-# trunks of the channel between the core and the top row
-TRACKS = 27
+# trunks of the channel between the core and the top row: the signals low, then the supplies as a shield, then
+# the phases and the clock's other nets right below the clock strip
+SIGNAL_TRACKS = 22
+PHASES = ["trk", "trk_b", "hld", "hld_b", "clk", "en", "en_b"]
+TRACKS = SIGNAL_TRACKS + 2 + len(PHASES)
 # the clock strip's substrate ring: clearance to the strip and ring width
 RING_CLEARANCE = 2.0
 RING_WIDTH = 1.0
@@ -259,11 +262,12 @@ def draw(drawing=None):
             if n else \
             [switch("tgate_n4_p8", "inp", "offset1_a", "trk"), switch("tgate_n4_p8", "vcm", "offset1_a", "hld"),
              switch("tgate_n4_p8", "fbp", "g2p", "trk"), switch("tgate_n4_p8", "vcm", "g2p", "hld")]
+        side.at(unit, {"g": f"aux_gate_{s}", "out": voc, "nb": "ibias"}, aux_x)
+        side.at(units, {"g": f"g6{s}", "out": f"out{s}", "nb": "ibias"}, 0.0)
+        # the switches last, right below the channel, so that their phases reach them over short columns
         side.row(inputs[:3], start=4.4)
         side.row(inputs[3:] + [switch("tgate_n2_p4", node, f"g6{s}", "trk"),
                                switch("tgate_n2_p4", node, f"aux_gate_{s}", "hld")], start=4.4)
-        side.at(unit, {"g": f"aux_gate_{s}", "out": voc, "nb": "ibias"}, aux_x)
-        side.at(units, {"g": f"g6{s}", "out": f"out{s}", "nb": "ibias"}, 0.0)
         return side
 
     side_width = max(side_plan(False, 0.0).width, side_plan(True, 1000.0).width)
@@ -336,8 +340,11 @@ def draw(drawing=None):
     def narrowest(net):
         return min(piece.box.width() for piece in block.pieces[net])
 
+    bands = {None: (0, SIGNAL_TRACKS), "vss": (SIGNAL_TRACKS, SIGNAL_TRACKS + 1),
+             "vdd": (SIGNAL_TRACKS + 1, SIGNAL_TRACKS + 2)}
+    bands.update({net: (SIGNAL_TRACKS + 2, TRACKS) for net in PHASES})
     block.route(order=sorted(block.pieces, key=lambda net: (narrowest(net), net)), channel=channel, ceiling=ceiling,
-                packed=True, prefer=lambda net, piece: preferred.get((net, piece_key(piece))))
+                packed=True, prefer=lambda net, piece: preferred.get((net, piece_key(piece))), bands=bands)
     return block
 
 

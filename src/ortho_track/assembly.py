@@ -92,14 +92,16 @@ class Assembly:
     def extent(self):
         return self.cell.dbbox()
 
-    def route(self, order=None, channel=None, ceiling=None, packed=False, prefer=None):
+    def route(self, order=None, channel=None, ceiling=None, packed=False, prefer=None, bands=None):
         """Join the pieces of every net with more than one, and give every port a column to carry its label.
 
         The trunks lie in a channel above the children, or from the height channel up to ceiling where children
         lie above and below it; those above reach down to it. With packed, trunks whose spans keep their space
         share a track, and the children's own columns are all carried on to their trunks before any new column
         is placed, because a new column could stand in the way of one that cannot move. prefer(net, piece) may
-        give the x that a piece's column should lie nearest to."""
+        give the x that a piece's column should lie nearest to. bands maps a net to the tracks, from the first
+        one up to before the last one, that its trunk may take, and None to those of every other net, so that
+        groups of nets (clocks and the nets that they must not run beside) keep apart."""
         nets = order or sorted(self.pieces)
         missing = [port for port in self.ports + self.named if port not in self.pieces]
         if missing:
@@ -108,6 +110,7 @@ class Assembly:
         self.channel = channel
         routed = [net for net in nets if len(self.pieces[net]) > 1 or net in self.ports + self.named]
         fixed = [net for net in routed if packed and any(piece.layer == "Metal3" for piece in self.pieces[net])]
+        self.bands = bands or {}
         plans = {net: self._plan(net, ceiling, packed) for net in fixed}
         for net in routed:
             if net in plans:
@@ -129,24 +132,33 @@ class Assembly:
     def _plan(self, net, ceiling, packed):
         # a trunk's height, with the children's own columns carried on to it
         pieces = self.pieces[net]
-        track = self._track(pieces, packed)
+        track = self._track(net, pieces, packed)
         y = self.drawing.snap(self.channel + track * PITCH + WIDTH / 2)
         if ceiling is not None and y + WIDTH / 2 > ceiling:
             raise AssemblyError(f"the trunk of {net} lies above the channel's ceiling at {ceiling} in "
                                 f"{self.cell.name}")
         return y, [self.extend(net, piece, y) for piece in pieces if piece.layer == "Metal3"]
 
-    def _track(self, pieces, packed):
-        # the lowest track whose trunks keep their space to this net's span, or a new one
+    def _track(self, net, pieces, packed):
+        # the lowest track of the net's band whose trunks keep their space to this net's span, or a new one
+        bands = getattr(self, "bands", {})
+        low, high = bands.get(net, bands.get(None, (0, None)))
         grow = WIDTH + self.drawing.rule("Mn_b")
         span = (min(piece.box.left for piece in pieces) - grow, max(piece.box.right for piece in pieces) + grow)
-        for index, spans in enumerate(self.tracks):
-            if packed and all(span[1] < left or right < span[0] for left, right in spans):
+        while len(self.tracks) < low:
+            self.tracks.append([])
+        for index in range(low, len(self.tracks) if high is None else min(high, len(self.tracks))):
+            spans = self.tracks[index]
+            if not spans or packed and all(span[1] < left or right < span[0] for left, right in spans):
                 spans.append(span)
+                self.trunks = max(self.trunks, index + 1)
                 return index
+        index = len(self.tracks)
+        if high is not None and index >= high:
+            raise AssemblyError(f"the band of {net} holds no free track in {self.cell.name}")
         self.tracks.append([span])
-        self.trunks = len(self.tracks)
-        return len(self.tracks) - 1
+        self.trunks = index + 1
+        return index
 
     def extend(self, net, piece, y):
         """A child's own Metal3 column carried on up, or down, to the trunk at y."""
