@@ -21,13 +21,18 @@ from ortho_track.primitives import guard_ring  # noqa: E402
 from ortho_track.primitives.base import TRACK  # noqa: E402
 
 PRIMITIVES = ROOT / "layout" / "primitives.toml"
+# nets of the left side and their mirror images on the right
+TWINS = {"g6p": "g6n", "a": "b", "aux_gate_p": "aux_gate_n", "voc_p": "voc_n", "outp": "outn", "ccp": "ccn",
+         "czp": "czn", "g3p": "offset3_a", "inp": "inn", "fbp": "fbn", "offset1_b": "offset2_b"}
+TWINS.update({n: p for p, n in TWINS.items()})
 # a piece narrower than this gives its column no choice of x
 NARROW = 1.5
-# trunks of the channel between the core and the top row: the signals low, then the supplies as a shield, then
-# the phases and the clock's other nets right below the clock strip
+# trunks of the channel between the core and the top row: the signals low, then the supplies as a shield about
+# the output stages' gates, then the phases and the clock's other nets right below the clock strip
 SIGNAL_TRACKS = 22
 PHASES = ["trk", "trk_b", "hld", "hld_b", "clk", "en", "en_b"]
-TRACKS = SIGNAL_TRACKS + 2 + len(PHASES)
+HELD = [("g6p", "g6n"), ("ccp",), ("ccn",)]
+TRACKS = SIGNAL_TRACKS + 2 + len(HELD) + len(PHASES)
 # the clock strip's substrate ring: clearance to the strip and ring width
 RING_CLEARANCE = 2.0
 RING_WIDTH = 1.0
@@ -144,66 +149,70 @@ def columns_at(drawing, placed, left, mirror, taken, space):
     return centres, metal3 + chosen
 
 
-class Side:
-    """Children of one side of the block placed from its bottom up, in rows, each child at the least distance
-    from the side's outer edge at which a column of each of its pieces keeps clear of those of the children
-    below and of the bands reserved for the children above. The left side grows from its outer edge at x =
-    edge to the right, the right side, mirrored, from its outer edge to the left."""
+class Sides:
+    """The children of the two sides of the block, placed from the bottom up in rows, the right side the mirror
+    image of the left one. Each row lists pairs of a left and a right child, either of which may be missing;
+    both are planned in the left side's frame, at the least distance from its outer edge at which a column of
+    each of their pieces keeps clear of the columns of the children below on either side and of the bands
+    reserved for the children above, so that the mirrored plan holds on the right too."""
 
-    def __init__(self, drawing, edge, mirror, reserved):
+    def __init__(self, drawing, reserved):
         self.drawing = drawing
-        self.edge = edge
-        self.mirror = mirror
-        self.taken = [self.span(low, high) for low, high in reserved]
+        self.taken = list(reserved)
         self.space = drawing.rule("Mn_b") + 0.05
         self.plan = []
         self.y = 0.0
         self.width = 0.0
 
-    def span(self, low, high):
-        # a span given from the outer edge, in the block's x
-        return (self.edge - high, self.edge - low) if self.mirror else (self.edge + low, self.edge + high)
-
-    def left_of(self, placed, x):
-        return self.drawing.snap(self.edge - x - placed.cell.dbbox().width() if self.mirror else self.edge + x)
-
-    def row(self, children, start=0.0):
+    def row(self, pairs, start=0.0):
         x = start
         height = 0.0
-        for placed, nets in children:
+        for pair in pairs:
+            children = [child for child in pair if child is not None]
             while True:
-                found = columns_at(self.drawing, placed, self.left_of(placed, x), self.mirror, self.taken,
-                                   self.space)
-                if found is not None:
+                found = [columns_at(self.drawing, placed, x, False, self.taken, self.space)
+                         for placed, _ in children]
+                if all(each is not None for each in found):
                     break
                 x = self.drawing.snap(x + 0.1)
-            centres, spans = found
-            self.plan.append((placed, nets, self.left_of(placed, x), self.y, centres))
-            self.taken += spans
-            box = placed.cell.dbbox()
-            x = self.drawing.snap(x + box.width() + CHILD_GAP)
-            height = max(height, box.height())
+            centres = []
+            for each in found:
+                centres.append(each[0])
+                self.taken += each[1]
+            self.plan.append((pair, [centres.pop(0) if child is not None else None for child in pair], x, self.y))
+            width = max(placed.cell.dbbox().width() for placed, _ in children)
+            height = max([height] + [placed.cell.dbbox().height() for placed, _ in children])
+            x = self.drawing.snap(x + width + CHILD_GAP)
             self.width = max(self.width, x - CHILD_GAP)
         self.y = self.drawing.snap(self.y + height + CHILD_GAP)
 
-    def at(self, placed, nets, x):
-        self.plan.append((placed, nets, self.left_of(placed, x), self.y, {}))
-        box = placed.cell.dbbox()
+    def at(self, pair, x):
+        self.plan.append((pair, [{}, {}], x, self.y))
+        box = pair[0][0].cell.dbbox()
         self.width = max(self.width, x + box.width())
         self.y = self.drawing.snap(self.y + box.height() + CHILD_GAP)
 
-    def place(self, block, preferred):
-        """Place the plan; preferred gets the planned x of each piece's column, by the piece's net and box."""
-        for placed, nets, left, y, centres in self.plan:
-            before = {net: len(pieces) for net, pieces in block.pieces.items()}
-            block.place(placed, left, y, nets, mirror=self.mirror)
-            for terminal, boxes in placed.reachable().items():
-                net = nets.get(terminal, terminal)
-                start = before.get(net, 0)
-                for index in range(len(boxes)):
-                    if (terminal, index) in centres:
-                        preferred[(net, piece_key(block.pieces[net][start + index]))] = centres[(terminal, index)]
-                before[net] = start + len(boxes)
+    def place(self, block, preferred, axis):
+        """Place both sides about the axis; preferred gets the planned x of each piece's column, by the piece's
+        net and box."""
+        for pair, centres, x, y in self.plan:
+            for side, child in enumerate(pair):
+                if child is None:
+                    continue
+                placed, nets = child
+                width = placed.cell.dbbox().width()
+                left = self.drawing.snap(2 * axis - x - width) if side else x
+                before = {net: len(pieces) for net, pieces in block.pieces.items()}
+                block.place(placed, left, y, nets, mirror=bool(side))
+                for terminal, boxes in placed.reachable().items():
+                    net = nets.get(terminal, terminal)
+                    start = before.get(net, 0)
+                    for index in range(len(boxes)):
+                        if (terminal, index) in centres[side]:
+                            centre = centres[side][(terminal, index)]
+                            key = (net, piece_key(block.pieces[net][start + index]))
+                            preferred[key] = self.drawing.snap(2 * axis - centre) if side else centre
+                    before[net] = start + len(boxes)
 
 
 def piece_key(piece):
@@ -232,45 +241,40 @@ def draw(drawing=None):
     def switch(name, a, b, phase):
         return parts[name], {"a": a, "b": b, "en": phase, "enb": f"{phase}_b"}
 
-    # one side's children with its nets, p on the left and n on the right as mirror images
-    def side_plan(n, edge):
-        s = "n" if n else "p"
-        node = "b" if n else "a"
-        g3 = "offset3_a" if n else "g3p"
-        voc = f"voc_{s}"
-        reserved_units = [(low, high) for low, high in metal3_spans(drawing, units.cell)]
-        # the auxiliary unit sits below the column of main units, its port columns beside theirs
-        aux_x = 4.4
-        aux_spans = [(aux_x + low, aux_x + high) for low, high in metal3_spans(drawing, unit.cell)]
-        side = Side(drawing, edge, n, reserved_units + aux_spans)
-        cmfb = (cmfb_aux, {"in": "mid", "ref": "vcm", "out": "cma", "nb": "ibias"}) if n else \
-            (cmfb_main, {"inp": "outp", "inn": "outn", "ref": "vcm", "out": "cmm", "nb": "ibias"})
-        side.row([cmfb], start=6.0)
-        # the n side's R2 and R1 keep the schematic's ends, so that the kit's LVS matches them as subcircuits
-        r2 = {"a": g3, "b": voc} if n else {"a": voc, "b": g3}
-        r1 = {"a": "mid", "b": g3} if n else {"a": g3, "b": "mid"}
-        side.row([(parts["res_w1_l28p9_s20"], r2)], start=4.4)
-        side.row([(parts["res_w1_l12p5_s8"], {"a": f"aux_gate_{s}", "b": f"cz{s}"}),
-                  (parts["th_r1"], r1)], start=4.4)
-        batteries = [(parts["res_w1_l9p5_s2"], {"a": "offset2_a", "b": "offset2_b"}),
-                     (parts["res_w1_l9p5_s2"], {"a": "offset3_a", "b": "offset3_b"})] if n else \
-            [(parts["res_w1_l9p5_s2"], {"a": "offset1_a", "b": "offset1_b"})]
-        side.row([(parts["res_w1_l11p9_s3"], {"a": f"g6{s}", "b": f"cc{s}"})] + batteries +
-                 [(ccm, {"top": voc, "bottom": "mid"})], start=4.4)
-        inputs = [switch("tgate_n4_p8", "inn", "g1n", "trk"), switch("tgate_n4_p8", "vcm", "g1n", "hld"),
-                  switch("tgate_n4_p8", "fbn", "offset2_a", "trk"), switch("tgate_n4_p8", "vcm", "offset2_a", "hld")] \
-            if n else \
-            [switch("tgate_n4_p8", "inp", "offset1_a", "trk"), switch("tgate_n4_p8", "vcm", "offset1_a", "hld"),
-             switch("tgate_n4_p8", "fbp", "g2p", "trk"), switch("tgate_n4_p8", "vcm", "g2p", "hld")]
-        side.at(unit, {"g": f"aux_gate_{s}", "out": voc, "nb": "ibias"}, aux_x)
-        side.at(units, {"g": f"g6{s}", "out": f"out{s}", "nb": "ibias"}, 0.0)
-        # the switches last, right below the channel, so that their phases reach them over short columns
-        side.row(inputs[:3], start=4.4)
-        side.row(inputs[3:] + [switch("tgate_n2_p4", node, f"g6{s}", "trk"),
-                               switch("tgate_n2_p4", node, f"aux_gate_{s}", "hld")], start=4.4)
-        return side
+    # the children of both sides with their nets, p on the left and n on the right as mirror images
+    def both(name_or_placed, nets_p, nets_n):
+        placed = parts[name_or_placed] if isinstance(name_or_placed, str) else name_or_placed
+        return (placed, nets_p), (placed, nets_n)
 
-    side_width = max(side_plan(False, 0.0).width, side_plan(True, 1000.0).width)
+    def switches(name, a, b, phase):
+        return both(name, *[{"a": a[side], "b": b[side], "en": phase, "enb": f"{phase}_b"} for side in (0, 1)])
+
+    # the auxiliary unit sits below the column of main units, its port columns beside theirs
+    aux_x = 4.4
+    reserved = metal3_spans(drawing, units.cell) + [(aux_x + low, aux_x + high)
+                                                     for low, high in metal3_spans(drawing, unit.cell)]
+    sides = Sides(drawing, reserved)
+    sides.row([((cmfb_main, {"inp": "outp", "inn": "outn", "ref": "vcm", "out": "cmm", "nb": "ibias"}),
+                (cmfb_aux, {"in": "mid", "ref": "vcm", "out": "cma", "nb": "ibias"}))], start=6.0)
+    sides.row([both("res_w1_l28p9_s20", {"a": "voc_p", "b": "g3p"}, {"a": "voc_n", "b": "offset3_a"})], start=4.4)
+    sides.row([both("res_w1_l12p5_s8", {"a": "aux_gate_p", "b": "czp"}, {"a": "aux_gate_n", "b": "czn"}),
+               both("th_r1", {"a": "g3p", "b": "mid"}, {"a": "offset3_a", "b": "mid"})], start=4.4)
+    battery = parts["res_w1_l9p5_s2"]
+    sides.row([both("res_w1_l11p9_s3", {"a": "g6p", "b": "ccp"}, {"a": "g6n", "b": "ccn"}),
+               ((battery, {"a": "offset1_a", "b": "offset1_b"}), (battery, {"a": "offset2_a", "b": "offset2_b"})),
+               (None, (battery, {"a": "offset3_a", "b": "offset3_b"})),
+               both(ccm, {"top": "voc_p", "bottom": "mid"}, {"top": "voc_n", "bottom": "mid"})], start=4.4)
+    sides.at(both(unit, {"g": "aux_gate_p", "out": "voc_p", "nb": "ibias"},
+                  {"g": "aux_gate_n", "out": "voc_n", "nb": "ibias"}), aux_x)
+    sides.at(both(units, {"g": "g6p", "out": "outp", "nb": "ibias"}, {"g": "g6n", "out": "outn", "nb": "ibias"}), 0.0)
+    # the switches last, right below the channel, so that their phases reach them over short columns
+    sides.row([switches("tgate_n4_p8", ("inp", "inn"), ("offset1_a", "g1n"), "trk"),
+               switches("tgate_n4_p8", ("vcm", "vcm"), ("offset1_a", "g1n"), "hld"),
+               switches("tgate_n4_p8", ("fbp", "fbn"), ("g2p", "offset2_a"), "trk")], start=4.4)
+    sides.row([switches("tgate_n4_p8", ("vcm", "vcm"), ("g2p", "offset2_a"), "hld"),
+               switches("tgate_n2_p4", ("a", "b"), ("g6p", "g6n"), "trk"),
+               switches("tgate_n2_p4", ("a", "b"), ("aux_gate_p", "aux_gate_n"), "hld")], start=4.4)
+    side_width = sides.width
 
     # the centre: C_coc, Cc and the first stage, on the axis
     coc = parts["cap_u12p9_ab_ba"]
@@ -290,8 +294,7 @@ def draw(drawing=None):
                  "a": "a", "b": "b", "cmc": "cmc", "ibias": "ibias", "ncas": "ncas", "pcas": "pcas", "pb": "pb"})
 
     preferred = {}
-    side_plan(False, 0.0).place(block, preferred)
-    side_plan(True, drawing.snap(2 * axis)).place(block, preferred)
+    sides.place(block, preferred, axis)
 
     # the channel, and above it the clock strip in its substrate ring with the bias and the CMFB switches,
     # their ports facing down, each moved along until its columns miss those coming up from the core
@@ -328,23 +331,42 @@ def draw(drawing=None):
     block.place(clock, x_clock, ring_box.bottom + drawing.snap((ring_box.height() - strip.height()) / 2),
                 {"clk": "clk", "en": "en", "trk": "trk", "trk_b": "trk_b", "hld": "hld", "hld_b": "hld_b",
                  "en_b": "en_b"}, flip=True)
-    x_bias = clear_x(bias, ring_box.left - CHILD_GAP - bias.cell.dbbox().width(), -1)
-    block.place(bias, x_bias, top, {"ibias": "ibias", "ncas": "ncas", "pcas": "pcas", "pb": "pb", "en": "en",
-                                    "en_b": "en_b"}, flip=True)
+    # the bias and the CMFB switches on the ring's right, or on its left where the right has no room
     scm, scm_nets = switch("tgate_n2_p4", "cmm", "cmc", "trk")
-    box = block.place(scm, clear_x(scm, ring_box.right + CHILD_GAP, 1), top, scm_nets)
     hcm, hcm_nets = switch("tgate_n2_p4", "cma", "cmc", "hld")
+    bias_nets = {"ibias": "ibias", "ncas": "ncas", "pcas": "pcas", "pb": "pb", "en": "en", "en_b": "en_b"}
+    x = clear_x(bias, ring_box.right + CHILD_GAP, 1)
+    box = block.place(bias, x, top, bias_nets, flip=True)
+    box = block.place(scm, clear_x(scm, box.right + CHILD_GAP, 1), top, scm_nets)
     block.place(hcm, clear_x(hcm, box.right + CHILD_GAP, 1), top, hcm_nets)
 
     # nets whose pieces leave the least choice first
     def narrowest(net):
         return min(piece.box.width() for piece in block.pieces[net])
 
+    # the output stages' gates and the Miller capacitor's top plates float while holding, so their trunks lie
+    # alone between the two supplies
     bands = {None: (0, SIGNAL_TRACKS), "vss": (SIGNAL_TRACKS, SIGNAL_TRACKS + 1),
-             "vdd": (SIGNAL_TRACKS + 1, SIGNAL_TRACKS + 2)}
-    bands.update({net: (SIGNAL_TRACKS + 2, TRACKS) for net in PHASES})
-    block.route(order=sorted(block.pieces, key=lambda net: (narrowest(net), net)), channel=channel, ceiling=ceiling,
-                packed=True, prefer=lambda net, piece: preferred.get((net, piece_key(piece))), bands=bands)
+             "vdd": (SIGNAL_TRACKS + 1 + len(HELD), SIGNAL_TRACKS + 2 + len(HELD))}
+    for index, nets in enumerate(HELD):
+        bands.update({net: (SIGNAL_TRACKS + 1 + index, SIGNAL_TRACKS + 2 + index) for net in nets})
+    bands.update({net: (SIGNAL_TRACKS + 2 + len(HELD), TRACKS) for net in PHASES})
+    def prefer(net, piece):
+        # the ring's long sides reach the channel at their right end, clear of the columns rising in the middle
+        if piece.box.width() > 50.0:
+            return drawing.snap(piece.box.right - 2.0)
+        return preferred.get((net, piece_key(piece)))
+
+    # each net of the left side right before its twin of the right side, so that packing gives both one track
+    order = []
+    for net in sorted(block.pieces, key=lambda net: (round(narrowest(net), 2), net)):
+        if net in order:
+            continue
+        order.append(net)
+        if TWINS.get(net) in block.pieces:
+            order.append(TWINS[net])
+    block.route(order=order, channel=channel,
+                ceiling=ceiling, packed=True, prefer=prefer, bands=bands)
     return block
 
 

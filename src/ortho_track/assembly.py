@@ -121,8 +121,8 @@ class Assembly:
             for piece in self.pieces[net]:
                 if piece.layer == "Metal3":
                     continue
-                x = self.free_x(piece.box, min(piece.box.center().y, y), max(piece.box.center().y, y),
-                                landings([piece]), prefer(net, piece) if prefer else None)
+                x = self._free_near(piece.box, min(piece.box.center().y, y), max(piece.box.center().y, y),
+                                    landings([piece]), prefer(net, piece) if prefer else None)
                 if x is None:
                     raise AssemblyError(f"no free column reaches {net} at {piece.box} in {self.cell.name}")
                 self.column(net, x, [piece], top=y)
@@ -216,11 +216,20 @@ class Assembly:
         top = self.channel if net in self.ports else None
         ys = [piece.box.center().y for piece in pieces] + ([top] if top is not None else [])
         near = prefer(net, pieces[0]) if prefer else None
-        x = self.free_x(span, min(ys), max(ys), landings(pieces), near)
+        x = self._free_near(span, min(ys), max(ys), landings(pieces), near)
         if x is None:
             return None
         self.column(net, x, pieces, top=top)
         return x
+
+    def _free_near(self, span, low, high, pads, near):
+        # a preferred x itself where it is free, else the free place of the search nearest to it
+        if near is not None and span.left + WIDTH / 2 - 1e-9 <= near <= span.right - WIDTH / 2 + 1e-9:
+            top = max(high, low + LEAST_RUN)
+            box = db.DBox(near - WIDTH / 2, low - WIDTH / 2, near + WIDTH / 2, top + WIDTH / 2)
+            if not self.blocked("Metal3", box) and not any(self.blocked("Metal2", self.pad(near, y)) for y in pads):
+                return near
+        return self.free_x(span, low, high, pads, near)
 
     def free_x(self, span, low, high, pads=(), near=None):
         """A column inside span that keeps its space to every Metal3 shape from low to high, and whose Metal2 pads

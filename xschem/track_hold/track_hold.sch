@@ -136,12 +136,12 @@ C {lab_pin.sym} 720 1000 0 0 {name=l113 sig_type=std_logic lab=g3p}
 C {lab_pin.sym} 720 1020 0 0 {name=l114 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 720 1040 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {primitives/res_w1_l10p1_s3.sym} 1020 1000 0 0 {name=xr1n}
-C {lab_pin.sym} 960 1000 0 0 {name=l116 sig_type=std_logic lab=mid}
-C {lab_pin.sym} 960 1020 0 0 {name=l117 sig_type=std_logic lab=offset3_a}
+C {lab_pin.sym} 960 1000 0 0 {name=l116 sig_type=std_logic lab=offset3_a}
+C {lab_pin.sym} 960 1020 0 0 {name=l117 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 960 1040 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {primitives/res_w1_l28p9_s20.sym} 1260 1000 0 0 {name=xr2n}
-C {lab_pin.sym} 1200 1000 0 0 {name=l119 sig_type=std_logic lab=offset3_a}
-C {lab_pin.sym} 1200 1020 0 0 {name=l120 sig_type=std_logic lab=voc_n}
+C {lab_pin.sym} 1200 1000 0 0 {name=l119 sig_type=std_logic lab=voc_n}
+C {lab_pin.sym} 1200 1020 0 0 {name=l120 sig_type=std_logic lab=offset3_a}
 C {lab_pin.sym} 1200 1040 0 0 {name=l121 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=Ccmp model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l122 sig_type=std_logic lab=voc_p}
