@@ -278,12 +278,13 @@ def draw(drawing=None):
 
     # the centre: C_coc, Cc and the first stage, on the axis
     coc = parts["cap_u12p9_ab_ba"]
-    cc = parts["cap_u10p5_abba_baab"]
-    # Cc sits off the axis by its column width, so that its columns pass left of the first stage's
-    shift = 1.6
-    axis = drawing.snap(side_width + CHILD_GAP + cc.cell.dbbox().width() / 2 + shift)
+    cc = parts["cap_u9p8_abba_baab"]
+    # Cc sits off the axis, its columns passing left of the first stage's
+    clearance = 5.0
+    axis = drawing.snap(side_width + CHILD_GAP + clearance + stage1.cell.dbbox().width() / 2)
     x_stage1 = drawing.snap(axis - stage1.cell.dbbox().width() / 2)
-    x_cc = drawing.snap(axis - cc.cell.dbbox().width() / 2 - shift)
+    x_cc = drawing.snap(x_stage1 - clearance)
+    # C_coc's columns rise through a gap between the first stage's port columns
     x_coc = drawing.snap(x_stage1 + 7.85)
     y = 0.0
     box = block.place(coc, x_coc, y, {"a_top": "czp", "a_bottom": "voc_p", "b_top": "czn", "b_bottom": "voc_n"})
