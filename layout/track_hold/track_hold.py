@@ -27,12 +27,16 @@ TWINS = {"g6p": "g6n", "a": "b", "aux_gate_p": "aux_gate_n", "voc_p": "voc_n", "
 TWINS.update({n: p for p, n in TWINS.items()})
 # a piece narrower than this gives its column no choice of x
 NARROW = 1.5
-# trunks of the channel between the core and the top row: the signals low, then the supplies as a shield about
-# the output stages' gates, then the phases and the clock's other nets right below the clock strip
+# trunks of the channel between the core and the top row: the signals low, then the vss trunk, the isolated
+# nets each between empty tracks, the vdd trunk, and the phases and the clock's other nets right below the clock
+# strip
 SIGNAL_TRACKS = 22
 PHASES = ["trk", "trk_b", "hld", "hld_b", "clk", "en", "en_b"]
-HELD = [("g6p", "g6n"), ("ccp",), ("ccn",)]
-TRACKS = SIGNAL_TRACKS + 2 + len(HELD) + len(PHASES)
+ISOLATED = [("g6p", "g6n"), ("ccp",), ("ccn",), ("a",), ("b",)]
+# the supply trunks are three tracks wide: the output stages' differential current flows from one side's vdd
+# column to the other's along the vdd trunk, whose resistance lowered the slow crossover by 3 %
+SUPPLY_TRACKS = 3
+TRACKS = SIGNAL_TRACKS + 2 * SUPPLY_TRACKS + 1 + 2 * len(ISOLATED) + len(PHASES)
 # the clock strip's substrate ring: clearance to the strip and ring width
 RING_CLEARANCE = 2.0
 RING_WIDTH = 1.0
@@ -345,13 +349,16 @@ def draw(drawing=None):
     def narrowest(net):
         return min(piece.box.width() for piece in block.pieces[net])
 
-    # the output stages' gates and the Miller capacitor's top plates float while holding, so their trunks lie
-    # alone between the two supplies
-    bands = {None: (0, SIGNAL_TRACKS), "vss": (SIGNAL_TRACKS, SIGNAL_TRACKS + 1),
-             "vdd": (SIGNAL_TRACKS + 1 + len(HELD), SIGNAL_TRACKS + 2 + len(HELD))}
-    for index, nets in enumerate(HELD):
-        bands.update({net: (SIGNAL_TRACKS + 1 + index, SIGNAL_TRACKS + 2 + index) for net in nets})
-    bands.update({net: (SIGNAL_TRACKS + 2 + len(HELD), TRACKS) for net in PHASES})
+    # the output stages' gates and the Miller capacitor's top plates float while holding, and they and the
+    # first stage's outputs carry the capacitance that lowers the crossover most, so their trunks lie above the
+    # vss trunk, each with an empty track on either side
+    bands = {None: (0, SIGNAL_TRACKS), "vss": (SIGNAL_TRACKS, SIGNAL_TRACKS + SUPPLY_TRACKS)}
+    for index, nets in enumerate(ISOLATED):
+        track = SIGNAL_TRACKS + SUPPLY_TRACKS + 1 + 2 * index
+        bands.update({net: (track, track + 1) for net in nets})
+    supply = SIGNAL_TRACKS + SUPPLY_TRACKS + 1 + 2 * len(ISOLATED)
+    bands["vdd"] = (supply, supply + SUPPLY_TRACKS)
+    bands.update({net: (supply + SUPPLY_TRACKS, TRACKS) for net in PHASES})
     def prefer(net, piece):
         # the ring's long sides reach the channel at their right end, clear of the columns rising in the middle
         if piece.box.width() > 50.0:
@@ -367,7 +374,7 @@ def draw(drawing=None):
         if TWINS.get(net) in block.pieces:
             order.append(TWINS[net])
     block.route(order=order, channel=channel,
-                ceiling=ceiling, packed=True, prefer=prefer, bands=bands)
+                ceiling=ceiling, packed=True, prefer=prefer, bands=bands, whole=("vss", "vdd"))
     return block
 
 

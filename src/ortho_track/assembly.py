@@ -92,7 +92,7 @@ class Assembly:
     def extent(self):
         return self.cell.dbbox()
 
-    def route(self, order=None, channel=None, ceiling=None, packed=False, prefer=None, bands=None):
+    def route(self, order=None, channel=None, ceiling=None, packed=False, prefer=None, bands=None, whole=()):
         """Join the pieces of every net with more than one, and give every port a column to carry its label.
 
         The trunks lie in a channel above the children, or from the height channel up to ceiling where children
@@ -101,7 +101,8 @@ class Assembly:
         is placed, because a new column could stand in the way of one that cannot move. prefer(net, piece) may
         give the x that a piece's column should lie nearest to. bands maps a net to the tracks, from the first
         one up to before the last one, that its trunk may take, and None to those of every other net, so that
-        groups of nets (clocks and the nets that they must not run beside) keep apart."""
+        groups of nets (clocks and the nets that they must not run beside) keep apart. A net in whole, a supply,
+        takes all the tracks of its band as one wide trunk."""
         nets = order or sorted(self.pieces)
         missing = [port for port in self.ports + self.named if port not in self.pieces]
         if missing:
@@ -111,6 +112,12 @@ class Assembly:
         routed = [net for net in nets if len(self.pieces[net]) > 1 or net in self.ports + self.named]
         fixed = [net for net in routed if packed and any(piece.layer == "Metal3" for piece in self.pieces[net])]
         self.bands = bands or {}
+        self.whole = {}
+        for net in whole:
+            low, high = self.bands.get(net, (None, None))
+            if low is None or high is None:
+                raise AssemblyError(f"{net} takes its whole band but has none in {self.cell.name}")
+            self.whole[net] = (low, high)
         plans = {net: self._plan(net, ceiling, packed) for net in fixed}
         for net in routed:
             if net in plans:
@@ -127,12 +134,29 @@ class Assembly:
                     raise AssemblyError(f"no free column reaches {net} at {piece.box} in {self.cell.name}")
                 self.column(net, x, [piece], top=y)
                 stubs.append(x)
-            self.trunk(y, stubs)
+            self.trunk(y, stubs, self._half(net))
+
+    def _half(self, net):
+        # half the height of a net's trunk
+        if net not in getattr(self, "whole", {}):
+            return WIDTH / 2
+        low, high = self.whole[net]
+        return self.drawing.snap(((high - low) * PITCH - (PITCH - WIDTH)) / 2)
 
     def _plan(self, net, ceiling, packed):
         # a trunk's height, with the children's own columns carried on to it
         pieces = self.pieces[net]
         track = self._track(net, pieces, packed)
+        if net in getattr(self, "whole", {}):
+            low, high = self.whole[net]
+            for index in range(low + 1, high):
+                while len(self.tracks) <= index:
+                    self.tracks.append([])
+                if self.tracks[index]:
+                    raise AssemblyError(f"the band of {net} is not free in {self.cell.name}")
+                self.tracks[index].append((float("-inf"), float("inf")))
+            self.trunks = max(self.trunks, high)
+            track = (low + high - 1) / 2
         y = self.drawing.snap(self.channel + track * PITCH + WIDTH / 2)
         if ceiling is not None and y + WIDTH / 2 > ceiling:
             raise AssemblyError(f"the trunk of {net} lies above the channel's ceiling at {ceiling} in "
@@ -292,12 +316,12 @@ class Assembly:
         size = self.drawing.via_rules(via)[0]
         self.drawing.box(self.cell, via, db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
 
-    def trunk(self, y, stubs):
+    def trunk(self, y, stubs, half=WIDTH / 2):
         drawing = self.drawing
         left, right = min(stubs) - WIDTH / 2, max(stubs) + WIDTH / 2
         # a trunk of one stub, a port's, is stretched to Metal4's least area
         grow = max(0.0, drawing.snap(drawing.rule("Mn_d") / WIDTH / 2 + drawing.kit.grid) - (right - left) / 2)
-        box = drawing.box(self.cell, "Metal4", db.DBox(left - grow, y - WIDTH / 2, right + grow, y + WIDTH / 2))
+        box = drawing.box(self.cell, "Metal4", db.DBox(left - grow, y - half, right + grow, y + half))
         self.obstacles["Metal4"].insert(db.Region(box.to_itype(drawing.layout.dbu)))
         for x in stubs:
             self._cut("Via3", x, y)
