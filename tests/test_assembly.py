@@ -482,3 +482,32 @@ def test_preferred_column_is_taken_where_free(drawing):
     block.route(packed=True, prefer=prefer)
     cuts = {round(box.center().x, 3) for box in drawing.shapes_of(block.cell, "Via2")}
     assert len(wanted) == 2 and set(wanted) <= cuts
+
+
+def test_a_supply_takes_its_whole_band(drawing):
+    block = Assembly(drawing, "block", ["vss"])
+    tail = matched_rows(drawing, "nmos", TAIL, name="tail")
+    block.place(tail, 0.0, 0.0, {"x": "p", "y": "p", "bias": "pb"})
+    block.place(tail, 30.0, 12.0, {"x": "p", "y": "p", "bias": "pb"})
+    block.route(packed=True, bands={None: (0, 4), "vss": (4, 7)}, whole=("vss",))
+    heights = sorted(round(box.height(), 3) for box in drawing.shapes_of(block.cell, "Metal4"))
+    assert heights[-1] == pytest.approx(3 * 0.6 - 0.3)
+    assert block.trunks == 7
+
+
+def test_a_whole_band_needs_a_band(drawing):
+    block = Assembly(drawing, "block", ["vss"])
+    tail = matched_rows(drawing, "nmos", TAIL, name="tail")
+    block.place(tail, 0.0, 0.0, {"x": "p", "y": "p", "bias": "pb"})
+    with pytest.raises(AssemblyError, match="has none"):
+        block.route(packed=True, whole=("vss",))
+
+
+def test_a_band_too_small_is_refused(drawing):
+    block = Assembly(drawing, "block", ["vss"])
+    tail = matched_rows(drawing, "nmos", TAIL, name="tail")
+    block.place(tail, 0.0, 0.0, {"x": "p", "y": "p", "bias": "pb"})
+    block.place(tail, 30.0, 12.0, {"x": "p", "y": "p", "bias": "pb"})
+    # p and pb overlap in x, so one track cannot hold both
+    with pytest.raises(AssemblyError, match="holds no free track"):
+        block.route(packed=True, bands={None: (0, 1), "vss": (1, 2)})
