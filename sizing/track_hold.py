@@ -27,7 +27,7 @@ R2_CELL = "res_w1_l28p9_s20"
 DEGENERATION_CELL = "res_w1_l10p1_s3"
 RC_CELL = "res_w1_l11p9_s3"
 RZOC_CELL = "res_w1_l12p5_s8"
-CC_CELL = "cap_u9p8_abba_baab"
+CC_CELL = "cap_u9p2_abba_baab"
 CCOC_CELL = "cap_u12p9_ab_ba"
 
 BATTERY = 13.5e-3

@@ -282,7 +282,7 @@ def draw(drawing=None):
 
     # the centre: C_coc, Cc and the first stage, on the axis
     coc = parts["cap_u12p9_ab_ba"]
-    cc = parts["cap_u9p8_abba_baab"]
+    cc = parts["cap_u9p2_abba_baab"]
     # Cc sits off the axis, its columns passing left of the first stage's
     clearance = 5.0
     axis = drawing.snap(side_width + CHILD_GAP + clearance + stage1.cell.dbbox().width() / 2)

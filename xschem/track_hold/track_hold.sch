@@ -257,7 +257,7 @@ C {primitives/res_w1_l11p9_s3.sym} 300 3000 0 0 {name=xrcn}
 C {lab_pin.sym} 240 3000 0 0 {name=l213 sig_type=std_logic lab=g6n}
 C {lab_pin.sym} 240 3020 0 0 {name=l214 sig_type=std_logic lab=ccn}
 C {lab_pin.sym} 240 3040 0 0 {name=l215 sig_type=std_logic lab=vss}
-C {primitives/cap_u9p8_abba_baab.sym} 540 3000 0 0 {name=xcc}
+C {primitives/cap_u9p2_abba_baab.sym} 540 3000 0 0 {name=xcc}
 C {lab_pin.sym} 480 3000 0 0 {name=l216 sig_type=std_logic lab=ccp}
 C {lab_pin.sym} 480 3020 0 0 {name=l217 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 480 3040 0 0 {name=l218 sig_type=std_logic lab=ccn}
