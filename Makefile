@@ -18,7 +18,7 @@ XSCHEM_BENCH := $(XSCHEM_RUN) --tcl 'set undo_type memory'
 
 TABLE := layout/primitives.toml
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
-BENCHES := tb_switch tb_pair tb_mirror tb_resistor tb_capacitor tb_th_loop tb_th_offset tb_th_clock tb_th_sfdr tb_th_wake tb_th_cmloop tb_th_noise tb_th_prediction
+BENCHES := tb_switch tb_pair tb_mirror tb_resistor tb_capacitor tb_th_loop tb_th_offset tb_th_clock tb_th_sfdr tb_th_sfdr_balanced tb_th_wake tb_th_cmloop tb_th_noise tb_th_prediction
 BLOCK_VIEWS := $(wildcard xschem/track_hold/*.sch xschem/track_hold/*.sym)
 CONFIGS := primitives track_hold autozero_comparator
 LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)
@@ -26,7 +26,7 @@ LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)
 # the cells of the track-and-hold, each laid out by its script in layout/track_hold from the primitives of its table
 BLOCK_CELLS := th_stage1 th_outunit th_cmfb_main th_cmfb_aux th_bias th_clock th_inv1 th_inv2 th_inv4 th_inv_delay th_nand2
 BLOCK_TABLES := $(wildcard layout/track_hold/*.toml)
-BLOCK_GDS := $(BLOCK_CELLS:%=build/gds/%.gds)
+BLOCK_GDS := $(BLOCK_CELLS:%=build/gds/%.gds) build/gds/track_hold.gds
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -55,6 +55,11 @@ $(GATE_GDS) &: layout/track_hold/th_gates.py $(BLOCK_TABLES) $(LIBRARY)
 
 build/gds/th_clock.gds: layout/track_hold/th_gates.py
 
+# the whole block draws its cells again from their scripts
+build/gds/track_hold.gds: layout/track_hold/track_hold.py $(wildcard layout/track_hold/th_*.py) $(BLOCK_TABLES) \
+  $(TABLE) $(LIBRARY)
+	$(KLAYOUT) -zz -r $<
+
 xschem/primitives/%.sch xschem/primitives/%.sym: $(TABLE) xschem/make_schematics.py $(LIBRARY)
 	$(PYTHON) xschem/make_schematics.py $(TABLE) xschem/primitives
 
@@ -73,6 +78,13 @@ build/xschem/th_%.spice: xschem/track_hold/th_%.sch $(BLOCK_VIEWS) $(NETLISTS) |
 	$(XSCHEM) -o build/xschem -N th_$*.spice $< > /dev/null
 	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for an instance of th_$*"; rm -f $@; exit 1; }
 	@grep -q '^\.subckt th_$* ' $@ || { echo "xschem wrote no subcircuit for th_$*"; rm -f $@; exit 1; }
+
+build/lvs/track_hold.spice: $(BLOCK_VIEWS) $(NETLISTS) | $(XSCHEM_HOME)/.xschem
+	@mkdir -p build/lvs
+	$(XSCHEM_RUN) --tcl 'set top_is_subckt 1; set lvs_netlist 1; set undo_type memory' -o build/lvs -N track_hold.spice \
+	  xschem/track_hold/track_hold.sch > /dev/null
+	@! grep -q 'IS MISSING' $@ || { echo "xschem found no symbol for a track_hold instance"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt track_hold ' $@ || { echo "xschem wrote no subcircuit for track_hold"; rm -f $@; exit 1; }
 
 build/lvs/th_%.spice: xschem/track_hold/th_%.sch $(BLOCK_VIEWS) $(NETLISTS) | $(XSCHEM_HOME)/.xschem
 	@mkdir -p build/lvs
@@ -100,8 +112,18 @@ build/benches/.spiceinit: $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
+# Magic's RC netlist of the whole block, and the same with the pieces of its supplies joined, which signoff
+# simulates (extracted in signoff/track_hold.toml); signoff extract refuses a configuration whose extracted
+# netlist is missing, so it runs without it
+JOINED := build/extracted/track_hold_joined.spice
+build/extracted/track_hold.spice: build/gds/track_hold.gds build/xschem/track_hold.spice signoff/track_hold.toml
+	signoff extract signoff/track_hold.toml track_hold -j 8 -D extracted= --out build/signoff-extract \
+	  --to build/extracted
+$(JOINED): build/extracted/track_hold.spice $(LIBRARY) .deps/.installed
+	$(RUN_PYTHON) -m ortho_track.supplies $< $@ --cell track_hold
+
 # the post scripts import numpy from .deps
-signoff: layouts netlists benches .deps/.installed
+signoff: layouts netlists benches $(JOINED) .deps/.installed
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml > build/signoff-$$config.txt 2>&1; code=$$?; \
 	  cat build/signoff-$$config.txt; \
@@ -122,8 +144,10 @@ unit: .deps/.installed
 	$(RUN_PYTHON) -m pytest -q tests
 
 # a second view of every listed cell; a mismatch, a missing file or a crash fails
-kit-lvs: layouts $(LVS_NETLISTS) $(BLOCK_CELLS:%=build/lvs/%.spice) .deps/.installed
+# the whole block gets back its cells' own labels, without which the deck's comparer swaps symmetric pins
+kit-lvs: layouts $(LVS_NETLISTS) $(BLOCK_CELLS:%=build/lvs/%.spice) build/lvs/track_hold.spice .deps/.installed
 	$(RUN_PYTHON) -m ortho_track.kitlvs --jobs 2 $(CELLS) $(BLOCK_CELLS)
+	$(RUN_PYTHON) -m ortho_track.kitlvs --labels-from build/gds --out build/kit-lvs-block track_hold
 
 # a fault's build damages a GDS, so its command runs these with -o layouts, which keeps the damaged copy
 geometry-check: layouts .deps/.installed
@@ -165,6 +189,22 @@ loopcheck: build/benches/tb_th_loop.spice build/benches/tb_th_openloop.spice .de
 	$(RUN_PYTHON) benches/loopcheck.py --probe build/benches/tb_th_loop.spice \
 	  --openloop build/benches/tb_th_openloop.spice --out build/loopcheck
 
+# the loop and cmloop benches on Magic's whole RC netlist, supplies included, at every corner: the rows that the
+# supplies' resistance moved most (unity gain by 3 to 5 %), judged as on the joined netlist that signoff signs off
+.PHONY: full-rc
+full-rc: layouts netlists benches build/extracted/track_hold.spice .deps/.installed
+	signoff sim signoff/track_hold.toml loop cmloop --corner tt,slow,fast -j 6 --out build/full-rc \
+	  -D extracted=build/extracted/track_hold.spice
+
+# the sfdr run with the M2 battery reversed, which no row judges, on the joined netlist at every corner
+SFDR_BALANCED := build/sfdr-balanced/track_hold_balanced.toml
+.PHONY: sfdr-balanced
+sfdr-balanced: layouts netlists benches $(JOINED) .deps/.installed
+	@mkdir -p build/sfdr-balanced
+	printf 'include = "signoff/track_hold.toml"\nname = "track_hold-balanced"\n\n[[bench]]\nname = "sfdr_balanced"\ndeck = "build/benches/tb_th_sfdr_balanced.spice"\npost = "python3 benches/sfdr.py sfdr_balanced"\nminutes = 30\n' \
+	  > $(SFDR_BALANCED)
+	signoff sim $(SFDR_BALANCED) sfdr_balanced --corner tt,slow,fast -j 3 --out build/sfdr-balanced/run
+
 # loop and cmloop benches with the block's cells and primitive cells extracted, kept out of make test
 # signoff sim exits 1 on a missed row, so the comparison, which needs every figure, gives the verdict
 CELLS_OUT := build/extracted-cells
@@ -172,19 +212,19 @@ SIM_NOTE := echo "signoff sim reported a missed row or a failed run"
 # top-level wiring not drawn yet: about 300 um of 0.3 um Metal3 on each output and 150 um on each output-stage
 # gate, at 0.066 fF/um to the substrate by the kit's Magic rules, doubled for crossings and neighbours
 WIRING := outp=40e-15 outn=40e-15 g6p=20e-15 g6n=20e-15
-# the extracted netlists reach their operating points an order of magnitude sooner with klu, so both columns use it
-CELLS_KLU := $(CELLS_OUT)/track_hold_klu.toml
+# signoff/track_hold.toml sets klu, with which the extracted netlists reach their operating points an order of
+# magnitude sooner, so both columns use it
+CELLS_KLU := signoff/track_hold.toml
 .PHONY: extracted-cells
 extracted-cells: layouts netlists benches .deps/.installed
 	@rm -rf $(CELLS_OUT); mkdir -p $(CELLS_OUT)
 	cells=$$($(RUN_PYTHON) -m ortho_track.substitute cells build/xschem/track_hold.spice) && \
 	  signoff extract signoff/primitives.toml -j 8 --out $(CELLS_OUT)/extract --to $(CELLS_OUT)/cells $$cells
-	signoff extract signoff/track_hold.toml -j 8 --out $(CELLS_OUT)/extract-block --to $(CELLS_OUT)/cells $(BLOCK_CELLS)
+	signoff extract signoff/track_hold.toml -j 8 -D extracted= --out $(CELLS_OUT)/extract-block \
+	  --to $(CELLS_OUT)/cells $(BLOCK_CELLS)
 	$(RUN_PYTHON) -m ortho_track.substitute build build/xschem/track_hold.spice --extracted $(CELLS_OUT)/cells \
 	  --also $(BLOCK_CELLS) $(WIRING:%=--wiring %) \
 	  --out $(CELLS_OUT)/track_hold.spice --halved $(CELLS_OUT)/track_hold_halved.spice
-	printf 'include = "signoff/track_hold.toml"\nname = "track_hold-klu"\n\n[spice]\noptions = "klu"\n' \
-	  > $(CELLS_OUT)/track_hold_klu.toml
 	signoff sim $(CELLS_KLU) loop cmloop --corner tt,slow,fast --schematic -j 8 \
 	  --out $(CELLS_OUT)/schematic || $(SIM_NOTE)
 	signoff sim $(CELLS_KLU) loop cmloop --corner tt,slow,fast --schematic -j 8 \
@@ -221,7 +261,7 @@ datasheet-loop: .deps/.installed | $(XSCHEM_HOME)/.xschem
 	$(RUN_PYTHON) cace/check_summary.py $$(ls build/cace-loop/runs/*/summary.md) $(LOOP_RESULTS)
 
 # pictures of the track-and-hold's cells for the design document, rendered from the built GDS
-PICTURED := th_stage1 th_outunit th_cmfb_main th_cmfb_aux th_bias th_clock
+PICTURED := th_stage1 th_outunit th_cmfb_main th_cmfb_aux th_bias th_clock track_hold
 .PHONY: pictures
 pictures: $(PICTURED:%=build/gds/%.gds) .deps/.installed
 	ORTHO_CELLS="$(PICTURED)" $(RUN_PYTHON) layout/pictures.py

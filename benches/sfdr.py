@@ -7,19 +7,23 @@ sys.path[:0] = [str(ROOT / "src"), str(ROOT / ".deps")]
 
 from ortho_track.sampled import WaveformError, held_differential, sfdr
 
+# each bench writes one waveform file, named after the run, and the figures carry that name
+RUNS = ["sfdr", "sfdr_balanced"]
+
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    if len(argv) < 2 or argv[1] not in RUNS:
+        print(f"usage: sfdr.py {'|'.join(RUNS)} [FOLDER]", file=sys.stderr)
+        return 2
+    run = argv[1]
+    folder = Path(argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", "."))
     try:
-        adding, adding_bin = sfdr(held_differential(folder / "sfdr.txt"))
-        balanced, balanced_bin = sfdr(held_differential(folder / "sfdr_balanced.txt"))
+        value, spur = sfdr(held_differential(folder / f"{run}.txt"))
     except (WaveformError, ValueError) as error:
         print(f"sfdr: {error}", file=sys.stderr)
         return 1
-    print(f"sfdr_spur_bin = {adding_bin}")
-    print(f"sfdr_balanced_spur_bin = {balanced_bin}")
-    print(f"sfdr_db = {adding:.3f}")
-    print(f"sfdr_balanced_db = {balanced:.3f}")
+    print(f"{run}_spur_bin = {spur}")
+    print(f"{run}_db = {value:.3f}")
     return 0
 
 

@@ -47,7 +47,7 @@ TEMPLATES = [
              f"  echo $&cace_residual $&cace_supply > {RESULT}\n", mismatch=True),
     Template("tb_th_noise", "tb_th_noise", "  echo spot_nv = $spot_v\n",
              f"  echo $&cace_noise $&cace_spot > {RESULT}\n"),
-    Template("tb_th_sfdr", "tb_th_sfdr", "wrdata sfdr_balanced.txt v(outp) v(outn) v(inp) v(inn)\n",
+    Template("tb_th_sfdr", "tb_th_sfdr", "wrdata sfdr.txt v(outp) v(outn) v(inp) v(inn)\n",
              f"echo 1 > {RESULT}\n"),
     Template("tb_th_wake", "tb_th_wake", "wrdata wake_hold_middle.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)\n",
              f"echo 1 > {RESULT}\n"),

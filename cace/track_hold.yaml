@@ -265,7 +265,7 @@ parameters:
         suffix: .data
         variables: [null]
         script: sfdr.py
-        script_variables: [sfdr, sfdr_balanced, bin, spectrum_db]
+        script_variables: [sfdr, bin, spectrum_db]
     variables:
       bin:
         display: bin of 128 held samples (carrier at 13)

@@ -30,9 +30,10 @@ xprobe2 rq 0 0 res_w1_l28p9_s20
 set num_threads=1
 set numdgt=10
 
-* hold: the output-stage gates float, so plain newton fails and a short transient starts the op
+* hold: the output-stage gates float, so plain newton fails and a 6 us transient from rest starts the op
 * gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
-optran 0 0 0 1n 6u 0
+* steps of at most 0.5 ns, as in the loop bench, where 10 to 20 ns stopped the transient at fast
+optran 0 0 0 0.5n 6u 0
 op
 let hold_voc_diff = v(x1.voc_p) - v(x1.voc_n)
 let hold_voc_cm = (v(x1.voc_p) + v(x1.voc_n)) / 2

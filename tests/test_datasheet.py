@@ -218,10 +218,9 @@ def test_three_sigma_refuses_too_few_or_nan(values):
 
 def test_cace_sfdr_script_agrees_with_the_post_script(tmp_path):
     sampled = ROOT / "tests" / "cases" / "sampled"
-    (tmp_path / "sfdr.txt").write_text((sampled / "tone_h2_65.txt").read_text())
-    (tmp_path / "sfdr_balanced.txt").write_text((sampled / "tone_h3_60p1.txt").read_text())
+    (tmp_path / "sfdr.txt").write_text((sampled / "tone_h3_60p1.txt").read_text())
     got = sfdr_script.postprocess({}, {"simpath": str(tmp_path)})
-    assert got["sfdr"][0] == pytest.approx(65.0, abs=0.5) and got["sfdr_balanced"][0] == pytest.approx(60.1, abs=0.01)
+    assert got["sfdr"][0] == pytest.approx(60.1, abs=0.01) and "sfdr_balanced" not in got
     assert max(got["spectrum_db"]) == 0.0 and len(got["bin"]) == len(got["spectrum_db"]) == 64
 
 

@@ -89,9 +89,11 @@ Vaux x1.cma_break x1.cma dc 0 ac 0
 Iaux 0 x1.cma_break dc 0 ac 0
 .control
 set num_threads=1
-* the hold state has floating output-stage gates, so its operating point comes from a short transient
+* the hold state has floating output-stage gates, so its operating point comes from a 6 us transient from rest
 * gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
-optran 0 0 0 1n 6u 0
+* with the cells extracted, that transient stopped at fast (timestep too small) once its steps reached 10 to 20 ns,
+* so they stay at 0.5 ns or less
+optran 0 0 0 0.5n 6u 0
 op
 let hold_p = v(aux_gate_p)
 let hold_n = v(aux_gate_n)
@@ -122,7 +124,11 @@ meas ac aux_phase find phase_deg at=aux_crossover
 meas ac aux_dc_db find gain_db at=1
 meas ac aux_dc_phase find phase_deg at=1
 let aux_crossover_mhz = aux_crossover / 1e6
-let aux_pm_deg = 180 + aux_phase
+* the return ratio is -180 deg at 1 Hz, which cph may start as +180 (it did after extraction), so the margin
+* is the phase gained from 1 Hz to the crossover
+let aux_pm_deg = aux_phase - aux_dc_phase
+let aux_dc_off = abs(abs(aux_dc_phase) - 180)
+set aux_dc_off_v = \"$&aux_dc_off\"
 set aux_pm_v = \"$&aux_pm_deg\"
 set aux_crossover_v = \"$&aux_crossover_mhz\"
 set aux_dc_db_v = \"$&aux_dc_db\"
@@ -153,14 +159,24 @@ meas ac main_phase find phase_deg at=main_crossover
 meas ac main_dc_db find gain_db at=1
 meas ac main_dc_phase find phase_deg at=1
 let main_crossover_mhz = main_crossover / 1e6
-let main_pm_deg = 180 + main_phase
+let main_pm_deg = main_phase - main_dc_phase
+let main_dc_off = abs(abs(main_dc_phase) - 180)
+set main_dc_off_v = \"$&main_dc_off\"
 echo aux_crossover_mhz = $aux_crossover_v
 echo aux_dc_db = $aux_dc_db_v
 echo aux_dc_phase_deg = $aux_dc_phase_v
 print main_crossover_mhz main_dc_db main_dc_phase
 if $hold_cm_error_v < 0.5
-  echo aux_pm_deg = $aux_pm_v
-  print main_pm_deg
+  if $aux_dc_off_v < 10
+    echo aux_pm_deg = $aux_pm_v
+  else
+    echo cmloop: the auxiliary loop's phase at 1 Hz is not 180 deg, so no margin is printed
+  end
+  if $main_dc_off_v < 10
+    print main_pm_deg
+  else
+    echo cmloop: the main loop's phase at 1 Hz is not 180 deg, so no margin is printed
+  end
 else
   echo cmloop: the auxiliary stage is outside its hold range, so no phase margin is printed
 end

@@ -84,9 +84,11 @@ C {code_shown.sym} -800 300 0 0 {name=control only_toplevel=true value="
 .lib cornerCAP.lib cap_typ
 .control
 set num_threads=1
-* the hold state has floating output-stage gates, so its operating point comes from a short transient
+* the hold state has floating output-stage gates, so its operating point comes from a 6 us transient from rest
 * gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
-optran 0 0 0 1n 6u 0
+* with the cells extracted, that transient stopped at fast (timestep too small) once its steps reached 10 to 20 ns,
+* so they stay at 0.5 ns or less
+optran 0 0 0 0.5n 6u 0
 op
 let hold_p = v(aux_gate_p)
 let hold_n = v(aux_gate_n)

@@ -85,9 +85,11 @@ C {code_shown.sym} -800 300 0 0 {name=control only_toplevel=true value="
 .lib cornerCAP.lib cap_typ
 .control
 set num_threads=1
-* the hold state has floating output-stage gates, so its operating point comes from a short transient
+* the hold state has floating output-stage gates, so its operating point comes from a 6 us transient from rest
 * gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
-optran 0 0 0 1n 6u 0
+* with the cells extracted, that transient stopped at fast (timestep too small) once its steps reached 10 to 20 ns,
+* so they stay at 0.5 ns or less
+optran 0 0 0 0.5n 6u 0
 op
 let hold_p = v(aux_gate_p)
 let hold_n = v(aux_gate_n)
@@ -112,6 +114,8 @@ let aux_ok = cm_error <= 0.5 & diff_error <= diff_bound
 set aux_ok_v = \"$&aux_ok\"
 print aux_cm_v aux_diff_v
 echo hold_diff_v = $hold_diff_v
+* ngspice 45 has no noise analysis with klu, which the operating points above use, so it runs on sparse 1.3
+option sparse
 noise v(outp,outn) vinp lin 500 1k 500k
 let total_uvrms = inoise_total * 1e6
 set total_v = \"$&total_uvrms\"

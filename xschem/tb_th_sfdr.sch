@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {held output of a coherent 200 mVpp tone at 13/128 MHz, with the three batteries adding and then with the M2 battery reversed} -260 -340 0 0 0.3 0.3 {}
+T {held output of a coherent 200 mVpp tone at 13/128 MHz, with the three batteries adding; tb_th_sfdr_balanced has the M2 battery reversed} -260 -340 0 0 0.3 0.3 {}
 C {track_hold/track_hold.sym} 300 -100 0 0 {name=x1}
 C {lab_pin.sym} 240 -100 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {gnd.sym} 240 -80 0 0 {name=l2 lab=GND}
@@ -70,18 +70,17 @@ C {code_shown.sym} -800 300 0 0 {name=control only_toplevel=true value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.option reltol=1e-4
+* gear: with the trapezoidal rule the extracted block's run at fast stopped at 0.66 us with the timestep too
+* small; on the schematic at tt both rules gave 63.58 dB
+.option reltol=1e-4 method=gear
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * linearize puts a row on every nanosecond, so each mid-hold instant is a row
-tran 1n 133u 0 2n uic
+* steps of at most 10 ns: on the schematic at tt, 2 ns and 10 ns gave 63.581 and 63.579 dB, and 40 ns stopped
+tran 1n 133u 0 10n uic
 linearize v(outp) v(outn) v(inp) v(inn)
 wrdata sfdr.txt v(outp) v(outn) v(inp) v(inn)
-alter vb2 dc = -13.5m
-tran 1n 133u 0 2n uic
-linearize v(outp) v(outn) v(inp) v(inn)
-wrdata sfdr_balanced.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 "}

@@ -78,24 +78,30 @@ set wr_vecnames
 * a plain operating point with en low fails at fast (source stepping and the default transient op), so it comes from a 6 us transient as in the loop bench
 * the power-down current is read in each transient, 0.2 to 0.45 us, before the first clock edge
 * gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
-optran 0 0 0 1n 6u 0
+* with the cells extracted, that transient stopped at fast (timestep too small) with steps of 10 ns and passed with 7 ns,
+* so they stay at 0.5 ns or less
+* reset drops the first three settings of optran, and ngspice then tried gmin and source stepping first, so optran follows each reset
 alterparam ten=1u
 reset
+optran 0 0 0 0.5n 6u 0
 tran 1n 20u 0 5n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 wrdata wake_track_start.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 alterparam ten=1.25u
 reset
+optran 0 0 0 0.5n 6u 0
 tran 1n 20u 0 5n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 wrdata wake_track_middle.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 alterparam ten=1.5u
 reset
+optran 0 0 0 0.5n 6u 0
 tran 1n 20u 0 5n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 wrdata wake_hold_start.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 alterparam ten=1.75u
 reset
+optran 0 0 0 0.5n 6u 0
 tran 1n 20u 0 5n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 wrdata wake_hold_middle.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)

@@ -12,8 +12,7 @@ from ortho_track.sampled import amplitudes, held_differential, sfdr  # noqa: E40
 def postprocess(results, conditions):
     folder = Path(conditions["simpath"])
     samples = held_differential(folder / "sfdr.txt")
-    balanced = held_differential(folder / "sfdr_balanced.txt")
     spectrum = amplitudes(samples)
     level = 20 * np.log10(np.maximum(spectrum, 1e-300) / spectrum.max())
-    return {"sfdr": [sfdr(samples)[0]], "sfdr_balanced": [sfdr(balanced)[0]],
+    return {"sfdr": [sfdr(samples)[0]],
             "bin": [float(k) for k in range(1, len(spectrum))], "spectrum_db": [float(x) for x in level[1:]]}
