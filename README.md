@@ -22,6 +22,8 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | `make datasheet-loop` | the CACE run of `make test`: the loop bench's three rows at tt, which must be reported as met |
 | `make templates` | writes the CACE templates in `cace/templates` from the xschem testbenches, and the corner files in `cace/corners` from the locked table |
 | `make extracted-cells` | extracts the cells of the track-and-hold and the primitive cells that it uses, puts their extracted netlists in place of their schematics (`python -m ortho_track.substitute`) with a capacitance on outp, outn, g6p and g6n for the top-level wiring, runs the loop and cmloop benches at tt, slow and fast on both netlists and the loop bench at slow with W of M1 and M2 halved, with `.option klu`, and prints them side by side |
+| `make full-rc` | runs the loop and cmloop benches at tt, slow and fast on Magic's whole RC netlist of the track-and-hold, supply networks included, where `signoff` simulates the netlist with the supply pieces joined; a loop run there took 7 to 9 minutes a corner with klu on a shared machine |
+| `make sfdr-balanced` | the sfdr run with the M2 battery reversed, which no row judges, on the extracted track-and-hold at every corner |
 | `make pictures` | renders a picture of each cell of the track-and-hold from its built GDS into `doc/layout` (`layout/pictures.py`) |
 
 CI runs `.ci/run`, which calls `make test`. Every target that runs Python installs the packages that the project imports (pytest, klayout, numpy, PyYAML and cace 2.13.0) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive or cell of the track-and-hold, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, when `signoff lock` fails, or when the CACE run of the loop bench does not report its three rows as met. One of the unit tests holds every limit, unit, sample count and corner of the datasheet against the locked table.
@@ -70,8 +72,8 @@ CACE does not run the following, and `signoff` judges each of them with the same
 
 | item | why CACE does not run it |
 |---|---|
-| area row | the layout is not drawn yet; the parameter is in the datasheet and `make datasheet` leaves it out |
-| extracted netlist | the layout is not drawn yet, so CACE runs on the schematic only |
+| area row | the parameter is in the datasheet and `make datasheet` leaves it out; `signoff` reports the block's area from its layout |
+| extracted netlist | `make datasheet` runs CACE on the schematic only; `signoff` runs every row on the block's extracted netlist |
 | own rows clock_gap, main_cm_phase_margin, aux_cm_phase_margin, prediction_voc and prediction_attenuation | they are the project's rows, not the locked specification's, so the datasheet does not hold them; the cmloop and prediction benches are also commands that split nets of the cell's netlist or run two decks, and CACE's ngspice tool runs one templated deck a run |
 
 ## Layout of the repository
