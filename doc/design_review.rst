@@ -278,7 +278,7 @@ names the bench that now holds it.
 Review of the layout plan and of the wake figure
 ------------------------------------------------
 
-Before the layout, the wake figure was checked by running the wake bench with en raised at eight points of the clock period, and the layout plan, the extraction and the CI budget were worked through with a half-circuit of the common-mode loop fitted to the schematic. The rows below are the findings that this design has taken up so far. R20 was taken up on the schematic with the extracted primitive cells and judged again with the block's cells extracted, R17 came with the cells of the block, and R18 and R19 come with the layout of the whole block.
+Before the layout, the wake figure was checked by running the wake bench with en raised at eight points of the clock period, and the layout plan, the extraction and the CI budget were worked through with a half-circuit of the common-mode loop fitted to the schematic. The rows below are the findings that this design has taken up so far. R20 was taken up on the schematic with the extracted primitive cells and judged again with the block's cells extracted, R17 came with the cells of the block, and R18 and R19 came with the layout of the whole block.
 
 .. list-table::
    :header-rows: 1
@@ -335,9 +335,10 @@ Before the layout, the wake figure was checked by running the wake bench with en
        every cell and primitive cell extracted and an allowance for the
        top-level wiring of outp, outn, g6p and g6n: main margins of 83.0,
        84.7 and 78.2 deg and auxiliary margins of 90.0, 88.5 and 87.6 deg,
-       a slow crossover of 20.75 MHz and 18.31 MHz with W halved. The rows
-       main_cm_phase_margin and aux_cm_phase_margin after extraction of the
-       whole block wait for its layout.
+       a slow crossover of 20.75 MHz and 18.31 MHz with W halved. After
+       extraction of the whole block both rows are missed (section Top
+       level of the reference manual and ``signoff/pending``): main margins of 9.8, 19.8 and 0.2 deg
+       and auxiliary margins of 50.5, 50.1 and 47.5 deg at tt, slow and fast in the ``.ci/run`` of commit e7cda7d.
    * - R17
      - M1 and M2 are degenerated pairs with separate sources joined by a
        resistor, but the library's common-centroid pair joined both sources
@@ -354,5 +355,37 @@ Before the layout, the wake figure was checked by running the wake bench with en
      - drc, lvs and pex of pair_n_w4_l1_f4_abba_split in ``signoff run
        signoff/primitives.toml`` and of th_stage1 in ``signoff run
        signoff/track_hold.toml``, with the kit's KLayout LVS on both, and
-       the tests of the split pair in ``tests/test_assembly.py``. LVS of the
-       whole block waits for its layout.
+       the tests of the split pair in ``tests/test_assembly.py``, and drc,
+       lvs and pex of the whole block in the ``.ci/run`` of commit e7cda7d.
+   * - R18
+     - The cmloop command breaks the loops at the switch instances xscm and
+       xhcm by name, which a flat extracted netlist does not hold.
+     - serious
+     - cmm, cma, cmc and the four phases are labelled in the top cell, and
+       ``ortho_track.probe.break_switch`` breaks a flat netlist at the
+       devices gated by the phase or its complement (or a piece of either)
+       with a channel terminal on a piece of cmm (or cma); a netlist that
+       holds the instance is broken by name as before. The margins are the
+       phase gained from 1 Hz to the crossover, because after extraction
+       ngspice started the main loop's phase at +180 deg and the old
+       formula printed 360 to 380 deg.
+     - The flat-netlist cases of ``tests/test_probe.py`` (pieces, fingers,
+       the other phase, resistors and capacitors on cmm, no device found,
+       garbled lines), and the cmloop bench after extraction in the
+       ``.ci/run`` of commit e7cda7d, which found its breaks at every corner.
+   * - R19
+     - Both sfdr transients ran in one deck, and after extraction every
+       run slows down, so the serial path of the spec check could pass the
+       30-minute bench limit and the 60-minute CI limit.
+     - serious
+     - The sfdr bench runs one transient; the balanced run is ``make
+       sfdr-balanced``. ``.option klu`` is set for the block (without it the
+       loop bench had not ended after 30 minutes). Magic's netlist, whose
+       supply networks hold 7,500 of its 9,300 resistors, is simulated with
+       the supply pieces joined, which made a transient 2.5 times faster,
+       and ``make full-rc`` runs the loop and cmloop benches on the whole
+       netlist. The estimate is in the reference manual, section CI time.
+     - The ``.ci/run`` of commit e7cda7d: 42.9 minutes on 8 cores, of which
+       the spec check of the block took 2252 s, on a machine shared with
+       other simulations; the 2-core estimate exceeds 60 minutes (reference
+       manual, section CI time).

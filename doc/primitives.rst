@@ -86,6 +86,8 @@ Assembly of cells
 
 A cell of a block is drawn by placing primitives and joining their nets (``ortho_track.assembly``). Every primitive returns the pieces of metal that a level above may reach: each signal track across the inside of its ring, each resistor head and the labelled ring side of its bulk. ``Assembly.place`` puts a child at a given corner, optionally mirrored, and maps each of its terminals to a net of the cell. The labels of the child are removed, so that only the top cell names nets and an open between two pieces cannot be hidden by a shared label. ``Assembly.route`` joins the pieces of each net on one Metal3 column with a Via2 on each Metal2 piece, or a Via1, a Metal2 pad and a Via2 on a Metal1 piece. Where no column crosses every piece, each piece gets a Metal3 stub up to a Metal4 trunk of its own in a channel above the children. A column keeps its space to every Metal3 shape, and a pad to every Metal2 shape of the children. Every port is labelled on Metal3, and its column runs up to the channel, so that a finished cell can be placed in another (``Assembly.placed``) and its ports carried on to trunks there. ``ortho_track.blocks`` reads the cell's ports and its children from ``layout/track_hold/NAME.toml``.
 
+The whole track-and-hold needed more of the assembly, each with its tests in ``tests/test_assembly.py``. ``place(..., flip=True)`` turns a child upside down, so that its ports face down. ``route(channel=..., ceiling=...)`` puts the trunks in a channel between children that lie below and above it; the columns of the children above reach down to their trunks, and a trunk above the ceiling fails. With ``packed=True`` trunks whose spans keep their space share a track, and the children's own Metal3 columns are all carried on to their trunks before any new column is placed. ``bands`` gives a net the tracks that its trunk may take (the phases and the held nets of the block keep apart from the others this way), and a net in ``whole`` takes its whole band as one wide trunk (the supplies, three tracks wide). ``prefer(net, piece)`` names the x that a piece's column should take where it is free. Nets listed as ``named`` get a text label without a pin where they are routed, for probes after extraction. A trunk with a single stub is stretched to Metal4's least area. The transmission gate now offers its whole a, b and gate tracks as pieces, so that a column may land anywhere along them.
+
 Cascoded current mirror
 -----------------------
 

@@ -3,7 +3,7 @@ Track-and-hold
 
 The track-and-hold is a fully differential amplifier that stores an amplified copy of its own offset, after "An Amplified Offset Compensation Scheme and its Application in a Track and Hold Circuit", sections II and III. It tracks with unity gain while the clock is high and holds its output on the Miller capacitors while the clock is low. During each hold phase an auxiliary output stage, closed around the first stage through a divider of gain G_oc = 1 + R2/R1, stores the total offset, amplified by G_oc, on C_coc. During the next track phase the divided copy of that voltage drives the auxiliary input pair and cancels the offset in the main loop.
 
-The schematic is drawn and judged on its own at every corner. The layout is not drawn yet. The block's specification lives in its CACE datasheet, ``cace/track_hold.yaml``, which holds every row of the locked specification table with its limit and unit, the three corners and the pins (see Datasheet below).
+The block is laid out whole (section Layout, Top level) and judged after RC extraction at every corner; the two common-mode margins are missed there and stay on the pending list. The block's specification lives in its CACE datasheet, ``cace/track_hold.yaml``, which holds every row of the locked specification table with its limit and unit, the three corners and the pins (see Datasheet below).
 
 Topology
 --------
@@ -116,7 +116,7 @@ Phases
      - nothing
      - held on its gate
 
-The generator makes trk, trk_b, hld and hld_b from clk, gated by en through NAND gates, and each phase starts only after the other has ended for the delay of two slow inverters (W 0.5 um, L 5 um). The clock bench measures both gaps inside the running cell, with the real switch loads, and the project's own row clock_gap holds the shorter one between 3 and 10 ns at every corner. With en low, both phases are off and every switch is open.
+The generator makes trk, trk_b, hld and hld_b from clk, gated by en through NAND gates, and each phase starts only after the other has ended for the delay of two slow inverters (W 0.5 um, L 2.6 um; L 5 um until the block's extraction showed their nodes' wiring, see Top level). The clock bench measures both gaps inside the running cell, with the real switch loads, and the project's own row clock_gap holds the shorter one between 3 and 10 ns at every corner. With en low, both phases are off and every switch is open.
 
 Sizing
 ------
@@ -350,7 +350,7 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
      - loop bench
 
 
-The drawn Cc of 668 fF lies 1.7 % below the 680 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.22 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
+The table was written for the first size of Cc, 668 fF (cap_u10p5_abba_baab). After the block's extraction Cc is drawn at 514 fF (cap_u9p2_abba_baab), because the top level's wiring on a, b, g6p and g6n lowered the slow crossover below 20 MHz (section Top level); on the schematic that moves the loop to 32.84, 24.49 and 40.93 MHz with 67.3, 67.8 and 64.5 deg at tt, slow and fast (``signoff sim signoff/track_hold.toml loop --schematic`` on commit 8484e15), so with the ratio of 0.878 below the input-pair fault would read about 21.5 MHz at slow on the schematic, above the 20 MHz row: it is no longer caught there (``make sizing`` now fails on that check) and is judged after extraction with the block's fault runs (next issue). The drawn Cc of 668 fF lies 1.7 % below the 680 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.22 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
 
 The two supply lines are the vdd current of each operating point, which ngspice reaches only by its transient fallback. They are not the supply row's figure, which is the average over a clock period of a running transient (offset.supply_ua under Figures). When the main CMFB's input devices were narrowed, the track line at fast rose from 473.8 to 560.8 uA while the currents of M1, M2, M3 and the output units moved by less than 0.1 % and the supply row did not move. Splitting the vdd current by cell put most of the difference in th_clock (-8 and +54 uA), a static CMOS cell with its inputs held, so the line carries what remains of the fallback transient rather than a bias current. With a second resistor probe added to the operating-point deck for the offset prediction, the track line reads 475.2 uA at fast and 421.8 instead of 449.4 uA at tt, and the hold line 470.6 instead of 466.0 uA at tt, while every branch current of the table stayed the same.
 
@@ -1112,6 +1112,121 @@ Both columns of each corner come from one run of ``make extracted-cells`` on com
 
 The slow crossover falls by 5.4 %. Loop runs at slow of the same kind, each with one part of the extraction in place and made before the gates lost their dummies, split it: the primitive cells alone give 21.80 MHz, with the extracted first stage added 21.28 MHz, with the output units instead 21.47 MHz, with every cell but no wiring allowance 20.97 MHz, and the allowance takes it to 20.76 MHz. The first stage and the output units take most of it. The first stage extracted without wire resistance gives 21.62 MHz, so its wiring capacitance costs 0.18 MHz and its wire resistance 0.35 MHz. Nodal analysis of the extracted first stage gives 73 to 77 ohm from each end of each degeneration resistor to the sources of its pair, mostly the single contacts and vias of the drops, and 47 to 62 ohm to the tails, with the four ends alike within 5 ohm. About 150 ohm in series with 8.9 kohm of degeneration at slow lowers Gm by about 1.6 %, which is the loss measured. Double cuts on those drops are the first lever should the block's own wiring take the crossover towards 20 MHz.
 
+Top level
+~~~~~~~~~
+
+``layout/track_hold/track_hold.py`` draws the whole block from its cells, each drawn again by its own script, and from the library's primitives of ``layout/primitives.toml``, and joins them with the library's assembly. The block measures 274.8 x 345.8 um, 95,035 um2, against the stretch row of 50,000 um2 (missed; the plan's estimate of 25,000 to 35,000 um2 did not count the 27 columns and the channel of the top level, nor the six output units a side in their own rings).
+
+.. image:: layout/track_hold.png
+   :width: 640
+
+The floorplan, from the bottom:
+
+* The centre holds C_coc, Cc and the first stage on the axis. Cc sits 5 um left of the first stage's left side, so that its terminal columns rise beside the first stage, and C_coc's columns rise through a gap between the first stage's port columns.
+* The two sides are mirror images about the axis: the main or auxiliary CMFB, R2, R_zoc with R1, Rc with the batteries and the small capacitor from voc to mid, the auxiliary output unit, the five main output units in one column whose port columns on one x are joined, and the input, track and hold switches right below the channel. Each child is planned in the left side's frame at the least distance from the outer edge where a column of each of its pieces keeps clear of the columns of everything below it on either side and of the bands kept for the children above, and the right side is that plan mirrored, with the columns at the mirrored x. The n side's batteries xb2 and xb3 take the places of xb1 and of an empty slot on the p side, and the schematic's R1 and R2 of the n side have their ends drawn as the mirror image of the p side's.
+* A channel of Metal4 trunks runs across the block above the core. From the bottom: the signal nets, packed so that trunks whose spans keep their space share a track; the vss trunk, three tracks wide; g6p and g6n, ccp, ccn, a and b, each between empty tracks; the vdd trunk, three tracks wide; and the phases trk, trk_b, hld, hld_b with clk, en and en_b, right below the clock strip.
+* Above the channel, the clock strip lies in its own substrate ring (a p+ ring inside an n-well ring), turned upside down so that its ports face the channel, with the bias cell, also turned, and the switches of the two CMFBs to its right. This top row is not symmetric, and the first stage's a and b ports lie side by side at its right, so the a and b trunks are not mirror images.
+
+Every port is labelled on Metal3 in the top cell, and so are voc_p, voc_n, a, b, cmm, cma, cmc, trk, trk_b, hld, hld_b, g1n, g2p, g3p, mid, g6p, g6n and ncas, as text without a pin. The block passes drc (the kit's full deck), lvs and pex in ``signoff run signoff/track_hold.toml``, and the geometry check, the rule measurements and the kit's KLayout LVS run on it in ``make test``. The kit's deck pairs symmetric pins of a cell wrongly when the cell carries no labels, which the assembly strips so that only the top names nets for Magic; ``ortho_track.kitlvs --labels-from build/gds`` therefore puts back, in a copy of the block's GDS, the labels of each cell from the GDS in which it was signed off alone, and fails where a cell's shapes differ from that file.
+
+What the first layouts showed
+'''''''''''''''''''''''''''''
+
+The first top level, with every net packed into one band of trunks, held its output 38 mV off while holding (offset bench at tt after extraction; the track-phase residual was 0.1 mV). The phases ran beside the nets that float while holding: g6n saw 14.6 fF of trk against 9.3 fF on g6p, outn 30 fF of hld_b, and the trunks of g6n and aux_gate_n ran side by side over 38 um on the right side only. Moving the phases into their own band above a supply trunk took the hold error to 8.3 mV, and drawing the right side as the mirror of the left one, with the twin nets of the two sides routed one after the other so that each pair shares a track, to 0.23 mV.
+
+The loop's crossover and margin then fell with the capacitance of the top-level wiring on a, b, g6p and g6n. A series of loop runs on the first layout's extracted netlist at tt, each with the capacitors of one group of nets removed, split it (23.68 MHz and 61.6 deg as drawn, 29.44 MHz and 81.0 deg with every wire capacitor removed):
+
+.. list-table:: loop bench at tt on the first layout's extracted netlist, one group of parasitics removed at a time
+   :header-rows: 1
+
+   * - removed
+     - unity gain (MHz)
+     - phase margin (deg)
+   * - nothing
+     - 23.68
+     - 61.6
+   * - capacitance of a and b (282 fF in all)
+     - 25.53
+     - 70.5
+   * - capacitance of g6p and g6n (304 fF)
+     - 25.86
+     - 69.2
+   * - capacitance of a, b, g6p and g6n
+     - 27.75
+     - 80.9
+   * - capacitance of outp and outn (479 fF)
+     - 25.34
+     - 62.7
+   * - capacitance of ccp and ccn (221 fF)
+     - 23.84
+     - 61.1
+   * - resistance of every signal net
+     - within 0.2 MHz and 0.3 deg
+     -
+   * - resistance of vdd and vss (7,759 resistors)
+     - 25.15
+     - 62.6
+
+With Rc in series, the capacitance C1 at a and g6 forms a pole at 1/(2 pi Rc C1), which the two-stage model of the design puts at 159 MHz on the schematic (C1 about 107 fF) and at 45 MHz with the 270 fF of wiring, about 28 deg of lag at a 24 MHz crossover; the model gives 61.8 deg where the bench gives 61.6. The supplies' resistance lowers the currents of the feedback pair and of the output stage by a few percent through the drop between the bias cell and the mirrors. Shielding and spacing the trunks of a, b, g6p and g6n moved the slow crossover by less than 0.5 %, because most of their capacitance lies in the columns of the output units and in the cells, and three-track supply trunks moved it by 0.3 %. The design was changed instead: Cc is drawn with 9.2 um units (0.51 pF, 0.77 of the 0.67 pF first sized; size cap_u9p2_abba_baab, signed off with the primitives). On the netlist before that change, studies with the Cc units scaled in the netlist gave, at slow and fast, 19.89 and 32.49 MHz with 64.0 and 61.6 deg as drawn, 20.63 and 33.29 MHz with 59.3 and 57.1 deg at 9.2 um, and 21.13 and 33.86 MHz with 56.1 and 54.1 deg at 8.8 um; a smaller Rc lowered both figures, and a larger one raised the slow crossover but broke the loop at fast (13.4 MHz, 32.7 deg at 1.4 times Rc).
+
+The clock's non-overlap gap after extraction read 12.4, 20.4 and 8.1 ns at tt, slow and fast. Three times wider final drivers moved it by 0.1 ns: the delay inverters (W 0.5 um, L 5 um) drive 21 to 32 fF of wiring on their nodes, several times their gate load. Their L is now 2.6 um. On the schematic, which has no wiring, the gap now reads below 3 ns at tt and fast; the row is judged after extraction, where the margin at fast is 0.4 ns.
+
+Simulated netlist
+'''''''''''''''''
+
+Magic's RC netlist of the block holds 9,300 resistors, 7,500 of them in the networks of vdd and vss, 5,300 capacitors and 526 transistors, 220 of them the cells' dummies. On it ngspice factorises a much larger matrix at every iteration: a 1.2 us transient of the sfdr bench took 23.4 s against 4.0 s on the schematic, half of it in the factorisation, and without ``.option klu`` the loop bench at tt had not ended after 30 minutes. signoff therefore simulates, through ``extracted`` in ``signoff/track_hold.toml``, Magic's netlist with the pieces of vdd and of vss joined into one node each (``python -m ortho_track.supplies``, run by make after ``signoff extract``): every signal net keeps its resistance and every capacitance stays, the supplies' resistors go, and so do the dummies, whose four terminals then lie on one node. The same transient took 9.3 s. signoff's pex check holds this netlist to the schematic and to Magic's capacitance.
+
+Joining the supplies leaves out the drop in their networks, which on the loop moved the crossover by 3 to 5 % (Magic's netlist against the joined one, on the layout of commit f170438: 25.55 against 26.70 MHz at tt, 19.10 against 19.75 at slow, 31.59 against 33.29 at fast) and the offset residual by up to 0.24 mV. ``make full-rc`` runs the loop and cmloop benches on Magic's whole netlist at every corner and reports the rows as judged there; it is kept out of ``make test`` because of its time.
+
+CI time
+~~~~~~~
+
+``.ci/run`` must end within 60 minutes on 8 cores and on a 2-core machine, with 15 minutes kept in hand (design review case R19). The times below are of single runs on the extracted block in the ``signoff run`` made on the working tree of commit dce9ffd (the design of that commit with the benches of commit 8484e15 but the delay inverters at L 5 um and the sfdr bench without gear), with seven runs at a time on 8 cores while other simulations shared the machine, so that most runs were slowed by about a third; the whole spec check took 2513 s there.
+
+.. list-table:: one run on the extracted block (joined supplies, klu), seconds, and the runs in CI
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - seconds a run
+     - core-minutes
+   * - offset (43 runs: three corners and 40 samples at tt)
+     - 43
+     - 62 to 98 (69 on average)
+     - 50
+   * - loop
+     - 3
+     - 275 to 283
+     - 14
+   * - cmloop
+     - 3
+     - 813 to 1005
+     - 46
+   * - wake
+     - 3
+     - 560 to 1681
+     - 58
+   * - sfdr (one 133 us transient; fast with gear, 1732 s alone)
+     - 3
+     - 902 to 1732
+     - 62
+   * - prediction, at tt only
+     - 1
+     - 1144
+     - 19
+   * - noise (on sparse 1.3 after the klu operating points; 915 s at tt alone)
+     - 3
+     - about 900
+     - 45
+   * - clock
+     - 3
+     - 52 to 77
+     - 3
+
+That is about 300 core-minutes for the block's spec check, against about 62 for the whole of CI on the schematic before the layout. The ``.ci/run`` of commit e7cda7d on a clean clone took 42.9 minutes on 8 cores (2577 s), of which the block's spec check took 2252 s, while two to seven simulations of other work shared the machine; the builds, the unit tests, the kit's LVS, the geometry check, the rule measurements, the other two sign-offs and the CACE run took about 5.4 minutes in all. That leaves 17 minutes to the limit, 2 more than the 15 kept in hand, measured on a shared machine; a machine to itself should do better, but that was not measured.
+
+On a 2-core machine the spec check alone would take about 150 minutes, over the limit. What would bring it under: the noise bench, which only a stretch row reads, out of ``make test`` (45 core-minutes), a cmloop and wake bench whose operating points need fewer transient steps (the transient fallback takes most of their time, at steps of 0.5 ns), and a reduction of the extracted netlist beyond the joined supplies; none of these is done, so CI on 2 cores would fail its time limit.
+
 Datasheet
 ---------
 
@@ -1119,12 +1234,144 @@ The block's specification lives in its CACE datasheet, ``cace/track_hold.yaml``.
 
 CACE runs the same xschem testbenches as ``signoff``. ``cace/make_templates.py`` writes each template in ``cace/templates`` from its testbench, with the corner's model lines, temperature, supply and reference current included from ``cace/corners`` (written from the locked table), and with a line that writes the bench's figures in base units where the bench prints them, because CACE scales a limit by the prefix of its unit. The condition ``corner`` runs tt, slow and fast as whole corners. The offset row runs 40 samples at tt with the kit's mismatch sections and ``.option seed`` set to the sample number, collated into one set whose mean - 3 sigma and mean + 3 sigma ``cace/scripts/three_sigma.py`` gives to the row's limits. The sfdr and wake rows take their figures from ``cace/scripts/sfdr.py`` and ``cace/scripts/wake.py``, which read the waveform files of each run with the library's held-sample measurements.
 
-CACE cannot run three items, which ``signoff`` judges with the same benches in plain ngspice 45. The area row waits for the layout, as do runs on the extracted netlist. The project's own rows (clock_gap, both common-mode margins and the two prediction ratios) are not rows of the locked table, and their cmloop and prediction benches are commands that split nets of the cell's netlist or run two decks, while CACE's ngspice tool runs one templated deck a run.
+CACE cannot run three items, which ``signoff`` judges with the same benches in plain ngspice 45. ``make datasheet`` leaves out the area row and runs on the schematic only; ``signoff`` judges both on the layout. The project's own rows (clock_gap, both common-mode margins and the two prediction ratios) are not rows of the locked table, and their cmloop and prediction benches are commands that split nets of the cell's netlist or run two decks, while CACE's ngspice tool runs one templated deck a run.
 
 ``make datasheet`` runs every row but the area on the schematic and writes ``doc/datasheet``: the summary with its plots (loop gain and phase, the spectrum of the held samples and the histogram of the 40 offset samples) in ``track_hold_schematic.md``, and the pins, conditions, symbol and schematic in ``track_hold.md``. The datasheet in ``doc/datasheet`` was written on the schematic of commit a5a4830 (the design of this change), with the cells' finger counts and dummies, in 17.2 minutes on 8 cores, and every figure equals the one that the ``.ci/run`` of commit a5a4830 printed for the same row to the digits shown (for example 21.942 MHz and 74.59 deg at slow and fast, 62.75 dB at fast, 463.2 uA at fast and, over the 40 samples, a mean of 0.174 mV and a standard deviation of 0.064 mV, so mean - 3 sigma and mean + 3 sigma are -0.019 and 0.366 mV). The samples are ``signoff``'s, whose seeds also run from 1 to 40: samples 1, 2 and 3, the ones compared in this run, gave the same residual in both runs to the four digits that CACE's summary shows (0.1782, 0.1575 and 0.1541 mV). ``make test`` runs the loop bench's three rows at tt through CACE in about a minute and fails unless all three are reported as met.
 
 Figures
 -------
+
+The extracted figures below come from ``.ci/run`` on a clean clone of commit e7cda7d with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the block's extracted netlist (Magic's RC netlist with the supply pieces joined, section Top level) and ended SIGNOFF OPEN: drc, lvs and pex passed, 11 of 13 spec items passed, and the two common-mode margins are missed and on the pending list. The schematic figures of the same design (Cc of 0.51 pF, delay inverters at L 2.6 um) come from ``signoff sim signoff/track_hold.toml loop offset clock cmloop --schematic`` on the working tree of commit 8484e15, whose design and benches equal those of commit e7cda7d (cmloop at tt only); a figure marked (a) is the schematic figure of commit a5a4830, before Cc and the delay inverters were changed, for benches not run again on the schematic.
+
+.. list-table:: every row on the schematic and after extraction, side by side
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+     - limit
+   * - loop.unity_gain_mhz
+     - 32.84
+     - 28.12
+     - 24.49
+     - 21.19
+     - 40.93
+     - 34.69
+     - at least 20
+   * - loop.phase_margin_deg
+     - 67.3
+     - 59.9
+     - 67.8
+     - 60.0
+     - 64.5
+     - 57.9
+     - at least 55
+   * - loop.dc_gain_db
+     - 90.2
+     - 89.8
+     - 84.0
+     - 83.6
+     - 91.3
+     - 90.9
+     - at least 70 (stretch)
+   * - offset.residual_mv, no mismatch
+     - 0.133
+     - 0.485
+     - 0.274
+     - 0.619
+     - 0.123
+     - 0.704
+     - within 2
+   * - offset.supply_ua
+     - 422.6
+     - 427.5
+     - 382.5
+     - 386.6
+     - 462.7
+     - 468.5
+     - at most 500
+   * - clock.gap_ns
+     - 2.07
+     - 5.17
+     - 3.33
+     - 8.50
+     - 1.40
+     - 3.42
+     - 3 to 10 (own row)
+   * - cmloop.main_pm_deg
+     - 74.8
+     - 9.8
+     - not run
+     - 19.8
+     - not run
+     - 0.2
+     - at least 55 (own row)
+   * - cmloop.aux_pm_deg
+     - 91.2
+     - 50.5
+     - not run
+     - 50.1
+     - not run
+     - 47.5
+     - at least 55 (own row)
+   * - sfdr.sfdr_db
+     - 63.58 (a)
+     - 63.98
+     - 64.54 (a)
+     - 64.86
+     - 62.75 (a)
+     - 63.18
+     - at least 60
+   * - wake.wake_us, worst of four runs
+     - 2.00 (a)
+     - 2.50
+     - 2.25 (a)
+     - 2.75
+     - 2.00 (a)
+     - 3.50
+     - at most 5
+   * - wake.powerdown_na
+     - 4.75 (a)
+     - 1.04
+     - 1.62 (a)
+     - 3.45
+     - 4.29 (a)
+     - 0.80
+     - at most 50 (stretch)
+   * - noise.input_uvrms
+     - 77.23 (a)
+     - 77.97
+     - 91.25 (a)
+     - 91.94
+     - 65.91 (a)
+     - 66.66
+     - reported (stretch)
+   * - prediction.voc_ratio
+     - 1.008 (a)
+     - 1.038
+     - 
+     - 
+     - 
+     - 
+     - 1/1.5 to 1.5 at tt (own row)
+   * - prediction.attenuation_ratio
+     - 0.987 (a)
+     - 1.043
+     - 
+     - 
+     - 
+     - 
+     - 1/1.5 to 1.5 at tt (own row)
+
+Over the 40 mismatch samples at tt the extracted residual has a mean of 0.478 mV and a standard deviation of 0.130 mV, so mean - 3 sigma and mean + 3 sigma are 0.088 and 0.867 mV against the limit of 2 mV (0.174 and 0.064 mV, 0.37 mV on the schematic of commit a5a4830).
+
+The causes of the large differences: the crossover and the phase margin fall with the capacitance of the top-level wiring on a, b, g6p and g6n, which forms a pole with Rc, and with the drop in the supply networks (section Top level; the joined supplies leave that drop out, and Magic's whole netlist read the crossover 3 to 5 % lower on an earlier layout). The residual offset grows to 0.5 to 0.7 mV in the held phase, where the charge of the switches that open onto g6p and g6n sees the smaller Cc and the remaining asymmetries of the centre and the top row (it was 0.14 mV at tt with Cc at 0.58 pF, before the trunks of a, b, g6p, g6n, ccp and ccn were spaced apart). The clock gap grows with the wiring on the delay inverters' nodes. The main common-mode loop gains only 0.2 to 19.8 deg of phase from 1 Hz to its crossover at 28 to 57 MHz and the auxiliary one 47.5 to 50.5 deg: the outputs' common mode carries only parasitic capacitance (the 2 pF load is differential), so the wiring on a, b, g6 and the outputs, and on mid (about 290 fF of it against the two 0.1 pF capacitors from voc) for the auxiliary loop, moves poles of these loops near their crossovers; neither loop has been mended yet. The wake time grows at fast from 2.0 to 3.5 us with the slower settling after extraction.
+
+The table below holds the schematic figures of commit a5a4830, before the layout, from that commit's ``.ci/run``.
 
 The figures below come from ``.ci/run`` on a clean clone of commit a5a4830 with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the block's top level is not drawn) and signed off its eleven cells alone. The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 21.7 minutes on 8 cores, of which the spec check of the track-and-hold took 1068 s, against 16.4 minutes and 838 s for commit 78fba77 before the cells were drawn. Against that run, the figures moved with the finger counts of the first stage and the dummies of the cells (section Layout): the loop figures by at most 0.7 %, the offset residual by at most 16 uV, the supply current by at most 6.3 uA, the sfdr by at most 0.53 dB, the slow wake time from 2.50 to 2.25 us and the main common-mode margin by at most 0.9 deg. The power-down current, a few nA of leakage, moved from 4.40, 2.72 and 3.92 nA to 4.75, 1.62 and 4.29 nA.
 
