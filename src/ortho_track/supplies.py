@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from .substitute import logical_lines
+
 SUPPLIES = ("vdd", "vss")
 # element letters whose lines this step understands; any other element in the cell is refused
 KNOWN = "RCXM"
@@ -9,16 +11,6 @@ KNOWN = "RCXM"
 
 class SupplyError(ValueError):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.split("\n"):
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def supply_of(node, supplies):
