@@ -70,7 +70,9 @@ C {code_shown.sym} -800 300 0 0 {name=control only_toplevel=true value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.option reltol=1e-4
+* gear: with the trapezoidal rule the extracted block's runs stopped in one CI run with the timestep too small
+* in the first stage's load (x1.xs1_lb), as the sfdr run did at fast
+.option reltol=1e-4 method=gear
 .control
 set num_threads=1
 set wr_singlescale
