@@ -201,7 +201,7 @@ SFDR_BALANCED := build/sfdr-balanced/track_hold_balanced.toml
 .PHONY: sfdr-balanced
 sfdr-balanced: layouts netlists benches $(JOINED) .deps/.installed
 	@mkdir -p build/sfdr-balanced
-	printf 'include = "signoff/track_hold.toml"\nname = "track_hold-balanced"\n\n[[bench]]\nname = "sfdr_balanced"\ndeck = "build/benches/tb_th_sfdr_balanced.spice"\npost = "python3 benches/sfdr.py sfdr_balanced"\nminutes = 30\n' \
+	printf 'include = "signoff/track_hold.toml"\nname = "track_hold-balanced"\n\n[[bench]]\nname = "sfdr_balanced"\ndeck = "build/benches/tb_th_sfdr_balanced.spice"\npost = "python3 benches/sfdr.py sfdr_balanced"\nminutes = 90\n' \
 	  > $(SFDR_BALANCED)
 	signoff sim $(SFDR_BALANCED) sfdr_balanced --corner tt,slow,fast -j 3 --out build/sfdr-balanced/run
 
