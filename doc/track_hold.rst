@@ -396,7 +396,7 @@ Benches
 
 Both benches are xschem testbenches (``xschem/tb_th_loop.sch`` and ``xschem/tb_th_offset.sch``) that netlist to plain ngspice decks. Each feeds the cell from vdd, sinks the reference current into ibias from vdd, holds vcm at vdd/2, loads outp and outn with 2 pF and puts a 13.5 mV source across each battery resistor, positive at the gate side.
 
-The loop bench first finds an operating point with the clock low. The main output-stage gates float in that state, so plain Newton iteration often fails, and the bench lets ngspice fall back to its transient operating point (``optran 1 1 1 1n 6u 0``). The auxiliary gate voltages of that point are then held while the clock is high. They are held through 10 kohm rather than 1 Gohm, because the open hold switch leaks about 1 nA/V at tt, which moved an auxiliary gate held through 1 Gohm by 13 mV and the auxiliary common mode by 1 V. The gate is outside the main loop, so the holding resistance does not enter the loop gain. The bench prints the auxiliary output common mode and differential voltage of the track state, and prints no loop figure when the common mode lies more than 0.5 V from vcm or the differential voltage more than 10 % from its hold value. The main loop is probed by two AC sources in series between outp and fbp and between outn and fbn, driven in antiphase, and the loop gain is -(outp - outn)/(fbp - fbn). Behind fbp and fbn there are only a switch and the gate of an M2 device (tens of femtofarads), against an output that drives 4 pF per side, so the voltage probe sees a high impedance ratio.
+The loop bench first finds an operating point with the clock low. The main output-stage gates float in that state, so plain Newton iteration often fails, and the bench takes it from ngspice's transient operating point (section Operating points under Top level). The auxiliary gate voltages of that point are then held while the clock is high. They are held through 10 kohm rather than 1 Gohm, because the open hold switch leaks about 1 nA/V at tt, which moved an auxiliary gate held through 1 Gohm by 13 mV and the auxiliary common mode by 1 V. The gate is outside the main loop, so the holding resistance does not enter the loop gain. The bench prints the auxiliary output common mode and differential voltage of the track state, and prints no loop figure when the common mode lies more than 0.5 V from vcm or the differential voltage more than 10 % from its hold value. The main loop is probed by two AC sources in series between outp and fbp and between outn and fbn, driven in antiphase, and the loop gain is -(outp - outn)/(fbp - fbn). Behind fbp and fbn there are only a switch and the gate of an M2 device (tens of femtofarads), against an output that drives 4 pF per side, so the voltage probe sees a high impedance ratio.
 
 The offset bench runs a transient of 3.8 us with reltol = 1e-5 and inp = inn = vcm. A track-state operating point leaves the auxiliary gates floating, so the run starts from rest (``uic``) with the clock high. Three hold phases then precede the measured track phase (3.0 to 3.5 us). The residual is averaged over 3.4 to 3.5 us and over 3.7 to 3.8 us in mid-hold, and the one of larger magnitude is printed as residual_mv (case S1). The bench also prints settle_uv, the change of the end-of-track residual from the track phase before, and prints no residual when it exceeds 20 uV. The supply current is averaged over 2.75 to 3.75 us.
 
@@ -518,6 +518,8 @@ The bench runs with reltol 1e-4 and a largest step of 2 ns. The step was 5 ns un
 
 The figures come from the ``.ci/run`` of commit ce1d98f. With the former main CMFB and the 5 ns step, the ``.ci/run`` of commit a608320 gave the same sfdr_db and a balanced figure of 109.6, 105.7 and 110.5 dB.
 
+On the extracted block the two transients are decks of their own, ``tb_th_sfdr.sch`` for the row and ``tb_th_sfdr_balanced.sch`` for ``make sfdr-balanced``, and both run with gear integration and a largest step of 10 ns. With the trapezoidal rule the extracted block's run at fast stopped at 0.66 us with the timestep too small, because its output common mode rings there through every track phase (section Top level). On the schematic at tt, in runs made for commit 8484e15, gear gave 63.585 dB against 63.581 dB with the trapezoidal rule and a 2 ns step, and the trapezoidal rule gave 63.579 dB with 10 ns and stopped with 40 ns. The held samples lie in mid-hold, where gear's damping of the ringing does not reach them. The run at fast advanced about 1 us every 21 s on the extracted block beside other runs (the first 8 us, on the machine of this change's CI runs), so the bench's time limit in ``signoff/track_hold.toml`` is 90 minutes.
+
 Comparison with the hand calculation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -606,6 +608,8 @@ A run is refused, and the bench fails, when the last held sample lies more than 
 The last held sample and the common mode are the same in the four runs to 0.01 mV. At tt and fast every run but hold_middle is settled at the held sample of 2.75 us, the second after en, so the figure shrinks as en rises later in the period, until en rises in mid-hold and the sample at 2.75 us comes only one period after it (17 mV out at tt). At slow, the sample at 2.75 us lies 0.495 mV from the last one with en at the start of a track phase and 0.502 mV with en in mid-track, and 2.03 mV with en at the start of hold, so the last two runs settle only at 3.75 us. The figure moves in steps of the 1 us between held samples, and a few microvolts at the edge of the band can move one run's figure by a whole period, as at slow. Between two of the four instants the wake time of a later en is shorter by the step between them until the first settled sample moves one period later, so the worst over every instant of the period can lie about 0.25 us above ``wake_us``. The eight-point run of the design review (R16) found 2.125 us at tt, where the four runs give 2.00 us. The figure that the bench printed before the change, the last sample outside the band with en at the start of a track phase, was 0.75 us at every corner.
 
 The figures come from the ``.ci/run`` of commit e2b862c on a clean clone with an empty HOME, whose ``signoff run signoff/track_hold.toml`` printed them from the post script of each corner. An earlier ``signoff sim signoff/track_hold.toml wake --schematic -j 3`` of the same deck and measurement gave the same figures.
+
+On the extracted block the bench runs with gear integration. With the trapezoidal rule two of its runs stopped with the timestep too small in the first stage's load (x1.xs1_lb) at 1.25 and 1.45 us, in the ``.ci/run`` of commit bb73949, while the same design and deck had run through in the ``.ci/run`` of commit e7cda7d; with gear the three decks of the failed run ran through in plain ngspice with wake times of 2.50, 2.75 and 2.25 us. With gear the four transients take more than 30 minutes on the extracted block (each corner had ended three of them when the ``.ci/run`` of commit 9a237f1 stopped it at that limit), so the bench's time limit is 60 minutes.
 
 Common-mode loops
 ~~~~~~~~~~~~~~~~~
@@ -1178,54 +1182,116 @@ Magic's RC netlist of the block holds 9,300 resistors, 7,500 of them in the netw
 
 Joining the supplies leaves out the drop in their networks, which on the loop moved the crossover by 3 to 5 % (Magic's netlist against the joined one, on the layout of commit f170438: 25.55 against 26.70 MHz at tt, 19.10 against 19.75 at slow, 31.59 against 33.29 at fast) and the offset residual by up to 0.24 mV. ``make full-rc`` runs the loop and cmloop benches on Magic's whole netlist at every corner and reports the rows as judged there; it is kept out of ``make test`` because of its time.
 
+Common mode in the time domain
+''''''''''''''''''''''''''''''
+
+The rows average and sample, so the extracted block was also looked at in the time domain: the offset bench's deck on the extracted netlist of commit e7f7729, run in plain ngspice with the output common mode (outp + outn)/2 and voc written out. At fast the output common mode rings through the whole measured track phase (3.0 to 3.5 us): 247 mV peak to peak in its first 50 ns and still 93 mV in its last 150 ns, with 3.0 mV peak to peak of it on outp - outn there, where the hold switches open. At tt the ringing decays after the phase change, from 228 mV peak to peak in the first 50 ns to 15.9 mV from 100 to 200 ns and 0.8 mV from 200 to 350 ns. In the hold phase after it, (voc_p + voc_n)/2 moves by 1.5 mV peak to peak from 100 to 200 ns at both corners. The residual row passes at every corner because it averages over 100 ns, and the sampled residual then depends on the phase of the ringing when the switches open: two ``.ci/run`` of the same design and layout, whose Magic netlists differ in the names and order of the net pieces, gave 0.479 and 0.497 mV at tt and 0.603 and 0.718 mV at fast (commits 9a237f1 and e7f7729). A block that rings like this is not usable whatever its rows read; the two common-mode margins stay on the pending list until the loops are designed against the extracted wiring.
+
+Operating points
+''''''''''''''''
+
+The loop, cmloop, noise and wake benches and the sizing script's operating-point deck take every operating point from ngspice's transient fallback alone (``optran 0 0 0 0.5n 6u 0``): a transient of 6 us from rest in steps of at most 0.5 ns, whose last point is the operating point. Newton iteration, gmin stepping and source stepping are skipped, because in hold the main output-stage gates float, and a failed stepping left a state from which the transient failed too (section Layout). ngspice finds the operating point again before each analysis, so the loop and noise benches run the fallback three times, the cmloop bench six times, the wake bench four times and the operating-point deck of the prediction bench three times. When the fallback fails, ngspice ends the deck with an error, signoff voids the run, and the row fails.
+
+The step setting was 1 ns until a run of the cmloop bench at fast, on a netlist with four capacitors of the extracted Cc array removed, stopped with "Transient op failed, timestep too small". At fast the extracted block's main common-mode loop keeps 0.2 deg of margin, so its output common mode rings, and a transient that follows the ringing needs short steps. The cmloop bench at fast on the extracted netlist of commit 9a237f1 with the four 8.95 fF capacitors from the pieces of ccp to vss removed, run in plain ngspice, reached all six of its operating points with the 0.5 ns step (main margin 2.8 deg and auxiliary margin 47.6 deg, against 0.2 and 47.5 deg with the capacitors in place).
+
+The fallback must run long enough for the nodes that a bench reads to settle. A transient from rest of the loop bench's hold state on the extracted netlist of commit 9a237f1, in steps of 0.5 ns, gave the distances below from the value at 6 us.
+
+.. list-table:: hold state of the loop bench on the extracted block, distance from the value at 6 us (uV)
+   :header-rows: 1
+
+   * - node
+     - tt, 1 us
+     - tt, 2 us
+     - slow, 1 us
+     - slow, 2 us
+     - fast, 1 us
+     - fast, 2 us
+   * - aux_gate_p, aux_gate_n
+     - 0
+     - 0
+     - 3 and 4
+     - 0
+     - 0
+     - 0
+   * - voc_p, voc_n
+     - 4
+     - 0
+     - 155
+     - 0
+     - 0
+     - 0
+   * - a, b
+     - 0
+     - 0
+     - 6
+     - 0
+     - 3 and 2
+     - 1
+   * - cmm
+     - 11
+     - 4
+     - 20
+     - 7
+     - 7
+     - 3
+   * - outp, outn
+     - 0
+     - 0
+     - 63 and 62
+     - 51 and 50
+     - 0
+     - 0
+
+The auxiliary gates, which the loop, cmloop and noise benches hold for the track state, and voc_p and voc_n have settled to 1 uV by 1.5 us at every corner, a quarter of the 6 us that the fallback runs. In hold the main outputs sit on Cc with floating gates and still moved by 13 uV per microsecond at 5 us at slow; no bench reads them in hold. The track state and the wake bench's power-down state were not run this way. Initial conditions from the schematic's operating point, the other way to a robust operating point, were not tried: the fallback converged at every corner in every ``.ci/run`` since the 0.5 ns step, and ``.ic`` reaches only one piece of each extracted net.
+
 CI time
 ~~~~~~~
 
-``.ci/run`` must end within 60 minutes on 8 cores and on a 2-core machine, with 15 minutes kept in hand (design review case R19). The times below are of single runs on the extracted block in the ``signoff run`` made on the working tree of commit dce9ffd (the design of that commit with the benches of commit 8484e15 but the delay inverters at L 5 um and the sfdr bench without gear), with seven runs at a time on 8 cores while other simulations shared the machine, so that most runs were slowed by about a third; the whole spec check took 2513 s there.
+``.ci/run`` must end within 60 minutes on 8 cores and on a 2-core machine, with 15 minutes kept in hand (design review case R19). It does not on the block's extracted netlist. The ``.ci/run`` of commit e7f7729 on a clean clone with an empty HOME took 81.1 minutes on an 8-core machine, of which the block's spec check took 4241 s. The times below are those of its single runs, each from its folder's first file to its last, with eight runs at a time and, for most of the check, one to four simulations of other work beside them.
 
-.. list-table:: one run on the extracted block (joined supplies, klu), seconds, and the runs in CI
+.. list-table:: one run on the extracted block (joined supplies, klu), seconds, in the ``.ci/run`` of commit e7f7729
    :header-rows: 1
 
    * - bench
      - runs in CI
      - seconds a run
      - core-minutes
-   * - offset (43 runs: three corners and 40 samples at tt)
+   * - offset (three corners and 40 samples at tt)
      - 43
-     - 62 to 98 (69 on average)
-     - 50
+     - 158 to 232 (189 on average)
+     - 135
    * - loop
      - 3
-     - 275 to 283
-     - 14
+     - 629 to 776
+     - 35
    * - cmloop
      - 3
-     - 813 to 1005
-     - 46
-   * - wake
+     - 914 to 974
+     - 48
+   * - wake (gear)
      - 3
-     - 560 to 1681
-     - 58
-   * - sfdr (one 133 us transient; fast with gear, 1732 s alone)
+     - 2010 to 2251
+     - 107
+   * - sfdr (gear, 10 ns)
      - 3
-     - 902 to 1732
-     - 62
+     - 2012 to 2460
+     - 111
    * - prediction, at tt only
      - 1
-     - 1144
-     - 19
-   * - noise (on sparse 1.3 after the klu operating points; 915 s at tt alone)
+     - 1044
+     - 17
+   * - noise
      - 3
-     - about 900
-     - 45
+     - 799 to 854
+     - 41
    * - clock
      - 3
-     - 52 to 77
-     - 3
+     - 76 to 99
+     - 4
 
-That is about 300 core-minutes for the block's spec check, against about 62 for the whole of CI on the schematic before the layout. The ``.ci/run`` of commit e7cda7d on a clean clone took 42.9 minutes on 8 cores (2577 s), of which the block's spec check took 2252 s, while two to seven simulations of other work shared the machine; the builds, the unit tests, the kit's LVS, the geometry check, the rule measurements, the other two sign-offs and the CACE run took about 5.4 minutes in all. That leaves 17 minutes to the limit, 2 more than the 15 kept in hand, measured on a shared machine; a machine to itself should do better, but that was not measured.
+That is about 500 core-minutes, so eight cores need at least 62 minutes for the spec check alone, and the sfdr run at fast, 41 minutes by itself, sets the shortest possible check. This machine is slower than the one of the earlier runs: in the ``.ci/run`` of commit 9a237f1, with no other work beside it for most of the check, the loop runs took 470 to 538 s and the offset runs 107 to 216 s, 1.7 to 2.2 times as long as in the ``signoff run`` on the working tree of commit dce9ffd (275 to 283 s and 62 to 98 s), and the ``.ci/run`` of commit e7cda7d ended there in 42.9 minutes, with the wake bench still on the trapezoidal rule (560 to 1681 s a run). The ``.ci/run`` of commit 9a237f1 on this machine stopped the wake runs at every corner and the sfdr runs at tt and fast at signoff's default limit of 30 minutes, so the sfdr and wake benches now have limits of 90 and 60 minutes.
 
-On a 2-core machine the spec check alone would take about 150 minutes, over the limit. What would bring it under: the noise bench, which only a stretch row reads, out of ``make test`` (45 core-minutes), a cmloop and wake bench whose operating points need fewer transient steps (the transient fallback takes most of their time, at steps of 0.5 ns), and a reduction of the extracted netlist beyond the joined supplies; none of these is done, so CI on 2 cores would fail its time limit.
+Most of the time goes into two things. The transient fallback of the operating points (section Operating points) takes about 2.5 minutes a point on this machine with few runs beside it and about 4 minutes with eight. The loop, cmloop, noise and wake benches reach 16 points at each corner and the prediction's operating-point deck 3 more at tt, 51 in all, roughly 180 core-minutes. The long transients (sfdr, wake and the 43 offset runs) follow the extracted block's output common mode, which rings through every track phase at fast and for about 200 ns after each phase change at tt (section Top level), so that the sfdr run at fast took 2460 s for its 133 us. On a 2-core machine the spec check would take about 250 (more than four hours) minutes. The settling measured for the hold state would let the fallback stop at 2 us instead of 6 us, about two thirds of its time, if the track and power-down states, which were not measured, settle as fast; a common-mode loop that no longer rings after extraction would shorten every long transient; neither is done, and no setting of the benches alone brings the check within 60 minutes on two cores.
 
 Datasheet
 ---------
@@ -1241,7 +1307,7 @@ CACE cannot run three items, which ``signoff`` judges with the same benches in p
 Figures
 -------
 
-The extracted figures below come from ``.ci/run`` on a clean clone of commit e7cda7d with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the block's extracted netlist (Magic's RC netlist with the supply pieces joined, section Top level) and ended SIGNOFF OPEN: drc, lvs and pex passed, 11 of 13 spec items passed, and the two common-mode margins are missed and on the pending list. The schematic figures of the same design (Cc of 0.51 pF, delay inverters at L 2.6 um) come from ``signoff sim signoff/track_hold.toml loop offset clock cmloop --schematic`` on the working tree of commit 8484e15, whose design and benches equal those of commit e7cda7d (cmloop at tt only); a figure marked (a) is the schematic figure of commit a5a4830, before Cc and the delay inverters were changed, for benches not run again on the schematic.
+The extracted figures below come from the ``.ci/run`` of commit e7f7729 on a clean clone with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the block's extracted netlist (Magic's RC netlist with the supply pieces joined, section Top level) and ended SIGNOFF OPEN: drc, lvs and pex passed, and every spec item passed but the two common-mode margins, which are on the pending list. The schematic figures come from ``signoff sim signoff/track_hold.toml loop offset clock cmloop sfdr wake noise prediction --schematic -j 3`` on the working tree of commit 9a237f1, whose design and benches are those of commit e7f7729.
 
 .. list-table:: every row on the schematic and after extraction, side by side
    :header-rows: 1
@@ -1266,7 +1332,7 @@ The extracted figures below come from ``.ci/run`` on a clean clone of commit e7c
      - 67.3
      - 59.9
      - 67.8
-     - 60.0
+     - 59.9
      - 64.5
      - 57.9
      - at least 55
@@ -1280,11 +1346,11 @@ The extracted figures below come from ``.ci/run`` on a clean clone of commit e7c
      - at least 70 (stretch)
    * - offset.residual_mv, no mismatch
      - 0.133
-     - 0.485
+     - 0.497
      - 0.274
-     - 0.619
+     - 0.625
      - 0.123
-     - 0.704
+     - 0.718
      - within 2
    * - offset.supply_ua
      - 422.6
@@ -1305,53 +1371,53 @@ The extracted figures below come from ``.ci/run`` on a clean clone of commit e7c
    * - cmloop.main_pm_deg
      - 74.8
      - 9.8
-     - not run
+     - 76.7
      - 19.8
-     - not run
+     - 70.2
      - 0.2
      - at least 55 (own row)
    * - cmloop.aux_pm_deg
      - 91.2
      - 50.5
-     - not run
+     - 92.3
      - 50.1
-     - not run
+     - 87.8
      - 47.5
      - at least 55 (own row)
    * - sfdr.sfdr_db
-     - 63.58 (a)
+     - 63.59
      - 63.98
-     - 64.54 (a)
+     - 64.53
      - 64.86
-     - 62.75 (a)
+     - 62.74
      - 63.18
      - at least 60
    * - wake.wake_us, worst of four runs
-     - 2.00 (a)
+     - 2.00
      - 2.50
-     - 2.25 (a)
+     - 2.25
      - 2.75
-     - 2.00 (a)
-     - 3.50
+     - 2.00
+     - 2.25
      - at most 5
    * - wake.powerdown_na
-     - 4.75 (a)
+     - 2.86
      - 1.04
-     - 1.62 (a)
-     - 3.45
-     - 4.29 (a)
+     - 5.59
+     - 3.46
+     - 2.22
      - 0.80
      - at most 50 (stretch)
    * - noise.input_uvrms
-     - 77.23 (a)
+     - 77.23
      - 77.97
-     - 91.25 (a)
+     - 91.25
      - 91.94
-     - 65.91 (a)
+     - 65.91
      - 66.66
      - reported (stretch)
    * - prediction.voc_ratio
-     - 1.008 (a)
+     - 1.008
      - 1.038
      - 
      - 
@@ -1359,127 +1425,33 @@ The extracted figures below come from ``.ci/run`` on a clean clone of commit e7c
      - 
      - 1/1.5 to 1.5 at tt (own row)
    * - prediction.attenuation_ratio
-     - 0.987 (a)
+     - 1.003
      - 1.043
      - 
      - 
      - 
      - 
      - 1/1.5 to 1.5 at tt (own row)
-
-Over the 40 mismatch samples at tt the extracted residual has a mean of 0.478 mV and a standard deviation of 0.130 mV, so mean - 3 sigma and mean + 3 sigma are 0.088 and 0.867 mV against the limit of 2 mV (0.174 and 0.064 mV, 0.37 mV on the schematic of commit a5a4830).
-
-The causes of the large differences: the crossover and the phase margin fall with the capacitance of the top-level wiring on a, b, g6p and g6n, which forms a pole with Rc, and with the drop in the supply networks (section Top level; the joined supplies leave that drop out, and Magic's whole netlist read the crossover 3 to 5 % lower on an earlier layout). The residual offset grows to 0.5 to 0.7 mV in the held phase, where the charge of the switches that open onto g6p and g6n sees the smaller Cc and the remaining asymmetries of the centre and the top row (it was 0.14 mV at tt with Cc at 0.58 pF, before the trunks of a, b, g6p, g6n, ccp and ccn were spaced apart). The clock gap grows with the wiring on the delay inverters' nodes. The main common-mode loop gains only 0.2 to 19.8 deg of phase from 1 Hz to its crossover at 28 to 57 MHz and the auxiliary one 47.5 to 50.5 deg: the outputs' common mode carries only parasitic capacitance (the 2 pF load is differential), so the wiring on a, b, g6 and the outputs, and on mid (about 290 fF of it against the two 0.1 pF capacitors from voc) for the auxiliary loop, moves poles of these loops near their crossovers; neither loop has been mended yet. The wake time grows at fast from 2.0 to 3.5 us with the slower settling after extraction.
-
-The table below holds the schematic figures of commit a5a4830, before the layout, from that commit's ``.ci/run``.
-
-The figures below come from ``.ci/run`` on a clean clone of commit a5a4830 with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the schematic netlist (SIGNOFF OPEN, with every failing item on the pending list because the block's top level is not drawn) and signed off its eleven cells alone. The offset figure at tt is also run as 40 mismatch samples. The whole ``.ci/run`` took 21.7 minutes on 8 cores, of which the spec check of the track-and-hold took 1068 s, against 16.4 minutes and 838 s for commit 78fba77 before the cells were drawn. Against that run, the figures moved with the finger counts of the first stage and the dummies of the cells (section Layout): the loop figures by at most 0.7 %, the offset residual by at most 16 uV, the supply current by at most 6.3 uA, the sfdr by at most 0.53 dB, the slow wake time from 2.50 to 2.25 us and the main common-mode margin by at most 0.9 deg. The power-down current, a few nA of leakage, moved from 4.40, 2.72 and 3.92 nA to 4.75, 1.62 and 4.29 nA.
-
-.. list-table::
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - slow
-     - fast
-     - limit
-   * - loop.unity_gain_mhz
-     - 29.94
-     - 21.94
-     - 37.76
-     - at least 20
-   * - loop.phase_margin_deg
-     - 77.5
-     - 77.9
-     - 74.6
-     - at least 55
-   * - loop.dc_gain_db
-     - 90.2
-     - 84.0
-     - 91.3
-     - at least 70 (stretch)
-   * - offset.residual_mv, no mismatch
-     - 0.130
-     - 0.285
-     - 0.116
-     - within 2
-   * - offset.supply_ua
-     - 423.0
-     - 382.8
-     - 463.2
-     - at most 500
-   * - offset.settle_uv
-     - 0.04
-     - 3.08
-     - 0.00
-     - below 20
-   * - sfdr.sfdr_db
-     - 63.58
-     - 64.54
-     - 62.75
-     - at least 60
-   * - sfdr.sfdr_balanced_db
-     - 106.7
-     - 105.1
-     - 108.6
-     - printed
-   * - wake.wake_us, worst of four runs
-     - 2.00
-     - 2.25
-     - 2.00
-     - at most 5
-   * - wake.powerdown_na
-     - 4.75
-     - 1.62
-     - 4.29
-     - at most 50 (stretch)
-   * - clock.gap_ns
-     - 5.50
-     - 8.86
-     - 3.68
-     - 3 to 10 (own row)
-   * - cmloop.main_pm_deg
-     - 86.0
-     - 87.6
-     - 81.3
-     - at least 55 (own row)
-   * - cmloop.aux_pm_deg
-     - 91.2
-     - 92.3
-     - 87.8
-     - at least 55 (own row)
-   * - noise.input_uvrms
-     - 77.23
-     - 91.25
-     - 65.91
-     - reported (stretch)
-   * - noise.spot_nv, at 100 kHz
-     - 95.37
-     - 113.0
-     - 81.23
-     - printed
-   * - prediction.voc_ratio
-     - 1.008
-     - 1.007
-     - 1.012
-     - 1/1.5 to 1.5 at tt (own row)
-   * - prediction.attenuation_ratio
-     - 0.987
-     - 0.948
-     - 0.940
-     - 1/1.5 to 1.5 at tt (own row)
    * - auxiliary common mode in the loop bench (V)
-     - 1.686
-     - 1.557
-     - 1.822
+     - 1.688
+     - 1.701
+     - 1.560
+     - 1.578
+     - 1.824
+     - 1.833
      - vcm within 0.5 V
    * - auxiliary voc_p - voc_n in the loop bench (V)
      - 0.651
+     - 0.631
      - 0.693
+     - 0.673
      - 0.626
-     - 
+     - 0.604
+     -
 
-The 40 mismatch samples at tt gave a residual of 0.174 mV mean and 0.064 mV standard deviation, so mean + 3 sigma is 0.37 mV against the limit of 2 mV. The largest sample was 0.35 mV and the largest settle figure 0.09 uV. In 28 of the samples the mid-hold residual was the larger one, and the mid-hold residual minus the end-of-track one ranged from -150 to +202 uV, so both windows decide the figure. The run of commit 78fba77 gave 0.30 mV, and the run on commit 466b241, before the change of the common-mode control, 0.26 mV.
+Over the 40 mismatch samples at tt the extracted residual has a mean of 0.490 mV and a standard deviation of 0.130 mV, so mean - 3 sigma and mean + 3 sigma are 0.100 and 0.879 mV against the limit of 2 mV. On the schematic the same samples give a mean of 0.188 mV and a standard deviation of 0.079 mV, and -0.048 and 0.425 mV.
+
+The causes of the large differences: the crossover and the phase margin fall with the capacitance of the top-level wiring on a, b, g6p and g6n, which forms a pole with Rc, and with the drop in the supply networks (section Top level; the joined supplies leave that drop out, and Magic's whole netlist read the crossover 3 to 5 % lower on an earlier layout). The residual offset grows to 0.50 to 0.72 mV in the held phase, where the charge of the switches that open onto g6p and g6n sees the smaller Cc and the remaining asymmetries of the centre and the top row (it was 0.14 mV at tt with Cc at 0.58 pF, before the trunks of a, b, g6p, g6n, ccp and ccn were spaced apart). The clock gap grows with the wiring on the delay inverters' nodes; on the schematic, which has none, it lies below the 3 ns of the row at tt and fast, and the row is judged after extraction only. The main common-mode loop gains only 0.2 to 19.8 deg of phase from 1 Hz to its crossover at 28 to 57 MHz and the auxiliary one 47.5 to 50.5 deg: the outputs' common mode carries only parasitic capacitance (the 2 pF load is differential), so the wiring on a, b, g6 and the outputs, and on mid (about 290 fF of it against the two 0.1 pF capacitors from voc) for the auxiliary loop, moves poles of these loops near their crossovers. At fast the output common mode therefore rings through every track phase, which the offset and sfdr rows do not see, because the residual is averaged over 100 ns and the held samples are taken in mid-hold; neither loop has been mended yet. The wake time grows by 0.25 to 0.5 us at every corner with the slower settling after extraction.
 
 The stored voc_p - voc_n of 0.65 V at tt is 81 % of the 0.80 V that G_oc times the injected 40.5 mV would give with equal gm of the three stages. Its sign is positive with the batteries as placed here.
 
