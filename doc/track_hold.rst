@@ -1289,9 +1289,9 @@ CI time
      - 76 to 99
      - 4
 
-That is about 500 core-minutes, so eight cores need at least 62 minutes for the spec check alone, and the sfdr run at fast, 41 minutes by itself, sets the shortest possible check. This machine is slower than the one of the earlier runs: in the ``.ci/run`` of commit 9a237f1, with no other work beside it for most of the check, the loop runs took 470 to 538 s and the offset runs 107 to 216 s, 1.7 to 2.2 times as long as in the ``signoff run`` on the working tree of commit dce9ffd (275 to 283 s and 62 to 98 s), and the ``.ci/run`` of commit e7cda7d ended there in 42.9 minutes, with the wake bench still on the trapezoidal rule (560 to 1681 s a run). The ``.ci/run`` of commit 9a237f1 on this machine stopped the wake runs at every corner and the sfdr runs at tt and fast at signoff's default limit of 30 minutes, so the sfdr and wake benches now have limits of 90 and 60 minutes.
+That is about 500 core-minutes, so eight cores need at least 62 minutes for the spec check alone, and no check can be shorter than the sfdr run at fast, which took 41 minutes there. This machine is slower than the one of the earlier runs: in the ``.ci/run`` of commit 9a237f1, with no other work beside it for most of the check, the loop runs took 470 to 538 s and the offset runs 107 to 216 s, 1.7 to 2.2 times as long as in the ``signoff run`` on the working tree of commit dce9ffd (275 to 283 s and 62 to 98 s), and the ``.ci/run`` of commit e7cda7d ended there in 42.9 minutes, with the wake bench still on the trapezoidal rule (560 to 1681 s a run). The ``.ci/run`` of commit 9a237f1 on this machine stopped the wake runs at every corner and the sfdr runs at tt and fast at signoff's default limit of 30 minutes, so the sfdr and wake benches now have limits of 90 and 60 minutes.
 
-Most of the time goes into two things. The transient fallback of the operating points (section Operating points) takes about 2.5 minutes a point on this machine with few runs beside it and about 4 minutes with eight. The loop, cmloop, noise and wake benches reach 16 points at each corner and the prediction's operating-point deck 3 more at tt, 51 in all, roughly 180 core-minutes. The long transients (sfdr, wake and the 43 offset runs) follow the extracted block's output common mode, which rings through every track phase at fast and for about 200 ns after each phase change at tt (section Top level), so that the sfdr run at fast took 2460 s for its 133 us. On a 2-core machine the spec check would take about 250 (more than four hours) minutes. The settling measured for the hold state would let the fallback stop at 2 us instead of 6 us, about two thirds of its time, if the track and power-down states, which were not measured, settle as fast; a common-mode loop that no longer rings after extraction would shorten every long transient; neither is done, and no setting of the benches alone brings the check within 60 minutes on two cores.
+Most of the time goes into two things. The transient fallback of the operating points (section Operating points) takes about 2.5 minutes a point on this machine with few runs beside it and about 4 minutes with eight. The loop, cmloop, noise and wake benches reach 16 points at each corner and the prediction's operating-point deck 3 more at tt, 51 in all, roughly 180 core-minutes. The long transients (sfdr, wake and the 43 offset runs) follow the extracted block's output common mode, which rings through every track phase at fast and for about 200 ns after each phase change at tt (section Top level), so that the sfdr run at fast took 2460 s for its 133 us. On a 2-core machine the spec check would take about 250 minutes, more than four hours. The settling measured for the hold state would let the fallback stop at 2 us instead of 6 us, about two thirds of its time, if the track and power-down states, which were not measured, settle as fast; a common-mode loop that no longer rings after extraction would shorten every long transient; neither is done, and no setting of the benches alone brings the check within 60 minutes on two cores.
 
 Datasheet
 ---------
