@@ -384,8 +384,13 @@ Before the layout, the wake figure was checked by running the wake bench with en
        supply networks hold 7,500 of its 9,300 resistors, is simulated with
        the supply pieces joined, which made a transient 2.5 times faster,
        and ``make full-rc`` runs the loop and cmloop benches on the whole
-       netlist. The estimate is in the reference manual, section CI time.
+       netlist. The sfdr and wake benches, which gear slows on the
+       extracted block, have time limits of 90 and 60 minutes. The estimate
+       is in the reference manual, section CI time.
      - The ``.ci/run`` of commit e7cda7d: 42.9 minutes on 8 cores, of which
        the spec check of the block took 2252 s, on a machine shared with
-       other simulations; the 2-core estimate exceeds 60 minutes (reference
-       manual, section CI time).
+       other simulations. On a slower 8-core machine the ``.ci/run`` of
+       commit 9a237f1 stopped the sfdr and wake runs at 30 minutes, and the
+       ``.ci/run`` of commit e7f7729, with the longer limits, took 81.1
+       minutes, over the 60-minute limit; the 2-core estimate of the spec
+       check is about 250 minutes (reference manual, section CI time).
