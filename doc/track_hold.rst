@@ -1247,7 +1247,7 @@ The auxiliary gates, which the loop, cmloop and noise benches hold for the track
 CI time
 ~~~~~~~
 
-``.ci/run`` must end within 60 minutes on 8 cores and on a 2-core machine, with 15 minutes kept in hand (design review case R19). It does not on the block's extracted netlist. The ``.ci/run`` of commit e7f7729 on a clean clone with an empty HOME took 81.1 minutes on an 8-core machine, of which the block's spec check took 4241 s. The times below are those of its single runs, each from its folder's first file to its last, with eight runs at a time and, for most of the check, one to four simulations of other work beside them.
+``.ci/run`` must end within 60 minutes on 8 cores and on a 2-core machine, with 15 minutes kept in hand (design review case R19). It does not on the block's extracted netlist. The ``.ci/run`` of commit e7f7729 on a clean clone with an empty HOME took 81.1 minutes on an 8-core machine, of which the block's spec check took 4241 s. The times below are those of its single runs, each from its folder's first file to its last, with eight runs at a time and, for most of the check, one to four simulations of other work beside them. The ``.ci/run`` of commit 1319f72, the same design and benches with the machine to itself, took 67.1 minutes, of which the spec check took 3529 s: about 415 core-minutes, with the sfdr run at fast at 2138 s and the wake runs at 1722 to 1778 s.
 
 .. list-table:: one run on the extracted block (joined supplies, klu), seconds, in the ``.ci/run`` of commit e7f7729
    :header-rows: 1
