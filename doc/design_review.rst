@@ -392,5 +392,6 @@ Before the layout, the wake figure was checked by running the wake bench with en
        other simulations. On a slower 8-core machine the ``.ci/run`` of
        commit 9a237f1 stopped the sfdr and wake runs at 30 minutes, and the
        ``.ci/run`` of commit e7f7729, with the longer limits, took 81.1
-       minutes, over the 60-minute limit; the 2-core estimate of the spec
+       minutes beside other simulations and that of commit 1319f72 67.1
+       minutes alone, over the 60-minute limit; the 2-core estimate of the spec
        check is about 250 minutes (reference manual, section CI time).
