@@ -90,6 +90,42 @@ else
   let residual_mv = hold_mv
 end
 print track_mv hold_mv settle_uv supply_ua
+* the output common mode from vcm, (outp + outn)/2 - vcm, and the auxiliary outputs' common mode
+let out_cm = (v(outp) + v(outn)) / 2 - v(vcm)
+let aux_cm = (v(x1.voc_p) + v(x1.voc_n)) / 2
+* ripple: peak to peak 100 to 200 ns after the clock edge that starts the measured track phase, and 100 to 200 ns
+* after the edge that starts the hold phase after it; a loop still ringing 100 ns after the phase change fails it
+meas tran out_cm_pp pp out_cm from=3.1u to=3.2u
+meas tran aux_cm_pp pp aux_cm from=3.6u to=3.7u
+* error: the largest distance of the output common mode from vcm in the track window and in mid-hold
+meas tran track_cm_max max out_cm from=3.4u to=3.5u
+meas tran track_cm_min min out_cm from=3.4u to=3.5u
+meas tran hold_cm_max max out_cm from=3.7u to=3.8u
+meas tran hold_cm_min min out_cm from=3.7u to=3.8u
+let out_ripple_mv = 1e3 * out_cm_pp
+let aux_ripple_mv = 1e3 * aux_cm_pp
+if out_ripple_mv > aux_ripple_mv
+  let cm_ripple_mv = out_ripple_mv
+else
+  let cm_ripple_mv = aux_ripple_mv
+end
+let cm_error_mv = 1e3 * abs(track_cm_max)
+if 1e3 * abs(track_cm_min) > cm_error_mv
+  let cm_error_mv = 1e3 * abs(track_cm_min)
+end
+if 1e3 * abs(hold_cm_max) > cm_error_mv
+  let cm_error_mv = 1e3 * abs(hold_cm_max)
+end
+if 1e3 * abs(hold_cm_min) > cm_error_mv
+  let cm_error_mv = 1e3 * abs(hold_cm_min)
+end
+* a transient that stopped early leaves windows without points, so its figures are not printed
+let end_time = time[length(time) - 1]
+if end_time > 3.799e-6
+  print out_ripple_mv aux_ripple_mv cm_ripple_mv cm_error_mv
+else
+  echo offset: the transient ended before 3.8 us, so no common-mode figure is printed
+end
 if settle_uv < 20
   print residual_mv
 else
