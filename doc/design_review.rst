@@ -395,3 +395,40 @@ Before the layout, the wake figure was checked by running the wake bench with en
        minutes beside other simulations and that of commit 1319f72 67.1
        minutes alone, over the 60-minute limit; the 2-core estimate of the spec
        check is about 250 minutes (reference manual, section CI time).
+
+The first layout of the whole block was then run in the time domain, and a second review of the plan's common-mode section followed (R26 to R29, R33). The rows below give what this design has taken up so far; the main common-mode loop's margin and the common-mode ripple are still missed after extraction and stay on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 32 17
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - test or run that covers it
+   * - R26
+     - After extraction the output common mode rang at 57 MHz through every track phase at fast (196.9 mV peak to peak from 100 to 200 ns into track, offset bench on the extracted block of commit 41485c7), and the main common-mode loop kept 0.2 deg; no binding row saw it.
+     - serious
+     - Both CMFBs and their switches lie above the channel right over the first stage's cmc column, Cc's output stubs are strapped to the output units' columns, Rc lies beside the track switch, and the centre stack lies level with the sides' top row (reference manual, section Common-mode loops after extraction, with the pole study that led there). The auxiliary pair runs at a quarter of the CMFB's current. The output common mode no longer rings (0.02 to 0.1 mV of ripple), the auxiliary loop keeps 64.8 deg or more, and the main loop 36.6, 43.9 and 28.3 deg at tt, slow and fast, still below 55 deg.
+     - The cm_ripple row and both margin rows after extraction in ``signoff run signoff/track_hold.toml``; main_cm_phase_margin and cm_ripple are on the pending list with their figures.
+   * - R27
+     - A smaller controlled share of the first-stage load latches the block at power-up.
+     - serious
+     - The split is unchanged (Mla and Mlb W 32 um at pb, Mlca and Mlcb W 20.4 um at cmc). ``make sizing`` checks that the fixed load carries at most 0.9 of the pull-down of M1 and M3 on its side at every corner; on the schematic of this change it carries 0.801, 0.789 and 0.814 at tt, slow and fast.
+     - ``load_share`` and ``share_fits`` in ``tests/test_sizing.py`` (a case by hand, cases just inside and past 0.9, either side and either tail the larger, a missing or dead tail, a garbled share), and the wake row at every corner after extraction. The crossings are not run yet (corner-closure issue).
+   * - R28
+     - A lower CMFB gain moves the output common mode 117 to 282 mV above vcm.
+     - serious
+     - The main CMFB's gain is unchanged; the runs that lowered it (longer input devices, a bleed in the main CMFB) raised cm_error above 50 mV or cost margin, and were not kept (reference manual).
+     - The cm_error row: 22.6, 41.0 and 11.4 mV at tt, slow and fast after extraction.
+   * - R29
+     - The last 100 ns of track and mid-hold pass a ringing loop.
+     - moderate
+     - cm_ripple_mv takes 100 to 200 ns after the edge that starts the track phase for (outp + outn)/2 and 100 to 200 ns after the edge that starts the hold phase for (voc_p + voc_n)/2.
+     - ``tests/test_offset_cm.py``, which runs the bench's own lines in ngspice on drawn waveforms, and the cm_ripple row.
+   * - R33
+     - The main CMFB's diode at a drain voltage near 0.9 V against loads at 0.4 V left the output common mode 36 to 72 mV above vcm.
+     - serious
+     - Each diode of the main CMFB works through a cascode biased from pcas at the current density of Mpa, so it sits at the loads' drain voltage (0.43 against 0.42 V at slow).
+     - The cm_error row; on the schematic 17.5, 36.2 and 11.8 mV at tt, slow and fast.

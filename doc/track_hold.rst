@@ -352,6 +352,8 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
 
 The table was written for the first size of Cc, 668 fF (cap_u10p5_abba_baab). After the block's extraction Cc is drawn at 514 fF (cap_u9p2_abba_baab), because the top level's wiring on a, b, g6p and g6n lowered the slow crossover below 20 MHz (section Top level); on the schematic that moves the loop to 32.84, 24.49 and 40.93 MHz with 67.3, 67.8 and 64.5 deg at tt, slow and fast (``signoff sim signoff/track_hold.toml loop --schematic`` on commit 8484e15), so with the ratio of 0.878 below the input-pair fault would read about 21.5 MHz at slow on the schematic, above the 20 MHz row: it is no longer caught there (``make sizing`` now fails on that check) and is judged after extraction with the block's fault runs (next issue). The drawn Cc of 668 fF lies 1.7 % below the 680 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.22 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
 
+The script also checks the split of the first-stage load (design review R27): with the outputs low at power-up M2 is cut off, and only M1 and M3 pull on A and B, so the fixed load at pb must stay below that pull-down. From each corner's hold-state operating point it takes the current of Mla and Mlb over the tail current of M1 on the same side plus half that of M3, the larger of the two sides, and fails above 0.9. ``make sizing`` on the schematic of the common-mode change read 0.801, 0.789 and 0.814 at tt, slow and fast; by hand the ratio is 40 uA of fixed load (eight times the 5 uA of the pb diode) over 40 uA plus 11 uA, 0.784 at tt. That run fails as before on the input-pair fault at slow on the schematic (21.90 MHz with W halved, from 24.47 MHz), which is judged after extraction.
+
 The two supply lines are the vdd current of each operating point, which ngspice reaches only by its transient fallback. They are not the supply row's figure, which is the average over a clock period of a running transient (offset.supply_ua under Figures). When the main CMFB's input devices were narrowed, the track line at fast rose from 473.8 to 560.8 uA while the currents of M1, M2, M3 and the output units moved by less than 0.1 % and the supply row did not move. Splitting the vdd current by cell put most of the difference in th_clock (-8 and +54 uA), a static CMOS cell with its inputs held, so the line carries what remains of the fallback transient rather than a bias current. With a second resistor probe added to the operating-point deck for the offset prediction, the track line reads 475.2 uA at fast and 421.8 instead of 449.4 uA at tt, and the hold line 470.6 instead of 466.0 uA at tt, while every branch current of the table stayed the same.
 
 Three figures differ from the targets of the architecture. The gm of M3 is 1.19 times the Gm of M1 at tt by the first-order formula, and 1.34 times the Gm that the body effect leaves, instead of equal to it, and the prediction of the stored offset takes the measured weights. T_aux is 392 at tt and 168 at slow, not 500 or more, because the first-stage loads at cmc were shortened to L 0.5 um for the common-mode loops. The loop-gain residual 40.5 mV / (1 + T_aux) is then about 0.10 mV at tt and 0.24 mV at slow, the largest term of the residual offset. The drawn R_zoc of 26 kohm lies above the 17 kohm that the formula gives when the auxiliary output is taken to carry one fifth of C2. The auxiliary output carries far less than that, so the formula is not a good guide there, and the offset bench shows the auxiliary loop settled within 4.4 uV at slow.
@@ -1119,17 +1121,17 @@ The slow crossover falls by 5.4 %. Loop runs at slow of the same kind, each with
 Top level
 ~~~~~~~~~
 
-``layout/track_hold/track_hold.py`` draws the whole block from its cells, each drawn again by its own script, and from the library's primitives of ``layout/primitives.toml``, and joins them with the library's assembly. The block measures 274.8 x 345.8 um, 95,035 um2, against the stretch row of 50,000 um2 (missed; the plan's estimate of 25,000 to 35,000 um2 did not count the 27 columns and the channel of the top level, nor the six output units a side in their own rings).
+``layout/track_hold/track_hold.py`` draws the whole block from its cells, each drawn again by its own script, and from the library's primitives of ``layout/primitives.toml``, and joins them with the library's assembly. The block measures 334.6 x 357.2 um, 119,517 um2, against the stretch row of 50,000 um2 (missed; the plan's estimate of 25,000 to 35,000 um2 did not count the 27 columns and the channel of the top level, nor the six output units a side in their own rings). The floorplan before the common-mode loops were laid out again, with both CMFBs at the bottom of the sides and their switches at the right of the clock strip, measured 274.8 x 345.8 um, 95,035 um2.
 
 .. image:: layout/track_hold.png
    :width: 640
 
 The floorplan, from the bottom:
 
-* The centre holds C_coc, Cc and the first stage on the axis. Cc sits 5 um left of the first stage's left side, so that its terminal columns rise beside the first stage, and C_coc's columns rise through a gap between the first stage's port columns.
-* The two sides are mirror images about the axis: the main or auxiliary CMFB, R2, R_zoc with R1, Rc with the batteries and the small capacitor from voc to mid, the auxiliary output unit, the five main output units in one column whose port columns on one x are joined, and the input, track and hold switches right below the channel. Each child is planned in the left side's frame at the least distance from the outer edge where a column of each of its pieces keeps clear of the columns of everything below it on either side and of the bands kept for the children above, and the right side is that plan mirrored, with the columns at the mirrored x. The n side's batteries xb2 and xb3 take the places of xb1 and of an empty slot on the p side, and the schematic's R1 and R2 of the n side have their ends drawn as the mirror image of the p side's.
-* A channel of Metal4 trunks runs across the block above the core. From the bottom: the signal nets, packed so that trunks whose spans keep their space share a track; the vss trunk, three tracks wide; g6p and g6n, ccp, ccn, a and b, each between empty tracks; the vdd trunk, three tracks wide; and the phases trk, trk_b, hld, hld_b with clk, en and en_b, right below the clock strip.
-* Above the channel, the clock strip lies in its own substrate ring (a p+ ring inside an n-well ring), turned upside down so that its ports face the channel, with the bias cell, also turned, and the switches of the two CMFBs to its right. This top row is not symmetric, and the first stage's a and b ports lie side by side at its right, so the a and b trunks are not mirror images.
+* The centre holds C_coc, Cc and the first stage on the axis, stacked so that the first stage's top lies level with the sides' top row, right below the channel: its columns to the channel stay short, and Cc lies level with the output units. Cc sits 5 um left of the first stage's left side, so that its terminal columns rise beside the first stage, and C_coc's columns rise through a gap between the first stage's port columns. Each of Cc's two output stubs reaches the column of its side's output units over a Metal4 strap at the stub's height, in place of a column to the channel and a trunk back (``strap`` in the script, which fails where the strap would come closer than the space rule to any Metal4 but the net's own).
+* The two sides are mirror images about the axis: R2, R_zoc with R1, the batteries and the small capacitor from voc to mid, the auxiliary output unit, the five main output units in one column whose port columns on one x are joined, and the input, track and hold switches right below the channel, with Rc beside the track switch that drives g6, next to the output units' gate columns. The bias cell sits alone at the bottom of the left side, where its DC nets (ibias, ncas, pcas, pb, en, en_b) rise to the trunks. Each child is planned in the left side's frame at the least distance from the outer edge where a column of each of its pieces keeps clear of the columns of everything below it on either side and of the bands kept for the children above, and the right side is that plan mirrored, with the columns at the mirrored x. The n side's batteries xb2 and xb3 take the places of xb1 and of an empty slot on the p side, and the schematic's R1 and R2 of the n side have their ends drawn as the mirror image of the p side's.
+* A channel of Metal4 trunks runs across the block above the core. From the bottom: the signal nets, packed so that trunks whose spans keep their space share a track; the vss trunk, three tracks wide; g6p and g6n, ccp, ccn, a and b, each between empty tracks; the vdd trunk, three tracks wide; and the phases trk, trk_b, hld, hld_b with clk, en and en_b at the top, right below the children above the channel, whose columns down to the signal trunks cross them.
+* Above the channel, turned upside down so that their ports face the channel: from the left, the auxiliary CMFB, its hold switch, the main CMFB's track switch and the main CMFB, placed right above the first stage's cmc column so that cmm, cma and cmc stay short and the main CMFB's sense columns drop straight onto the output trunks; then the clock strip in its own substrate ring (a p+ ring inside an n-well ring). Each child above the channel is moved along from its start until every one of its pieces has a column down to the channel clear of the columns rising from the core, and those columns are kept for the router. The clock strip finds such a place only right of the CMFB group, which widens the block (section Common-mode loops after extraction). This top row is not symmetric, and the first stage's a and b ports lie side by side at its right, so the a and b trunks are not mirror images.
 
 Every port is labelled on Metal3 in the top cell, and so are voc_p, voc_n, a, b, cmm, cma, cmc, trk, trk_b, hld, hld_b, g1n, g2p, g3p, mid, g6p, g6n and ncas, as text without a pin. The block passes drc (the kit's full deck), lvs and pex in ``signoff run signoff/track_hold.toml``, and the geometry check, the rule measurements and the kit's KLayout LVS run on it in ``make test``. The kit's deck pairs symmetric pins of a cell wrongly when the cell carries no labels, which the assembly strips so that only the top names nets for Magic; ``ortho_track.kitlvs --labels-from build/gds`` therefore puts back, in a copy of the block's GDS, the labels of each cell from the GDS in which it was signed off alone, and fails where a cell's shapes differ from that file.
 
@@ -1185,7 +1187,182 @@ Joining the supplies leaves out the drop in their networks, which on the loop mo
 Common mode in the time domain
 ''''''''''''''''''''''''''''''
 
-The rows average and sample, so the extracted block was also looked at in the time domain: the offset bench's deck on the extracted netlist of commit e7f7729, run in plain ngspice with the output common mode (outp + outn)/2 and voc written out. At fast the output common mode rings through the whole measured track phase (3.0 to 3.5 us): 247 mV peak to peak in its first 50 ns and still 93 mV in its last 150 ns, with 3.0 mV peak to peak of it on outp - outn there, where the hold switches open. At tt the ringing decays after the phase change, from 228 mV peak to peak in the first 50 ns to 15.9 mV from 100 to 200 ns and 0.8 mV from 200 to 350 ns. In the hold phase after it, (voc_p + voc_n)/2 moves by 1.5 mV peak to peak from 100 to 200 ns at both corners. The residual row passes at every corner because it averages over 100 ns, and the sampled residual then depends on the phase of the ringing when the switches open: two ``.ci/run`` of the same design and layout, whose Magic netlists differ in the names and order of the net pieces, gave 0.479 and 0.497 mV at tt and 0.603 and 0.718 mV at fast (commits 9a237f1 and e7f7729). A block that rings like this is not usable whatever its rows read; the two common-mode margins stay on the pending list until the loops are designed against the extracted wiring.
+The rows average and sample, so the extracted block was also looked at in the time domain: the offset bench's deck on the extracted netlist of commit e7f7729, run in plain ngspice with the output common mode (outp + outn)/2 and voc written out. At fast the output common mode rings through the whole measured track phase (3.0 to 3.5 us): 247 mV peak to peak in its first 50 ns and still 93 mV in its last 150 ns, with 3.0 mV peak to peak of it on outp - outn there, where the hold switches open. At tt the ringing decays after the phase change, from 228 mV peak to peak in the first 50 ns to 15.9 mV from 100 to 200 ns and 0.8 mV from 200 to 350 ns. In the hold phase after it, (voc_p + voc_n)/2 moves by 1.5 mV peak to peak from 100 to 200 ns at both corners. The residual row passes at every corner because it averages over 100 ns, and the sampled residual then depends on the phase of the ringing when the switches open: two ``.ci/run`` of the same design and layout, whose Magic netlists differ in the names and order of the net pieces, gave 0.479 and 0.497 mV at tt and 0.603 and 0.718 mV at fast (commits 9a237f1 and e7f7729). A block that rings like this is not usable whatever its rows read. The offset bench now prints this ringing as cm_ripple_mv, and the next section lays the loops out again.
+
+Common-mode loops after extraction
+''''''''''''''''''''''''''''''''''
+
+The offset bench prints two common-mode figures, each held by an own row of ``signoff/track_hold.toml`` at tt, slow and fast (design review R26, R28, R29). ``cm_ripple_mv`` is the larger of the peak-to-peak of (outp + outn)/2 from 100 to 200 ns after the clock edge that starts the measured track phase (3.1 to 3.2 us) and the peak-to-peak of (voc_p + voc_n)/2 from 100 to 200 ns after the edge that starts the hold phase after it (3.6 to 3.7 us), at most 1 mV. ``cm_error_mv`` is the largest distance of (outp + outn)/2 from vcm in the last 100 ns of the track phase and from 200 to 300 ns into the hold phase, the two windows of the residual, at most 50 mV. The deck prints neither when its transient ended before 3.8 us. ``tests/test_offset_cm.py`` runs the bench's own lines in ngspice on piecewise-linear waveforms whose figures are known by hand: bumps just above and below each limit, the larger of the two ripples in both orders, a differential bump that is no common mode, ripple and error outside the windows, a transient that ends early and a cell without voc_p and voc_n, which print no figure. On the layout before this change (the extracted netlist of commit 41485c7, ``signoff sim signoff/track_hold.toml offset --samples 0``) the figures were 16.1, 2.2 and 196.9 mV of ripple and 39.4, 59.3 and 70.5 mV of error at tt, slow and fast.
+
+Where the wiring lies
+"""""""""""""""""""""
+
+A series of cmloop runs at fast on that extracted netlist, each with the capacitors that touch one group of nets removed (``signoff sim signoff/track_hold.toml cmloop --corner fast -D extracted=...``, the capacitors dropped by net name from a copy of the joined netlist), gave the table below. The capacitance is Magic's wiring capacitance of the net, to every other node; the devices' own capacitances stay in every run.
+
+.. list-table:: cmloop bench at fast on the extracted block of commit 41485c7, one group of wiring capacitors removed at a time
+   :header-rows: 1
+
+   * - removed
+     - wiring capacitance (fF)
+     - main crossover (MHz)
+     - main margin (deg)
+     - auxiliary crossover (MHz)
+     - auxiliary margin (deg)
+   * - nothing
+     -
+     - 56.9
+     - 0.2
+     - 20.4
+     - 47.5
+   * - outp, outn
+     - 235, 286
+     - 55.3
+     - 46.9
+     - 21.0
+     - 46.8
+   * - cmm, cmc
+     - 128, 101
+     - 91.0
+     - 30.2
+     - 22.4
+     - 54.5
+   * - a, b
+     - 66, 61
+     - 59.4
+     - 2.6
+     - 20.6
+     - 51.4
+   * - g6p, g6n
+     - 123, 123
+     - 73.5
+     - 8.2
+     - 20.5
+     - 47.5
+   * - ccp, ccn
+     - 68, 79
+     - 52.2
+     - 6.3
+     - 20.4
+     - 47.7
+   * - mid
+     - 199
+     - 57.0
+     - 0.4
+     - 25.4
+     - 49.8
+   * - voc_p, voc_n
+     - 235, 219
+     - 57.1
+     - 1.4
+     - 18.7
+     - 58.3
+   * - outp, outn, cmm, cmc, a, b, g6p, g6n, ccp, ccn
+     -
+     - 85.4
+     - 86.2
+     - 23.7
+     - 57.4
+
+The outputs' wiring sets the main loop's margin more than any other group, and no single group is enough. The crossover rises when the capacitance of cmm and cmc goes (57 to 91 MHz): the pole of the CMFB diode's 1/gm on cmm and cmc lies below the crossover and cuts the loop gain, so the loop without it crosses far higher. Three runs with the capacitances scaled instead of removed show how far a floorplan would have to cut them: cmm to 0.2, cmc to 0.3 and the outputs to 0.5 of their values gave 28.6 deg at 89.9 MHz; a, b, g6p, g6n, ccp and ccn at 0.5 as well gave 40.6 deg; the outputs and g6 at 0.3 gave 51.1 deg, still below 55 deg. The auxiliary loop read 51.6 to 53.4 deg in all three.
+
+The floorplan as laid out again
+"""""""""""""""""""""""""""""""
+
+The top level changed as the section Top level describes: both CMFBs and their switches above the channel, right above the first stage's cmc column; the centre stack level with the sides' top row; Cc's output stubs strapped to the output units' columns; Rc beside the track switch and the output units' gate columns; the bias cell at the bottom of the left side. The wiring capacitance after extraction, by the same count:
+
+.. list-table:: wiring capacitance (fF) before and after the change of the floorplan
+   :header-rows: 1
+
+   * - net
+     - commit 41485c7
+     - this change
+   * - cmm, cmc, cma
+     - 128, 101, 84
+     - 48, 51, 58
+   * - outp, outn
+     - 235, 286
+     - 209, 186
+   * - g6p, a, b
+     - 123, 66, 61
+     - 77, 60, 56
+   * - ccp, ccn
+     - 68, 79
+     - 39, 48
+   * - mid
+     - 199
+     - 127
+
+The outputs keep most of theirs: each runs the height of its output units' column (126 um, with the units' gate wiring beside it) and a trunk across half the channel to the main CMFB's sense columns, and a third of their capacitance is to the trunks and columns of other nets. The area grew from 95,035 to 119,517 um2, because the clock strip finds a place whose columns miss those rising from the core only right of the CMFB group.
+
+The circuit changes
+"""""""""""""""""""
+
+* The main CMFB's diodes Ml1 and Ml2 (W 2 um, L 0.5 um) each work through a cascode Mr1, Mr2 (W 2.2 um, L 0.4 um, the current density of the first stage's Mpa) biased from pcas, so that Ml1 sits at the drain voltage of the loads Mlca and Mlcb that it drives, 0.43 V against 0.42 V at slow, instead of its own gate voltage near 0.9 V (R33). On the schematic the output common mode at the end of track moved from 36.2 mV above vcm at tt (``signoff sim ... offset --schematic`` on commit 41485c7) to 18.0, 36.6 and 11.0 mV at tt, slow and fast, and the main margin on the schematic fell by 3 deg (74.8, 76.7 and 70.2 deg to 71.8, 74.0 and 67.2 deg).
+* The auxiliary CMFB's pair runs at a quarter of the current: its tail Mt1 carries 2.5 uA (W 2 um) and two bleeds Mb1 and Mb2 (W 3 um each, L 2 um, from ibias) carry 3.75 uA each into the diodes, which still carry 5 uA each, so the mirror to the loads and the supply are unchanged and the auxiliary loop's gain is half. On the layout of this change, before this step, the auxiliary loop had crossed at 28.5, 17.8 and 36.0 MHz with 28.7, 49.7 and 19.6 deg, and at fast (voc_p + voc_n)/2 rang at 40 MHz through the first 200 ns of hold (541 mV peak to peak in its first 50 ns, 11.6 mV from 150 to 200 ns).
+
+The figures of this design:
+
+.. list-table:: common-mode loops of this design on the schematic and after extraction
+   :header-rows: 1
+
+   * - figure
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - main margin (deg), crossover (MHz)
+     - 71.8, 45.1
+     - 36.6, 46.8
+     - 74.0, 29.7
+     - 43.9, 30.0
+     - 67.2, 60.5
+     - 28.3, 63.6
+   * - auxiliary margin (deg), crossover (MHz)
+     - 85.3, 11.4
+     - 68.6, 9.9
+     - 84.4, 8.4
+     - 64.8, 6.8
+     - 79.9, 12.3
+     - 66.3, 11.1
+   * - output common-mode ripple (mV)
+     - 0.006
+     - 0.023
+     - 0.013
+     - 0.105
+     - 0.006
+     - 0.018
+   * - auxiliary common-mode ripple (mV)
+     - 0.47
+     - 11.8
+     - 1.72
+     - 15.7
+     - 0.33
+     - 20.8
+   * - cm_error_mv
+     - 17.5
+     - 22.6
+     - 36.2
+     - 41.0
+     - 11.8
+     - 11.4
+
+The schematic columns come from ``signoff sim signoff/track_hold.toml offset cmloop --schematic --samples 0`` and the extracted ones from ``signoff run signoff/track_hold.toml``, both on the design of this change before it was committed. The output common mode no longer rings: 0.02 to 0.1 mV from 100 to 200 ns into track, against 16.1 and 196.9 mV at tt and fast before, and cm_error is met at every corner. The auxiliary loop now keeps 64.8 deg or more, but its common mode settles slowly after the phase change: at tt (a run of the offset deck of the first mismatch sample with the waveforms written) (voc_p + voc_n)/2 moves by 356 mV in the first 20 ns of hold and decays by about a factor of 4.7 every 50 ns (14.1 mV from 100 to 150 ns, 2.9 mV from 150 to 200 ns, 0.9 mV from 200 to 300 ns), so cm_ripple is missed at every corner. voc's common mode also settles further from vcm: 86, 15 and 171 mV below it at tt, slow and fast on the schematic (the cmloop bench's hold state), against 27 mV above it at fast before, because the small differences between the bleeds' and the tail's mirrored currents and the diodes' share are now referred to the pair's quarter current; the first stage's common mode at A and B then differs by 15 mV between the phases at tt after extraction, and the residual row still holds (-0.33, 0.29 and -0.48 mV). The main loop's margin is still below 55 deg.
+
+What was tried
+""""""""""""""
+
+Each on an extracted netlist through ``signoff sim`` with ``-D extracted=`` and, where the devices changed, ``-D netlist=`` with the matching schematic netlist:
+
+* Capacitors from voc to mid of 0.5 pF (18.2 um squares) in place of 0.1 pF, on the new floorplan: the auxiliary loop then sensed its common mode at full gain, crossed at 37.5, 27.2 and 51.0 MHz and kept 0.7, 12.9 and -15.6 deg at tt, slow and fast (main loop 38.7, 46.2 and 30.9 deg). The capacitors stay at 0.1 pF.
+* The main CMFB's input devices at L 10 um in place of 4 um (a lower gain at the same current): at slow the main margin fell from 46.2 to 31.5 deg at 26.5 MHz, because the pair's own source pole moves down with its gate capacitance.
+* The new floorplan with the main CMFB's replica and without the auxiliary change: main 38.4, 46.0 and 29.8 deg at 48.0, 30.7 and 65.4 MHz; auxiliary as above; ripple 0.01 to 0.07 mV on the outputs and 27.1, 10.5 and 38.6 mV on voc; error 23.1, 41.3 and 12.1 mV.
+* The main CMFB scaled to 2.5 times its current and widths (its diodes' pole on cmm and cmc 2.2 times higher, its DC gain and static error kept; 444.5 to 487.6 uA of supply): the main loop then crossed at 84.0, 49.1 and 113.1 MHz with 28.3, 51.9 and 13.1 deg, and the outputs rang again (14.2 mV of ripple at fast). The loop's own Gm_cm/(2 pi Cc), the CMFB pair's gm times the mirror ratio of 10.2 over Cc, lies near these 85 to 113 MHz, far above the differential loop's, and the pole on cmm and cmc had been holding the crossover down.
+* The auxiliary pair at 0.7 of its current in place of a quarter (tail 5 uA, bleeds 2.5 uA): 58.2, 68.3 and 43.2 deg at 19.5, 10.1 and 27.5 MHz, voc ripple 10.8, 8.9 and 13.4 mV.
+* On the schematic only: Mlca and Mlcb drawn as fingers of 2.04 um like the CMFB diode (their 5.1 um fingers carry 3.5 % more current per um at slow) took cm_error at slow from 36.6 to 17.4 mV but moved it at fast from 11.0 to 36.7 mV; a bleed in the main CMFB as well (tails 2.5 uA, bleeds 2.5 uA) lowered the main crossover to 31.1 and 20.7 MHz at tt and slow but took cm_error to 52.7 and 80.8 mV at tt and fast; a cascode under the pb diode took cm_error at slow from 36.6 to 31.3 mV; a cascode under the auxiliary CMFB's diodes changed nothing. None of these was kept.
+
+The main loop's return ratio on the new floorplan at fast, before the auxiliary change (the cmloop deck of that run with its gain and phase written out), climbs from -180 deg at 1 Hz to no more than -126.5 deg, between 15 and 25 MHz, and falls to -148.4 deg at 63 MHz, near its crossover of 65.4 MHz: a lower gain alone would give at most 53.5 deg. What lowers the phase there is the pole of the CMFB diode on cmm and cmc, which a hand estimate (about 250 fF with the loads' gates, behind a diode gm of about 30 uS) puts near 20 MHz. Raising that pole by more CMFB current raises the crossover with it, as the run above shows, and lowering the loop's gain raises the static error in proportion: with the CMFB pair's gm set, the error is the share of the diode current that the loads do not take at vcm, referred to that gm. An operating point of the offset deck at slow (3.45 us, schematic with the replica) gives that share as 6.6 %: the CMFB tails carry 3.6 % less than their mirror ratio gives, because their drains sit at 0.34 V, and the loads' 5.1 um fingers carry 3.5 % less current per um than the diode's 2 um finger at the same gate and drain voltages. Both terms have to go before the loop's gain can fall; the work continues under the same issue.
 
 Operating points
 ''''''''''''''''
@@ -1306,6 +1483,8 @@ CACE cannot run three items, which ``signoff`` judges with the same benches in p
 
 Figures
 -------
+
+The common-mode change (section Common-mode loops after extraction) gives after extraction, in ``signoff run signoff/track_hold.toml`` on its design before it was committed: unity gain 29.65, 22.22 and 36.76 MHz with 63.1, 62.9 and 61.0 deg at tt, slow and fast; residual -0.331, 0.286 and -0.482 mV; supply 431.0, 389.0 and 473.7 uA; sfdr 63.89, 64.78 and 63.07 dB; wake 2.50, 2.50 and 2.25 us; clock gap 5.13, 8.43 and 3.39 ns; noise 78.1, 92.0 and 66.8 uV; over the 40 samples at tt mean - 3 sigma -0.403 mV and mean + 3 sigma -0.251 mV; area 119,517 um2; prediction ratios 1.039 and 1.035. The table below is of the design before it.
 
 The extracted figures below come from the ``.ci/run`` of commit e7f7729 on a clean clone with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the block's extracted netlist (Magic's RC netlist with the supply pieces joined, section Top level) and ended SIGNOFF OPEN: drc, lvs and pex passed, and every spec item passed but the two common-mode margins, which are on the pending list. The schematic figures come from ``signoff sim signoff/track_hold.toml loop offset clock cmloop sfdr wake noise prediction --schematic -j 3`` on the working tree of commit 9a237f1, whose design and benches are those of commit e7f7729.
 

@@ -113,6 +113,17 @@ let hold_ids_xmca = @n.x1.xs1.xmca.nsg13_hv_nmos[ids]
 print hold_ids_xmca
 let hold_gds_xmca = @n.x1.xs1.xmca.nsg13_hv_nmos[gds]
 print hold_gds_xmca
+* the first stage's fixed PMOS loads (gate pb) and the tails of M1 and M3, for the load-share check
+let hold_ids_xmla = @n.x1.xs1.xmla.nsg13_hv_pmos[ids]
+print hold_ids_xmla
+let hold_ids_xmlb = @n.x1.xs1.xmlb.nsg13_hv_pmos[ids]
+print hold_ids_xmlb
+let hold_ids_xmt1p = @n.x1.xs1.xmt1p.nsg13_hv_nmos[ids]
+print hold_ids_xmt1p
+let hold_ids_xmt1n = @n.x1.xs1.xmt1n.nsg13_hv_nmos[ids]
+print hold_ids_xmt1n
+let hold_ids_xmt3 = @n.x1.xs1.xmt3.nsg13_hv_nmos[ids]
+print hold_ids_xmt3
 let hold_gm_xmcb = @n.x1.xs1.xmcb.nsg13_hv_nmos[gm]
 print hold_gm_xmcb
 let hold_ids_xmcb = @n.x1.xs1.xmcb.nsg13_hv_nmos[ids]

@@ -36,6 +36,11 @@ OUTPUT_UNITS = 5
 TARGET_MHZ = 21.5
 CC_TOLERANCE = 0.10
 FAULT_LIMIT_MHZ = 20.0
+# the fixed share of the first-stage load (the loads at pb) must stay below this fraction of what M1 and M3 can
+# pull from A or B: with the outputs low at power-up M2 is cut off, and a fixed load above that pull-down latches
+# the block with its outputs at vss (design review R27)
+SHARE_LIMIT = 0.9
+SHARE_NAMES = ["hold_ids_xmla", "hold_ids_xmlb", "hold_ids_xmt1p", "hold_ids_xmt1n", "hold_ids_xmt3"]
 
 NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 END_MARK = "op_done"
@@ -255,6 +260,23 @@ def size_corner(points, drawn, source="points", body=None):
     return figures
 
 
+def load_share(points, source="points"):
+    """The fixed load current of each side over the pull-down of M1 and M3 on that side (the tail of M1 and half
+    the tail of M3), the larger of the two sides."""
+    need(points, *SHARE_NAMES, source=source)
+    p = points
+    m3 = positive(abs(p["hold_ids_xmt3"]), "hold_ids_xmt3") / 2
+    shares = [abs(p[fixed]) / (positive(abs(p[tail]), tail) + m3)
+              for fixed, tail in (("hold_ids_xmla", "hold_ids_xmt1p"), ("hold_ids_xmlb", "hold_ids_xmt1n"))]
+    return max(shares)
+
+
+def share_fits(share, limit=SHARE_LIMIT):
+    if not math.isfinite(share) or share < 0:
+        raise SizingError(f"load share {share} is not a non-negative number")
+    return share <= limit
+
+
 # decks
 
 def corner_deck(text, corner):
@@ -465,12 +487,14 @@ def main(argv=None):
                     errors.append(str(error))
 
     drawn = drawn_values()
-    sizes, loops, halved_mhz = {}, {}, None
+    sizes, loops, halved_mhz, shares = {}, {}, None, {}
     for kind, corner, halved in runs:
         path = log_of(kind, corner, halved)
         try:
             if kind == "op":
-                sizes[corner.name] = size_corner(read_points(path), drawn, str(path))
+                points = read_points(path)
+                sizes[corner.name] = size_corner(points, drawn, str(path))
+                shares[corner.name] = load_share(points, str(path))
             elif halved:
                 halved_mhz = read_loop(path)["unity_gain_mhz"]
             else:
@@ -486,13 +510,19 @@ def main(argv=None):
 
     rows = table_rows(sizes, loops, drawn)
     checks, caught = check_lines(drawn, loops["slow"]["unity_gain_mhz"], halved_mhz)
+    fits = {name: share_fits(share) for name, share in shares.items()}
+    checks += ["", "The fixed load (the loads at pb) carries " + ", ".join(
+        f"{shares[corner.name]:.3f} at {corner.name}" for corner in CORNERS) +
+        f" of the pull-down of M1 and M3 on its side, the larger side at each corner; the limit is {SHARE_LIMIT:g}, "
+        + ("met at every corner." if all(fits.values()) else
+           "missed at " + ", ".join(name for name, fit in fits.items() if not fit) + ".")]
     print(text_table(rows))
     print()
     print("\n".join(line for line in checks if line))
     if arguments.rst:
         note = f"{datetime.date.today().isoformat()} by '{command}', {len(runs)} ngspice runs"
         arguments.rst.write_text(rst_table(rows, note, checks))
-    return 0 if caught else 1
+    return 0 if caught and all(fits.values()) else 1
 
 
 if __name__ == "__main__":

@@ -208,3 +208,50 @@ def test_chord_gm():
     for current, voltage in [(3.42e-6, 0), (3.42e-6, -20e-3), (0, 20e-3), (3.42e-6, math.nan)]:
         with pytest.raises(SizingError):
             sizing.chord_gm(current, voltage)
+
+
+# fixed load share (design review R27)
+
+SHARE = {"hold_ids_xmla": -40e-6, "hold_ids_xmlb": -40e-6, "hold_ids_xmt1p": 40e-6, "hold_ids_xmt1n": 40e-6,
+         "hold_ids_xmt3": 22e-6}
+
+
+def test_load_share_by_hand():
+    # 40 uA of fixed load against 40 uA of M1's tail and half of M3's 22 uA
+    assert sizing.load_share(SHARE) == pytest.approx(40 / 51, rel=1e-12)
+
+
+@pytest.mark.parametrize("fixed, fits", [(45.89e-6, True), (45.91e-6, False)])
+def test_load_share_either_side_of_the_limit(fixed, fits):
+    # 0.9 of 51 uA is 45.9 uA
+    share = sizing.load_share(dict(SHARE, hold_ids_xmla=-fixed))
+    assert sizing.share_fits(share) is fits
+
+
+@pytest.mark.parametrize("larger", ["hold_ids_xmla", "hold_ids_xmlb"])
+def test_load_share_takes_the_larger_side(larger):
+    assert sizing.load_share(dict(SHARE, **{larger: -44e-6})) == pytest.approx(44 / 51, rel=1e-12)
+
+
+@pytest.mark.parametrize("tail", ["hold_ids_xmt1p", "hold_ids_xmt1n"])
+def test_load_share_takes_the_weaker_pull_down(tail):
+    assert sizing.load_share(dict(SHARE, **{tail: 35e-6})) == pytest.approx(40 / 46, rel=1e-12)
+
+
+def test_load_share_without_a_figure_fails():
+    points = dict(SHARE)
+    del points["hold_ids_xmt3"]
+    with pytest.raises(SizingError, match="hold_ids_xmt3"):
+        sizing.load_share(points)
+
+
+@pytest.mark.parametrize("name", ["hold_ids_xmt1p", "hold_ids_xmt3"])
+def test_load_share_refuses_a_dead_tail(name):
+    with pytest.raises(SizingError, match=name):
+        sizing.load_share(dict(SHARE, **{name: 0.0}))
+
+
+@pytest.mark.parametrize("value", [math.nan, -0.1])
+def test_share_fits_refuses_a_garbled_share(value):
+    with pytest.raises(SizingError):
+        sizing.share_fits(value)

@@ -14,7 +14,7 @@ def draw(drawing=None):
 
     # input pair below, tail and loads side by side above it, centred on the pair
     row = block.place(inputs, 0.0, 0.0, {"s": "s1", "da": "out", "db": "o2", "ga": "in", "gb": "ref"})
-    centred_row(block, row, [(tail, {"s1": "s1", "nb": "nb"}), (load, {"out": "out", "o2": "o2"})])
+    centred_row(block, row, [(tail, {"s1": "s1", "nb": "nb", "out": "out", "o2": "o2"}), (load, {"out": "out", "o2": "o2"})])
     block.route()
     return block
 

@@ -15,7 +15,7 @@ def draw(drawing=None):
     # input row below, tails and loads side by side above it, centred on the row
     row = block.place(inputs, 0.0, 0.0, {"s1": "s1", "s2": "s2", "out": "out", "o2": "o2", "inp": "inp",
                                          "inn": "inn", "ref": "ref"})
-    centred_row(block, row, [(tail, {"s1": "s1", "s2": "s2", "nb": "nb"}), (load, {"out": "out", "o2": "o2"})])
+    centred_row(block, row, [(tail, {"s1": "s1", "s2": "s2", "nb": "nb"}), (load, {"out": "out", "o2": "o2", "pcas": "pcas", "r1": "r1", "r2": "r2"})])
     block.route()
     return block
 

@@ -219,6 +219,40 @@ class Sides:
                     before[net] = start + len(boxes)
 
 
+def strap(drawing, block, net, child):
+    """Join the Metal3 stub of net that the child named child brings, which must lie at x beyond the net's
+    output-unit column, to that column by a Metal4 strap at the stub's height, and drop the stub from the pieces
+    that the router joins."""
+    pieces = block.pieces[net]
+    columns = [piece for piece in pieces if piece.layer == "Metal3" and piece.box.height() > 50.0]
+    stubs = [piece for piece in pieces if piece.layer == "Metal3" and piece.box.height() <= 50.0
+             and any(inst.cell.name == child and inst.dbbox().contains(piece.box.center())
+                     for inst in block.cell.each_inst())]
+    if len(columns) != 1 or len(stubs) != 1:
+        raise AssemblyError(f"{net} has {len(columns)} unit columns and {len(stubs)} stubs of {child}, one each "
+                            f"expected")
+    column, stub = columns[0].box, stubs[0].box
+    y = drawing.snap(stub.center().y)
+    if not column.bottom + WIDTH <= y <= column.top - WIDTH:
+        raise AssemblyError(f"the stub of {net} at y {y:.3f} lies beside no part of its unit column")
+    x_column, x_stub = drawing.snap(column.center().x), drawing.snap(stub.center().x)
+    left, right = min(x_column, x_stub) - WIDTH / 2, max(x_column, x_stub) + WIDTH / 2
+    box = db.DBox(left, y - WIDTH / 2, right, y + WIDTH / 2)
+    # the strap may run along the child's own Metal4 of the net, the shape under the stub; no other Metal4 may
+    # come closer than the space rule
+    dbu = drawing.layout.dbu
+    grow = drawing.rule("Mn_b") - 1e-4
+    near = block.obstacles["Metal4"].interacting(db.Region(box.enlarged(grow, grow).to_itype(dbu)))
+    own = db.Region(db.DBox(x_stub - 1e-3, y - 1e-3, x_stub + 1e-3, y + 1e-3).to_itype(dbu))
+    if not near.not_interacting(own).is_empty():
+        raise AssemblyError(f"the strap of {net} at y {y:.3f} meets Metal4 of a child")
+    drawn = drawing.box(block.cell, "Metal4", box)
+    block.obstacles["Metal4"].insert(db.Region(drawn.to_itype(drawing.layout.dbu)))
+    for x in (x_column, x_stub):
+        block._cut("Via3", x, y)
+    pieces.remove(stubs[0])
+
+
 def piece_key(piece):
     box = piece.box
     return round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)
@@ -240,6 +274,7 @@ def draw(drawing=None):
     cmfb_aux = th_cmfb_aux.draw(drawing).placed()
     bias = th_bias.draw(drawing).placed()
     clock = th_clock.draw(drawing).placed()
+    # the capacitors from voc to mid, about 0.5 pF each, well above the wiring on mid and voc
     ccm = mim(drawing, "th_ccm", 8.2)
 
     def switch(name, a, b, phase):
@@ -258,14 +293,15 @@ def draw(drawing=None):
     reserved = metal3_spans(drawing, units.cell) + [(aux_x + low, aux_x + high)
                                                      for low, high in metal3_spans(drawing, unit.cell)]
     sides = Sides(drawing, reserved)
-    sides.row([((cmfb_main, {"inp": "outp", "inn": "outn", "ref": "vcm", "out": "cmm", "nb": "ibias"}),
-                (cmfb_aux, {"in": "mid", "ref": "vcm", "out": "cma", "nb": "ibias"}))], start=6.0)
+    # the bias in the bottom row of the left side: its nets are DC and reach the core and the strip above the
+    # channel over the trunks, clear of the common-mode loops' nets
+    sides.row([((bias, {"ibias": "ibias", "ncas": "ncas", "pcas": "pcas", "pb": "pb", "en": "en", "en_b": "en_b"}),
+                None)], start=4.4)
     sides.row([both("res_w1_l28p9_s20", {"a": "voc_p", "b": "g3p"}, {"a": "voc_n", "b": "offset3_a"})], start=4.4)
     sides.row([both("res_w1_l12p5_s8", {"a": "aux_gate_p", "b": "czp"}, {"a": "aux_gate_n", "b": "czn"}),
                both("th_r1", {"a": "g3p", "b": "mid"}, {"a": "offset3_a", "b": "mid"})], start=4.4)
     battery = parts["res_w1_l9p5_s2"]
-    sides.row([both("res_w1_l11p9_s3", {"a": "g6p", "b": "ccp"}, {"a": "g6n", "b": "ccn"}),
-               ((battery, {"a": "offset1_a", "b": "offset1_b"}), (battery, {"a": "offset2_a", "b": "offset2_b"})),
+    sides.row([((battery, {"a": "offset1_a", "b": "offset1_b"}), (battery, {"a": "offset2_a", "b": "offset2_b"})),
                (None, (battery, {"a": "offset3_a", "b": "offset3_b"})),
                both(ccm, {"top": "voc_p", "bottom": "mid"}, {"top": "voc_n", "bottom": "mid"})], start=4.4)
     sides.at(both(unit, {"g": "aux_gate_p", "out": "voc_p", "nb": "ibias"},
@@ -277,7 +313,9 @@ def draw(drawing=None):
                switches("tgate_n4_p8", ("fbp", "fbn"), ("g2p", "offset2_a"), "trk")], start=4.4)
     sides.row([switches("tgate_n4_p8", ("vcm", "vcm"), ("g2p", "offset2_a"), "hld"),
                switches("tgate_n2_p4", ("a", "b"), ("g6p", "g6n"), "trk"),
-               switches("tgate_n2_p4", ("a", "b"), ("aux_gate_p", "aux_gate_n"), "hld")], start=4.4)
+               switches("tgate_n2_p4", ("a", "b"), ("aux_gate_p", "aux_gate_n"), "hld"),
+               # Rc beside the track switch that drives g6, both next to the output units' gate columns
+               both("res_w1_l11p9_s3", {"a": "g6p", "b": "ccp"}, {"a": "g6n", "b": "ccn"})], start=4.4)
     side_width = sides.width
 
     # the centre: C_coc, Cc and the first stage, on the axis
@@ -290,7 +328,10 @@ def draw(drawing=None):
     x_cc = drawing.snap(x_stage1 - clearance)
     # C_coc's columns rise through a gap between the first stage's port columns
     x_coc = drawing.snap(x_stage1 + 7.85)
-    y = 0.0
+    # the stack ends level with the sides' top row, right below the channel, so that the first stage's columns
+    # to the channel stay short and the Miller capacitor lies level with the output units
+    height = sum(placed.cell.dbbox().height() for placed in (coc, cc, stage1)) + 2 * CHILD_GAP
+    y = drawing.snap(max(0.0, sides.y - CHILD_GAP - height))
     box = block.place(coc, x_coc, y, {"a_top": "czp", "a_bottom": "voc_p", "b_top": "czn", "b_bottom": "voc_n"})
     box = block.place(cc, x_cc, box.top + CHILD_GAP, {"a_top": "ccp", "a_bottom": "outp", "b_top": "ccn",
                                                       "b_bottom": "outn"})
@@ -300,6 +341,12 @@ def draw(drawing=None):
 
     preferred = {}
     sides.place(block, preferred, axis)
+
+    # the Miller capacitor's output plates reach the output units' columns beside them over a Metal4 strap at the
+    # plate's stub, not over a column up to the channel and a trunk back (the outputs' wiring sets a pole of the
+    # main common-mode loop)
+    for net in ("outp", "outn"):
+        strap(drawing, block, net, cc.cell.name)
 
     # the channel, and above it the clock strip in its substrate ring with the bias and the CMFB switches,
     # their ports facing down, each moved along until its columns miss those coming up from the core
@@ -326,24 +373,84 @@ def draw(drawing=None):
                 return shifted
         raise AssemblyError(f"no place for {placed.cell.name} above the channel")
 
+    def columns_down(placed, x):
+        # for a child above the channel with its left side at x, a column x for each of its pieces, each the
+        # nearest to the piece's centre that keeps clear of the rising columns and of the others; None where
+        # one does not fit
+        left = placed.cell.dbbox().left
+        chosen = []
+        for pieces in placed.reachable().values():
+            for piece in pieces:
+                low, high = x + piece.box.left - left, x + piece.box.right - left
+                centre = drawing.snap((low + high) / 2)
+                candidates = []
+                step = 0
+                while True:
+                    offsets = [step * PITCH / 2] if step == 0 else [step * PITCH / 2, -step * PITCH / 2]
+                    inside = [drawing.snap(centre + offset) for offset in offsets
+                              if low + WIDTH / 2 - 1e-9 <= centre + offset <= high - WIDTH / 2 + 1e-9]
+                    if not inside and step * PITCH / 2 > high - low:
+                        break
+                    candidates += inside
+                    step += 1
+                for candidate in candidates:
+                    span = (candidate - WIDTH / 2, candidate + WIDTH / 2)
+                    if not clashes([span], rising + [(c - WIDTH / 2, c + WIDTH / 2) for c in chosen], space):
+                        chosen.append(candidate)
+                        break
+                else:
+                    return None
+        return chosen
+
+    def place_top(placed, x, way, nets, flip=False):
+        """Place a child above the channel at the first x from x, the given way or either way when way is 0, at
+        which every piece has a column down to the channel, and keep those columns for the router."""
+        for step in range(4000):
+            if way:
+                shifted = drawing.snap(x + way * step * 0.1)
+            else:
+                shifted = drawing.snap(x + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+            columns = columns_down(placed, shifted)
+            if columns is not None:
+                break
+        else:
+            raise AssemblyError(f"no place for {placed.cell.name} above the channel")
+        before = {net: len(pieces) for net, pieces in block.pieces.items()}
+        box = block.place(placed, shifted, top, nets, flip=flip)
+        order = iter(columns)
+        for terminal, boxes in placed.reachable().items():
+            net = nets.get(terminal, terminal)
+            start = before.get(net, 0)
+            for index in range(len(boxes)):
+                centre = next(order)
+                preferred[(net, piece_key(block.pieces[net][start + index]))] = centre
+                rising.append((centre - WIDTH / 2, centre + WIDTH / 2))
+            before[net] = start + len(boxes)
+        return box
+
+    # above the channel, from the left: the auxiliary CMFB amplifier, its hold switch, the main one's track switch
+    # and the main CMFB amplifier, so that cmm and cma stay short, cmc reaches the first stage's cmc column over a
+    # short trunk and the outputs' sense columns drop straight onto their trunks; then the clock strip in its
+    # substrate ring
+    scm, scm_nets = switch("tgate_n2_p4", "cmm", "cmc", "trk")
+    hcm, hcm_nets = switch("tgate_n2_p4", "cma", "cmc", "hld")
+    box_aux = place_top(cmfb_aux, 0.0, 1, {"in": "mid", "ref": "vcm", "out": "cma", "nb": "ibias"}, flip=True)
+    box_hcm = place_top(hcm, box_aux.right + CHILD_GAP, 1, hcm_nets)
+    box_scm = place_top(scm, box_hcm.right + CHILD_GAP, 1, scm_nets)
+    box_main = place_top(cmfb_main, box_scm.right + CHILD_GAP, 1, {"inp": "outp", "inn": "outn", "ref": "vcm",
+                                                                  "out": "cmm", "nb": "ibias", "pcas": "pcas"},
+                         flip=True)
+
     strip = clock.cell.dbbox()
     inner = db.DBox(0, 0, strip.width() + 2 * RING_CLEARANCE, strip.height() + 2 * RING_CLEARANCE)
     ring = guard_ring(drawing, "substrate", inner, RING_WIDTH, name="th_clock_ring")
     ring_width = ring.cell.dbbox().width()
     offset = drawing.snap((ring_width - strip.width()) / 2)
-    x_clock = clear_x(clock, drawing.snap(axis - strip.width() / 2))
+    x_clock = clear_x(clock, drawing.snap(box_main.right + CHILD_GAP + offset), 1)
     ring_box = block.place(ring, x_clock - offset, top, {})
     block.place(clock, x_clock, ring_box.bottom + drawing.snap((ring_box.height() - strip.height()) / 2),
                 {"clk": "clk", "en": "en", "trk": "trk", "trk_b": "trk_b", "hld": "hld", "hld_b": "hld_b",
                  "en_b": "en_b"}, flip=True)
-    # the bias and the CMFB switches on the ring's right, or on its left where the right has no room
-    scm, scm_nets = switch("tgate_n2_p4", "cmm", "cmc", "trk")
-    hcm, hcm_nets = switch("tgate_n2_p4", "cma", "cmc", "hld")
-    bias_nets = {"ibias": "ibias", "ncas": "ncas", "pcas": "pcas", "pb": "pb", "en": "en", "en_b": "en_b"}
-    x = clear_x(bias, ring_box.right + CHILD_GAP, 1)
-    box = block.place(bias, x, top, bias_nets, flip=True)
-    box = block.place(scm, clear_x(scm, box.right + CHILD_GAP, 1), top, scm_nets)
-    block.place(hcm, clear_x(hcm, box.right + CHILD_GAP, 1), top, hcm_nets)
 
     # nets whose pieces leave the least choice first
     def narrowest(net):

@@ -20,7 +20,7 @@ C {lab_pin.sym} 260 -30 0 0 {name=l11 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 220 0 0 0 {name=l12 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 260 30 0 0 {name=l13 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 260 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=Mt1 l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=Mt1 l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 460 0 0 0 {name=l16 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 30 0 0 {name=l17 sig_type=std_logic lab=vss}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 30 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=Mdn2 l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=Mdn2 l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 30 0 0 {name=l33 sig_type=std_logic lab=vss}
@@ -51,3 +51,13 @@ C {lab_pin.sym} 1660 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 30 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
 T {end dummies of the layout, all terminals on the rail} 1200 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 500 0 0 {name=Mb1 l=2u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 470 0 0 {name=l60 sig_type=std_logic lab=out}
+C {lab_pin.sym} 460 500 0 0 {name=l61 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 500 530 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 500 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 500 0 0 {name=Mb2 l=2u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 470 0 0 {name=l64 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 700 500 0 0 {name=l65 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 740 530 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 500 0 0 {name=l67 sig_type=std_logic lab=vss}

@@ -9,8 +9,9 @@ C {iopin.sym} -300 40 0 0 {name=p2 lab=inn}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=ref}
 C {iopin.sym} -300 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -300 160 0 0 {name=p5 lab=nb}
-C {iopin.sym} -300 200 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -300 240 0 0 {name=p7 lab=vss}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=pcas}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Ma l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l8 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l9 sig_type=std_logic lab=inp}
@@ -42,12 +43,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l29 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1220 30 0 0 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=Ml1 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 530 0 0 {name=l32 sig_type=std_logic lab=out}
+C {lab_pin.sym} 20 530 0 0 {name=l32 sig_type=std_logic lab=r1}
 C {lab_pin.sym} -20 500 0 0 {name=l33 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 470 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 500 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 500 0 0 {name=Ml2 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 530 0 0 {name=l36 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 260 530 0 0 {name=l36 sig_type=std_logic lab=r2}
 C {lab_pin.sym} 220 500 0 0 {name=l37 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 260 470 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 500 0 0 {name=l39 sig_type=std_logic lab=vdd}
@@ -66,4 +67,19 @@ C {lab_pin.sym} 1940 -30 0 0 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 0 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 30 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 0 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 480 500 0 0 {name=Mr1 l=0.4u w=2.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 530 0 0 {name=l60 sig_type=std_logic lab=out}
+C {lab_pin.sym} 460 500 0 0 {name=l61 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 500 470 0 0 {name=l62 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 500 500 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 500 0 0 {name=Mr2 l=0.4u w=2.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 530 0 0 {name=l64 sig_type=std_logic lab=o2}
+C {lab_pin.sym} 700 500 0 0 {name=l65 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 740 470 0 0 {name=l66 sig_type=std_logic lab=r2}
+C {lab_pin.sym} 740 500 0 0 {name=l67 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=Mdp2 l=0.4u w=4.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 0 {name=l68 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2140 0 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 30 0 0 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 0 0 0 {name=l71 sig_type=std_logic lab=vdd}
 T {end dummies of the layout, all terminals on the rail} 1440 -80 0 0 0.3 0.3 {}

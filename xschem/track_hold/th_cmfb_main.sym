@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -40 -20 40 140 {}
+B 4 -40 -20 40 160 {}
 T {@symname} -35 -40 0 0 0.2 0.2 {}
 T {@name} -35 -55 0 0 0.2 0.2 {}
 L 4 -60 0 -40 0 {}
@@ -26,8 +26,11 @@ L 4 -60 80 -40 80 {}
 B 5 -62.5 77.5 -57.5 82.5 {name=nb dir=inout}
 T {nb} -35 74 0 0 0.15 0.15 {}
 L 4 -60 100 -40 100 {}
-B 5 -62.5 97.5 -57.5 102.5 {name=vdd dir=inout}
-T {vdd} -35 94 0 0 0.15 0.15 {}
+B 5 -62.5 97.5 -57.5 102.5 {name=pcas dir=inout}
+T {pcas} -35 94 0 0 0.15 0.15 {}
 L 4 -60 120 -40 120 {}
-B 5 -62.5 117.5 -57.5 122.5 {name=vss dir=inout}
-T {vss} -35 114 0 0 0.15 0.15 {}
+B 5 -62.5 117.5 -57.5 122.5 {name=vdd dir=inout}
+T {vdd} -35 114 0 0 0.15 0.15 {}
+L 4 -60 140 -40 140 {}
+B 5 -62.5 137.5 -57.5 142.5 {name=vss dir=inout}
+T {vss} -35 134 0 0 0.15 0.15 {}

@@ -283,8 +283,9 @@ C {lab_pin.sym} 0 3520 0 0 {name=l233 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 0 3540 0 0 {name=l234 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 0 3560 0 0 {name=l235 sig_type=std_logic lab=cmm}
 C {lab_pin.sym} 0 3580 0 0 {name=l236 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 0 3600 0 0 {name=l237 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 3620 0 0 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 3600 0 0 {name=l237 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 0 3620 0 0 {name=l238 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 3640 0 0 {name=l900 sig_type=std_logic lab=vss}
 C {track_hold/th_cmfb_aux.sym} 300 3500 0 0 {name=xcm2}
 C {lab_pin.sym} 240 3500 0 0 {name=l239 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 240 3520 0 0 {name=l240 sig_type=std_logic lab=vcm}
