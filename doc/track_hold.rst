@@ -1348,7 +1348,8 @@ The figures of this design:
      - 11.8
      - 11.4
 
-The schematic columns come from ``signoff sim signoff/track_hold.toml offset cmloop --schematic --samples 0`` and the extracted ones from ``signoff run signoff/track_hold.toml``, both on the design of this change before it was committed. The output common mode no longer rings: 0.02 to 0.1 mV from 100 to 200 ns into track, against 16.1 and 196.9 mV at tt and fast before, and cm_error is met at every corner. The auxiliary loop now keeps 64.8 deg or more, but its common mode settles slowly after the phase change: at tt (a run of the offset deck of the first mismatch sample with the waveforms written) (voc_p + voc_n)/2 moves by 356 mV in the first 20 ns of hold and decays by about a factor of 4.7 every 50 ns (14.1 mV from 100 to 150 ns, 2.9 mV from 150 to 200 ns, 0.9 mV from 200 to 300 ns), so cm_ripple is missed at every corner. voc's common mode also settles further from vcm: 86, 15 and 171 mV below it at tt, slow and fast on the schematic (the cmloop bench's hold state), against 27 mV above it at fast before, because the small differences between the bleeds' and the tail's mirrored currents and the diodes' share are now referred to the pair's quarter current; the first stage's common mode at A and B then differs by 15 mV between the phases at tt after extraction, and the residual row still holds (-0.33, 0.29 and -0.48 mV). The main loop's margin is still below 55 deg.
+The schematic columns come from ``signoff sim signoff/track_hold.toml offset cmloop --schematic --samples 0`` and the extracted ones from ``signoff run signoff/track_hold.toml``, both on the design of this change before it was committed. The clean-clone ``.ci/run`` of commit b6b560a, the same design, gave the same figures to the digits shown but for the ripple at slow and fast (15.6 and 20.7 mV). The output common mode no longer rings: 0.02 to 0.1 mV from 100 to 200 ns into track, against 16.1 and 196.9 mV at tt and fast before, and cm_error is met at every corner. The auxiliary loop now keeps 64.8 deg or more, but its common mode settles slowly after the phase change: at tt (a run of the offset deck of the first mismatch sample with the waveforms written) (voc_p + voc_n)/2 moves by 356 mV in the first 20 ns of hold and decays by about a factor of 4.7 every 50 ns (14.1 mV from 100 to 150 ns, 2.9 mV from 150 to 200 ns, 0.9 mV from 200 to 300 ns), so cm_ripple is missed at every corner. voc's common mode also settles further from vcm: 86, 15 and 171 mV below it at tt, slow and fast on the schematic (the cmloop bench's hold state), against 27 mV above it at fast before, because the small differences between the bleeds' and the tail's mirrored currents and the diodes' share are now referred to the pair's quarter current; the first stage's common mode at A and B then differs by 15 mV between the phases at tt after extraction, and the residual row still holds (-0.33, 0.29 and -0.48 mV). The main loop's margin is still below 55 deg.
+In the time domain at fast, the offset bench's deck on the extracted netlist of this change with the waveforms written (a run of the corner's deck from that ``signoff run``): the output common mode moves by 626 mV peak to peak in the first 20 ns of the track phase, 130 mV from 20 to 50 ns, 5.0 mV from 50 to 100 ns and 0.018 mV from 100 to 200 ns, and outp - outn moves by less than 0.001 mV peak to peak in the last 150 ns of track, where it moved by 3.0 mV on the extracted block of commit e7f7729. In the hold phase after it (voc_p + voc_n)/2 moves by 505 mV in its first 50 ns, 79.5, 20.8 and 4.6 mV in the next three 50 ns windows and 0.56 mV from 200 to 300 ns: it settles without ringing, but not within the 100 ns that cm_ripple allows.
 
 What was tried
 """"""""""""""
@@ -1423,6 +1424,8 @@ The auxiliary gates, which the loop, cmloop and noise benches hold for the track
 
 CI time
 ~~~~~~~
+
+The common-mode change (commit b6b560a) took the clean-clone ``.ci/run`` on the same 8-core machine, with one niced single-threaded ngspice run beside it for its first minutes, to 32.3 minutes, of which the block's spec check took 1660 s (3529 s for commit 1319f72 alone on the machine). Each run's wall time, from the moment its folder's netlist was written to its last file, was 49 to 70 s for the offset runs, 237 to 240 s for the loop, 459 to 482 s for the cmloop, 843 to 919 s for the wake, 786 to 991 s for the sfdr, 381 to 410 s for the noise and 542 s for the prediction, about 200 core-minutes in all against some 415: with the output common mode no longer ringing at 57 MHz, the transients and the transient fallback of the operating points take far fewer steps. The 2-core machine is not run; by the same count the spec check alone needs about 100 minutes there, still over the limit (the issue on CI time). The figures below are of the earlier design.
 
 ``.ci/run`` must end within 60 minutes on 8 cores and on a 2-core machine, with 15 minutes kept in hand (design review case R19). It does not on the block's extracted netlist. The ``.ci/run`` of commit e7f7729 on a clean clone with an empty HOME took 81.1 minutes on an 8-core machine, of which the block's spec check took 4241 s. The times below are those of its single runs, each from its folder's first file to its last, with eight runs at a time and, for most of the check, one to four simulations of other work beside them. The ``.ci/run`` of commit 1319f72, the same design and benches with the machine to itself, took 67.1 minutes, of which the spec check took 3529 s: about 415 core-minutes, with the sfdr run at fast at 2138 s and the wake runs at 1722 to 1778 s.
 

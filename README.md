@@ -26,7 +26,7 @@ Two commands do all the set-up and work on a fresh machine, from the root of a c
 | `make sfdr-balanced` | the sfdr run with the M2 battery reversed, which no row judges, on the extracted track-and-hold at every corner |
 | `make pictures` | renders a picture of each cell of the track-and-hold from its built GDS into `doc/layout` (`layout/pictures.py`) |
 
-CI runs `.ci/run`, which calls `make test`. On the 8-core machine of the clean-clone run of commit 1319f72 it took 67 minutes, 59 of them in the track-and-hold's spec check on the extracted netlist, which is over the 60 minutes that the project allows (`doc/track_hold.rst`, section CI time). Every target that runs Python installs the packages that the project imports (pytest, klayout, numpy, PyYAML and cace 2.13.0) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive or cell of the track-and-hold, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, when `signoff lock` fails, or when the CACE run of the loop bench does not report its three rows as met. One of the unit tests holds every limit, unit, sample count and corner of the datasheet against the locked table.
+CI runs `.ci/run`, which calls `make test`. On the 8-core machine of the clean-clone run of commit b6b560a it took 32 minutes, 28 of them in the track-and-hold's spec check on the extracted netlist; the estimate for a 2-core machine, about 100 minutes for that check alone, is over the 60 minutes that the project allows (`doc/track_hold.rst`, section CI time). Every target that runs Python installs the packages that the project imports (pytest, klayout, numpy, PyYAML and cace 2.13.0) into `.deps/` of the clone first, and the post scripts of the benches put `.deps/` on their path. `make test` fails when a unit test fails, when the kit's LVS deck finds a mismatch on any listed primitive or cell of the track-and-hold, when the geometry check or the rule measurements fail on any built cell, when any `signoff run` ends in FAIL or ERROR, when `signoff lock` fails, or when the CACE run of the loop bench does not report its three rows as met. One of the unit tests holds every limit, unit, sample count and corner of the datasheet against the locked table.
 
 ## Tools
 
