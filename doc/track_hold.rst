@@ -611,7 +611,7 @@ The last held sample and the common mode are the same in the four runs to 0.01 m
 
 The figures come from the ``.ci/run`` of commit e2b862c on a clean clone with an empty HOME, whose ``signoff run signoff/track_hold.toml`` printed them from the post script of each corner. An earlier ``signoff sim signoff/track_hold.toml wake --schematic -j 3`` of the same deck and measurement gave the same figures.
 
-On the extracted block the bench runs with gear integration. With the trapezoidal rule two of its runs stopped with the timestep too small in the first stage's load (x1.xs1_lb) at 1.25 and 1.45 us, in the ``.ci/run`` of commit bb73949, while the same design and deck had run through in the ``.ci/run`` of commit e7cda7d; with gear the three decks of the failed run ran through in plain ngspice with wake times of 2.50, 2.75 and 2.25 us. With gear the four transients take more than 30 minutes on the extracted block (each corner had ended three of them when the ``.ci/run`` of commit 9a237f1 stopped it at that limit), so the bench's time limit is 60 minutes.
+On the extracted block the bench runs with gear integration. With the trapezoidal rule two of its runs stopped with the timestep too small in the first stage's load (x1.xs1_lb) at 1.25 and 1.45 us, in the ``.ci/run`` of commit bb73949, while the same design and deck had run through in the ``.ci/run`` of commit e7cda7d; with gear the three decks of the failed run ran through in plain ngspice with wake times of 2.50, 2.75 and 2.25 us. With gear the four transients take more than 30 minutes on the extracted block (each corner had ended three of them when the ``.ci/run`` of commit 9a237f1 stopped it at that limit), so the bench's time limit is 60 minutes. After the common-mode change the run with en at the start of a hold phase stopped at tt with the timestep too small at 2.025 us, on the clock edge that starts the next track phase, in the first stage's x1.xs1_s1n, in the ``.ci/run`` of commit c3d7b42, while the same design had run through in that of commit b6b560a (Magic's netlists differ in the names and order of net pieces). That deck ran through in plain ngspice with the largest step at 2 ns, and failed again with 5 ns under gear with maxord=2 or with gmin at 1e-15, so the transients now take steps of at most 2 ns.
 
 Common-mode loops
 ~~~~~~~~~~~~~~~~~

@@ -82,29 +82,32 @@ set wr_vecnames
 * gmin and source stepping fail on the floating gates and are skipped, so the transient starts at once
 * with the cells extracted, that transient stopped at fast (timestep too small) with steps of 10 ns and passed with 7 ns,
 * so they stay at 0.5 ns or less
+* the transients take steps of at most 2 ns: with 5 ns the run with en at the start of a hold phase stopped at tt
+* (timestep too small at 2.025 us, at the track edge, in the first stage's x1.xs1_s1n) on the extracted netlist
+* of the clean-clone CI run of commit c3d7b42, and passed with 2 ns
 * reset drops the first three settings of optran, and ngspice then tried gmin and source stepping first, so optran follows each reset
 alterparam ten=1u
 reset
 optran 0 0 0 0.5n 6u 0
-tran 1n 20u 0 5n
+tran 1n 20u 0 2n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 wrdata wake_track_start.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 alterparam ten=1.25u
 reset
 optran 0 0 0 0.5n 6u 0
-tran 1n 20u 0 5n
+tran 1n 20u 0 2n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 wrdata wake_track_middle.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 alterparam ten=1.5u
 reset
 optran 0 0 0 0.5n 6u 0
-tran 1n 20u 0 5n
+tran 1n 20u 0 2n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 wrdata wake_hold_start.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 alterparam ten=1.75u
 reset
 optran 0 0 0 0.5n 6u 0
-tran 1n 20u 0 5n
+tran 1n 20u 0 2n
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 wrdata wake_hold_middle.txt v(outp) v(outn) v(inp) v(inn) v(vcm) v(en) i(vdd)
 .endc
