@@ -348,8 +348,8 @@ def draw(drawing=None):
     for net in ("outp", "outn"):
         strap(drawing, block, net, cc.cell.name)
 
-    # the channel, and above it the clock strip in its substrate ring with the bias and the CMFB switches,
-    # their ports facing down, each moved along until its columns miss those coming up from the core
+    # the channel, and above it the CMFB amplifiers with their switches and the clock strip in its substrate
+    # ring, their ports facing down, each moved along until its columns miss those coming up from the core
     channel = drawing.snap(block.extent().top + CHANNEL_GAP)
     ceiling = drawing.snap(channel + TRACKS * PITCH)
     top = drawing.snap(ceiling + CHILD_GAP)
