@@ -18,7 +18,7 @@ XSCHEM_BENCH := $(XSCHEM_RUN) --tcl 'set undo_type memory'
 
 TABLE := layout/primitives.toml
 CELLS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' $(TABLE))
-BENCHES := tb_switch tb_pair tb_mirror tb_resistor tb_capacitor tb_th_loop tb_th_offset tb_th_clock tb_th_sfdr tb_th_sfdr_balanced tb_th_wake tb_th_cmloop tb_th_noise tb_th_prediction
+BENCHES := tb_switch tb_pair tb_mirror tb_resistor tb_capacitor tb_th_loop tb_th_offset tb_th_clock tb_th_sfdr tb_th_sfdr_balanced tb_th_wake tb_th_startup tb_th_cmloop tb_th_noise tb_th_prediction
 BLOCK_VIEWS := $(wildcard xschem/track_hold/*.sch xschem/track_hold/*.sym)
 CONFIGS := primitives track_hold autozero_comparator
 LIBRARY := $(wildcard src/ortho_track/*.py src/ortho_track/*/*.py)

@@ -410,13 +410,13 @@ The first layout of the whole block was then run in the time domain, and a secon
    * - R26
      - After extraction the output common mode rang at 57 MHz through every track phase at fast (196.9 mV peak to peak from 100 to 200 ns into track, offset bench on the extracted block of commit 41485c7), and the main common-mode loop kept 0.2 deg; no binding row saw it.
      - serious
-     - Both CMFBs and their switches lie above the channel right over the first stage's cmc column, Cc's output stubs are strapped to the output units' columns, Rc lies beside the track switch, and the centre stack lies level with the sides' top row (reference manual, section Common-mode loops after extraction, with the pole study that led there). The auxiliary pair runs at a quarter of the CMFB's current. The output common mode no longer rings (0.02 to 0.1 mV of ripple), the auxiliary loop keeps 64.8 deg or more, and the main loop 36.6, 43.9 and 28.3 deg at tt, slow and fast, still below 55 deg.
+     - Both CMFBs and their switches lie above the channel right over the first stage's cmc column, Cc's output stubs are strapped to the output units' columns, Rc lies beside the track switch, and the centre stack lies level with the sides' top row (reference manual, section Common-mode loops after extraction, with the pole study that led there). The auxiliary CMFB's pair is degenerated to half its transconductance. The output common mode no longer rings (0.02 to 0.1 mV of ripple), the auxiliary loop keeps 77.0 deg or more, and the main loop 36.3, 44.1 and 27.6 deg at tt, slow and fast, still below 55 deg.
      - The cm_ripple row and both margin rows after extraction in ``signoff run signoff/track_hold.toml``; main_cm_phase_margin and cm_ripple are on the pending list with their figures.
    * - R27
      - A smaller controlled share of the first-stage load latches the block at power-up.
      - serious
-     - The split is unchanged (Mla and Mlb W 32 um at pb, Mlca and Mlcb W 20.4 um at cmc). ``make sizing`` checks that the fixed load carries at most 0.9 of the pull-down of M1 and M3 on its side at every corner; on the schematic of this change it carries 0.801, 0.789 and 0.814 at tt, slow and fast.
-     - ``load_share`` and ``share_fits`` in ``tests/test_sizing.py`` (a case by hand, cases just inside and past 0.9, either side and either tail the larger, a missing or dead tail, a garbled share), and the wake row at every corner after extraction. The crossings are not run yet (corner-closure issue).
+     - The split is unchanged (Mla and Mlb W 32 um at pb, Mlca and Mlcb W 20.4 um at cmc). ``make sizing`` checks that the fixed load carries at most 0.9 of the pull-down of M1 and M3 on its side at every corner, 0.801, 0.789 and 0.815 at tt, slow and fast on the schematic, and that with voc at vss in hold the whole load carries at most 0.9 of what M1 and M2 sink, 0.525, 0.516 and 0.534 (R34).
+     - ``load_share``, ``startup_share`` and ``share_fits`` in ``tests/test_sizing.py`` (a case by hand, cases just inside and past 0.9, either side and either pull-down the larger, a missing or dead one, a garbled share), and the wake and start-up rows at every corner after extraction.
    * - R28
      - A lower CMFB gain moves the output common mode 117 to 282 mV above vcm.
      - serious
@@ -432,3 +432,8 @@ The first layout of the whole block was then run in the time domain, and a secon
      - serious
      - Each diode of the main CMFB works through a cascode biased from pcas at the current density of Mpa, so it sits at the loads' drain voltage (0.43 against 0.42 V at slow).
      - The cm_error row; on the schematic 17.5, 36.2 and 11.8 mV at tt, slow and fast.
+   * - R34
+     - The auxiliary CMFB's bleeds kept three quarters of the controlled load on with voc at vss, so a power-up with the clock low latched M3 off.
+     - serious
+     - A degenerated auxiliary pair that steers its whole tail.
+     - Start-up rows; ``make sizing``.

@@ -12,7 +12,7 @@ The amplifier is a differential difference amplifier with a Miller-compensated o
 
 * M1 (inputs inp, inn) and M2 (inputs fbp, fbn) are identical source-degenerated pairs. Each device (W 16 um, L 1 um, 4 fingers) has its own 40 uA tail, and an 8 kohm resistor (cell res_w1_l10p1_s3) joins the two sources. M2 drains cross to the opposite side, so fbp acts against inp.
 * M3 is a plain pair (W 24 um, L 1 um) with one 22 uA tail, driven by the divided auxiliary output. It also drains crossed, which closes the auxiliary loop with negative feedback.
-* The PMOS load of each side is split. A fixed part of 40 uA is mirrored from the bias, and a part of about 51 uA is set by the common-mode control node cmc. Both parts share one PMOS cascode. The fixed part is kept below the 51 uA that M1 and M3 sink without M2, because with a larger fixed part a start with both outputs low turns M2 off and holds A and B high (case S3 of the design review).
+* The PMOS load of each side is split. A fixed part of 40 uA is mirrored from the bias, and a part of about 51 uA is set by the common-mode control node cmc. Both parts share one PMOS cascode. The fixed part is kept below the 51 uA that M1 and M3 sink without M2, because with a larger fixed part a start with both outputs low turns M2 off and holds A and B high (case S3 of the design review). In hold with voc_p and voc_n at vss M3 is off, and the whole load, with the part that the auxiliary CMFB then leaves on, must stay below the 80 uA that M1 and M2 sink, or the auxiliary stage stays off and the block keeps its offset uncompensated (section Start-up).
 
 A and B are the high-impedance nodes of the first stage. While tracking they drive the main output stage, and while holding the auxiliary one.
 
@@ -20,7 +20,7 @@ The main output stage is five repeated units per side (cell th_outunit, a PMOS o
 
 R2 (cell res_w1_l28p9_s20, drawn 149.9 kohm) runs from each auxiliary output to the M3 gate on its side, and two R1 (cell res_w1_l10p1_s3, drawn 7995 ohm) in series join the two M3 gates. The divided differential voltage is voc / G_oc with G_oc = 19.75. The R1 midpoint (net mid) is the common mode of voc_p and voc_n. Two MIM capacitors of 8.2 um squares (about 100 fF each) connect voc_p and voc_n to mid, so that the auxiliary common-mode loop does not sense through R2 alone (case S2).
 
-Two common-mode feedback amplifiers compare a sensed common mode with vcm. The main one (th_cmfb_main) is a differential-difference pair that senses outp and outn at their gates only, with input devices of W 1 um and L 4 um that set the speed of the main common-mode loop. The auxiliary one (th_cmfb_aux) senses mid with devices of W 2 um and L 4 um. Each has a diode-connected PMOS load of 5 uA (W 2 um, L 0.5 um), so its gain is low and its output stays near its operating point while its loop is open. The diode of each amplifier forms a current mirror with the controlled part of the first-stage loads (W 20.4 um, L 0.5 um a side). The short L keeps the gate capacitance at cmc small, which the phase margin of both common-mode loops needs (see Common-mode loops below). A transmission gate connects the main amplifier to cmc while tracking and the auxiliary one while holding.
+Two common-mode feedback amplifiers compare a sensed common mode with vcm. The main one (th_cmfb_main) is a differential-difference pair that senses outp and outn at their gates only, with input devices of W 1 um and L 4 um that set the speed of the main common-mode loop. The auxiliary one (th_cmfb_aux) senses mid with a degenerated pair: devices of W 2 um and L 4 um, each with its own 5 uA tail, whose sources are joined by a 90 kohm resistor (cell res_w1_l21p7_s16). The resistor halves the pair's transconductance (5.2 uS against 11.3 uS with the sources joined, read at tt as the current of a copy of the diode per volt at mid, in a DC sweep of the amplifier alone), while the pair still steers its whole tail, so that with mid at vss its diode carries no current (under 0.1 pA in that sweep) and the controlled loads turn off. Each amplifier has a diode-connected PMOS load of 5 uA (W 2 um, L 0.5 um), so its gain is low and its output stays near its operating point while its loop is open. The diode of each amplifier forms a current mirror with the controlled part of the first-stage loads (W 20.4 um, L 0.5 um a side). The short L keeps the gate capacitance at cmc small, which the phase margin of both common-mode loops needs (see Common-mode loops below). A transmission gate connects the main amplifier to cmc while tracking and the auxiliary one while holding.
 
 Every switch is a library transmission gate: tgate_n4_p8 at the inputs of M1 and M2, tgate_n2_p4 at A, B and cmc. A 5 kohm battery resistor (cell res_w1_l9p5_s2) lies in series with the gate of each stage that drains into A: the inp gate of M1, the fbn gate of M2 and the M3 gate on the voc_n side. A positive voltage at the gate side of each battery raises outp - outn, so the three injected offsets add.
 
@@ -352,7 +352,7 @@ The sizing script (``make sizing``, ``sizing/track_hold.py``) recomputes the tar
 
 The table was written for the first size of Cc, 668 fF (cap_u10p5_abba_baab). After the block's extraction Cc is drawn at 514 fF (cap_u9p2_abba_baab), because the top level's wiring on a, b, g6p and g6n lowered the slow crossover below 20 MHz (section Top level); on the schematic that moves the loop to 32.84, 24.49 and 40.93 MHz with 67.3, 67.8 and 64.5 deg at tt, slow and fast (``signoff sim signoff/track_hold.toml loop --schematic`` on commit 8484e15), so with the ratio of 0.878 below the input-pair fault would read about 21.5 MHz at slow on the schematic, above the 20 MHz row: it is no longer caught there (``make sizing`` now fails on that check) and is judged after extraction with the block's fault runs (next issue). The drawn Cc of 668 fF lies 1.7 % below the 680 fF that would put the probed crossover at 21.5 MHz at slow. With W of M1 and M2 halved, the loop bench reads 19.22 MHz at slow (0.878 of its value), so the input-pair fault is caught on the schematic (design review case R13).
 
-The script also checks the split of the first-stage load (design review R27): with the outputs low at power-up M2 is cut off, and only M1 and M3 pull on A and B, so the fixed load at pb must stay below that pull-down. From each corner's hold-state operating point it takes the current of Mla and Mlb over the tail current of M1 on the same side plus half that of M3, the larger of the two sides, and fails above 0.9. ``make sizing`` on the schematic of the common-mode change read 0.801, 0.789 and 0.814 at tt, slow and fast; by hand the ratio is 40 uA of fixed load (eight times the 5 uA of the pb diode) over 40 uA plus 11 uA, 0.784 at tt. That run fails as before on the input-pair fault at slow on the schematic (21.90 MHz with W halved, from 24.47 MHz), which is judged after extraction.
+The script also checks the split of the first-stage load (design review R27): with the outputs low at power-up M2 is cut off, and only M1 and M3 pull on A and B, so the fixed load at pb must stay below that pull-down. From each corner's hold-state operating point it takes the current of Mla and Mlb over the tail current of M1 on the same side plus half that of M3, the larger of the two sides, and fails above 0.9. A second deck (``sizing/th_start.spice``) takes the same hold state and then holds voc_p and voc_n at vss through 1 ohm, and A and B at their hold values. M3 is then off, and the check takes the whole load of each side (Mla with Mlca, Mlb with Mlcb) over what M1, M2 and M3 sink from it, the larger side, and fails above 0.9, since a load that outweighs M1 and M2 there keeps A and B high and voc at vss (section Start-up). ``make sizing`` on the schematic of this design read 0.801, 0.789 and 0.815 for the fixed share and 0.525, 0.516 and 0.534 for the share with voc at vss, at tt, slow and fast. By hand the first is 40 uA of fixed load (eight times the 5 uA of the pb diode) over 40 uA plus 11 uA, 0.784 at tt, and the second 40 uA over the 80 uA of M1 and M2, 0.5, since the auxiliary CMFB leaves no controlled load on. That run fails as before on the input-pair fault at slow on the schematic (21.90 MHz with W halved, from 24.47 MHz), which is judged after extraction.
 
 The two supply lines are the vdd current of each operating point, which ngspice reaches only by its transient fallback. They are not the supply row's figure, which is the average over a clock period of a running transient (offset.supply_ua under Figures). When the main CMFB's input devices were narrowed, the track line at fast rose from 473.8 to 560.8 uA while the currents of M1, M2, M3 and the output units moved by less than 0.1 % and the supply row did not move. Splitting the vdd current by cell put most of the difference in th_clock (-8 and +54 uA), a static CMOS cell with its inputs held, so the line carries what remains of the fallback transient rather than a bias current. With a second resistor probe added to the operating-point deck for the offset prediction, the track line reads 475.2 uA at fast and 421.8 instead of 449.4 uA at tt, and the hold line 470.6 instead of 466.0 uA at tt, while every branch current of the table stayed the same.
 
@@ -425,7 +425,7 @@ These figures are from ``make loopcheck`` on commit a608320 (LOOPCHECK PASS). Th
 Sampled and start-up benches
 ----------------------------
 
-Three benches judge the track-and-hold schematic as a sampled circuit and at start-up. The sfdr bench reads the distortion of the held output, the wake bench the start from power-down, and the cmloop bench the stability of the two common-mode loops. Every bench has the conditions of the ortho-track architecture, section Specification (2 pF between outp and outn, a 1 MHz clock with 50 % duty, vcm at vdd/2 and the reference current of the corner), and the three 13.5 mV batteries in the sense in which they add.
+Four benches judge the track-and-hold as a sampled circuit and at start-up. The sfdr bench reads the distortion of the held output, the wake bench the start from power-down, the start-up bench the start from a supply that has just risen, and the cmloop bench the stability of the two common-mode loops. Every bench has the conditions of the ortho-track architecture, section Specification (2 pF between outp and outn, a 1 MHz clock with 50 % duty, vcm at vdd/2 and the reference current of the corner), and the three 13.5 mV batteries in the sense in which they add.
 
 .. list-table::
    :header-rows: 1
@@ -447,6 +447,10 @@ Three benches judge the track-and-hold schematic as a sampled circuit and at sta
      - xschem/tb_th_cmloop.sch, run by benches/cmloop.py
      - operating point in hold and in track, each followed by two AC runs
      - main_pm_deg, aux_pm_deg
+   * - startup
+     - xschem/tb_th_startup.sch, post script benches/startup.py
+     - six transients from rest, with the supply rising from 0 V
+     - residual_mv, cm_error_mv
 
 Held samples
 ~~~~~~~~~~~~
@@ -612,6 +616,104 @@ The last held sample and the common mode are the same in the four runs to 0.01 m
 The figures come from the ``.ci/run`` of commit e2b862c on a clean clone with an empty HOME, whose ``signoff run signoff/track_hold.toml`` printed them from the post script of each corner. An earlier ``signoff sim signoff/track_hold.toml wake --schematic -j 3`` of the same deck and measurement gave the same figures.
 
 On the extracted block the bench runs with gear integration. With the trapezoidal rule two of its runs stopped with the timestep too small in the first stage's load (x1.xs1_lb) at 1.25 and 1.45 us, in the ``.ci/run`` of commit bb73949, while the same design and deck had run through in the ``.ci/run`` of commit e7cda7d; with gear the three decks of the failed run ran through in plain ngspice with wake times of 2.50, 2.75 and 2.25 us. With gear the four transients take more than 30 minutes on the extracted block (each corner had ended three of them when the ``.ci/run`` of commit 9a237f1 stopped it at that limit), so the bench's time limit is 60 minutes. After the common-mode change the run with en at the start of a hold phase stopped at tt with the timestep too small at 2.025 us, on the clock edge that starts the next track phase, in the first stage's x1.xs1_s1n, in the ``.ci/run`` of commit c3d7b42, while the same design had run through in that of commit b6b560a (Magic's netlists differ in the names and order of net pieces). That deck ran through in plain ngspice with the largest step at 2 ns, and failed again with 5 ns under gear with maxord=2 or with gmin at 1e-15, so the transients now take steps of at most 2 ns.
+
+Start-up
+~~~~~~~~
+
+The block has a second state in which it never stores its offset. With voc_p and voc_n at vss the divided auxiliary outputs hold the M3 gates at vss, so M3 is off. If the first-stage loads then source more than M1 and M2 sink while holding, A and B stay near vdd, the auxiliary output PMOS stays off and voc stays at vss. The main loop still tracks, and the output carries the uncompensated offset of M1 and M2 (27 mV on the schematic with the batteries adding). An ordinary power-up with en high and the clock low can leave the block there. The auxiliary CMFB's pair steers its whole tail, so with mid at vss its diode carries no current, cmc rises towards vdd and only the fixed loads stay on: 40 uA a side against the 80 uA of M1 and M2, which pulls A and B down, turns the auxiliary stage on and lifts voc (the sizing check's share with voc at vss, section Sizing).
+
+The start-up bench (``xschem/tb_th_startup.sch``) powers the block up from rest. Every source is at 0 V at the start, and each transient starts from that state (``uic``). The supply rises linearly, vcm follows it at vdd/2 through a controlled source, and en and the reference current either follow the supply or rise later within 2 ns. The clock is an ideal pulse of the corner's vdd, high for track from 0 to 0.5 us of each period unless it is held low. The deck runs six transients through ``alterparam`` and ``reset``, with gear and steps of at most 2 ns as in the wake bench, and 1 ns in ramp_held, which stopped with 2 ns at the first clock edge at the sf crossing on the schematic (timestep too small in the clock's input inverter) and ran through with 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - supply ramp
+     - en and reference current
+     - clock
+     - differential input
+     - end
+   * - ramp_held
+     - 10 us
+     - with the supply
+     - low until 15 us
+     - 0
+     - 20.8 us
+   * - ramp_clocked
+     - 0.1 us
+     - with the supply
+     - running
+     - 0
+     - 5.8 us
+   * - wake_track_start, wake_track_middle, wake_hold_start, wake_hold_middle
+     - 0.1 us
+     - at 1.00, 1.25, 1.50 and 1.75 us
+     - running
+     - 50 mV
+     - 7.8 us
+
+Each run ends 0.3 us into a hold phase, at least 5 us after the supply, en and the clock are all up. Its residual is outp - outn minus inp - inn, averaged over the last 100 ns of the last track phase and over 100 ns from 0.2 us into the hold phase after it, the one of larger magnitude, and its common-mode error is the largest distance of (outp + outn)/2 from vcm in the same two windows. ``benches/startup.py`` prints both for each run, and as ``residual_mv`` and ``cm_error_mv`` the run of largest residual magnitude and the largest error. The project's rows startup_residual (within +-2 mV) and startup_cm_error (at most 50 mV) judge them at every corner after extraction. The measurement is ``startup`` and ``worst_startup`` of ``ortho_track.sampled``. Its tests (``tests/test_startup.py``) draw records on a 1 ns grid whose figures are known by hand: a larger residual in either window and of either sign, a step over half a window (the average of 51 of 101 rows), steps just outside both windows, common-mode excursions of 49 and 51 mV in either window, two runs with the larger residual and error first in one order and last in the other, and a record that ends 50 ns early, a missing record, a garbled row and a missing column, each of which must fail.
+
+.. list-table:: start-up bench after extraction, worst run
+   :header-rows: 1
+
+   * - corner
+     - residual_mv
+     - cm_error_mv
+   * - tt
+     - -0.373
+     - 22.99
+   * - slow
+     - 0.183
+     - 41.44
+   * - fast
+     - -0.489
+     - 11.79
+
+The six runs of a corner end within 0.09 mV of each other, the ramp runs at the offset bench's residual and the wake runs with the 50 mV input. These figures are from ``signoff sim signoff/track_hold.toml startup --corner tt,slow,fast`` on the extracted netlist of this design, with ramp_held still at 2 ns, which took 11.4 to 12.6 minutes a corner with eight runs on the machine.
+
+The crossings of the specification's range were run outside CI with a configuration that adds them as corners, as the ortho-track architecture, section Corner closure, describes (not yet in the repository). On the schematic every run comes up with its offset stored. The sizing check's share with voc at vss lies between 0.509 (ff, 125 C, 3.0 V) and 0.540 (ss, -40 C, 3.0 V) at the eight crossings.
+
+.. list-table:: start-up bench at the crossings, worst run
+   :header-rows: 1
+
+   * - crossing
+     - residual_mv
+     - cm_error_mv
+   * - sf
+     - 0.152
+     - 21.94
+   * - fs
+     - 0.111
+     - 14.29
+   * - ss, -40 C, 3.0 V, wcs
+     - 0.062
+     - 9.30
+   * - ss, -40 C, 3.0 V, wcs, extracted
+     - -0.335
+     - 1.98
+   * - ff, 125 C, 3.0 V, bcs
+     - 1.292
+     - 56.70
+   * - ff, 125 C, 3.0 V, bcs, extracted
+     - 1.093
+     - 62.64
+   * - ss, 125 C, 3.0 V, bcs
+     - 0.306
+     - 36.64
+   * - ff, -40 C, 3.6 V, wcs
+     - 0.105
+     - 8.30
+   * - tt, 3.0 V, 9 uA
+     - 0.117
+     - 18.88
+   * - tt, 3.6 V, 11 uA
+     - 0.140
+     - 16.98
+
+At ff, 125 C, 3.0 V all six runs end in the same state as the offset bench, whose output common mode there lies 62.6 mV from vcm after extraction (62.2 mV on the design before the degenerated auxiliary CMFB), with a residual of 1.09 mV: the low loop gain of that crossing (design review R30 and R31), not a start-up state, and a miss of the crossing study, which is still open. The sf row comes from the deck with 1 ns in ramp_held, the others from the same deck with 2 ns there, which ran through.
+
+Under mismatch, 20 samples at fast on the extracted netlist (the signoff's fixed seeds 1 to 20, a deck of the bench with ramp_held, still at 2 ns, and wake_hold_middle only) all store their offset: ramp_held ends at -0.40 to -0.66 mV and wake_hold_middle, 6.05 us after en, at -0.99 to +0.28 mV. Their output common mode lies 5 to 81 mV from vcm, as in the 40 samples of the offset bench at fast (5.2 to 81.1 mV): the mismatch of the main CMFB moves it, and no row judges cm_error over mismatch.
 
 Common-mode loops
 ~~~~~~~~~~~~~~~~~
@@ -1038,13 +1140,13 @@ Each cell passes drc (the kit's full deck), lvs against its xschem schematic and
      - 32.90 x 24.35
      - 801.1
    * - th_cmfb_main
-     - the four input devices in one row (Ma, Mc, Md, Mb), the tails (Mt1 and Mt2 as ABBA) and the diode loads
-     - 32.78 x 21.35
-     - 699.9
+     - the four input devices in one row (Ma, Mc, Md, Mb), the tails (Mt1 and Mt2 as ABBA), the diode loads and their cascodes
+     - 39.10 x 23.35
+     - 913.0
    * - th_cmfb_aux
-     - the input pair (ABBA), the tail and the diode loads
-     - 32.78 x 21.35
-     - 699.9
+     - the degeneration resistor on the left; the input pair (ABBA, split sources), and above it the tails (Mta and Mtc interleaved in units of one 1 um finger) and the diode loads
+     - 83.34 x 27.48
+     - 2290.2
    * - th_bias
      - the ibias mirror (Mref, Mnpb, Mnp interleaved); Mnc2 with the NMOS power-down switches, and Mnc1; Mpp with the PMOS switches, and the pair Mpb and Mpc (ABBA)
      - 35.14 x 30.04
@@ -1298,7 +1400,7 @@ The circuit changes
 """""""""""""""""""
 
 * The main CMFB's diodes Ml1 and Ml2 (W 2 um, L 0.5 um) each work through a cascode Mr1, Mr2 (W 2.2 um, L 0.4 um, the current density of the first stage's Mpa) biased from pcas, so that Ml1 sits at the drain voltage of the loads Mlca and Mlcb that it drives, 0.43 V against 0.42 V at slow, instead of its own gate voltage near 0.9 V (R33). On the schematic the output common mode at the end of track moved from 36.2 mV above vcm at tt (``signoff sim ... offset --schematic`` on commit 41485c7) to 18.0, 36.6 and 11.0 mV at tt, slow and fast, and the main margin on the schematic fell by 3 deg (74.8, 76.7 and 70.2 deg to 71.8, 74.0 and 67.2 deg).
-* The auxiliary CMFB's pair runs at a quarter of the current: its tail Mt1 carries 2.5 uA (W 2 um) and two bleeds Mb1 and Mb2 (W 3 um each, L 2 um, from ibias) carry 3.75 uA each into the diodes, which still carry 5 uA each, so the mirror to the loads and the supply are unchanged and the auxiliary loop's gain is half. On the layout of this change, before this step, the auxiliary loop had crossed at 28.5, 17.8 and 36.0 MHz with 28.7, 49.7 and 19.6 deg, and at fast (voc_p + voc_n)/2 rang at 40 MHz through the first 200 ns of hold (541 mV peak to peak in its first 50 ns, 11.6 mV from 150 to 200 ns).
+* The auxiliary CMFB's pair is degenerated (section Topology): each input device has its own 5 uA tail and a 90 kohm resistor joins their sources, which halves the pair's transconductance while the pair still steers its whole tail. Its diodes carry 5 uA each at balance, so the mirror to the loads and the supply are those of the undegenerated amplifier, and with mid at vss the controlled loads turn off (section Start-up).
 
 The figures of this design:
 
@@ -1314,42 +1416,49 @@ The figures of this design:
      - fast, extracted
    * - main margin (deg), crossover (MHz)
      - 71.8, 45.1
-     - 36.6, 46.8
+     - 36.3, 47.7
      - 74.0, 29.7
-     - 43.9, 30.0
+     - 44.1, 30.5
      - 67.2, 60.5
-     - 28.3, 63.6
+     - 27.6, 65.0
    * - auxiliary margin (deg), crossover (MHz)
-     - 85.3, 11.4
-     - 68.6, 9.9
-     - 84.4, 8.4
-     - 64.8, 6.8
-     - 79.9, 12.3
-     - 66.3, 11.1
+     - 98.6, 13.4
+     - 84.1, 11.4
+     - 95.2, 10.0
+     - 77.0, 7.9
+     - 97.6, 16.9
+     - 84.6, 16.0
    * - output common-mode ripple (mV)
-     - 0.006
-     - 0.023
-     - 0.013
-     - 0.105
-     - 0.006
-     - 0.018
+     - 0.005
+     - 0.045
+     - 0.011
+     - 0.120
+     - 0.005
+     - 0.038
    * - auxiliary common-mode ripple (mV)
-     - 0.47
-     - 11.8
-     - 1.72
-     - 15.7
-     - 0.33
-     - 20.8
+     - 0.24
+     - 3.93
+     - 1.13
+     - 5.74
+     - 0.35
+     - 0.75
    * - cm_error_mv
-     - 17.5
-     - 22.6
-     - 36.2
-     - 41.0
-     - 11.8
+     - 17.9
+     - 23.0
+     - 36.6
+     - 41.4
      - 11.4
+     - 11.8
+   * - (voc_p + voc_n)/2 in hold, from vcm (mV)
+     - +4
+     - +17
+     - +74
+     - +86
+     - -68
+     - -54
 
-The schematic columns come from ``signoff sim signoff/track_hold.toml offset cmloop --schematic --samples 0`` and the extracted ones from ``signoff run signoff/track_hold.toml``, both on the design of this change before it was committed. The clean-clone ``.ci/run`` of commit b6b560a, the same design, gave the same figures to the digits shown but for the ripple at slow and fast (15.6 and 20.7 mV). The output common mode no longer rings: 0.02 to 0.1 mV from 100 to 200 ns into track, against 16.1 and 196.9 mV at tt and fast before, and cm_error is met at every corner. The auxiliary loop now keeps 64.8 deg or more, but its common mode settles slowly after the phase change: at tt (a run of the offset deck of the first mismatch sample with the waveforms written) (voc_p + voc_n)/2 moves by 356 mV in the first 20 ns of hold and decays by about a factor of 4.7 every 50 ns (14.1 mV from 100 to 150 ns, 2.9 mV from 150 to 200 ns, 0.9 mV from 200 to 300 ns), so cm_ripple is missed at every corner. voc's common mode also settles further from vcm: 86, 15 and 171 mV below it at tt, slow and fast on the schematic (the cmloop bench's hold state), against 27 mV above it at fast before, because the small differences between the bleeds' and the tail's mirrored currents and the diodes' share are now referred to the pair's quarter current; the first stage's common mode at A and B then differs by 15 mV between the phases at tt after extraction, and the residual row still holds (-0.33, 0.29 and -0.48 mV). The main loop's margin is still below 55 deg.
-In the time domain at fast, the offset bench's deck on the extracted netlist of this change with the waveforms written (a run of the corner's deck from that ``signoff run``): the output common mode moves by 626 mV peak to peak in the first 20 ns of the track phase, 130 mV from 20 to 50 ns, 5.0 mV from 50 to 100 ns and 0.018 mV from 100 to 200 ns, and outp - outn moves by less than 0.001 mV peak to peak in the last 150 ns of track, where it moved by 3.0 mV on the extracted block of commit e7f7729. In the hold phase after it (voc_p + voc_n)/2 moves by 505 mV in its first 50 ns, 79.5, 20.8 and 4.6 mV in the next three 50 ns windows and 0.56 mV from 200 to 300 ns: it settles without ringing, but not within the 100 ns that cm_ripple allows.
+The schematic columns come from ``signoff sim signoff/track_hold.toml offset cmloop --schematic --samples 0`` and the extracted ones from ``signoff sim signoff/track_hold.toml startup cmloop offset --samples 0`` on the extracted netlist, both on the design of this change before it was committed; the last row is the cmloop bench's hold state. The output common mode does not ring: 0.04 to 0.12 mV from 100 to 200 ns into track, and cm_error is met at every corner. The auxiliary loop keeps 77.0 deg or more after extraction. Its common mode still moves by 3.9 and 5.7 mV from 100 to 200 ns into hold at tt and slow, where the loop crosses at 11.4 and 7.9 MHz, so cm_ripple is missed there and met at fast (0.75 mV). The residual row holds (-0.37, 0.18 and -0.49 mV). The main loop's margin is still below 55 deg.
+In the time domain, the offset bench's deck of each corner from that run on the extracted netlist, run again in plain ngspice with the waveforms written: the output common mode moves by 620, 411 and 745 mV peak to peak in the first 20 ns of the track phase at tt, slow and fast, 2.2, 0.6 and 8.1 mV from 50 to 100 ns and 0.04 to 0.13 mV from 100 to 200 ns, and outp - outn moves by less than 0.001 mV in the last 150 ns of track. In the hold phase after it (voc_p + voc_n)/2 moves by 325, 270 and 385 mV in its first 50 ns. At fast it swings from 309 mV above its final value at 10 ns to 62 mV below it at 30 ns, lies within 11 mV of it from 50 ns on and within 1 mV from 100 ns on (0.28 mV peak to peak from 150 to 200 ns). At tt it swings for about 60 ns (from 171 mV above to 46 mV below its final value) and then creeps towards that value, 3.7 mV from 100 to 150 ns and 0.36 mV from 150 to 200 ns, and at slow by 4.0 and 1.9 mV in the same windows, which is what cm_ripple reads there.
 
 What was tried
 """"""""""""""
@@ -1425,7 +1534,7 @@ The auxiliary gates, which the loop, cmloop and noise benches hold for the track
 CI time
 ~~~~~~~
 
-The common-mode change (commit b6b560a) took the clean-clone ``.ci/run`` on the same 8-core machine, with one niced single-threaded ngspice run beside it for its first minutes, to 32.3 minutes, of which the block's spec check took 1660 s (3529 s for commit 1319f72 alone on the machine). Each run's wall time, from the moment its folder's netlist was written to its last file, was 49 to 70 s for the offset runs, 237 to 240 s for the loop, 459 to 482 s for the cmloop, 843 to 919 s for the wake, 786 to 991 s for the sfdr, 381 to 410 s for the noise and 542 s for the prediction, about 200 core-minutes in all against some 415: with the output common mode no longer ringing at 57 MHz, the transients and the transient fallback of the operating points take far fewer steps. The 2-core machine is not run; by the same count the spec check alone needs about 100 minutes there, still over the limit (the issue on CI time). The figures below are of the earlier design.
+The common-mode change (commit b6b560a) took the clean-clone ``.ci/run`` on the same 8-core machine, with one niced single-threaded ngspice run beside it for its first minutes, to 32.3 minutes, of which the block's spec check took 1660 s (3529 s for commit 1319f72 alone on the machine). Each run's wall time, from the moment its folder's netlist was written to its last file, was 49 to 70 s for the offset runs, 237 to 240 s for the loop, 459 to 482 s for the cmloop, 843 to 919 s for the wake, 786 to 991 s for the sfdr, 381 to 410 s for the noise and 542 s for the prediction, about 200 core-minutes in all against some 415: with the output common mode no longer ringing at 57 MHz, the transients and the transient fallback of the operating points take far fewer steps. The 2-core machine is not run; by the same count the spec check alone needs about 100 minutes there, still over the limit (the issue on CI time). The start-up bench adds one run of six transients at each corner: in the ``signoff run`` of the degenerated auxiliary CMFB on its working tree, with ten to twelve runs on the 8-core machine, with ramp_held still at 2 ns, they took 13.2, 12.7 and 14.5 minutes at tt, slow and fast, about 40 core-minutes, so the 2-core estimate grows to about 120 minutes. The figures below are of the earlier design.
 
 ``.ci/run`` must end within 60 minutes on 8 cores and on a 2-core machine, with 15 minutes kept in hand (design review case R19). It does not on the block's extracted netlist. The ``.ci/run`` of commit e7f7729 on a clean clone with an empty HOME took 81.1 minutes on an 8-core machine, of which the block's spec check took 4241 s. The times below are those of its single runs, each from its folder's first file to its last, with eight runs at a time and, for most of the check, one to four simulations of other work beside them. The ``.ci/run`` of commit 1319f72, the same design and benches with the machine to itself, took 67.1 minutes, of which the spec check took 3529 s: about 415 core-minutes, with the sfdr run at fast at 2138 s and the wake runs at 1722 to 1778 s.
 
@@ -1487,7 +1596,7 @@ CACE cannot run three items, which ``signoff`` judges with the same benches in p
 Figures
 -------
 
-The common-mode change (section Common-mode loops after extraction) gives after extraction, in ``signoff run signoff/track_hold.toml`` on its design before it was committed: unity gain 29.65, 22.22 and 36.76 MHz with 63.1, 62.9 and 61.0 deg at tt, slow and fast; residual -0.331, 0.286 and -0.482 mV; supply 431.0, 389.0 and 473.7 uA; sfdr 63.89, 64.78 and 63.07 dB; wake 2.50, 2.50 and 2.25 us; clock gap 5.13, 8.43 and 3.39 ns; noise 78.1, 92.0 and 66.8 uV; over the 40 samples at tt mean - 3 sigma -0.403 mV and mean + 3 sigma -0.251 mV; area 119,517 um2; prediction ratios 1.039 and 1.035. The table below is of the design before it.
+This design, with the degenerated auxiliary CMFB (sections Topology and Start-up), gives after extraction, in ``signoff run signoff/track_hold.toml`` on its working tree before it was committed (SIGNOFF OPEN, 15 of 17 spec items, the two open ones on the pending list): unity gain 29.53, 22.15 and 36.59 MHz with 63.3, 63.1 and 61.3 deg at tt, slow and fast; residual -0.373, 0.177 and -0.488 mV; supply 430.4, 388.4 and 472.7 uA; sfdr 63.86, 64.74 and 63.07 dB; wake 2.25, 2.75 and 2.25 us; start-up residual -0.373, 0.183 and -0.489 mV with the output common mode at most 23.0, 41.4 and 11.8 mV from vcm; clock gap 5.12, 8.43 and 3.39 ns; noise 78.1, 92.1 and 66.8 uV; over the 40 samples at tt mean - 3 sigma -0.528 mV and mean + 3 sigma -0.241 mV, and over the same 40 samples at fast, in one ``signoff sim signoff/track_hold.toml offset --corner fast --samples 40`` on the extracted netlist of this design, a mean of -0.508 mV and a standard deviation of 0.063 mV, so -0.698 and -0.318 mV (the 40 samples at slow have not been run); area 119,502 um2; prediction ratios 1.039 and 1.006. The table below is of an earlier design.
 
 The extracted figures below come from the ``.ci/run`` of commit e7f7729 on a clean clone with an empty HOME, whose ``signoff run signoff/track_hold.toml`` judged every row on the block's extracted netlist (Magic's RC netlist with the supply pieces joined, section Top level) and ended SIGNOFF OPEN: drc, lvs and pex passed, and every spec item passed but the two common-mode margins, which are on the pending list. The schematic figures come from ``signoff sim signoff/track_hold.toml loop offset clock cmloop sfdr wake noise prediction --schematic -j 3`` on the working tree of commit 9a237f1, whose design and benches are those of commit e7f7729.
 

@@ -18,6 +18,7 @@ from ortho_track import substitute  # noqa: E402
 from ortho_track.corners import read_corners  # noqa: E402
 
 OP_DECK = HERE / "th_op.spice"
+START_DECK = HERE / "th_start.spice"
 NETLIST = ROOT / "build" / "xschem" / "track_hold.spice"
 LOOP_DECK = ROOT / "build" / "benches" / "tb_th_loop.spice"
 TABLE = ROOT / "layout" / "primitives.toml"
@@ -41,6 +42,10 @@ FAULT_LIMIT_MHZ = 20.0
 # the block with its outputs at vss (design review R27)
 SHARE_LIMIT = 0.9
 SHARE_NAMES = ["hold_ids_xmla", "hold_ids_xmlb", "hold_ids_xmt1p", "hold_ids_xmt1n", "hold_ids_xmt3"]
+# the same limit holds in hold with voc_p and voc_n at vss, where M3 is cut off: the whole load, the auxiliary
+# CMFB's share included, against what M1 and M2 sink, or the block keeps its offset uncompensated
+START_SIDES = [(("start_ids_xmla", "start_ids_xmlca"), ("start_ids_xm1p", "start_ids_xm2n", "start_ids_xm3n")),
+               (("start_ids_xmlb", "start_ids_xmlcb"), ("start_ids_xm1n", "start_ids_xm2p", "start_ids_xm3p"))]
 
 NAME_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 END_MARK = "op_done"
@@ -271,6 +276,17 @@ def load_share(points, source="points"):
     return max(shares)
 
 
+def startup_share(points, source="points"):
+    """The whole load current of each side over what M1, M2 and M3 sink from it, with voc_p and voc_n held at vss
+    and A and B at their hold values, the larger of the two sides."""
+    need(points, *(name for side in START_SIDES for group in side for name in group), source=source)
+    shares = []
+    for loads, pulls in START_SIDES:
+        sink = sum(abs(points[name]) for name in pulls)
+        shares.append(sum(abs(points[name]) for name in loads) / positive(sink, "+".join(pulls)))
+    return max(shares)
+
+
 def share_fits(share, limit=SHARE_LIMIT):
     if not math.isfinite(share) or share < 0:
         raise SizingError(f"load share {share} is not a non-negative number")
@@ -306,15 +322,15 @@ def op_include(corner, netlist=NETLIST):
             f".temp {corner.temp:g}\n.param vdd={corner.vdd:g} ibias={corner.ibias:g}\n.include {netlist}\n")
 
 
-def run_ngspice(work, deck_name):
+def run_ngspice(work, deck_name, log_name="ngspice.log"):
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", work / ".spiceinit")
-    with open(work / "ngspice.log", "w") as log:
+    with open(work / log_name, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_name], cwd=work, env=environment,
                                 stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise SizingError(f"{work}: ngspice ended with {result.returncode}")
-    return work / "ngspice.log"
+    return work / log_name
 
 
 def fresh(folder):
@@ -326,8 +342,10 @@ def fresh(folder):
 
 def simulate_op(out, corner):
     work = fresh(out / f"op_{corner.name}")
-    shutil.copy(OP_DECK, work / OP_DECK.name)
     (work / "run.inc").write_text(op_include(corner))
+    for deck in (OP_DECK, START_DECK):
+        shutil.copy(deck, work / deck.name)
+    run_ngspice(work, START_DECK.name, "start.log")
     return run_ngspice(work, OP_DECK.name)
 
 
@@ -487,7 +505,7 @@ def main(argv=None):
                     errors.append(str(error))
 
     drawn = drawn_values()
-    sizes, loops, halved_mhz, shares = {}, {}, None, {}
+    sizes, loops, halved_mhz, shares, starts = {}, {}, None, {}, {}
     for kind, corner, halved in runs:
         path = log_of(kind, corner, halved)
         try:
@@ -495,6 +513,8 @@ def main(argv=None):
                 points = read_points(path)
                 sizes[corner.name] = size_corner(points, drawn, str(path))
                 shares[corner.name] = load_share(points, str(path))
+                start = path.parent / "start.log"
+                starts[corner.name] = startup_share(read_points(start), str(start))
             elif halved:
                 halved_mhz = read_loop(path)["unity_gain_mhz"]
             else:
@@ -516,13 +536,19 @@ def main(argv=None):
         f" of the pull-down of M1 and M3 on its side, the larger side at each corner; the limit is {SHARE_LIMIT:g}, "
         + ("met at every corner." if all(fits.values()) else
            "missed at " + ", ".join(name for name, fit in fits.items() if not fit) + ".")]
+    starting = {name: share_fits(share) for name, share in starts.items()}
+    checks += ["", "With voc_p and voc_n held at vss in hold, where M3 is off, the whole load of a side carries " +
+               ", ".join(f"{starts[corner.name]:.3f} at {corner.name}" for corner in CORNERS) +
+               f" of what M1 and M2 sink from it, the larger side at each corner; the limit is {SHARE_LIMIT:g}, " +
+               ("met at every corner." if all(starting.values()) else
+                "missed at " + ", ".join(name for name, fit in starting.items() if not fit) + ".")]
     print(text_table(rows))
     print()
     print("\n".join(line for line in checks if line))
     if arguments.rst:
         note = f"{datetime.date.today().isoformat()} by '{command}', {len(runs)} ngspice runs"
         arguments.rst.write_text(rst_table(rows, note, checks))
-    return 0 if caught and all(fits.values()) else 1
+    return 0 if caught and all(fits.values()) and all(starting.values()) else 1
 
 
 if __name__ == "__main__":

@@ -255,3 +255,48 @@ def test_load_share_refuses_a_dead_tail(name):
 def test_share_fits_refuses_a_garbled_share(value):
     with pytest.raises(SizingError):
         sizing.share_fits(value)
+
+
+# start-up share with voc at vss (M3 off)
+
+START = {"start_ids_xmla": -40e-6, "start_ids_xmlca": -0.5e-6, "start_ids_xmlb": -40e-6, "start_ids_xmlcb": -0.5e-6,
+         "start_ids_xm1p": 40e-6, "start_ids_xm2n": 40e-6, "start_ids_xm3n": 1e-9,
+         "start_ids_xm1n": 40e-6, "start_ids_xm2p": 40e-6, "start_ids_xm3p": 1e-9}
+
+
+def test_startup_share_by_hand():
+    # 40.5 uA of load against 80 uA of M1 and M2, M3 all but off
+    assert sizing.startup_share(START) == pytest.approx(40.5e-6 / 80.001e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("controlled, fits", [(31.9e-6, True), (32.1e-6, False)])
+def test_startup_share_either_side_of_the_limit(controlled, fits):
+    # 0.9 of 80 uA is 72 uA, of which 40 uA is fixed
+    points = dict(START, start_ids_xmlca=-controlled, start_ids_xm3n=0.0)
+    assert sizing.share_fits(sizing.startup_share(points)) is fits
+
+
+@pytest.mark.parametrize("load", ["start_ids_xmlca", "start_ids_xmlcb"])
+def test_startup_share_takes_the_larger_side(load):
+    points = dict(START, start_ids_xm3n=0.0, start_ids_xm3p=0.0, **{load: -38e-6})
+    assert sizing.startup_share(points) == pytest.approx(78 / 80, rel=1e-12)
+
+
+@pytest.mark.parametrize("pull, other", [("start_ids_xm2n", "start_ids_xm2p"), ("start_ids_xm2p", "start_ids_xm2n")])
+def test_startup_share_takes_the_weaker_pull_down(pull, other):
+    points = dict(START, start_ids_xm3n=0.0, start_ids_xm3p=0.0, start_ids_xmlca=0.0, start_ids_xmlcb=0.0,
+                  **{pull: 20e-6, other: 30e-6})
+    assert sizing.startup_share(points) == pytest.approx(40 / 60, rel=1e-12)
+
+
+def test_startup_share_without_a_figure_fails():
+    points = dict(START)
+    del points["start_ids_xmlcb"]
+    with pytest.raises(SizingError, match="start_ids_xmlcb"):
+        sizing.startup_share(points)
+
+
+def test_startup_share_refuses_a_dead_side():
+    points = dict(START, start_ids_xm1p=0.0, start_ids_xm2n=0.0, start_ids_xm3n=0.0)
+    with pytest.raises(SizingError):
+        sizing.startup_share(points)

@@ -23,12 +23,28 @@ EN_RISE = 10e-9
 POWERDOWN_FROM = 0.2e-6
 POWERDOWN_TO = 0.45e-6
 
+# start-up runs and their end times; each ends 0.3 us into a hold phase
+STARTUP_RUNS = {
+    "ramp_held": 20.8e-6,
+    "ramp_clocked": 5.8e-6,
+    "wake_track_start": 7.8e-6,
+    "wake_track_middle": 7.8e-6,
+    "wake_hold_start": 7.8e-6,
+    "wake_hold_middle": 7.8e-6,
+}
+STARTUP_TRACK = (0.4e-6, 0.3e-6)
+STARTUP_HOLD = (0.1e-6, 0.0)
+
 
 class WaveformError(ValueError):
     pass
 
 
 class WakeError(ValueError):
+    pass
+
+
+class StartupError(ValueError):
     pass
 
 
@@ -208,3 +224,53 @@ def wake_runs(folder, runs=WAKE_RUNS):
     """One Wake for each run, read from FOLDER/wake_NAME.txt with en at the given time."""
     folder = Path(folder)
     return {name: wake(folder / f"wake_{name}.txt", en) for name, en in runs.items()}
+
+
+# start-up
+
+class Startup(NamedTuple):
+    residual: float
+    common: float
+
+
+def window(wave, start, end):
+    time = wave["time"]
+    inside = (time >= start - TIME_TOLERANCE) & (time <= end + TIME_TOLERANCE)
+    if np.count_nonzero(inside) < 2 or time[inside][0] > start + TIME_TOLERANCE \
+            or time[inside][-1] < end - TIME_TOLERANCE:
+        raise WaveformError(f"no rows from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    return inside
+
+
+def startup(path, end):
+    """Residual offset in V, the track or hold average of larger magnitude, and the largest distance of the output
+    common mode from vcm in the same windows, in the last track phase and the hold phase after it."""
+    names = ["v(outp)", "v(outn)", "v(inp)", "v(inn)", "v(vcm)"]
+    wave = read_waveform(path, names)
+    if wave["time"][-1] < end - TIME_TOLERANCE:
+        raise WaveformError(f"{path}: waveform ends at {wave['time'][-1] * 1e6:.3f} us, before {end * 1e6:.3f} us")
+    residual = wave["v(outp)"] - wave["v(outn)"] - wave["v(inp)"] + wave["v(inn)"]
+    common = 0.5 * (wave["v(outp)"] + wave["v(outn)"]) - wave["v(vcm)"]
+
+    averages, distances = [], []
+    for before, after in (STARTUP_TRACK, STARTUP_HOLD):
+        inside = window(wave, end - before, end - after)
+        averages.append(float(np.mean(residual[inside])))
+        distances.append(float(np.max(np.abs(common[inside]))))
+    held = max(averages, key=abs)
+    return Startup(held, max(distances))
+
+
+def worst_startup(runs):
+    """Run of the largest residual magnitude and run of the largest common-mode distance."""
+    if not runs:
+        raise StartupError("no start-up run")
+    offset = max(runs, key=lambda name: abs(runs[name].residual))
+    common = max(runs, key=lambda name: runs[name].common)
+    return offset, common
+
+
+def startup_runs(folder, runs=STARTUP_RUNS):
+    """One Startup for each run, read from FOLDER/startup_NAME.txt, which must reach the run's end time."""
+    folder = Path(folder)
+    return {name: startup(folder / f"startup_{name}.txt", end) for name, end in runs.items()}

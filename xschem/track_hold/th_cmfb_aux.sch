@@ -13,15 +13,15 @@ C {iopin.sym} -300 200 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Ma l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=in}
-C {lab_pin.sym} 20 30 0 0 {name=l9 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 20 30 0 0 {name=l9 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 20 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 240 0 0 0 {name=Mc l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 0 {name=l11 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 220 0 0 0 {name=l12 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 260 30 0 0 {name=l13 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 260 30 0 0 {name=l13 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 260 0 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=Mt1 l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=s1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=Mta l=2u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 0 {name=l15 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 460 0 0 0 {name=l16 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 30 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -51,13 +51,12 @@ C {lab_pin.sym} 1660 0 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 30 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 0 {name=l38 sig_type=std_logic lab=vdd}
 T {end dummies of the layout, all terminals on the rail} 1200 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 480 500 0 0 {name=Mb1 l=2u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 470 0 0 {name=l60 sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_hv_nmos.sym} 480 500 0 0 {name=Mtc l=2u w=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 470 0 0 {name=l60 sig_type=std_logic lab=sc}
 C {lab_pin.sym} 460 500 0 0 {name=l61 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 500 530 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 500 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 500 0 0 {name=Mb2 l=2u w=3u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 470 0 0 {name=l64 sig_type=std_logic lab=o2}
-C {lab_pin.sym} 700 500 0 0 {name=l65 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 740 530 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 500 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {primitives/res_w1_l21p7_s16.sym} 780 500 0 0 {name=xr}
+C {lab_pin.sym} 720 500 0 0 {name=l64 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 720 520 0 0 {name=l65 sig_type=std_logic lab=sc}
+C {lab_pin.sym} 720 540 0 0 {name=l66 sig_type=std_logic lab=vss}

@@ -2,7 +2,7 @@
 
 ortho-track is a Python library of layout primitives on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd) and the analog blocks built from it. Each primitive is a function that draws into a klayout.db layout, places the kit's SG13_dev PCells and returns its cell together with the positions of its terminals. Matched devices are drawn once, in the library, and every block reuses them.
 
-The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). The track-and-hold exists as a transistor-level schematic in `xschem/track_hold`, and as a layout drawn whole from its cells (`layout/track_hold/track_hold.py`), judged after RC extraction at every corner by its loop, offset, clock, sfdr, wake, common-mode loop, noise and prediction benches; the main common-mode loop's margin and the common-mode ripple are missed after extraction and stay on the pending list. Its specification is the CACE datasheet `cace/track_hold.yaml`, which holds every row of the locked table with its limit and unit, the three corners and the pins, and runs the same xschem testbenches. Its reference manual is `doc/track_hold.rst`, and the datasheet that CACE last wrote from the schematic is `doc/datasheet/track_hold_schematic.md`. The comparator is not built yet. The primitives are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate, the common-centroid pair, the cascoded current mirror, the unit cap_cmim array and the segmented rppd resistor, each in its own module of `ortho_track.primitives`. Their reference manual is `doc/primitives.rst`.
+The blocks are a fully differential track-and-hold that stores an amplified copy of its own offset (`track_hold`) and an auto-zeroed comparator (`autozero_comparator`). The track-and-hold exists as a transistor-level schematic in `xschem/track_hold`, and as a layout drawn whole from its cells (`layout/track_hold/track_hold.py`), judged after RC extraction at every corner by its loop, offset, clock, sfdr, wake, start-up, common-mode loop, noise and prediction benches; the main common-mode loop's margin and the common-mode ripple are missed after extraction and stay on the pending list. Its specification is the CACE datasheet `cace/track_hold.yaml`, which holds every row of the locked table with its limit and unit, the three corners and the pins, and runs the same xschem testbenches. Its reference manual is `doc/track_hold.rst`, and the datasheet that CACE last wrote from the schematic is `doc/datasheet/track_hold_schematic.md`. The comparator is not built yet. The primitives are the NMOS, PMOS and substrate guard rings, the CMOS transmission gate, the common-centroid pair, the cascoded current mirror, the unit cap_cmim array and the segmented rppd resistor, each in its own module of `ortho_track.primitives`. Their reference manual is `doc/primitives.rst`.
 
 ## Set-up and use
 
@@ -74,7 +74,7 @@ CACE does not run the following, and `signoff` judges each of them with the same
 |---|---|
 | area row | the parameter is in the datasheet and `make datasheet` leaves it out; `signoff` reports the block's area from its layout |
 | extracted netlist | `make datasheet` runs CACE on the schematic only; `signoff` runs every row on the block's extracted netlist |
-| own rows clock_gap, main_cm_phase_margin, aux_cm_phase_margin, cm_ripple, cm_error, prediction_voc and prediction_attenuation | they are the project's rows, not the locked specification's, so the datasheet does not hold them; the cmloop and prediction benches are also commands that split nets of the cell's netlist or run two decks, and CACE's ngspice tool runs one templated deck a run; the offset template of CACE still prints cm_ripple_mv and cm_error_mv in its log, and CACE reads neither |
+| own rows clock_gap, main_cm_phase_margin, aux_cm_phase_margin, cm_ripple, cm_error, startup_residual, startup_cm_error, prediction_voc and prediction_attenuation | they are the project's rows, not the locked specification's, so the datasheet does not hold them; the cmloop and prediction benches are also commands that split nets of the cell's netlist or run two decks, and CACE's ngspice tool runs one templated deck a run; the offset template of CACE still prints cm_ripple_mv and cm_error_mv in its log, and CACE reads neither |
 
 ## Layout of the repository
 
