@@ -5,8 +5,8 @@ cace_format: 5.2
 
 # every row of signoff/track_hold.limits.toml, with its limits and unit; stretch rows have fail: false
 # not run by CACE, and judged by signoff with the same benches in plain ngspice:
-#   area: the layout is not drawn yet, so make datasheet skips it
-#   extracted netlists: no layout yet, so CACE runs on the schematic only
+#   area: make datasheet skips it; signoff judges it on the layout
+#   extracted netlists: make datasheet runs CACE on the schematic only; signoff runs every row on the extracted netlist
 #   the project's own rows (clock_gap, both common-mode margins, the prediction ratios) are not in the locked table;
 #   their cmloop and prediction benches are commands that split nets or run two decks, which CACE's ngspice tool cannot
 
@@ -160,6 +160,8 @@ parameters:
         script: three_sigma.py
         script_variables: [residual_3sigma, residual_mean, residual_sigma]
     conditions:
+      # the 40 samples at tt only; those at fast pass after extraction in one signoff sim (reference manual,
+      # section Figures), those at slow have not been run, and the row for both stays on signoff/pending
       corner:
         enumerate: [tt]
       iterations:

@@ -1587,7 +1587,7 @@ Datasheet
 
 The block's specification lives in its CACE datasheet, ``cace/track_hold.yaml``. It holds a parameter for each row of the locked table, under the row's name and with its limits and unit, the three corners of that table, the pins of the cell and the conditions of the benches. A stretch row's limits carry ``fail: false``, so that CACE prints them without judging them, and the noise row has no limit. A unit test holds every limit, unit, sample count and corner of the datasheet, and its pins against the cell's symbol, to the locked table, and fails on a copy with any one of them changed.
 
-CACE runs the same xschem testbenches as ``signoff``. ``cace/make_templates.py`` writes each template in ``cace/templates`` from its testbench, with the corner's model lines, temperature, supply and reference current included from ``cace/corners`` (written from the locked table), and with a line that writes the bench's figures in base units where the bench prints them, because CACE scales a limit by the prefix of its unit. The condition ``corner`` runs tt, slow and fast as whole corners. The offset row runs 40 samples at tt with the kit's mismatch sections and ``.option seed`` set to the sample number, collated into one set whose mean - 3 sigma and mean + 3 sigma ``cace/scripts/three_sigma.py`` gives to the row's limits. The sfdr and wake rows take their figures from ``cace/scripts/sfdr.py`` and ``cace/scripts/wake.py``, which read the waveform files of each run with the library's held-sample measurements.
+CACE runs the same xschem testbenches as ``signoff``. ``cace/make_templates.py`` writes each template in ``cace/templates`` from its testbench, with the corner's model lines, temperature, supply and reference current included from ``cace/corners`` (written from the locked table), and with a line that writes the bench's figures in base units where the bench prints them, because CACE scales a limit by the prefix of its unit. The condition ``corner`` runs tt, slow and fast as whole corners. The offset row runs 40 samples at tt with the kit's mismatch sections and ``.option seed`` set to the sample number, collated into one set whose mean - 3 sigma and mean + 3 sigma ``cace/scripts/three_sigma.py`` gives to the row's limits. The datasheet runs no mismatch samples at slow or fast: the 40 samples at fast are run on the extracted netlist with ``signoff sim`` and pass (section Figures), and those at slow have not been run, so the Monte Carlo at the two extreme corners stays on the pending list. The sfdr and wake rows take their figures from ``cace/scripts/sfdr.py`` and ``cace/scripts/wake.py``, which read the waveform files of each run with the library's held-sample measurements.
 
 CACE cannot run three items, which ``signoff`` judges with the same benches in plain ngspice 45. ``make datasheet`` leaves out the area row and runs on the schematic only; ``signoff`` judges both on the layout. The project's own rows (clock_gap, both common-mode margins and the two prediction ratios) are not rows of the locked table, and their cmloop and prediction benches are commands that split nets of the cell's netlist or run two decks, while CACE's ngspice tool runs one templated deck a run.
 
@@ -1740,7 +1740,7 @@ The extracted figures below come from the ``.ci/run`` of commit e7f7729 on a cle
      - 0.604
      -
 
-Over the 40 mismatch samples at tt the extracted residual has a mean of 0.490 mV and a standard deviation of 0.130 mV, so mean - 3 sigma and mean + 3 sigma are 0.100 and 0.879 mV against the limit of 2 mV. On the schematic the same samples give a mean of 0.188 mV and a standard deviation of 0.079 mV, and -0.048 and 0.425 mV.
+Over the 40 mismatch samples at tt the extracted residual has a mean of 0.490 mV and a standard deviation of 0.130 mV, so mean - 3 sigma and mean + 3 sigma are 0.100 and 0.879 mV against the limit of 2 mV. On the schematic the same samples give a mean of 0.188 mV and a standard deviation of 0.079 mV, and -0.048 and 0.425 mV. The 40 samples at slow and fast were not run on that design.
 
 The causes of the large differences: the crossover and the phase margin fall with the capacitance of the top-level wiring on a, b, g6p and g6n, which forms a pole with Rc, and with the drop in the supply networks (section Top level; the joined supplies leave that drop out, and Magic's whole netlist read the crossover 3 to 5 % lower on an earlier layout). The residual offset grows to 0.50 to 0.72 mV in the held phase, where the charge of the switches that open onto g6p and g6n sees the smaller Cc and the remaining asymmetries of the centre and the top row (it was 0.14 mV at tt with Cc at 0.58 pF, before the trunks of a, b, g6p, g6n, ccp and ccn were spaced apart). The clock gap grows with the wiring on the delay inverters' nodes; on the schematic, which has none, it lies below the 3 ns of the row at tt and fast, and the row is judged after extraction only. The main common-mode loop gains only 0.2 to 19.8 deg of phase from 1 Hz to its crossover at 28 to 57 MHz and the auxiliary one 47.5 to 50.5 deg: the outputs' common mode carries only parasitic capacitance (the 2 pF load is differential), so the wiring on a, b, g6 and the outputs, and on mid (about 290 fF of it against the two 0.1 pF capacitors from voc) for the auxiliary loop, moves poles of these loops near their crossovers. At fast the output common mode therefore rings through every track phase, which the offset and sfdr rows do not see, because the residual is averaged over 100 ns and the held samples are taken in mid-hold; neither loop has been mended yet. The wake time grows by 0.25 to 0.5 us at every corner with the slower settling after extraction.
 

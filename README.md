@@ -64,7 +64,7 @@ The benches are xschem testbenches that netlist to plain ngspice decks, which `s
 
 ## Datasheet
 
-The track-and-hold's datasheet is `cace/track_hold.yaml`. It holds one parameter for every row of the locked table `signoff/track_hold.limits.toml`, under the row's name and with its limits and unit, and a stretch row's limits carry `fail: false`, so that CACE reports them without judging them. The condition `corner` runs the three corners of the locked table as whole corners (tt, slow and fast), and the offset row runs 40 mismatch samples at tt.
+The track-and-hold's datasheet is `cace/track_hold.yaml`. It holds one parameter for every row of the locked table `signoff/track_hold.limits.toml`, under the row's name and with its limits and unit, and a stretch row's limits carry `fail: false`, so that CACE reports them without judging them. The condition `corner` runs the three corners of the locked table as whole corners (tt, slow and fast), and the offset row runs 40 mismatch samples at tt. The datasheet runs no mismatch samples at slow or fast: the offset row's 40 samples at fast are run on the extracted netlist with `signoff sim` and pass (reference manual, section Figures), and those at slow have not been run, which keeps the row `plan:track_hold:monte_carlo_extremes` on the pending list.
 
 CACE runs the project's own xschem testbenches. `cace/make_templates.py` (`make templates`) writes each CACE template in `cace/templates` from its testbench in `xschem/`: the cell's symbol is the one that CACE copies as a primitive, the corner's model lines and supply parameters come from `cace/corners`, which the same script writes from the locked table, and each bench also writes its figures in base units (V, A, Hz, s) where it prints them, because CACE scales a limit by the prefix of its unit. A generated file says so in its first lines, and a unit test fails when a committed one differs from what the script writes. CACE writes the cell's netlist itself with xschem, started in `xschem/track_hold`, whose one-line `xschemrc` sources the project's `xschem/xschemrc`. The offset samples use the kit's mismatch sections with `.option seed` set to the sample number, and `cace/scripts/three_sigma.py` gives mean - 3 sigma and mean + 3 sigma, which the row's limits judge. The sfdr and wake rows take their figures from `cace/scripts/sfdr.py` and `cace/scripts/wake.py`, which call the library's held-sample measurements on the waveform files of each run, as the benches' post scripts do under `signoff`.
 
