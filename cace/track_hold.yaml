@@ -5,8 +5,9 @@ cace_format: 5.2
 
 # every row of signoff/track_hold.limits.toml, with its limits and unit; stretch rows have fail: false
 # not run by CACE, and judged by signoff with the same benches in plain ngspice:
-#   area: make datasheet skips it; signoff judges it on the layout
-#   extracted netlists: make datasheet runs CACE on the schematic only; signoff runs every row on the extracted netlist
+#   area and extracted netlists: the paths below name no layout, and pointing CACE at the built GDS has not been
+#   tried; so make datasheet skips the area and runs on the schematic only, and signoff judges the area on the layout
+#   and every row on the extracted netlist
 #   the project's own rows (clock_gap, both common-mode margins, the prediction ratios) are not in the locked table;
 #   their cmloop and prediction benches are commands that split nets or run two decks, which CACE's ngspice tool cannot
 

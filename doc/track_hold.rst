@@ -1589,7 +1589,7 @@ The block's specification lives in its CACE datasheet, ``cace/track_hold.yaml``.
 
 CACE runs the same xschem testbenches as ``signoff``. ``cace/make_templates.py`` writes each template in ``cace/templates`` from its testbench, with the corner's model lines, temperature, supply and reference current included from ``cace/corners`` (written from the locked table), and with a line that writes the bench's figures in base units where the bench prints them, because CACE scales a limit by the prefix of its unit. The condition ``corner`` runs tt, slow and fast as whole corners. The offset row runs 40 samples at tt with the kit's mismatch sections and ``.option seed`` set to the sample number, collated into one set whose mean - 3 sigma and mean + 3 sigma ``cace/scripts/three_sigma.py`` gives to the row's limits. The datasheet runs no mismatch samples at slow or fast: the 40 samples at fast are run on the extracted netlist with ``signoff sim`` and pass (section Figures), and those at slow have not been run, so the Monte Carlo at the two extreme corners stays on the pending list. The sfdr and wake rows take their figures from ``cace/scripts/sfdr.py`` and ``cace/scripts/wake.py``, which read the waveform files of each run with the library's held-sample measurements.
 
-CACE cannot run three items, which ``signoff`` judges with the same benches in plain ngspice 45. ``make datasheet`` leaves out the area row and runs on the schematic only; ``signoff`` judges both on the layout. The project's own rows (clock_gap, both common-mode margins and the two prediction ratios) are not rows of the locked table, and their cmloop and prediction benches are commands that split nets of the cell's netlist or run two decks, while CACE's ngspice tool runs one templated deck a run.
+CACE cannot run three items, which ``signoff`` judges with the same benches in plain ngspice 45. ``make datasheet`` leaves out the area row and runs on the schematic only, because the datasheet's paths name no layout and pointing CACE at the built GDS has not been tried; ``signoff`` judges both on the layout. The project's own rows (clock_gap, both common-mode margins and the two prediction ratios) are not rows of the locked table, and their cmloop and prediction benches are commands that split nets of the cell's netlist or run two decks, while CACE's ngspice tool runs one templated deck a run.
 
 ``make datasheet`` runs every row but the area on the schematic and writes ``doc/datasheet``: the summary with its plots (loop gain and phase, the spectrum of the held samples and the histogram of the 40 offset samples) in ``track_hold_schematic.md``, and the pins, conditions, symbol and schematic in ``track_hold.md``. The datasheet in ``doc/datasheet`` was written on the schematic of commit a5a4830 (the design of this change), with the cells' finger counts and dummies, in 17.2 minutes on 8 cores, and every figure equals the one that the ``.ci/run`` of commit a5a4830 printed for the same row to the digits shown (for example 21.942 MHz and 74.59 deg at slow and fast, 62.75 dB at fast, 463.2 uA at fast and, over the 40 samples, a mean of 0.174 mV and a standard deviation of 0.064 mV, so mean - 3 sigma and mean + 3 sigma are -0.019 and 0.366 mV). The samples are ``signoff``'s, whose seeds also run from 1 to 40: samples 1, 2 and 3, the ones compared in this run, gave the same residual in both runs to the four digits that CACE's summary shows (0.1782, 0.1575 and 0.1541 mV). ``make test`` runs the loop bench's three rows at tt through CACE in about a minute and fails unless all three are reported as met.
 

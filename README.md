@@ -72,8 +72,8 @@ CACE does not run the following, and `signoff` judges each of them with the same
 
 | item | why CACE does not run it |
 |---|---|
-| area row | the parameter is in the datasheet and `make datasheet` leaves it out; `signoff` reports the block's area from its layout |
-| extracted netlist | `make datasheet` runs CACE on the schematic only; `signoff` runs every row on the block's extracted netlist |
+| area row | the parameter is in the datasheet, but the datasheet's paths name no layout and pointing CACE at the built GDS has not been tried, so `make datasheet` leaves it out; `signoff` reports the block's area from its layout |
+| extracted netlist | for the same reason `make datasheet` runs CACE on the schematic only; `signoff` runs every row on the block's extracted netlist |
 | own rows clock_gap, main_cm_phase_margin, aux_cm_phase_margin, cm_ripple, cm_error, startup_residual, startup_cm_error, prediction_voc and prediction_attenuation | they are the project's rows, not the locked specification's, so the datasheet does not hold them; the cmloop and prediction benches are also commands that split nets of the cell's netlist or run two decks, and CACE's ngspice tool runs one templated deck a run; the offset template of CACE still prints cm_ripple_mv and cm_error_mv in its log, and CACE reads neither |
 
 ## Layout of the repository
